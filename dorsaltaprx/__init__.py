@@ -1,0 +1,1 @@
+"""Measurement code and link model of the dorsaltaprx receive slice."""

@@ -1,0 +1,194 @@
+"""Lane measurements: PRBS, bit comparison, latch-input eye, error-bit check, energy."""
+
+import re
+from pathlib import Path
+
+import numpy as np
+
+
+class MeasurementError(Exception):
+    """A measurement that cannot be made from what the simulation left."""
+
+
+# PRBS
+
+def prbs7(count, seed=0x7F):
+    """PRBS7 (x^7 + x^6 + 1) as 0/1, one period repeated to count bits."""
+    if not 0 < seed < 128:
+        raise MeasurementError(f"a PRBS7 seed is 1 to 127, not {seed}")
+    state, bits = seed, []
+    for _ in range(count):
+        new = ((state >> 6) ^ (state >> 5)) & 1
+        bits.append(state >> 6 & 1)
+        state = ((state << 1) | new) & 0x7F
+    return np.array(bits, dtype=int)
+
+
+# BIT COMPARISON
+
+def align(received, pattern):
+    """Best rotation of a periodic pattern against the received bits.
+
+    Returns (offset, errors): received[i] is compared with pattern[(offset + i) % len(pattern)].
+    The first offset wins a tie.
+    """
+    received, pattern = np.asarray(received, dtype=int), np.asarray(pattern, dtype=int)
+    if received.size == 0 or pattern.size == 0:
+        raise MeasurementError("no bits to compare")
+    if not np.isin(received, (0, 1)).all():
+        raise MeasurementError("received bits must be 0 or 1 (an unknown bit came out of the lane)")
+    index = np.arange(received.size)
+    errors = [int(np.count_nonzero(received != pattern[(offset + index) % pattern.size])) for offset in range(pattern.size)]
+    best = int(np.argmin(errors))
+    return best, errors[best]
+
+
+# EYE
+
+def sample(times, volts, when):
+    """The waveform at the given times, linearly interpolated. Times outside the run fail."""
+    times, volts, when = np.asarray(times, float), np.asarray(volts, float), np.asarray(when, float)
+    if times.size < 2 or times.size != volts.size:
+        raise MeasurementError("a waveform needs matching time and value columns with two points or more")
+    if np.any(np.diff(times) < 0):
+        raise MeasurementError("waveform times go backwards")
+    if when.size and (when.min() < times[0] or when.max() > times[-1]):
+        raise MeasurementError(f"sample times {when.min():.4g} to {when.max():.4g} s fall outside the run {times[0]:.4g} to {times[-1]:.4g} s")
+    return np.interp(when, times, volts)
+
+
+def eye(times, volts, bits, ui, start, stop, max_delay, points=100):
+    """Eye of a differential waveform that carries known bits.
+
+    Bit k of bits leaves the driver during [k*ui, (k+1)*ui). The delay tau to the waveform is searched
+    from 0 to max_delay in steps of ui/points; at each tau the opening is the lowest sample of a one less
+    the highest sample of a zero, over the bits whose sample falls in [start, stop]. The eye's centre is
+    the middle of the widest open region. Returns a dict with height (V) at the centre, width (UI) and
+    delay (s) of the centre.
+    """
+    bits = np.asarray(bits, dtype=int)
+    step = ui / points
+    delays = np.arange(0.0, max_delay, step)
+    heights = np.full(delays.size, -np.inf)
+    for n, tau in enumerate(delays):
+        when = np.arange(bits.size) * ui + tau
+        inside = (when >= start) & (when <= stop)
+        ones, zeros = inside & (bits == 1), inside & (bits == 0)
+        if not ones.any() or not zeros.any():
+            continue
+        level = sample(times, volts, when[inside])
+        kept = bits[inside]
+        heights[n] = level[kept == 1].min() - level[kept == 0].max()
+    if not np.isfinite(heights).any():
+        raise MeasurementError("no ones and zeros fall inside the eye window")
+    open_ = heights > 0
+    if not open_.any():
+        best = int(np.argmax(heights))
+        return {"height": float(heights[best]), "width": 0.0, "delay": float(delays[best]), "heights": heights, "delays": delays}
+    runs, first = [], None
+    for n, flag in enumerate(open_):
+        if flag and first is None:
+            first = n
+        if not flag and first is not None:
+            runs.append((first, n - 1))
+            first = None
+    if first is not None:
+        runs.append((first, open_.size - 1))
+    first, last = max(runs, key=lambda run: (run[1] - run[0], heights[run[0]:run[1] + 1].max()))
+    centre = (first + last) // 2
+    return {"height": float(heights[centre]), "width": min(1.0, (last - first + 1) / points),
+            "delay": float(delays[centre]), "heights": heights, "delays": delays}
+
+
+# ERROR BITS
+
+def error_bit_match(levels, error_bits, threshold, guard=0.010):
+    """Share (%) of error bits that agree with the latch input against the threshold.
+
+    levels are the latch-input samples at the error slicer's sampling instants; samples within guard
+    of the threshold are not judged. Returns (percent, judged).
+    """
+    levels, error_bits = np.asarray(levels, float), np.asarray(error_bits, dtype=int)
+    if levels.size != error_bits.size:
+        raise MeasurementError(f"{error_bits.size} error bits against {levels.size} samples")
+    if not np.isin(error_bits, (0, 1)).all():
+        raise MeasurementError("error bits must be 0 or 1 (an unknown bit came out of the lane)")
+    judged = np.abs(levels - threshold) > guard
+    if not judged.any():
+        raise MeasurementError(f"no sample lies more than {guard * 1e3:g} mV from the threshold, so no error bit can be judged")
+    expected = (levels > threshold).astype(int)
+    return 100.0 * np.count_nonzero(expected[judged] == error_bits[judged]) / np.count_nonzero(judged), int(np.count_nonzero(judged))
+
+
+# ENERGY
+
+def energy_per_bit(times, powers, start, stop, bit_rate):
+    """Mean of the summed supply power over [start, stop], in joules a bit."""
+    times, powers = np.asarray(times, float), np.asarray(powers, float)
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasurementError(f"energy window {start:.4g} to {stop:.4g} s is not inside the run")
+    grid = np.linspace(start, stop, max(2, int((stop - start) / 1e-13)))
+    mean = np.trapezoid(sample(times, powers, grid), grid) / (stop - start)
+    return mean / bit_rate
+
+
+# FILES
+
+def read_columns(path, names):
+    """An ngspice wrdata file, whose columns are time/value pairs, as {name: values} with 'time'."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    try:
+        table = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path} is garbled: {error}") from None
+    if table.shape[0] < 2 or table.shape[1] != 2 * len(names):
+        raise MeasurementError(f"{path} has {table.shape[1]} columns, not the {2 * len(names)} of {', '.join(names)}")
+    found = {"time": table[:, 0]}
+    found.update({name: table[:, 2 * n + 1] for n, name in enumerate(names)})
+    return found
+
+
+def read_vcd(path):
+    """Value changes of a VCD file as {signal name: [(time in s, value as str)]}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path} is missing")
+    text = path.read_text(errors="replace")
+    scale = re.search(r"\$timescale\s+(\d+)\s*([munpf]?s)\s+\$end", text)
+    if not scale:
+        raise MeasurementError(f"{path} has no $timescale")
+    unit = int(scale[1]) * {"s": 1, "ms": 1e-3, "us": 1e-6, "ns": 1e-9, "ps": 1e-12, "fs": 1e-15}[scale[2]]
+    names = {code: name for code, name in re.findall(r"\$var\s+\S+\s+\d+\s+(\S+)\s+(\S+)(?:\s+\[[^]]*\])?\s+\$end", text)}
+    if not names:
+        raise MeasurementError(f"{path} declares no signal")
+    body = text.split("$enddefinitions", 1)
+    if len(body) < 2:
+        raise MeasurementError(f"{path} has no $enddefinitions")
+    changes = {name: [] for name in names.values()}
+    now, tokens = 0.0, iter(body[1].split())
+    for token in tokens:
+        if token.startswith("#"):
+            now = float(token[1:]) * unit
+        elif token[0] in "bBrR":
+            code = next(tokens, None)
+            if code not in names:
+                raise MeasurementError(f"{path}: unreadable change {token} {code}")
+            changes[names[code]].append((now, token[1:]))
+        elif token[0] in "01xXzZ" and token[1:] in names:
+            changes[names[token[1:]]].append((now, token[0]))
+        elif not token.startswith("$"):
+            raise MeasurementError(f"{path}: unreadable change {token!r}")
+    return changes
+
+
+def value_at(changes, when):
+    """The value of one VCD signal just after each time in when."""
+    times = np.array([time for time, _ in changes])
+    if times.size == 0:
+        raise MeasurementError("the signal never takes a value")
+    index = np.searchsorted(times, when, side="right") - 1
+    if np.any(index < 0):
+        raise MeasurementError("asked for a value before the signal's first change")
+    return [changes[n][1] for n in index]

@@ -1,0 +1,129 @@
+import numpy as np
+import pytest
+
+from dorsaltaprx.measure import (MeasurementError, align, energy_per_bit, error_bit_match, eye, prbs7, read_columns,
+                                 read_vcd, value_at)
+
+UI = 100e-12
+
+
+def test_prbs7_period_and_balance():
+    bits = prbs7(254)
+    assert (bits[:127] == bits[127:]).all()
+    assert bits[:127].sum() == 64
+    assert not (bits[:126] == bits[1:127]).all()
+
+
+def test_align_finds_rotation_and_counts_errors():
+    pattern = prbs7(127)
+    received = np.roll(pattern, -40)[:100].copy()
+    assert align(received, pattern) == (40, 0)
+    received[[3, 70]] ^= 1
+    assert align(received, pattern) == (40, 2)
+
+
+def test_align_does_not_forgive_inverted_data():
+    pattern = prbs7(127)
+    offset, errors = align(1 - pattern[:100], pattern)
+    assert errors > 30
+
+
+def test_align_rejects_unknown_and_empty():
+    with pytest.raises(MeasurementError):
+        align([], prbs7(127))
+    with pytest.raises(MeasurementError):
+        align([0, 1, 2], prbs7(127))
+
+
+def _waveform(bits, delay, amplitude, rise=20e-12):
+    """NRZ with linear edges, sampled every picosecond."""
+    times = np.arange(0, (len(bits) + 8) * UI, 1e-12)
+    levels = np.where(np.asarray(bits) == 1, amplitude, -amplitude)
+    edge = np.clip((times - delay - np.floor((times - delay) / UI) * UI) / rise, 0, 1)
+    index = np.clip(np.floor((times - delay) / UI).astype(int), 0, len(bits) - 1)
+    before = levels[np.clip(index - 1, 0, len(bits) - 1)]
+    volts = before + (levels[index] - before) * edge
+    return times, np.where(times < delay, levels[0], volts)
+
+
+def test_eye_known_answer():
+    bits = prbs7(200)
+    times, volts = _waveform(bits, 330e-12, 0.05)
+    found = eye(times, volts, bits, UI, 2e-9, 18e-9, 1e-9)
+    assert found["height"] == pytest.approx(0.100, abs=2e-3)
+    assert found["width"] == pytest.approx(0.99, abs=0.015)
+
+
+def test_eye_width_with_two_arrival_times():
+    bits = prbs7(200)
+    times, early = _waveform(bits, 330e-12, 0.05)
+    late = _waveform(bits, 350e-12, 0.05)[1]
+    volts = np.where(times < 10e-9, early, late)
+    found = eye(times, volts, bits, UI, 2e-9, 18e-9, 1e-9)
+    assert found["width"] == pytest.approx(0.80, abs=0.02)
+    assert found["height"] == pytest.approx(0.100, abs=2e-3)
+    assert found["delay"] == pytest.approx(400e-12, abs=5e-12)
+
+
+def test_eye_closed_by_inverted_bits_is_negative():
+    bits = prbs7(200)
+    times, volts = _waveform(bits, 330e-12, 0.05)
+    noisy = volts + 0.08 * np.sin(2 * np.pi * 1.7e9 * times)
+    found = eye(times, noisy, bits, UI, 2e-9, 18e-9, 1e-9)
+    assert found["height"] < 0 and found["width"] == 0
+
+
+def test_eye_window_outside_run_fails():
+    bits = prbs7(50)
+    times, volts = _waveform(bits, 100e-12, 0.05)
+    with pytest.raises(MeasurementError):
+        eye(times, volts, bits, UI, 10e-9, 20e-9, 1e-9)
+
+
+def test_error_bit_match_both_orders_and_guard():
+    levels = np.array([0.050, 0.015, 0.031, -0.010, 0.080])
+    bits = np.array([1, 0, 1, 0, 1])
+    assert error_bit_match(levels, bits, 0.030) == (100.0, 4)
+    assert error_bit_match(levels, 1 - bits, 0.030) == (0.0, 4)
+    assert error_bit_match(levels[::-1], bits[::-1], 0.030) == (100.0, 4)
+
+
+def test_error_bit_match_fails_without_judged_samples():
+    with pytest.raises(MeasurementError):
+        error_bit_match([0.031, 0.029], [1, 0], 0.030)
+    with pytest.raises(MeasurementError):
+        error_bit_match([0.1, 0.2], [1], 0.030)
+
+
+def test_energy_known_answer():
+    times = np.linspace(0, 10e-9, 1001)
+    power = 0.3 + 0.05 * np.sin(2 * np.pi * 1e9 * times)
+    assert energy_per_bit(times, power, 1e-9, 9e-9, 10e9) == pytest.approx(30e-12, rel=1e-3)
+    with pytest.raises(MeasurementError):
+        energy_per_bit(times, power, 1e-9, 11e-9, 10e9)
+
+
+def test_read_columns(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 1 0 2\n1e-12 1.5 1e-12 2.5\n")
+    table = read_columns(path, ["a", "b"])
+    assert table["b"][1] == 2.5
+    with pytest.raises(MeasurementError):
+        read_columns(path, ["a"])
+    path.write_text("0 1 0 two\n")
+    with pytest.raises(MeasurementError):
+        read_columns(path, ["a", "b"])
+    with pytest.raises(MeasurementError):
+        read_columns(tmp_path / "absent.txt", ["a"])
+
+
+def test_read_vcd(tmp_path):
+    path = tmp_path / "words.vcd"
+    path.write_text("$timescale 1 ps $end\n$var wire 1 ! clk $end\n$var wire 4 \" word $end\n$enddefinitions $end\n"
+                    "#0\n0!\nb0000 \"\n#100\n1!\nb1010 \"\n#250\n0!\n")
+    changes = read_vcd(path)
+    assert value_at(changes["clk"], [50e-12, 150e-12, 300e-12]) == ["0", "1", "0"]
+    assert value_at(changes["word"], [120e-12]) == ["1010"]
+    path.write_text("$timescale 1 ps $end\n$var wire 1 ! clk $end\n$enddefinitions $end\n#0\n0?\n")
+    with pytest.raises(MeasurementError):
+        read_vcd(path)
