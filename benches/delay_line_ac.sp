@@ -1,0 +1,140 @@
+Delay line AC response, supply current, compression and parked headroom
+.param vcc=2.5 vdd=1.2
+.include ../circuits/delay_cell.spice
+.include ../circuits/delay_line.spice
+
+* SUPPLIES AND BIAS
+* The tap followers run from their own copy of vcc, so that icc_ma counts the delay line alone.
+vvcc vcc 0 {vcc}
+vvccf vccf 0 {vcc}
+vvdd vdd 0 {vdd}
+vfull full 0 {vdd}
+iib1 vdd ib1 100u
+iib2 vdd ib2 100u
+iib3 vdd ib3 100u
+iib4 vdd ib4 100u
+iib5 vdd ib5 100u
+iib6 vdd ib6 100u
+
+* INPUT AT COLLECTOR LEVEL
+vcm cm 0 {vcc-0.2}
+vdiff diff 0 dc 0 ac 1
+einp sp cm diff 0 0.5
+einn sn cm diff 0 -0.5
+rsp sp x0p 25
+rsn sn x0n 25
+
+xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
+
+* TAP INPUT COPIES
+xfol0p vccf x0p f0p 0 npn13G2 Nx=2
+xfol0n vccf x0n f0n 0 npn13G2 Nx=2
+xfol1p vccf x1p f1p 0 npn13G2 Nx=2
+xfol1n vccf x1n f1n 0 npn13G2 Nx=2
+xfol2p vccf x2p f2p 0 npn13G2 Nx=2
+xfol2n vccf x2n f2n 0 npn13G2 Nx=2
+xfol3p vccf x3p f3p 0 npn13G2 Nx=2
+xfol3n vccf x3n f3n 0 npn13G2 Nx=2
+xfol4p vccf x4p f4p 0 npn13G2 Nx=2
+xfol4n vccf x4n f4n 0 npn13G2 Nx=2
+xfol5p vccf x5p f5p 0 npn13G2 Nx=2
+xfol5n vccf x5n f5n 0 npn13G2 Nx=2
+xfol6p vccf x6p f6p 0 npn13G2 Nx=2
+xfol6n vccf x6n f6n 0 npn13G2 Nx=2
+ifol0p f0p 0 1m
+ifol0n f0n 0 1m
+ifol1p f1p 0 1m
+ifol1n f1n 0 1m
+ifol2p f2p 0 1m
+ifol2n f2n 0 1m
+ifol3p f3p 0 1m
+ifol3n f3n 0 1m
+ifol4p f4p 0 1m
+ifol4n f4n 0 1m
+ifol5p f5p 0 1m
+ifol5n f5n 0 1m
+ifol6p f6p 0 1m
+ifol6n f6n 0 1m
+xw0p x0p 0 cparasitic c=30f
+xw0n x0n 0 cparasitic c=30f
+xw1p x1p 0 cparasitic c=30f
+xw1n x1n 0 cparasitic c=30f
+xw2p x2p 0 cparasitic c=30f
+xw2n x2n 0 cparasitic c=30f
+xw3p x3p 0 cparasitic c=30f
+xw3n x3n 0 cparasitic c=30f
+xw4p x4p 0 cparasitic c=30f
+xw4n x4n 0 cparasitic c=30f
+xw5p x5p 0 cparasitic c=30f
+xw5n x5n 0 cparasitic c=30f
+xw6p x6p 0 cparasitic c=30f
+xw6n x6n 0 cparasitic c=30f
+
+.control
+set num_threads=1
+
+* SUPPLY CURRENT
+op
+let icc_ma = -1e3*i(vvcc)
+print icc_ma
+
+* DC GAIN AND COMPRESSION
+* Points 12 and 14 of the sweep sit at -10 and +10 mV, points 0 and 26 at -130 and +130 mV.
+dc vdiff -0.13 0.13 0.01
+foreach k 1 2 3 4 5 6
+  let before = $k - 1
+  set previous = "$&before"
+  let output = v(x{$k}p) - v(x{$k}n)
+  let input = v(x{$previous}p) - v(x{$previous}n)
+  let cell{$k}_dc_gain_db = db((output[14] - output[12]) / (input[14] - input[12]))
+  print cell{$k}_dc_gain_db
+end
+let out1 = v(x1p) - v(x1n)
+let out6 = v(x6p) - v(x6n)
+let cell1_compression_db = db(13*(out1[14] - out1[12]) / (out1[26] - out1[0]))
+let line_compression_db = db(13*(out6[14] - out6[12]) / (out6[26] - out6[0]))
+print cell1_compression_db line_compression_db
+
+* RESPONSE OF EACH CELL
+ac lin 1001 1e6 10.001e9
+foreach k 1 2 3 4 5 6
+  let before = $k - 1
+  set previous = "$&before"
+  let response = (v(x{$k}p) - v(x{$k}n)) / (v(x{$previous}p) - v(x{$previous}n))
+  let phase = -180/pi*cph(response)
+  let delay = -1e12*deriv(cph(response))/(2*pi)
+  let loss = -db(response)
+  meas ac cell{$k}_delay_ps find delay at=5e9
+  meas ac cell{$k}_delay_1g_ps find delay at=1e9
+  meas ac cell{$k}_phase_deg find phase at=5e9
+  meas ac cell{$k}_loss_db find loss at=5e9
+end
+
+* PARKED CELLS AT BOTH ENDS OF THE TEMPERATURE RANGE
+* Each op opens a new plot, so the running worst case is carried in a shell variable.
+alter vfull dc=0
+set parked = 0
+foreach t 0 105
+  option temp=$t
+  op
+  let worst = $parked
+  foreach c 3 4 5 6
+    foreach s 1 2 3 4
+      let worst = max(worst, v(xline.xcell{$c}.t{$s}) - v(xline.xcell{$c}.s{$s}))
+      let worst = max(worst, v(xline.xcell{$c}.s{$s}) - v(xline.xcell{$c}.u{$s}))
+    end
+    foreach s 1 2 3
+      let worst = max(worst, v(xline.xcell{$c}.o{$s}n) - v(xline.xcell{$c}.e{$s}a))
+      let worst = max(worst, v(xline.xcell{$c}.o{$s}p) - v(xline.xcell{$c}.e{$s}b))
+    end
+    let worst = max(worst, v(x{$c}n) - v(xline.xcell{$c}.e4a))
+    let worst = max(worst, v(x{$c}p) - v(xline.xcell{$c}.e4b))
+    let worst = max(worst, v(ib{$c}) - v(xline.xcell{$c}.ur))
+    let worst = max(worst, v(xline.xcell{$c}.vbd))
+  end
+  set parked = "$&worst"
+end
+let parked_vce_max_v = $parked
+print parked_vce_max_v
+.endc
+.end

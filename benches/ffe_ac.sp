@@ -1,0 +1,345 @@
+ffe_ac: delay line and tap array, x0 to the summing node and through the sum_buffer
+
+.param vcc=2.5
+.include ../circuits/delay_cell.spice
+.include ../circuits/delay_line.spice
+.include ../circuits/tap_array.spice
+.include ../circuits/tap_dac.spice
+.include ../circuits/sum_buffer.spice
+
+* STRONGEST CODE
+* This is the strongest code, the greatest boost among codes whose DC gain is at least 0.15. It was
+* found at the slow corner by dorsaltaprx.taps from the slice responses of benches/tap_slices.sp, and
+* tap 4 was then raised from 29 to 31 because this deck measured a DC gain 0.027 below the slice model.
+.param code0=31 sign0=0 park0=0
+.param code1=31 sign1=1 park1=0
+.param code2=30 sign2=1 park2=0
+.param code3=31 sign3=0 park3=0
+.param code4=31 sign4=0 park4=0
+.param code5=31 sign5=1 park5=0
+.param code6=31 sign6=0 park6=0
+
+* SUPPLIES AND BIAS
+* The array, tap_dac and sum_buffer run from their own sources so that their current can be read.
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vvcctaps vcctaps 0 {vcc}
+vvddtaps vddtaps 0 {vdd}
+vfull full 0 {vdd}
+iib1 vdd ib1 100u
+iib2 vdd ib2 100u
+iib3 vdd ib3 100u
+iib4 vdd ib4 100u
+iib5 vdd ib5 100u
+iib6 vdd ib6 100u
+iibdac vddtaps ibdac 100u
+iibsum vddtaps ibsum 100u
+
+* SOURCE
+* 17 ohm a side stands for the termination tap, CM at collector level
+vsrcp srcp 0 dc {vcc-0.2} ac 0.5
+vsrcn srcn 0 dc {vcc-0.2} ac 0.5 180
+rsrcp srcp x0p 17
+rsrcn srcn x0n 17
+
+* CONTROLS
+vcode0_0 code0_0 0 {vdd*(floor(code0/1)-2*floor(code0/2))}
+vcode0_1 code0_1 0 {vdd*(floor(code0/2)-2*floor(code0/4))}
+vcode0_2 code0_2 0 {vdd*(floor(code0/4)-2*floor(code0/8))}
+vcode0_3 code0_3 0 {vdd*(floor(code0/8)-2*floor(code0/16))}
+vcode0_4 code0_4 0 {vdd*(floor(code0/16)-2*floor(code0/32))}
+vsign0 sign0 0 {vdd*sign0}
+vpark0 park0 0 {vdd*park0}
+vcode1_0 code1_0 0 {vdd*(floor(code1/1)-2*floor(code1/2))}
+vcode1_1 code1_1 0 {vdd*(floor(code1/2)-2*floor(code1/4))}
+vcode1_2 code1_2 0 {vdd*(floor(code1/4)-2*floor(code1/8))}
+vcode1_3 code1_3 0 {vdd*(floor(code1/8)-2*floor(code1/16))}
+vcode1_4 code1_4 0 {vdd*(floor(code1/16)-2*floor(code1/32))}
+vsign1 sign1 0 {vdd*sign1}
+vpark1 park1 0 {vdd*park1}
+vcode2_0 code2_0 0 {vdd*(floor(code2/1)-2*floor(code2/2))}
+vcode2_1 code2_1 0 {vdd*(floor(code2/2)-2*floor(code2/4))}
+vcode2_2 code2_2 0 {vdd*(floor(code2/4)-2*floor(code2/8))}
+vcode2_3 code2_3 0 {vdd*(floor(code2/8)-2*floor(code2/16))}
+vcode2_4 code2_4 0 {vdd*(floor(code2/16)-2*floor(code2/32))}
+vsign2 sign2 0 {vdd*sign2}
+vpark2 park2 0 {vdd*park2}
+vcode3_0 code3_0 0 {vdd*(floor(code3/1)-2*floor(code3/2))}
+vcode3_1 code3_1 0 {vdd*(floor(code3/2)-2*floor(code3/4))}
+vcode3_2 code3_2 0 {vdd*(floor(code3/4)-2*floor(code3/8))}
+vcode3_3 code3_3 0 {vdd*(floor(code3/8)-2*floor(code3/16))}
+vcode3_4 code3_4 0 {vdd*(floor(code3/16)-2*floor(code3/32))}
+vsign3 sign3 0 {vdd*sign3}
+vpark3 park3 0 {vdd*park3}
+vcode4_0 code4_0 0 {vdd*(floor(code4/1)-2*floor(code4/2))}
+vcode4_1 code4_1 0 {vdd*(floor(code4/2)-2*floor(code4/4))}
+vcode4_2 code4_2 0 {vdd*(floor(code4/4)-2*floor(code4/8))}
+vcode4_3 code4_3 0 {vdd*(floor(code4/8)-2*floor(code4/16))}
+vcode4_4 code4_4 0 {vdd*(floor(code4/16)-2*floor(code4/32))}
+vsign4 sign4 0 {vdd*sign4}
+vpark4 park4 0 {vdd*park4}
+vcode5_0 code5_0 0 {vdd*(floor(code5/1)-2*floor(code5/2))}
+vcode5_1 code5_1 0 {vdd*(floor(code5/2)-2*floor(code5/4))}
+vcode5_2 code5_2 0 {vdd*(floor(code5/4)-2*floor(code5/8))}
+vcode5_3 code5_3 0 {vdd*(floor(code5/8)-2*floor(code5/16))}
+vcode5_4 code5_4 0 {vdd*(floor(code5/16)-2*floor(code5/32))}
+vsign5 sign5 0 {vdd*sign5}
+vpark5 park5 0 {vdd*park5}
+vcode6_0 code6_0 0 {vdd*(floor(code6/1)-2*floor(code6/2))}
+vcode6_1 code6_1 0 {vdd*(floor(code6/2)-2*floor(code6/4))}
+vcode6_2 code6_2 0 {vdd*(floor(code6/4)-2*floor(code6/8))}
+vcode6_3 code6_3 0 {vdd*(floor(code6/8)-2*floor(code6/16))}
+vcode6_4 code6_4 0 {vdd*(floor(code6/16)-2*floor(code6/32))}
+vsign6 sign6 0 {vdd*sign6}
+vpark6 park6 0 {vdd*park6}
+
+* DEVICE UNDER TEST
+xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
+xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vcctaps vddtaps 0 tap_dac
+xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vcctaps vddtaps 0 tap_array
+xsum sump sumn outp outn ibsum vcctaps 0 sum_buffer
+
+* SLICER INPUTS
+vvload vload 0 {vcc}
+xqload0p lc0p outp le0 0 npn13G2 Nx=2
+xqload0n lc0n outn le0 0 npn13G2 Nx=2
+rload0p vload lc0p 150
+rload0n vload lc0n 150
+iload0 le0 0 2m
+xqload1p lc1p outp le1 0 npn13G2 Nx=2
+xqload1n lc1n outn le1 0 npn13G2 Nx=2
+rload1p vload lc1p 150
+rload1n vload lc1n 150
+iload1 le1 0 2m
+xqload2p lc2p outp le2 0 npn13G2 Nx=2
+xqload2n lc2n outn le2 0 npn13G2 Nx=2
+rload2p vload lc2p 150
+rload2n vload lc2n 150
+iload2 le2 0 2m
+
+.control
+set num_threads=1
+
+* OPERATING POINT AT THE STRONGEST CODE
+op
+let vcc_strongest_ma = -1000*i(vvcctaps)
+let vdd_strongest_ma = -1000*i(vvddtaps)
+print vcc_strongest_ma vdd_strongest_ma
+let sum_cm_v = (v(sump)+v(sumn))/2 - v(vcc)
+print sum_cm_v
+
+* RESPONSE AT THE STRONGEST CODE
+ac lin 1001 1e6 10e9
+let hx = v(x0p)-v(x0n)
+let hsum = mag((v(sump)-v(sumn))/hx)
+let hout = mag((v(outp)-v(outn))/hx)
+meas ac dc_gain find hsum at=1e6
+meas ac gain_5ghz find hsum at=5e9
+meas ac sum_gain_dc find hout at=1e6
+meas ac sum_gain_5ghz find hout at=5e9
+let boost = gain_5ghz/dc_gain
+let boost_db = 20*log10(boost)
+print boost_db dc_gain gain_5ghz sum_gain_dc sum_gain_5ghz
+
+* DELAY CELLS
+let ratio1 = (v(x1p)-v(x1n))/(v(x0p)-v(x0n))
+let phase1 = -cph(ratio1)*180/pi
+let delay1 = deriv(phase1)/360*1e12
+let loss1 = -db(ratio1)
+meas ac cell1_delay_ps find delay1 at=5e9
+meas ac cell1_phase_deg find phase1 at=5e9
+meas ac cell1_loss_db find loss1 at=5e9
+let ratio2 = (v(x2p)-v(x2n))/(v(x1p)-v(x1n))
+let phase2 = -cph(ratio2)*180/pi
+let delay2 = deriv(phase2)/360*1e12
+let loss2 = -db(ratio2)
+meas ac cell2_delay_ps find delay2 at=5e9
+meas ac cell2_phase_deg find phase2 at=5e9
+meas ac cell2_loss_db find loss2 at=5e9
+let ratio3 = (v(x3p)-v(x3n))/(v(x2p)-v(x2n))
+let phase3 = -cph(ratio3)*180/pi
+let delay3 = deriv(phase3)/360*1e12
+let loss3 = -db(ratio3)
+meas ac cell3_delay_ps find delay3 at=5e9
+meas ac cell3_phase_deg find phase3 at=5e9
+meas ac cell3_loss_db find loss3 at=5e9
+let ratio4 = (v(x4p)-v(x4n))/(v(x3p)-v(x3n))
+let phase4 = -cph(ratio4)*180/pi
+let delay4 = deriv(phase4)/360*1e12
+let loss4 = -db(ratio4)
+meas ac cell4_delay_ps find delay4 at=5e9
+meas ac cell4_phase_deg find phase4 at=5e9
+meas ac cell4_loss_db find loss4 at=5e9
+let ratio5 = (v(x5p)-v(x5n))/(v(x4p)-v(x4n))
+let phase5 = -cph(ratio5)*180/pi
+let delay5 = deriv(phase5)/360*1e12
+let loss5 = -db(ratio5)
+meas ac cell5_delay_ps find delay5 at=5e9
+meas ac cell5_phase_deg find phase5 at=5e9
+meas ac cell5_loss_db find loss5 at=5e9
+let ratio6 = (v(x6p)-v(x6n))/(v(x5p)-v(x5n))
+let phase6 = -cph(ratio6)*180/pi
+let delay6 = deriv(phase6)/360*1e12
+let loss6 = -db(ratio6)
+meas ac cell6_delay_ps find delay6 at=5e9
+meas ac cell6_phase_deg find phase6 at=5e9
+meas ac cell6_loss_db find loss6 at=5e9
+
+* TAPS ONE AT A TIME, CODE 31
+alterparam park0=0
+alterparam park1=1
+alterparam park2=1
+alterparam park3=1
+alterparam park4=1
+alterparam park5=1
+alterparam park6=1
+alterparam code0=31
+alterparam sign0=0
+reset
+ac lin 1001 1e6 10e9
+let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let lag = -cph(tap)/(2*pi*frequency)*1e12
+meas ac tap0_delay_ps find lag at=5e9
+let tapmag = mag(tap)
+meas ac tap0_gain_dc find tapmag at=1e6
+meas ac tap0_gain_5ghz find tapmag at=5e9
+let tapreal = real(tap)
+meas ac tap0_dc_real find tapreal at=1e6
+alterparam park0=1
+alterparam park1=0
+alterparam park2=1
+alterparam park3=1
+alterparam park4=1
+alterparam park5=1
+alterparam park6=1
+alterparam code1=31
+alterparam sign1=0
+reset
+ac lin 1001 1e6 10e9
+let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let lag = -cph(tap)/(2*pi*frequency)*1e12
+meas ac tap1_delay_ps find lag at=5e9
+let tapmag = mag(tap)
+meas ac tap1_gain_dc find tapmag at=1e6
+meas ac tap1_gain_5ghz find tapmag at=5e9
+let tapreal = real(tap)
+meas ac tap1_dc_real find tapreal at=1e6
+alterparam park0=1
+alterparam park1=1
+alterparam park2=0
+alterparam park3=1
+alterparam park4=1
+alterparam park5=1
+alterparam park6=1
+alterparam code2=31
+alterparam sign2=0
+reset
+ac lin 1001 1e6 10e9
+let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let lag = -cph(tap)/(2*pi*frequency)*1e12
+meas ac tap2_delay_ps find lag at=5e9
+let tapmag = mag(tap)
+meas ac tap2_gain_dc find tapmag at=1e6
+meas ac tap2_gain_5ghz find tapmag at=5e9
+let tapreal = real(tap)
+meas ac tap2_dc_real find tapreal at=1e6
+alterparam park0=1
+alterparam park1=1
+alterparam park2=1
+alterparam park3=0
+alterparam park4=1
+alterparam park5=1
+alterparam park6=1
+alterparam code3=31
+alterparam sign3=0
+reset
+ac lin 1001 1e6 10e9
+let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let lag = -cph(tap)/(2*pi*frequency)*1e12
+meas ac tap3_delay_ps find lag at=5e9
+let tapmag = mag(tap)
+meas ac tap3_gain_dc find tapmag at=1e6
+meas ac tap3_gain_5ghz find tapmag at=5e9
+let tapreal = real(tap)
+meas ac tap3_dc_real find tapreal at=1e6
+alterparam park0=1
+alterparam park1=1
+alterparam park2=1
+alterparam park3=1
+alterparam park4=0
+alterparam park5=1
+alterparam park6=1
+alterparam code4=31
+alterparam sign4=0
+reset
+ac lin 1001 1e6 10e9
+let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let lag = -cph(tap)/(2*pi*frequency)*1e12
+meas ac tap4_delay_ps find lag at=5e9
+let tapmag = mag(tap)
+meas ac tap4_gain_dc find tapmag at=1e6
+meas ac tap4_gain_5ghz find tapmag at=5e9
+let tapreal = real(tap)
+meas ac tap4_dc_real find tapreal at=1e6
+alterparam park0=1
+alterparam park1=1
+alterparam park2=1
+alterparam park3=1
+alterparam park4=1
+alterparam park5=0
+alterparam park6=1
+alterparam code5=31
+alterparam sign5=0
+reset
+ac lin 1001 1e6 10e9
+let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let lag = -cph(tap)/(2*pi*frequency)*1e12
+meas ac tap5_delay_ps find lag at=5e9
+let tapmag = mag(tap)
+meas ac tap5_gain_dc find tapmag at=1e6
+meas ac tap5_gain_5ghz find tapmag at=5e9
+let tapreal = real(tap)
+meas ac tap5_dc_real find tapreal at=1e6
+alterparam park0=1
+alterparam park1=1
+alterparam park2=1
+alterparam park3=1
+alterparam park4=1
+alterparam park5=1
+alterparam park6=0
+alterparam code6=31
+alterparam sign6=0
+reset
+ac lin 1001 1e6 10e9
+let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let lag = -cph(tap)/(2*pi*frequency)*1e12
+meas ac tap6_delay_ps find lag at=5e9
+let tapmag = mag(tap)
+meas ac tap6_gain_dc find tapmag at=1e6
+meas ac tap6_gain_5ghz find tapmag at=5e9
+let tapreal = real(tap)
+meas ac tap6_dc_real find tapreal at=1e6
+
+* FULL SCALE
+alterparam park0=0
+alterparam code0=31
+alterparam park1=0
+alterparam code1=31
+alterparam park2=0
+alterparam code2=31
+alterparam park3=0
+alterparam code3=31
+alterparam park4=0
+alterparam code4=31
+alterparam park5=0
+alterparam code5=31
+alterparam park6=0
+alterparam code6=31
+reset
+op
+let vcc_full_scale_ma = -1000*i(vvcctaps)
+let vdd_full_scale_ma = -1000*i(vvddtaps)
+let sum_cm_full_scale_v = (v(sump)+v(sumn))/2 - v(vcc)
+print vcc_full_scale_ma vdd_full_scale_ma sum_cm_full_scale_v
+.endc
+.end

@@ -1,0 +1,610 @@
+tap_slices: every slice of every tap alone, x0 to the summing node
+
+.param vcc=2.5
+.include ../circuits/delay_cell.spice
+.include ../circuits/delay_line.spice
+.include ../circuits/tap_array.spice
+.include ../circuits/tap_dac.spice
+.include ../circuits/sum_buffer.spice
+
+* CODES
+.param code0=0 sign0=0 park0=1
+.param code1=0 sign1=0 park1=1
+.param code2=0 sign2=0 park2=1
+.param code3=0 sign3=0 park3=1
+.param code4=0 sign4=0 park4=1
+.param code5=0 sign5=0 park5=1
+.param code6=0 sign6=0 park6=1
+
+* SUPPLIES AND BIAS
+* The array, tap_dac and sum_buffer run from their own sources so that their current can be read.
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vvcctaps vcctaps 0 {vcc}
+vvddtaps vddtaps 0 {vdd}
+vfull full 0 {vdd}
+iib1 vdd ib1 100u
+iib2 vdd ib2 100u
+iib3 vdd ib3 100u
+iib4 vdd ib4 100u
+iib5 vdd ib5 100u
+iib6 vdd ib6 100u
+iibdac vddtaps ibdac 100u
+iibsum vddtaps ibsum 100u
+
+* SOURCE
+* 17 ohm a side stands for the termination tap, CM at collector level
+vsrcp srcp 0 dc {vcc-0.2} ac 0.5
+vsrcn srcn 0 dc {vcc-0.2} ac 0.5 180
+rsrcp srcp x0p 17
+rsrcn srcn x0n 17
+
+* CONTROLS
+vcode0_0 code0_0 0 {vdd*(floor(code0/1)-2*floor(code0/2))}
+vcode0_1 code0_1 0 {vdd*(floor(code0/2)-2*floor(code0/4))}
+vcode0_2 code0_2 0 {vdd*(floor(code0/4)-2*floor(code0/8))}
+vcode0_3 code0_3 0 {vdd*(floor(code0/8)-2*floor(code0/16))}
+vcode0_4 code0_4 0 {vdd*(floor(code0/16)-2*floor(code0/32))}
+vsign0 sign0 0 {vdd*sign0}
+vpark0 park0 0 {vdd*park0}
+vcode1_0 code1_0 0 {vdd*(floor(code1/1)-2*floor(code1/2))}
+vcode1_1 code1_1 0 {vdd*(floor(code1/2)-2*floor(code1/4))}
+vcode1_2 code1_2 0 {vdd*(floor(code1/4)-2*floor(code1/8))}
+vcode1_3 code1_3 0 {vdd*(floor(code1/8)-2*floor(code1/16))}
+vcode1_4 code1_4 0 {vdd*(floor(code1/16)-2*floor(code1/32))}
+vsign1 sign1 0 {vdd*sign1}
+vpark1 park1 0 {vdd*park1}
+vcode2_0 code2_0 0 {vdd*(floor(code2/1)-2*floor(code2/2))}
+vcode2_1 code2_1 0 {vdd*(floor(code2/2)-2*floor(code2/4))}
+vcode2_2 code2_2 0 {vdd*(floor(code2/4)-2*floor(code2/8))}
+vcode2_3 code2_3 0 {vdd*(floor(code2/8)-2*floor(code2/16))}
+vcode2_4 code2_4 0 {vdd*(floor(code2/16)-2*floor(code2/32))}
+vsign2 sign2 0 {vdd*sign2}
+vpark2 park2 0 {vdd*park2}
+vcode3_0 code3_0 0 {vdd*(floor(code3/1)-2*floor(code3/2))}
+vcode3_1 code3_1 0 {vdd*(floor(code3/2)-2*floor(code3/4))}
+vcode3_2 code3_2 0 {vdd*(floor(code3/4)-2*floor(code3/8))}
+vcode3_3 code3_3 0 {vdd*(floor(code3/8)-2*floor(code3/16))}
+vcode3_4 code3_4 0 {vdd*(floor(code3/16)-2*floor(code3/32))}
+vsign3 sign3 0 {vdd*sign3}
+vpark3 park3 0 {vdd*park3}
+vcode4_0 code4_0 0 {vdd*(floor(code4/1)-2*floor(code4/2))}
+vcode4_1 code4_1 0 {vdd*(floor(code4/2)-2*floor(code4/4))}
+vcode4_2 code4_2 0 {vdd*(floor(code4/4)-2*floor(code4/8))}
+vcode4_3 code4_3 0 {vdd*(floor(code4/8)-2*floor(code4/16))}
+vcode4_4 code4_4 0 {vdd*(floor(code4/16)-2*floor(code4/32))}
+vsign4 sign4 0 {vdd*sign4}
+vpark4 park4 0 {vdd*park4}
+vcode5_0 code5_0 0 {vdd*(floor(code5/1)-2*floor(code5/2))}
+vcode5_1 code5_1 0 {vdd*(floor(code5/2)-2*floor(code5/4))}
+vcode5_2 code5_2 0 {vdd*(floor(code5/4)-2*floor(code5/8))}
+vcode5_3 code5_3 0 {vdd*(floor(code5/8)-2*floor(code5/16))}
+vcode5_4 code5_4 0 {vdd*(floor(code5/16)-2*floor(code5/32))}
+vsign5 sign5 0 {vdd*sign5}
+vpark5 park5 0 {vdd*park5}
+vcode6_0 code6_0 0 {vdd*(floor(code6/1)-2*floor(code6/2))}
+vcode6_1 code6_1 0 {vdd*(floor(code6/2)-2*floor(code6/4))}
+vcode6_2 code6_2 0 {vdd*(floor(code6/4)-2*floor(code6/8))}
+vcode6_3 code6_3 0 {vdd*(floor(code6/8)-2*floor(code6/16))}
+vcode6_4 code6_4 0 {vdd*(floor(code6/16)-2*floor(code6/32))}
+vsign6 sign6 0 {vdd*sign6}
+vpark6 park6 0 {vdd*park6}
+
+* DEVICE UNDER TEST
+xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
+xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vcctaps vddtaps 0 tap_dac
+xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vcctaps vddtaps 0 tap_array
+xsum sump sumn outp outn ibsum vcctaps 0 sum_buffer
+
+* SLICER INPUTS
+vvload vload 0 {vcc}
+xqload0p lc0p outp le0 0 npn13G2 Nx=2
+xqload0n lc0n outn le0 0 npn13G2 Nx=2
+rload0p vload lc0p 150
+rload0n vload lc0n 150
+iload0 le0 0 2m
+xqload1p lc1p outp le1 0 npn13G2 Nx=2
+xqload1n lc1n outn le1 0 npn13G2 Nx=2
+rload1p vload lc1p 150
+rload1n vload lc1n 150
+iload1 le1 0 2m
+xqload2p lc2p outp le2 0 npn13G2 Nx=2
+xqload2n lc2n outn le2 0 npn13G2 Nx=2
+rload2p vload lc2p 150
+rload2n vload lc2n 150
+iload2 le2 0 2m
+
+.control
+set num_threads=1
+alterparam park0=0
+alterparam park1=1
+alterparam park2=1
+alterparam park3=1
+alterparam park4=1
+alterparam park5=1
+alterparam park6=1
+alterparam sign0=0
+alterparam code0=0
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap0_zero_dc_re = real(resp[0])
+let tap0_zero_dc_im = imag(resp[0])
+let tap0_zero_f5_re = real(resp[2])
+let tap0_zero_f5_im = imag(resp[2])
+print tap0_zero_dc_re tap0_zero_dc_im tap0_zero_f5_re tap0_zero_f5_im
+alterparam code0=1
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap0_bit0_dc_re = real(resp[0])
+let tap0_bit0_dc_im = imag(resp[0])
+let tap0_bit0_f5_re = real(resp[2])
+let tap0_bit0_f5_im = imag(resp[2])
+print tap0_bit0_dc_re tap0_bit0_dc_im tap0_bit0_f5_re tap0_bit0_f5_im
+alterparam code0=2
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap0_bit1_dc_re = real(resp[0])
+let tap0_bit1_dc_im = imag(resp[0])
+let tap0_bit1_f5_re = real(resp[2])
+let tap0_bit1_f5_im = imag(resp[2])
+print tap0_bit1_dc_re tap0_bit1_dc_im tap0_bit1_f5_re tap0_bit1_f5_im
+alterparam code0=4
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap0_bit2_dc_re = real(resp[0])
+let tap0_bit2_dc_im = imag(resp[0])
+let tap0_bit2_f5_re = real(resp[2])
+let tap0_bit2_f5_im = imag(resp[2])
+print tap0_bit2_dc_re tap0_bit2_dc_im tap0_bit2_f5_re tap0_bit2_f5_im
+alterparam code0=8
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap0_bit3_dc_re = real(resp[0])
+let tap0_bit3_dc_im = imag(resp[0])
+let tap0_bit3_f5_re = real(resp[2])
+let tap0_bit3_f5_im = imag(resp[2])
+print tap0_bit3_dc_re tap0_bit3_dc_im tap0_bit3_f5_re tap0_bit3_f5_im
+alterparam code0=16
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap0_bit4_dc_re = real(resp[0])
+let tap0_bit4_dc_im = imag(resp[0])
+let tap0_bit4_f5_re = real(resp[2])
+let tap0_bit4_f5_im = imag(resp[2])
+print tap0_bit4_dc_re tap0_bit4_dc_im tap0_bit4_f5_re tap0_bit4_f5_im
+alterparam code0=31
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap0_full_dc_re = real(resp[0])
+let tap0_full_f5_re = real(resp[2])
+let tap0_full_f5_im = imag(resp[2])
+print tap0_full_dc_re tap0_full_f5_re tap0_full_f5_im
+alterparam park0=1
+alterparam park1=0
+alterparam park2=1
+alterparam park3=1
+alterparam park4=1
+alterparam park5=1
+alterparam park6=1
+alterparam sign1=0
+alterparam code1=0
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap1_zero_dc_re = real(resp[0])
+let tap1_zero_dc_im = imag(resp[0])
+let tap1_zero_f5_re = real(resp[2])
+let tap1_zero_f5_im = imag(resp[2])
+print tap1_zero_dc_re tap1_zero_dc_im tap1_zero_f5_re tap1_zero_f5_im
+alterparam code1=1
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap1_bit0_dc_re = real(resp[0])
+let tap1_bit0_dc_im = imag(resp[0])
+let tap1_bit0_f5_re = real(resp[2])
+let tap1_bit0_f5_im = imag(resp[2])
+print tap1_bit0_dc_re tap1_bit0_dc_im tap1_bit0_f5_re tap1_bit0_f5_im
+alterparam code1=2
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap1_bit1_dc_re = real(resp[0])
+let tap1_bit1_dc_im = imag(resp[0])
+let tap1_bit1_f5_re = real(resp[2])
+let tap1_bit1_f5_im = imag(resp[2])
+print tap1_bit1_dc_re tap1_bit1_dc_im tap1_bit1_f5_re tap1_bit1_f5_im
+alterparam code1=4
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap1_bit2_dc_re = real(resp[0])
+let tap1_bit2_dc_im = imag(resp[0])
+let tap1_bit2_f5_re = real(resp[2])
+let tap1_bit2_f5_im = imag(resp[2])
+print tap1_bit2_dc_re tap1_bit2_dc_im tap1_bit2_f5_re tap1_bit2_f5_im
+alterparam code1=8
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap1_bit3_dc_re = real(resp[0])
+let tap1_bit3_dc_im = imag(resp[0])
+let tap1_bit3_f5_re = real(resp[2])
+let tap1_bit3_f5_im = imag(resp[2])
+print tap1_bit3_dc_re tap1_bit3_dc_im tap1_bit3_f5_re tap1_bit3_f5_im
+alterparam code1=16
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap1_bit4_dc_re = real(resp[0])
+let tap1_bit4_dc_im = imag(resp[0])
+let tap1_bit4_f5_re = real(resp[2])
+let tap1_bit4_f5_im = imag(resp[2])
+print tap1_bit4_dc_re tap1_bit4_dc_im tap1_bit4_f5_re tap1_bit4_f5_im
+alterparam code1=31
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap1_full_dc_re = real(resp[0])
+let tap1_full_f5_re = real(resp[2])
+let tap1_full_f5_im = imag(resp[2])
+print tap1_full_dc_re tap1_full_f5_re tap1_full_f5_im
+alterparam park0=1
+alterparam park1=1
+alterparam park2=0
+alterparam park3=1
+alterparam park4=1
+alterparam park5=1
+alterparam park6=1
+alterparam sign2=0
+alterparam code2=0
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap2_zero_dc_re = real(resp[0])
+let tap2_zero_dc_im = imag(resp[0])
+let tap2_zero_f5_re = real(resp[2])
+let tap2_zero_f5_im = imag(resp[2])
+print tap2_zero_dc_re tap2_zero_dc_im tap2_zero_f5_re tap2_zero_f5_im
+alterparam code2=1
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap2_bit0_dc_re = real(resp[0])
+let tap2_bit0_dc_im = imag(resp[0])
+let tap2_bit0_f5_re = real(resp[2])
+let tap2_bit0_f5_im = imag(resp[2])
+print tap2_bit0_dc_re tap2_bit0_dc_im tap2_bit0_f5_re tap2_bit0_f5_im
+alterparam code2=2
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap2_bit1_dc_re = real(resp[0])
+let tap2_bit1_dc_im = imag(resp[0])
+let tap2_bit1_f5_re = real(resp[2])
+let tap2_bit1_f5_im = imag(resp[2])
+print tap2_bit1_dc_re tap2_bit1_dc_im tap2_bit1_f5_re tap2_bit1_f5_im
+alterparam code2=4
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap2_bit2_dc_re = real(resp[0])
+let tap2_bit2_dc_im = imag(resp[0])
+let tap2_bit2_f5_re = real(resp[2])
+let tap2_bit2_f5_im = imag(resp[2])
+print tap2_bit2_dc_re tap2_bit2_dc_im tap2_bit2_f5_re tap2_bit2_f5_im
+alterparam code2=8
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap2_bit3_dc_re = real(resp[0])
+let tap2_bit3_dc_im = imag(resp[0])
+let tap2_bit3_f5_re = real(resp[2])
+let tap2_bit3_f5_im = imag(resp[2])
+print tap2_bit3_dc_re tap2_bit3_dc_im tap2_bit3_f5_re tap2_bit3_f5_im
+alterparam code2=16
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap2_bit4_dc_re = real(resp[0])
+let tap2_bit4_dc_im = imag(resp[0])
+let tap2_bit4_f5_re = real(resp[2])
+let tap2_bit4_f5_im = imag(resp[2])
+print tap2_bit4_dc_re tap2_bit4_dc_im tap2_bit4_f5_re tap2_bit4_f5_im
+alterparam code2=31
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap2_full_dc_re = real(resp[0])
+let tap2_full_f5_re = real(resp[2])
+let tap2_full_f5_im = imag(resp[2])
+print tap2_full_dc_re tap2_full_f5_re tap2_full_f5_im
+alterparam park0=1
+alterparam park1=1
+alterparam park2=1
+alterparam park3=0
+alterparam park4=1
+alterparam park5=1
+alterparam park6=1
+alterparam sign3=0
+alterparam code3=0
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap3_zero_dc_re = real(resp[0])
+let tap3_zero_dc_im = imag(resp[0])
+let tap3_zero_f5_re = real(resp[2])
+let tap3_zero_f5_im = imag(resp[2])
+print tap3_zero_dc_re tap3_zero_dc_im tap3_zero_f5_re tap3_zero_f5_im
+alterparam code3=1
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap3_bit0_dc_re = real(resp[0])
+let tap3_bit0_dc_im = imag(resp[0])
+let tap3_bit0_f5_re = real(resp[2])
+let tap3_bit0_f5_im = imag(resp[2])
+print tap3_bit0_dc_re tap3_bit0_dc_im tap3_bit0_f5_re tap3_bit0_f5_im
+alterparam code3=2
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap3_bit1_dc_re = real(resp[0])
+let tap3_bit1_dc_im = imag(resp[0])
+let tap3_bit1_f5_re = real(resp[2])
+let tap3_bit1_f5_im = imag(resp[2])
+print tap3_bit1_dc_re tap3_bit1_dc_im tap3_bit1_f5_re tap3_bit1_f5_im
+alterparam code3=4
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap3_bit2_dc_re = real(resp[0])
+let tap3_bit2_dc_im = imag(resp[0])
+let tap3_bit2_f5_re = real(resp[2])
+let tap3_bit2_f5_im = imag(resp[2])
+print tap3_bit2_dc_re tap3_bit2_dc_im tap3_bit2_f5_re tap3_bit2_f5_im
+alterparam code3=8
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap3_bit3_dc_re = real(resp[0])
+let tap3_bit3_dc_im = imag(resp[0])
+let tap3_bit3_f5_re = real(resp[2])
+let tap3_bit3_f5_im = imag(resp[2])
+print tap3_bit3_dc_re tap3_bit3_dc_im tap3_bit3_f5_re tap3_bit3_f5_im
+alterparam code3=16
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap3_bit4_dc_re = real(resp[0])
+let tap3_bit4_dc_im = imag(resp[0])
+let tap3_bit4_f5_re = real(resp[2])
+let tap3_bit4_f5_im = imag(resp[2])
+print tap3_bit4_dc_re tap3_bit4_dc_im tap3_bit4_f5_re tap3_bit4_f5_im
+alterparam code3=31
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap3_full_dc_re = real(resp[0])
+let tap3_full_f5_re = real(resp[2])
+let tap3_full_f5_im = imag(resp[2])
+print tap3_full_dc_re tap3_full_f5_re tap3_full_f5_im
+alterparam park0=1
+alterparam park1=1
+alterparam park2=1
+alterparam park3=1
+alterparam park4=0
+alterparam park5=1
+alterparam park6=1
+alterparam sign4=0
+alterparam code4=0
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap4_zero_dc_re = real(resp[0])
+let tap4_zero_dc_im = imag(resp[0])
+let tap4_zero_f5_re = real(resp[2])
+let tap4_zero_f5_im = imag(resp[2])
+print tap4_zero_dc_re tap4_zero_dc_im tap4_zero_f5_re tap4_zero_f5_im
+alterparam code4=1
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap4_bit0_dc_re = real(resp[0])
+let tap4_bit0_dc_im = imag(resp[0])
+let tap4_bit0_f5_re = real(resp[2])
+let tap4_bit0_f5_im = imag(resp[2])
+print tap4_bit0_dc_re tap4_bit0_dc_im tap4_bit0_f5_re tap4_bit0_f5_im
+alterparam code4=2
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap4_bit1_dc_re = real(resp[0])
+let tap4_bit1_dc_im = imag(resp[0])
+let tap4_bit1_f5_re = real(resp[2])
+let tap4_bit1_f5_im = imag(resp[2])
+print tap4_bit1_dc_re tap4_bit1_dc_im tap4_bit1_f5_re tap4_bit1_f5_im
+alterparam code4=4
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap4_bit2_dc_re = real(resp[0])
+let tap4_bit2_dc_im = imag(resp[0])
+let tap4_bit2_f5_re = real(resp[2])
+let tap4_bit2_f5_im = imag(resp[2])
+print tap4_bit2_dc_re tap4_bit2_dc_im tap4_bit2_f5_re tap4_bit2_f5_im
+alterparam code4=8
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap4_bit3_dc_re = real(resp[0])
+let tap4_bit3_dc_im = imag(resp[0])
+let tap4_bit3_f5_re = real(resp[2])
+let tap4_bit3_f5_im = imag(resp[2])
+print tap4_bit3_dc_re tap4_bit3_dc_im tap4_bit3_f5_re tap4_bit3_f5_im
+alterparam code4=16
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap4_bit4_dc_re = real(resp[0])
+let tap4_bit4_dc_im = imag(resp[0])
+let tap4_bit4_f5_re = real(resp[2])
+let tap4_bit4_f5_im = imag(resp[2])
+print tap4_bit4_dc_re tap4_bit4_dc_im tap4_bit4_f5_re tap4_bit4_f5_im
+alterparam code4=31
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap4_full_dc_re = real(resp[0])
+let tap4_full_f5_re = real(resp[2])
+let tap4_full_f5_im = imag(resp[2])
+print tap4_full_dc_re tap4_full_f5_re tap4_full_f5_im
+alterparam park0=1
+alterparam park1=1
+alterparam park2=1
+alterparam park3=1
+alterparam park4=1
+alterparam park5=0
+alterparam park6=1
+alterparam sign5=0
+alterparam code5=0
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap5_zero_dc_re = real(resp[0])
+let tap5_zero_dc_im = imag(resp[0])
+let tap5_zero_f5_re = real(resp[2])
+let tap5_zero_f5_im = imag(resp[2])
+print tap5_zero_dc_re tap5_zero_dc_im tap5_zero_f5_re tap5_zero_f5_im
+alterparam code5=1
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap5_bit0_dc_re = real(resp[0])
+let tap5_bit0_dc_im = imag(resp[0])
+let tap5_bit0_f5_re = real(resp[2])
+let tap5_bit0_f5_im = imag(resp[2])
+print tap5_bit0_dc_re tap5_bit0_dc_im tap5_bit0_f5_re tap5_bit0_f5_im
+alterparam code5=2
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap5_bit1_dc_re = real(resp[0])
+let tap5_bit1_dc_im = imag(resp[0])
+let tap5_bit1_f5_re = real(resp[2])
+let tap5_bit1_f5_im = imag(resp[2])
+print tap5_bit1_dc_re tap5_bit1_dc_im tap5_bit1_f5_re tap5_bit1_f5_im
+alterparam code5=4
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap5_bit2_dc_re = real(resp[0])
+let tap5_bit2_dc_im = imag(resp[0])
+let tap5_bit2_f5_re = real(resp[2])
+let tap5_bit2_f5_im = imag(resp[2])
+print tap5_bit2_dc_re tap5_bit2_dc_im tap5_bit2_f5_re tap5_bit2_f5_im
+alterparam code5=8
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap5_bit3_dc_re = real(resp[0])
+let tap5_bit3_dc_im = imag(resp[0])
+let tap5_bit3_f5_re = real(resp[2])
+let tap5_bit3_f5_im = imag(resp[2])
+print tap5_bit3_dc_re tap5_bit3_dc_im tap5_bit3_f5_re tap5_bit3_f5_im
+alterparam code5=16
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap5_bit4_dc_re = real(resp[0])
+let tap5_bit4_dc_im = imag(resp[0])
+let tap5_bit4_f5_re = real(resp[2])
+let tap5_bit4_f5_im = imag(resp[2])
+print tap5_bit4_dc_re tap5_bit4_dc_im tap5_bit4_f5_re tap5_bit4_f5_im
+alterparam code5=31
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap5_full_dc_re = real(resp[0])
+let tap5_full_f5_re = real(resp[2])
+let tap5_full_f5_im = imag(resp[2])
+print tap5_full_dc_re tap5_full_f5_re tap5_full_f5_im
+alterparam park0=1
+alterparam park1=1
+alterparam park2=1
+alterparam park3=1
+alterparam park4=1
+alterparam park5=1
+alterparam park6=0
+alterparam sign6=0
+alterparam code6=0
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap6_zero_dc_re = real(resp[0])
+let tap6_zero_dc_im = imag(resp[0])
+let tap6_zero_f5_re = real(resp[2])
+let tap6_zero_f5_im = imag(resp[2])
+print tap6_zero_dc_re tap6_zero_dc_im tap6_zero_f5_re tap6_zero_f5_im
+alterparam code6=1
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap6_bit0_dc_re = real(resp[0])
+let tap6_bit0_dc_im = imag(resp[0])
+let tap6_bit0_f5_re = real(resp[2])
+let tap6_bit0_f5_im = imag(resp[2])
+print tap6_bit0_dc_re tap6_bit0_dc_im tap6_bit0_f5_re tap6_bit0_f5_im
+alterparam code6=2
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap6_bit1_dc_re = real(resp[0])
+let tap6_bit1_dc_im = imag(resp[0])
+let tap6_bit1_f5_re = real(resp[2])
+let tap6_bit1_f5_im = imag(resp[2])
+print tap6_bit1_dc_re tap6_bit1_dc_im tap6_bit1_f5_re tap6_bit1_f5_im
+alterparam code6=4
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap6_bit2_dc_re = real(resp[0])
+let tap6_bit2_dc_im = imag(resp[0])
+let tap6_bit2_f5_re = real(resp[2])
+let tap6_bit2_f5_im = imag(resp[2])
+print tap6_bit2_dc_re tap6_bit2_dc_im tap6_bit2_f5_re tap6_bit2_f5_im
+alterparam code6=8
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap6_bit3_dc_re = real(resp[0])
+let tap6_bit3_dc_im = imag(resp[0])
+let tap6_bit3_f5_re = real(resp[2])
+let tap6_bit3_f5_im = imag(resp[2])
+print tap6_bit3_dc_re tap6_bit3_dc_im tap6_bit3_f5_re tap6_bit3_f5_im
+alterparam code6=16
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap6_bit4_dc_re = real(resp[0])
+let tap6_bit4_dc_im = imag(resp[0])
+let tap6_bit4_f5_re = real(resp[2])
+let tap6_bit4_f5_im = imag(resp[2])
+print tap6_bit4_dc_re tap6_bit4_dc_im tap6_bit4_f5_re tap6_bit4_f5_im
+alterparam code6=31
+reset
+ac lin 3 1e6 5e9
+let resp = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
+let tap6_full_dc_re = real(resp[0])
+let tap6_full_f5_re = real(resp[2])
+let tap6_full_f5_im = imag(resp[2])
+print tap6_full_dc_re tap6_full_f5_re tap6_full_f5_im
+.endc
+.end

@@ -1,0 +1,41 @@
+.subckt cmos_divider clk load clk312 vdd gnd
+
+* FALLING-EDGE CLOCK
+* The counter runs on the falling clk edge so that load rises between shift-register changes.
+xmnc1 ckf clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; drives eight clock gates
+xmpc1 ckf clk vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; twice the NMOS for equal edges
+
+* JOHNSON COUNTER
+* A bench sets the start state with .ic on the storage nodes na and nb (both vdd for a = b = 0).
+* Any other start is a valid state and only rotates the groups by whole bits.
+xmp1a m1a nb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; series pair, twice the NMOS
+xmp2a xa ckf m1a vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; series pair, twice the NMOS
+xmn1a xa nb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum, input load
+xmp3a ya ckf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; precharge within half a clock
+xmn2a ya xa m2a gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; fast evaluate, outruns the output glitch
+xmn3a m2a ckf gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; fast evaluate, outruns the output glitch
+xmp4a na ya vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; output pull-up
+xmn4a na ckf m3a gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak, keeps the output glitch short
+xmn5a m3a ya gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak, keeps the output glitch short
+xmnqa a na gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; drives the strobe driver
+xmpqa a na vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; twice the NMOS for equal edges
+xmp1b m1b a vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; series pair, twice the NMOS
+xmp2b xb ckf m1b vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; series pair, twice the NMOS
+xmn1b xb a gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum, input load
+xmp3b yb ckf vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; precharge within half a clock
+xmn2b yb xb m2b gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; fast evaluate, outruns the output glitch
+xmn3b m2b ckf gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; fast evaluate, outruns the output glitch
+xmp4b nb yb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; output pull-up
+xmn4b nb ckf m3b gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak, keeps the output glitch short
+xmn5b m3b yb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak, keeps the output glitch short
+xmnqb b nb gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; minimum, unloaded
+xmpqb b nb vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; twice the NMOS for equal edges
+
+* OUTPUT BUFFERS
+xmnl1 load a gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; nine strobe inputs and about 100 fF of wire
+xmpl1 load a vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; twice the NMOS for equal edges
+xmnk1 kb a gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u ; fan-out of four into the clock driver
+xmpk1 kb a vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; twice the NMOS for equal edges
+xmnk2 clk312 kb gnd gnd sg13_lv_nmos w=4u l=0.13u ng=1 as=1.2p ad=1.2p ps=8.6u pd=8.6u ; logic clock root and wire
+xmpk2 clk312 kb vdd vdd sg13_lv_pmos w=8u l=0.13u ng=1 as=2.4p ad=2.4p ps=16.6u pd=16.6u ; twice the NMOS for equal edges
+.ends cmos_divider

@@ -1,0 +1,126 @@
+.subckt tap_dac_tap code0 code1 code2 code3 code4 sign park pgate vtrickle sgn tb0 tb1 tb2 tb3 tb4 vcc vdd gnd
+
+* TAP REFERENCE
+xmref vb pgate vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6 as=2.61p ad=2.61p ps=109u pd=109u ; 129 uA, 1.35 x master for its lower Vsd
+xqref vb vb eref gnd npn13G2 Nx=4                   ; 4 units of 32 uA
+xrref eref gnd gnd rppd w=2u l=2.712u b=0           ; 50 mV degeneration
+
+* PARK
+xmparkp npark park vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; minimum, static
+xmparkn npark park gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum, static
+* A parked tap keeps a trickle of 0.3 uA a unit in its tails. The slice emitters would otherwise float
+* up to x less two leakage Vbe, and a tail would hold 2 V at 2.625 V and 105 C.
+xmlowa low npark gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; off level of the tail bases
+xmlowb low park vtrickle gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; passes base current only
+
+* SLICE SWITCHES
+xmna0p nen0 code0 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; NAND of code and not park
+xmnb0p nen0 npark vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as xmna0p
+xmna0n nen0 code0 ns0 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as xmna0p
+xmnb0n ns0 npark gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as xmna0p
+xmtb0p tb0 nen0 vb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; passes the tail bias, Vsg 0.8 V
+xmtb0n tb0 nen0 low gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; pulls the tail base off
+xmna1p nen1 code1 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmnb1p nen1 npark vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmna1n nen1 code1 ns1 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmnb1n ns1 npark gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmtb1p tb1 nen1 vb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as bit 0
+xmtb1n tb1 nen1 low gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmna2p nen2 code2 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmnb2p nen2 npark vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmna2n nen2 code2 ns2 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmnb2n ns2 npark gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmtb2p tb2 nen2 vb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as bit 0
+xmtb2n tb2 nen2 low gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmna3p nen3 code3 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmnb3p nen3 npark vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmna3n nen3 code3 ns3 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmnb3n ns3 npark gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmtb3p tb3 nen3 vb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as bit 0
+xmtb3n tb3 nen3 low gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmna4p nen4 code4 vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmnb4p nen4 npark vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmna4n nen4 code4 ns4 gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmnb4n ns4 npark gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+xmtb4p tb4 nen4 vb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as bit 0
+xmtb4n tb4 nen4 low gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as bit 0
+
+* SIGN LEVEL
+* Parked, both dividers go high and the pair balances, so sgn sits at sref and the quad passes nothing.
+xmsgn0p nsign sign vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; minimum, static
+xmsgn0n nsign sign gnd gnd sg13_lv_nmos w=0.3u l=0.13u ng=1 as=0.087p ad=0.087p ps=1.18u pd=1.18u ; minimum, static
+xmsgn1p da0 sign vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; NAND, drives a 200 kohm divider
+xmsgn1q da0 npark vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as xmsgn1p
+xmsgn1n da0 sign das gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as xmsgn1p
+xmsgn1m das npark gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as xmsgn1p
+xmsgn2p db0 nsign vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as xmsgn1p
+xmsgn2q db0 npark vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as xmsgn1p
+xmsgn2n db0 nsign dbs gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as xmsgn1p
+xmsgn2m dbs npark gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; as xmsgn1p
+* The dividers lift the CMOS levels to 0.4 and 0.75 V below vcc, so the pair never holds more than 1.6 V.
+xrsda1 vcc da gnd rppd w=0.5u l=115.115u b=0        ; k = 0.3, 12 uA at most
+xrsda2 da da0 gnd rppd w=0.5u l=268.962u b=0        ; as xrsda1
+xrsdb1 vcc db gnd rppd w=0.5u l=115.115u b=0        ; as xrsda1
+xrsdb2 db db0 gnd rppd w=0.5u l=268.962u b=0        ; as xrsda1
+xqsa sgn db se gnd npn13G2 Nx=1                     ; 64.5 uA
+xqsb smid da se gnd npn13G2 Nx=1                    ; pair of xqsa
+xqst se vb ste gnd npn13G2 Nx=2                     ; 2 units of 32 uA
+xrst ste gnd gnd rppd w=1u l=2.712u b=0             ; 50 mV degeneration
+xrsl1 vcc smid gnd rppd w=1u l=2.712u b=0           ; sign 0 level vcc - 0.05 V
+xrsl2 smid sgn gnd rppd w=0.5u l=11.654u b=0        ; sign 1 level vcc - 0.45 V
+xcsgn sgn gnd cparasitic c=10f                      ; route to the quad
+.ends tap_dac_tap
+
+.subckt tap_dac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4
++ code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3
++ code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2
++ sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibias tb0_0 tb0_1
++ tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3
++ tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4
++ tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias
++ vtrickle vcas vcc vdd gnd
+
+* INPUT MIRROR
+xqin ibias ibias ein gnd npn13G2 Nx=2               ; 100 uA, ibias about 0.87 V at 0 C
+xrin ein gnd gnd rppd w=2u l=3.577u b=0             ; 50 mV degeneration
+xqmaster pgate ibias emaster gnd npn13G2 Nx=2       ; copy of the input
+xrmaster emaster gnd gnd rppd w=2u l=3.577u b=0     ; as xrin
+xmmaster pgate pgate vdd vdd sg13_lv_pmos w=40u l=0.5u ng=4 as=2.9p ad=2.9p ps=80.6u pd=80.6u ; wide, low Vsg for the references
+
+* FOLLOWER BIAS
+xmfbias fbias pgate vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6 as=2.61p ad=2.61p ps=109u pd=109u ; as a tap reference
+xqfbias fbias fbias efbias gnd npn13G2 Nx=4         ; as a tap reference
+xrfbias efbias gnd gnd rppd w=2u l=2.712u b=0       ; as a tap reference
+
+* TRICKLE
+xmtrickle vtrickle pgate vdd vdd sg13_lv_pmos w=1.2u l=0.5u ng=1 as=0.348p ad=0.348p ps=2.98u pd=2.98u ; 3 uA, 1/33 of the master
+xqtrickle vtrickle vtrickle gnd gnd npn13G2 Nx=10   ; 0.3 uA a unit
+
+* SIGN REFERENCE
+xrsref vcc sref gnd rppd w=2u l=7.183u b=0          ; vcc - 0.25 V, the level of a balanced sign pair
+xrsrefdrop sref srefc gnd rppd w=1u l=15.115u b=0   ; keeps the sink under 1.6 V at 2.625 V
+xqsref srefc fbias esref gnd npn13G2 Nx=8           ; 258 uA
+xrsrefe esref gnd gnd rppd w=4u l=2.712u b=0        ; 50 mV degeneration
+
+* CASCODE BASE
+xrcas vcc vcas gnd rppd w=1u l=68.962u b=0          ; about 50 uA
+xqcas1 vcas vcas cas1 gnd npn13G2 Nx=1              ; two Vbe for the follower cascodes
+xqcas2 cas1 cas1 gnd gnd npn13G2 Nx=1               ; as xqcas1
+xccas vcas gnd cap_cmim w=18u l=18u                 ; 0.5 pF
+
+* TAPS
+xtap0 code0_0 code0_1 code0_2 code0_3 code0_4 sign0 park0 pgate vtrickle sgn0 tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 vcc vdd gnd
++ tap_dac_tap
+xtap1 code1_0 code1_1 code1_2 code1_3 code1_4 sign1 park1 pgate vtrickle sgn1 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 vcc vdd gnd
++ tap_dac_tap
+xtap2 code2_0 code2_1 code2_2 code2_3 code2_4 sign2 park2 pgate vtrickle sgn2 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 vcc vdd gnd
++ tap_dac_tap
+xtap3 code3_0 code3_1 code3_2 code3_3 code3_4 sign3 park3 pgate vtrickle sgn3 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 vcc vdd gnd
++ tap_dac_tap
+xtap4 code4_0 code4_1 code4_2 code4_3 code4_4 sign4 park4 pgate vtrickle sgn4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 vcc vdd gnd
++ tap_dac_tap
+xtap5 code5_0 code5_1 code5_2 code5_3 code5_4 sign5 park5 pgate vtrickle sgn5 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 vcc vdd gnd
++ tap_dac_tap
+xtap6 code6_0 code6_1 code6_2 code6_3 code6_4 sign6 park6 pgate vtrickle sgn6 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 vcc vdd gnd
++ tap_dac_tap
+.ends tap_dac

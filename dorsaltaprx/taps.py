@@ -1,0 +1,253 @@
+"""Tap codes of the transversal equaliser: slice superposition and the strongest-code search."""
+
+import re
+import sys
+from itertools import product
+from pathlib import Path
+
+import numpy as np
+
+TAPS = 7
+BITS = 5
+FULL_SCALE = 2 ** BITS - 1
+MIN_DC_GAIN = 0.15
+
+_FIGURE = re.compile(r"^\s*(tap(\d+)_(bit\d+|zero|full)_(dc|f5)_(re|im))\s*=\s*(\S+)\s*$")
+
+
+class TapError(Exception):
+    """Slice responses that are missing, garbled or out of range."""
+
+
+# SLICE RESPONSES
+
+def read_slices(text, taps=TAPS, bits=BITS):
+    """Slice responses from the printout of the tap_slices deck.
+
+    Returns (dc, f5, full): dc[k, j] is the DC gain of bit j of tap k alone, sign 0, from x0 to the
+    summing node, f5[k, j] the complex gain at 5 GHz, and full[k] = (DC, 5 GHz) gain of tap k at
+    code 31. The response of the same tap at code 0 is taken off each, so that what the parked taps
+    let through is not counted as slice gain.
+    """
+    values = {}
+    for line in text.splitlines():
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        try:
+            value = float(match.group(6).rstrip(","))
+        except ValueError as error:
+            raise TapError(f"garbled value in line: {line.strip()}") from error
+        if not np.isfinite(value):
+            raise TapError(f"non-finite value in line: {line.strip()}")
+        values[match.group(1)] = value
+
+    dc = np.zeros((taps, bits))
+    f5 = np.zeros((taps, bits), complex)
+    missing = []
+    for k, j in product(range(taps), range(bits)):
+        names = [f"tap{k}_{slice_}_{point}_{part}" for slice_ in (f"bit{j}", "zero")
+                 for point in ("dc", "f5") for part in ("re", "im")]
+        absent = [name for name in names if name not in values]
+        if absent:
+            missing.extend(absent)
+            continue
+        dc[k, j] = values[names[0]] - values[names[4]]
+        f5[k, j] = complex(values[names[2]] - values[names[6]], values[names[3]] - values[names[7]])
+    full = np.zeros((taps, 2), complex)
+    for k in range(taps):
+        names = [f"tap{k}_full_dc_re", f"tap{k}_full_f5_re", f"tap{k}_full_f5_im", f"tap{k}_zero_dc_re",
+                 f"tap{k}_zero_f5_re", f"tap{k}_zero_f5_im"]
+        absent = [name for name in names if name not in values]
+        if absent:
+            missing.extend(absent)
+            continue
+        full[k, 0] = values[names[0]] - values[names[3]]
+        full[k, 1] = complex(values[names[1]] - values[names[4]], values[names[2]] - values[names[5]])
+    if missing:
+        raise TapError(f"{len(set(missing))} slice figures missing, the first {missing[0]}")
+    return dc, f5, full
+
+
+def code_weights(code, bits=BITS):
+    """Bit weights (0 or 1) and sign (+1 or -1) of a signed tap code."""
+    magnitude = abs(int(code))
+    if magnitude > 2 ** bits - 1:
+        raise TapError(f"code {code} is beyond {2 ** bits - 1}")
+    weights = np.array([(magnitude >> j) & 1 for j in range(bits)], float)
+    return weights, (-1.0 if code < 0 else 1.0)
+
+
+def _droop(dc, f5, full):
+    """Gain lost at full scale against the sum of the slices, DC and 5 GHz, one row a tap.
+
+    The tails of a tap share one reference, whose base-current load grows with the code, so the
+    tap falls short of the sum of its slices in proportion to the current switched on.
+    """
+    if full is None:
+        return np.zeros((dc.shape[0], 2), complex)
+    full = np.asarray(full, complex)
+    if full.shape != (dc.shape[0], 2):
+        raise TapError("full-scale responses must be one (DC, 5 GHz) pair a tap")
+    return np.stack([1 - full[:, 0] / dc.sum(axis=1), 1 - full[:, 1] / f5.sum(axis=1)], axis=1)
+
+
+def tap_gain(code, dc_row, f5_row, droop_row=(0, 0)):
+    """DC and 5 GHz gain of one tap at a signed code."""
+    weights, sign = code_weights(code, len(dc_row))
+    share = weights @ 2.0 ** np.arange(len(dc_row)) / (2 ** len(dc_row) - 1)
+    gain_dc = sign * (weights @ dc_row) * (1 - np.real(droop_row[0]) * share)
+    gain_f5 = sign * (weights @ f5_row) * (1 - droop_row[1] * share)
+    return gain_dc, gain_f5
+
+
+def response(codes, dc, f5, full=None):
+    """DC and 5 GHz gain of a set of signed codes, one a tap, by superposition of the slices."""
+    dc, f5 = np.asarray(dc, float), np.asarray(f5, complex)
+    if len(codes) != dc.shape[0]:
+        raise TapError(f"{len(codes)} codes for {dc.shape[0]} taps")
+    droop = _droop(dc, f5, full)
+    gain_dc, gain_f5 = 0.0, 0j
+    for k, code in enumerate(codes):
+        tap_dc, tap_f5 = tap_gain(code, dc[k], f5[k], droop[k])
+        gain_dc += tap_dc
+        gain_f5 += tap_f5
+    return gain_dc, gain_f5
+
+
+def boost_db(gain_dc, gain_f5):
+    return 20 * np.log10(abs(gain_f5) / abs(gain_dc))
+
+
+# SEARCH
+
+def _options(dc, f5, full=None):
+    """Every signed code of every tap with its DC and 5 GHz gain."""
+    top = 2 ** dc.shape[1] - 1
+    codes = np.arange(-top, top + 1)
+    droop = _droop(dc, f5, full)
+    option_dc = np.zeros((dc.shape[0], codes.size))
+    option_f5 = np.zeros((dc.shape[0], codes.size), complex)
+    for k in range(dc.shape[0]):
+        for m, code in enumerate(codes):
+            option_dc[k, m], option_f5[k, m] = tap_gain(code, dc[k], f5[k], droop[k])
+    return codes, option_dc, option_f5
+
+
+def _score(total_dc, total_f5, min_dc):
+    if abs(total_dc) < min_dc:
+        return -np.inf
+    return abs(total_f5) / abs(total_dc)
+
+
+def _polish(choice, option_dc, option_f5, min_dc):
+    """Change one tap at a time while the boost grows."""
+    choice = choice.copy()
+    taps = len(choice)
+    index = np.arange(taps)
+    total_dc = option_dc[index, choice].sum()
+    total_f5 = option_f5[index, choice].sum()
+    best = _score(total_dc, total_f5, min_dc)
+    improved = True
+    while improved:
+        improved = False
+        for k in range(taps):
+            rest_dc = total_dc - option_dc[k, choice[k]]
+            rest_f5 = total_f5 - option_f5[k, choice[k]]
+            trial_dc = rest_dc + option_dc[k]
+            trial_f5 = rest_f5 + option_f5[k]
+            scores = np.where(np.abs(trial_dc) >= min_dc, np.abs(trial_f5) / np.maximum(np.abs(trial_dc), 1e-30), -np.inf)
+            pick = int(np.argmax(scores))
+            if scores[pick] > best * (1 + 1e-12):
+                choice[k], best = pick, scores[pick]
+                total_dc, total_f5 = trial_dc[pick], trial_f5[pick]
+                improved = True
+    return choice, best
+
+
+def strongest_code(dc, f5, min_dc=MIN_DC_GAIN, full=None, angles=144, slopes=96, keep=40):
+    """The signed codes of greatest boost |H(5 GHz)| / |H(0)| whose DC gain is at least min_dc.
+
+    Candidates come from the separable problem max sum_k Re(exp(-j theta) H5_k) - mu H0_k over a grid
+    of theta and mu, which reaches the corners of the achievable set; the best are then improved one
+    tap at a time. The result is returned with the global sign chosen to make the DC gain positive.
+    """
+    dc, f5 = np.asarray(dc, float), np.asarray(f5, complex)
+    if dc.shape != f5.shape or dc.ndim != 2:
+        raise TapError("DC and 5 GHz responses must be arrays of the same shape, taps by bits")
+    if not (np.isfinite(dc).all() and np.isfinite(f5).all()):
+        raise TapError("slice responses hold a non-finite value")
+    codes, option_dc, option_f5 = _options(dc, f5, full)
+    index = np.arange(dc.shape[0])
+    if np.abs(option_dc).max(axis=1).sum() < min_dc:
+        raise TapError(f"no code reaches a DC gain of {min_dc}")
+
+    # CANDIDATES
+    ratio_scale = np.abs(option_f5).max(axis=1).sum() / max(min_dc, 1e-12)
+    candidates = []
+    for theta in np.linspace(0, 2 * np.pi, angles, endpoint=False):
+        projected = np.real(np.exp(-1j * theta) * option_f5)
+        for mu in np.concatenate(([0.0], np.geomspace(1e-3, 1, slopes - 1) * ratio_scale)):
+            for direction in (1.0, -1.0):
+                choice = np.argmax(projected - direction * mu * option_dc, axis=1)
+                total_dc = option_dc[index, choice].sum()
+                total_f5 = option_f5[index, choice].sum()
+                candidates.append((_score(total_dc, total_f5, min_dc), tuple(choice)))
+    candidates = sorted(set(candidates), reverse=True)[:keep]
+
+    # POLISH
+    best_choice, best_score = None, -np.inf
+    for score, choice in candidates:
+        if not np.isfinite(score):
+            continue
+        polished, polished_score = _polish(np.array(choice), option_dc, option_f5, min_dc)
+        if polished_score > best_score:
+            best_choice, best_score = polished, polished_score
+    if best_choice is None:
+        raise TapError(f"no candidate reaches a DC gain of {min_dc}")
+
+    result = [int(codes[c]) for c in best_choice]
+    gain_dc, gain_f5 = response(result, dc, f5, full)
+    if gain_dc < 0:
+        result = [-code for code in result]
+    return result
+
+
+def exhaustive_code(dc, f5, min_dc=MIN_DC_GAIN):
+    """Best code by trying every combination; only for a few taps."""
+    dc, f5 = np.asarray(dc, float), np.asarray(f5, complex)
+    if dc.shape[0] > 3:
+        raise TapError("the exhaustive search is for three taps or fewer")
+    codes, option_dc, option_f5 = _options(dc, f5)
+    grids = np.meshgrid(*[np.arange(codes.size)] * dc.shape[0], indexing="ij")
+    total_dc = sum(option_dc[k][grids[k]] for k in range(dc.shape[0]))
+    total_f5 = sum(option_f5[k][grids[k]] for k in range(dc.shape[0]))
+    scores = np.where(np.abs(total_dc) >= min_dc, np.abs(total_f5) / np.maximum(np.abs(total_dc), 1e-30), -np.inf)
+    flat = np.unravel_index(int(np.argmax(scores)), scores.shape)
+    result = [int(codes[i]) for i in flat]
+    if response(result, dc, f5)[0] < 0:
+        result = [-code for code in result]
+    return result
+
+
+def main(argv):
+    if len(argv) not in (2, 3):
+        print("usage: python3 -m dorsaltaprx.taps TAP_SLICES_LOG [MIN_DC_GAIN]", file=sys.stderr)
+        return 2
+    path = Path(argv[1])
+    min_dc = float(argv[2]) if len(argv) == 3 else MIN_DC_GAIN
+    if not path.is_file():
+        print(f"no such log: {path}", file=sys.stderr)
+        return 1
+    dc, f5, full = read_slices(path.read_text())
+    codes = strongest_code(dc, f5, min_dc, full)
+    gain_dc, gain_f5 = response(codes, dc, f5, full)
+    print("strongest_code = " + ",".join(str(code) for code in codes))
+    print(f"boost_db = {boost_db(gain_dc, gain_f5):.3f}")
+    print(f"dc_gain = {gain_dc:.4f}")
+    print(f"gain_5ghz = {abs(gain_f5):.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
