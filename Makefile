@@ -1,18 +1,21 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 
-.PHONY: all setup test lane signoff channel plots clean
+.PHONY: all setup test lane tap-codes signoff channel plots clean
 
 all: test
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
 
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
-lane:
+lane: setup
 	signoff sim $(CONFIG) lane --corner tt
+
+tap-codes: setup
+	signoff sim $(CONFIG) tap_codes --corner tt
 
 signoff:
 	signoff run $(CONFIG)
