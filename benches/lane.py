@@ -35,7 +35,6 @@ ERROR_STEP = 5e-3                      # error slicer's nominal threshold step, 
 
 # RUN LENGTH
 COMPARED_WORDS = 4                     # 256 bits compared at the 64-bit output
-RAMP_TIME = 1e-9                       # supplies, reference and driver CM rise from zero
 RESET_TIME = 5e-9                      # the logic's reset, released once the clock tree runs
 FIRST_WORD_TIME = 16e-9                # words delivered before this carry start-up bits
 CLOCK_DELAY = 0e-12                    # phase of the bench's 5 GHz clock, one fixed value for every corner
@@ -84,40 +83,62 @@ def slice_ports():
     return ports
 
 
-def deck(mode, header, netlist, folder, codes, trims, threshold_code, bits, clock_delay, parked=()):
-    """The lane's ngspice deck as text."""
+def deck(mode, header, netlist, folder, codes, trims, threshold_code, bits, clock_delay, parked=(), start=None):
+    """The lane's ngspice deck as text: its operating point without the TSPC stages when start is None,
+    else the transient from the node voltages in start."""
     setting = MODES[mode]
     stop = len(bits) * UI
     driver_p = bits_to_pwl(bits, 0.4, -0.4, UI, 25e-12 / 0.8)
     driver_n = bits_to_pwl(bits, -0.4, 0.4, UI, 25e-12 / 0.8)
-    levels = [f"{name}{bit}" for name in ("trime", "trimo", "trimx") for bit in range(6)]
     trims = dict(trims, trimx=threshold_code)
     digital_in = ["drst", "dclk"] + [f"dq{bit}" for bit in range(35, -1, -1)]
     digital_out = ["dwclk"] + [f"derr{bit}" for bit in range(7, -1, -1)] + [f"ddata{bit}" for bit in range(63, -1, -1)]
     ports = slice_ports()
     nodes = [{"vcc": "vcc_die", "vdd": "vdd_die", "gnd": "0"}.get(port, port) for port in ports]
+    words = " ".join(f"q{bit}" for bit in range(35, -1, -1))
+    tail = _op_tail() if start is None else f"""* DESERIALIZER
+* The bridges and the cosim default to 1 ns of delay, so every one is set here.
+vrst rst 0 pwl(0 0 {RESET_TIME:.4e} 0 {RESET_TIME + 10e-12:.4e} {{vdd}})
+.model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p
+.model deserializer d_cosim simulation="ivlng" sim_args=["{folder}/rx_deserializer_cosim.vvp"] delay=10p
+abridge [rst clk312 {words}] [{' '.join(digital_in)}] to_logic
+adeserializer [{' '.join(digital_in)}] [{' '.join(digital_out)}] deserializer
+
+* START
+* Every node but those of the TSPC stages starts at the operating point found without them.
+{_start_lines(start)}
+
+.control
+set num_threads=1
+save v(xrx.latp) v(xrx.latn) v(xrx.ck0p) v(xrx.ck0n) v(vccx) v(vddx) i(vvccx) i(vvddx) v(padp) v(padn) v(xrx.clk312)
+tran 1p {stop:.4e} 0 4p uic
+let lat = v(xrx.latp) - v(xrx.latn)
+let clock = v(xrx.ck0p) - v(xrx.ck0n)
+let pad = v(padp) - v(padn)
+let power = -v(vccx) * i(vvccx) - v(vddx) * i(vvddx)
+wrdata {folder}/lane_wave.txt lat clock pad power v(xrx.clk312)
+eprvcd {' '.join(digital_out)} > {folder}/lane_words.vcd
+.endc"""
     return f"""* {mode}: receive slice on transistors, PRBS7 through the channel
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/delay_line.spice
-.include {ROOT}/circuits/rx_slice.spice
+.include {folder}/rx_slice{'' if start else '_op'}.spice
 .include {ROOT}/{setting['file']}
 
 * PACKAGE AND RIPPLE
-* ngspice finds no operating point of the whole slice, so the run powers it up from zero with every
-* source ramped, and the dividers come up in whichever state that start gives.
 * 50 mVpp of 1 GHz ripple on VCC outside the package, 1 nH and 0.1 ohm into each rail
-vvccx vccx_ramp 0 pwl(0 0 {RAMP_TIME:.4e} {{vcc}})
-vripple vccx vccx_ramp sin(0 25m 1g)
+vvccx vccx_dc 0 dc {{vcc}}
+vripple vccx vccx_dc sin(0 25m 1g)
 lvcc vccx vcc_pkg 1n
 rvcc vcc_pkg vcc_die 0.1
-vvddx vddx 0 pwl(0 0 {RAMP_TIME:.4e} {{vdd}})
+vvddx vddx 0 dc {{vdd}}
 lvdd vddx vdd_pkg 1n
 rvdd vdd_pkg vdd_die 0.1
 
 * DRIVER
 * 800 mVppd into 100 ohm, 25 ps edges (10 to 90%), DC coupled with its CM at the termination's
-vdrvcm drvcm 0 pwl(0 0 {RAMP_TIME:.4e} {{vcc - 0.2}})
+vdrvcm drvcm 0 dc {{vcc - 0.2}}
 vdrvp drvp drvcm pwl({driver_p})
 vdrvn drvn drvcm pwl({driver_n})
 rdrvp drvp chp 50
@@ -132,7 +153,7 @@ rckp ckp_src ckp_r 50
 rckn ckn_src ckn_r 50
 cckp ckp_r ckinp 10p
 cckn ckn_r ckinn 10p
-iref iref 0 pwl(0 0 {RAMP_TIME:.4e} 100u)
+iref iref 0 dc 100u
 
 * CONTROLS
 {control_sources(codes, setting['full'], trims, parked)}
@@ -140,29 +161,31 @@ iref iref 0 pwl(0 0 {RAMP_TIME:.4e} 100u)
 * RECEIVE SLICE
 xrx {' '.join(nodes)} rx_slice
 
-* DESERIALIZER
-* The bridges and the cosim default to 1 ns of delay, so every one is set here.
-vrst rst 0 pwl(0 0 {RESET_TIME:.4e} 0 {RESET_TIME + 10e-12:.4e} {{vdd}})
-.model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p
-.model deserializer d_cosim simulation="ivlng" sim_args=["{folder}/rx_deserializer_cosim.vvp"] delay=10p
-abridge [rst clk312 {' '.join(f'q{bit}' for bit in range(35, -1, -1))}] [{' '.join(digital_in)}] to_logic
-adeserializer [{' '.join(digital_in)}] [{' '.join(digital_out)}] deserializer
-
-* KLU halves the run time here, and no operating point is asked of it.
-.option klu
-.control
-set num_threads=1
-save v(xrx.latp) v(xrx.latn) v(xrx.ck0p) v(xrx.ck0n) v(vccx) v(vddx) i(vvccx) i(vvddx) v(padp) v(padn)
-tran 1p {stop:.4e} 0 5p uic
-let lat = v(xrx.latp) - v(xrx.latn)
-let clock = v(xrx.ck0p) - v(xrx.ck0n)
-let pad = v(padp) - v(padn)
-let power = -v(vccx) * i(vvccx) - v(vddx) * i(vvddx)
-wrdata {folder}/lane_wave.txt lat clock pad power
-eprvcd {' '.join(digital_out)} > {folder}/lane_words.vcd
-.endc
+{tail}
 .end
 """
+
+
+def _start_lines(start):
+    return "\n".join(f".ic v({name})={value:.6g}" for name, value in start.items())
+
+
+def _op_tail():
+    return """* OPERATING POINT
+* The TSPC stages are left out here: under a static clock their storage nodes float and ngspice
+* finds no DC solution. They start the transient from zero and settle within a few clock cycles.
+.nodeset v(xrx.xdivide1.mp)={vcc} v(xrx.xdivide1.mn)={vcc-0.25} v(xrx.xdivide1.sp)={vcc} v(xrx.xdivide1.sn)={vcc-0.25}
+.nodeset v(xrx.xdivide2.mp)={vcc} v(xrx.xdivide2.mn)={vcc-0.25} v(xrx.xdivide2.sp)={vcc} v(xrx.xdivide2.sn)={vcc-0.25}
+.nodeset v(xrx.xcmosdivide.na)={vdd} v(xrx.xcmosdivide.nb)={vdd}
+.option rshunt=1e9
+* The clock is AC coupled, so a current across its input holds every latch in one state.
+iclockhold ckinn ckinp dc 2.5m
+.control
+set num_threads=1
+op
+print all > operating_point.txt
+.endc"""
+
 
 
 # ANALYSIS
@@ -246,6 +269,35 @@ def analyse(folder, bits, threshold):
 
 # RUN
 
+def simulate(folder, name, text):
+    """Run one deck in the folder; any ngspice error stops the bench."""
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    text = log.read_text(errors="replace")
+    failures = [line for line in text.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|aborted", line)]
+    if done.returncode or failures:
+        sys.exit(f"ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {log}")
+
+
+def operating_point(path):
+    """Node voltages from ngspice's 'print all' after an op."""
+    if not path.is_file():
+        sys.exit(f"lane: {path} is missing, so the operating point was not found")
+    found = {}
+    for line in path.read_text(errors="replace").split("\n"):
+        match = re.match(r"\s*([\w.]+)\s*=\s*(\S+)\s*$", line)
+        if match and "#" not in match[1]:
+            try:
+                found[match[1]] = float(match[2])
+            except ValueError:
+                sys.exit(f"lane: unreadable operating point line {line!r}")
+    if len(found) < 1000 or "vcc_die" not in found:
+        sys.exit(f"lane: {path} holds {len(found)} node voltages, too few for the slice")
+    return found
+
+
 def compile_logic(folder):
     subprocess.run(["iverilog", "-g2012", "-s", "rx_deserializer_cosim", "-o", str(Path(folder) / "rx_deserializer_cosim.vvp"),
                     str(ROOT / "rtl/rx_deserializer.sv"), str(ROOT / "benches/rx_deserializer_cosim.sv")], check=True)
@@ -270,16 +322,14 @@ def main():
     setting = MODES[arguments.mode]
     parked = () if setting["full"] else (0, 1, 3, 4, 5, 6)
     trims = {"trime": TRIM_EVEN, "trimo": TRIM_ODD}
-    text = deck(arguments.mode, arguments.header, arguments.netlist, folder, TAP_CODES, trims, ERROR_THRESHOLD_CODE,
-                bits, arguments.clock_delay, parked)
-    (folder / "lane.sp").write_text(text)
-    log = folder / "lane.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(folder / "lane.sp")], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
-    text = log.read_text(errors="replace")
-    failures = [line for line in text.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|aborted", line)]
-    if done.returncode or failures:
-        sys.exit(f"ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {log}")
+    slice_text = (ROOT / "circuits/rx_slice.spice").read_text()
+    (folder / "rx_slice.spice").write_text(slice_text)
+    (folder / "rx_slice_op.spice").write_text("\n".join(line for line in slice_text.split("\n") if not line.startswith("xtspc")))
+    common = (arguments.mode, arguments.header, arguments.netlist, folder, TAP_CODES, trims, ERROR_THRESHOLD_CODE, bits,
+              arguments.clock_delay, parked)
+    simulate(folder, "operating_point", deck(*common))
+    start = operating_point(folder / "operating_point.txt")
+    simulate(folder, "lane", deck(*common, start=start))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
