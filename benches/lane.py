@@ -177,6 +177,9 @@ def _op_tail():
 .nodeset v(xrx.xdivide1.mp)={vcc} v(xrx.xdivide1.mn)={vcc-0.25} v(xrx.xdivide1.sp)={vcc} v(xrx.xdivide1.sn)={vcc-0.25}
 .nodeset v(xrx.xdivide2.mp)={vcc} v(xrx.xdivide2.mn)={vcc-0.25} v(xrx.xdivide2.sp)={vcc} v(xrx.xdivide2.sn)={vcc-0.25}
 .nodeset v(xrx.xcmosdivide.na)={vdd} v(xrx.xcmosdivide.nb)={vdd}
+.nodeset v(xrx.xeven.mp)={vcc} v(xrx.xeven.mn)={vcc-0.25} v(xrx.xeven.sp)={vcc} v(xrx.xeven.sn)={vcc-0.25}
+.nodeset v(xrx.xodd.mp)={vcc} v(xrx.xodd.mn)={vcc-0.25} v(xrx.xodd.sp)={vcc} v(xrx.xodd.sn)={vcc-0.25}
+.nodeset v(xrx.xerror.mp)={vcc} v(xrx.xerror.mn)={vcc-0.25} v(xrx.xerror.sp)={vcc} v(xrx.xerror.sn)={vcc-0.25}
 .option rshunt=1e9
 * The clock is AC coupled, so a current across its input holds every latch in one state.
 iclockhold ckinn ckinp dc 2.5m

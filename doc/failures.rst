@@ -48,6 +48,66 @@ Gain falls with temperature (not fixed)
   At the slow corner a cell loses 2.0 dB at DC and 4.6 dB at 5 GHz. A bias current proportional to
   absolute temperature would recover most of it and is not built yet.
 
+Tap array, tap DAC and sum buffer
+---------------------------------
+
+Tap DAC floating
+  With 110 ports, ngspice silently replaced the tap DAC's vcc and vdd nodes by the parameters of the
+  same name, so the DAC had no supply and every tap had zero gain. The DAC's outputs were cut to 47
+  nets, under the 100-node limit, with a single-ended sign against a shared reference and the
+  follower-tail switches moved into the array.
+
+Parked taps over vce_max
+  Floating slice emitters put 2.04 V on a tail at fast and 105 C. A parked tap now keeps a trickle
+  of 0.3 uA in each tail unit (about 30 uA a tap), so the slice emitters stay defined.
+
+Sum buffer gain of 1.48
+  The HBT's series resistance adds about 20 ohm a side. The degeneration went to 60 ohm and the
+  loads to 130 ohm.
+
+MSB slice weight of 14.4
+  Each bit's degeneration was trimmed to restore binary weights. Compression now varies a little
+  with the code (0.4 to 0.86 dB at slow).
+
+Boost of 12.5 dB at slow
+  The delay cells lose 4 dB each at 5 GHz at slow. The tap gain was raised by taking I R_E from 0.2 V
+  to 0.15 V and the load from 50 to 56 ohm, which gave 15.3 dB.
+
+Slicers and clocking
+--------------------
+
+One divider phase for both second-stage groups
+  The even and odd first-stage outputs change 100 ps apart, and every divider-2 edge fell on the
+  same place within each 200 ps, so the odd group had 129 ps against 171 ps. A 50 ps delay on the
+  divider outputs and a matching one on the slicer outputs put divider 2 halfway between the groups.
+
+Decimator sampling near its data edge
+  Its margin was 25 to 47 ps. A 70 ps delay at its input gives 83 ps at the latch.
+
+Trim sources wired by weight
+  The trim sources' bases were indexed by weight and not by bit, so the 8-unit sources floated and
+  the thresholds were not monotonic. Found by ``slicer_tran`` and mended.
+
+Trim acting during regeneration (partly open)
+  The trim current stayed on while the latch held, so the step was three times too large. It is now
+  steered by a clocked pair and acts only while the master tracks. Kickback from the slave still
+  carries some of the last decision into the master: the error slicer shows 10 to 15 mV of
+  hysteresis at tt.
+
+Clock buffer tail at 1.62 V
+  The series drop above each buffer tail went from 0.3 V to 0.4 V.
+
+Bias and decap
+--------------
+
+Mirror headroom
+  Mirrors of W/L 20 to 50 lost 8 to 23% at 0.95 V on a 1.14 V rail. W/L of 200 at L = 2 um holds
+  every output within 3.5%.
+
+Decap targets in conflict (not fixed)
+  With 200 pF, half behind 2.2 ohm, the die ripple is 10.4 mVpp and the resonance's Q is 2.45 at tt.
+  Both the plan's 8 mVpp and a Q of 2 need about 300 pF. The plan's sizing was kept.
+
 CMOS demultiplexer
 ------------------
 
@@ -72,12 +132,23 @@ Converter headroom
 Lane
 ----
 
-No operating point of the whole slice
-  ngspice found no DC solution of the assembled slice (gmin, source and transient stepping all
-  failed), although each block alone converges. The lane now starts from zero with every source
-  ramped over 1 ns and no operating point, and the dividers come up in whichever state that start
-  gives. The word rotation that follows is found by the bit comparison's alignment search.
+No operating point of the whole slice (open)
+  ngspice finds no DC solution of the assembled slice, because under a static clock the TSPC
+  stages' storage nodes float. The slice without the TSPC stages converges once a current across
+  the clock input holds every latch in one state. The lane takes that operating point, starts the
+  transient from it, and lets the TSPC stages settle from zero within a few clock cycles. The
+  ``op`` rows have no value for the whole slice yet.
+
+Powering up from zero
+  A first try ramped every source from zero instead. The bias mirrors' gates carry about 180 pF,
+  which 100 uA charges in microseconds, so the slice was still unbiased after 40 ns.
 
 Lane too slow for CI
   The first lane deck took about 10 CPU seconds a bit (2,600 devices, 1,150 of them in the TSPC
-  stages). KLU and a 5 ps step limit brought it to about 4.5 CPU seconds a bit.
+  stages). A 4 ps step limit brought it down. KLU would halve it again, but it cannot take the
+  initial conditions of the start.
+
+Rails lost on long instance lines
+  On an instance line of over 100 nodes, ngspice turns a node named like a parameter (vcc, vdd)
+  into that parameter, and the net comes loose without a warning. Benches name the die rails
+  vcc_die and vdd_die, and no instance inside the slice has 100 nodes.

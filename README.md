@@ -34,7 +34,31 @@ built are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors at the 64-bit output | see below | 0 | schematic | `make lane` (bench `lane`, tt) |
+| PRBS7 errors at the 64-bit output, tt | LANE_ERRORS | 0 | schematic | `signoff sim signoff/lane.toml lane --corner tt` |
+| PRBS7 bits compared, tt | LANE_BITS | at least 256 | schematic | same run |
+| Latch-input eye height, tt | LANE_EYE_H | (60 mVppd at slow, extracted array) | schematic | same run |
+| Latch-input eye width, tt | LANE_EYE_W | (0.45 UI at slow, extracted array) | schematic | same run |
+| Error bits that agree with the latch input, tt | LANE_ERRBITS | at least 95% | schematic | same run |
+| Energy in full mode, tt | LANE_ENERGY | at most 44 pJ/bit | schematic | same run |
+| Lane CPU time | LANE_CPU | none | schematic | same run |
+| Boost at 5 GHz over DC at the strongest code, slow | 15.26 dB | at least 14 dB | schematic | `signoff sim signoff/lane.toml ffe_ac --corner slow` |
+| DC gain x0 to summing node at that code, slow | 0.152 | at least 0.15 | schematic | same run |
+| Boost with the delay cells' degeneration capacitors left out, slow | 11.76 dB | must miss 14 dB | schematic | the same bench on a copy with `tests/faults/delay_cell_no_degeneration_cap.patch` |
+| Delay cell at 5 GHz, tt: delay, phase, loss | 50.5 ps, 90.3 deg, 1.33 dB | 50 +- 5 ps, 90 +- 10 deg, at most 2.5 dB | schematic | `signoff sim signoff/lane.toml delay_line_ac --corner tt` |
+| Delay cell at 5 GHz, slow: delay, phase, loss | 60.2 ps, 113.9 deg, 4.59 dB | none (the LMS adapts) | schematic | same bench at slow |
+| Highest Vce in a parked delay cell, fast | 1.26 V | at most 1.6 V | schematic | same bench at fast, 0 C and 105 C |
+| Tap compression at 150 mV, slow, codes 1, 5, 10, 31 | 0.40, 0.47, 0.57, 0.86 dB | none | schematic | `signoff sim signoff/lane.toml tap_compression --corner slow` |
+| Channel loss at 5 GHz (14 dB and 6 dB traces) | 14.00 dB, 6.00 dB | 14 dB, 6 dB | channel model | `signoff sim signoff/lane.toml channel --corner tt` |
+| Termination, differential | 100.1 ohm | 100 ohm | schematic | same run |
+| CMOS chain errors at tt, slow and fast | 0 of 64 each | 0 | schematic | `signoff sim signoff/lane.toml cmos_chain --corner tt` (and slow, fast) |
+| TSPC sampling margin, tt, slow, fast | 342, 355, 343 ps | at least 240 ps | schematic | same runs |
+| TSPC outputs after the clk312 falling edge, fast to slow | 156 to 361 ps | none | schematic | same runs |
+| Die ripple at 1 GHz, tt | 10.4 mVpp | none (plan about 8) | schematic | `signoff sim signoff/lane.toml decap --corner tt` |
+| Package resonance, tt | 351 MHz, 8.96 dB, Q 2.45 | none (plan Q of 2) | schematic | same run |
+| Clocking margins, tt: slicer to demux12, error decimator, demux12 to demux12 | 89.7, 82.6, 146.2 ps | 60, 60, 120 ps | schematic (slicer before its last change) | `benches/clocking.sp` by hand at tt, four start states |
+
+The clocking deck also shows that the four divider start states only rotate the word: each state
+moves every stream's bit index, and the error stream's, by the same 2, 4 or 6 bits.
 
 ## Use
 
