@@ -34,13 +34,7 @@ built are listed in `signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors at the 64-bit output, tt | LANE_ERRORS | 0 | schematic | `signoff sim signoff/lane.toml lane --corner tt` |
-| PRBS7 bits compared, tt | LANE_BITS | at least 256 | schematic | same run |
-| Latch-input eye height, tt | LANE_EYE_H | (60 mVppd at slow, extracted array) | schematic | same run |
-| Latch-input eye width, tt | LANE_EYE_W | (0.45 UI at slow, extracted array) | schematic | same run |
-| Error bits that agree with the latch input, tt | LANE_ERRBITS | at least 95% | schematic | same run |
-| Energy in full mode, tt | LANE_ENERGY | at most 44 pJ/bit | schematic | same run |
-| Lane CPU time | LANE_CPU | none | schematic | same run |
+| PRBS7 errors, bits, eye, error bits and energy of the whole lane | not measured yet | 0 errors in at least 256 bits, at most 44 pJ/bit | schematic | `signoff sim signoff/lane.toml lane --corner tt`: no operating point yet (see below) |
 | Boost at 5 GHz over DC at the strongest code, slow | 15.26 dB | at least 14 dB | schematic | `signoff sim signoff/lane.toml ffe_ac --corner slow` |
 | DC gain x0 to summing node at that code, slow | 0.152 | at least 0.15 | schematic | same run |
 | Boost with the delay cells' degeneration capacitors left out, slow | 11.76 dB | must miss 14 dB | schematic | the same bench on a copy with `tests/faults/delay_cell_no_degeneration_cap.patch` |
@@ -56,6 +50,13 @@ built are listed in `signoff/pending`, which CI prints.
 | Die ripple at 1 GHz, tt | 10.4 mVpp | none (plan about 8) | schematic | `signoff sim signoff/lane.toml decap --corner tt` |
 | Package resonance, tt | 351 MHz, 8.96 dB, Q 2.45 | none (plan Q of 2) | schematic | same run |
 | Clocking margins, tt: slicer to demux12, error decimator, demux12 to demux12 | 89.7, 82.6, 146.2 ps | 60, 60, 120 ps | schematic (slicer before its last change) | `benches/clocking.sp` by hand at tt, four start states |
+
+The whole lane does not run yet. ngspice finds no operating point of the assembled slice: the TSPC
+stages' storage nodes float under a static clock, and with the final slicer the slice without them
+no longer converges at tt and slow either. `benches/lane.py` takes the operating point of the slice
+without its TSPC stages and starts the transient from it. At the fast corner that operating point
+converged, but the transient could not take its first step from it, because the HBTs' inner nodes
+start from zero. The lane's rows stay in `signoff/pending` until it runs.
 
 The clocking deck also shows that the four divider start states only rotate the word: each state
 moves every stream's bit index, and the error stream's, by the same 2, 4 or 6 bits.
