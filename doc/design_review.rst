@@ -114,7 +114,8 @@ that the part is not built yet (those parts stand in ``signoff/pending``).
      - Blocks prbs_errors on silicon
      - The TSPC outputs change on the clk312 edge opposite the logic's capturing edge. The flow
        must constrain the 36 inputs with minimum and maximum delays from the TSPC simulations.
-     - ``cmos_chain`` prints tq_min_ps and tq_max_ps. The flow is not built yet.
+     - ``cmos_chain`` prints tq_min_ps and tq_max_ps (156 to 361 ps after the clk312 falling edge
+       over the corners). The flow and its input delays are not built yet.
    * - 16
      - The eye rows require the extracted tap array, but the lane was built from schematics only,
        so the real wiring of seven taps onto one node was never judged.
@@ -128,5 +129,6 @@ that the part is not built yet (those parts stand in ``signoff/pending``).
      - Blocks hbt_vce_max
      - A cascode HBT with its base near 1.2 V sits above every tail that parks, and the 1.6 V
        limit applies to every HBT, off ones included.
-     - ``op`` row hbt_vce_max over every HBT in both modes. ``delay_line_ac`` prints
-       parked_vce_max_v.
+     - ``op`` row hbt_vce_max over every HBT in both modes, which has no whole-slice value yet
+       because the slice has no operating point. Project row delay_cell_parked_vce holds
+       ``delay_line_ac``'s parked_vce_max_v (1.26 V at fast) at every corner.
