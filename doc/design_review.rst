@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by reading and arithmetic only. Each fault below was
 shown with a failing case, and the plan was changed to carry its fix. A second reading of the plan
 later added cases 14 to 17. The last column names the bench or row that covers each case, or says
-that the part is not built yet (those parts stand in ``signoff/pending``).
+that the part is not built yet (those parts stand in ``signoff/pending``). The figures in the failing
+cases are the reviewers' own arithmetic on the plan, and none of them was simulated.
 
 .. list-table::
    :header-rows: 1

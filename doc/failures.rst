@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while the blocks were designed or the lane was assembled, with its
-cause and the fix that went in.
+cause and the fix that went in. Every figure comes from the schematic (kit devices, junction areas
+and estimated wire loads), in the block's own bench run at the corner that the entry names, either
+through ``signoff sim signoff/lane.toml BENCH --corner CORNER`` or as the same deck by hand with the
+kit's corner sections. None comes from the link model or an extracted layout.
 
 Channel
 -------
