@@ -1,9 +1,17 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 
-.PHONY: all setup test lane tap-codes signoff channel plots clean
+.PHONY: all setup build test lane tap-codes signoff channel plots clean
 
-all: test
+COSIM := build/cosim/rx_deserializer_cosim.vvp
+
+all: build test
+
+build: $(COSIM)
+
+$(COSIM): rtl/rx_deserializer.sv benches/rx_deserializer_cosim.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -s rx_deserializer_cosim -o $@ $^
 
 setup:
 	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
@@ -17,7 +25,7 @@ lane: setup
 tap-codes: setup
 	signoff sim $(CONFIG) tap_codes --corner tt
 
-signoff:
+signoff: build
 	signoff run $(CONFIG)
 
 channel:
