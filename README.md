@@ -74,8 +74,8 @@ Two commands do all the set-up and checking:
 | `make lane` | installs the Python packages and runs the whole lane on transistors at the typical corner |
 | `make test` | installs the Python packages and runs the tests of the measurement code, channel, taps and logic |
 
-`.ci/run` installs what it uses, runs `make test`, then `signoff run` on every configuration in
-`signoff/`, and prints `signoff/pending`.
+`.ci/run` installs what it uses, builds the deserializer's cosim model (`make build`), runs
+`make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
 
 ## Layout of the repository
 
