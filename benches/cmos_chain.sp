@@ -80,9 +80,6 @@ xcq1 q1 0 cparasitic c=25f
 xcq2 q2 0 cparasitic c=25f
 xcq3 q3 0 cparasitic c=25f
 
-* DIVIDER START STATE
-.ic v(xdiv.na)={vdd} v(xdiv.nb)={vdd}
-
 .control
 set num_threads=1
 tran 5p 82n 0 10p
@@ -94,8 +91,8 @@ let t0 = 1n
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0 0 0 1 0 0 1 0 0 1 1 0 1 1 0 1 0 1 1 0 1 1 1 1 0 1 1 0 0 0 1 1 0
 
 * BIT CHECK AT EVERY CLK312 RISING EDGE
-* From the .ic start state, capture k holds bits 4k - 10 to 4k - 7 in q0 to q3.
-let offset = -10
+* From the counter's own start state (a = b = 0), capture k holds bits 4k - 9 to 4k - 6 in q0 to q3.
+let offset = -9
 let first = 3
 let last = 18
 let errors = 0

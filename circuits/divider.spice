@@ -11,14 +11,18 @@ xrfn cke_n gnd gnd rppd w=0.5u l=5.69u b=0  ; 0.5 mA pulldown
 xcckp cke_p gnd cparasitic c=5f  ; clock wiring
 xcckn cke_n gnd cparasitic c=5f
 
+* START STATE
+* Each cross pair has one device of twice the area, which gives the latch about 18 mV (VT ln 2)
+* of offset, five times the Vbe mismatch of a pair. Whichever latch holds while the clock is
+* static at power-up then settles with mp high or sp low, and the first clock edge finds it there.
+
 * MASTER, TRANSPARENT WHILE CKP IS LOW
-* Benches set the start state with .ic on mp, mn, sp and sn.
 xrmlp vcc mp gnd rppd w=2.0u l=0.93u b=0  ; 250 mV at 1.6 mA
 xrmln vcc mn gnd rppd w=2.0u l=0.93u b=0
 xqmd1 mn sn m_ed gnd npn13G2 Nx=1  ; single emitter unit, least capacitance
 xqmd2 mp sp m_ed gnd npn13G2 Nx=1
-xqmx1 mn mp m_ex gnd npn13G2 Nx=1  ; matches the data pair
-xqmx2 mp mn m_ex gnd npn13G2 Nx=1
+xqmx1 mn mp m_ex gnd npn13G2 Nx=2  ; start offset, favours mp high
+xqmx2 mp mn m_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqmc1 m_ed cke_n m_et gnd npn13G2 Nx=2  ; about 1 mA per emitter unit
 xqmc2 m_ex cke_p m_et gnd npn13G2 Nx=2
 xqmt m_et ibias emt gnd npn13G2 Nx=6  ; 1.6 mA tail
@@ -30,7 +34,7 @@ xrsln vcc sn gnd rppd w=2.0u l=0.93u b=0
 xqsd1 sn mp s_ed gnd npn13G2 Nx=1  ; single emitter unit, least capacitance
 xqsd2 sp mn s_ed gnd npn13G2 Nx=1
 xqsx1 sn sp s_ex gnd npn13G2 Nx=1  ; matches the data pair
-xqsx2 sp sn s_ex gnd npn13G2 Nx=1
+xqsx2 sp sn s_ex gnd npn13G2 Nx=2  ; start offset, favours sp low
 xqsc1 s_ed cke_p s_et gnd npn13G2 Nx=2  ; about 1 mA per emitter unit
 xqsc2 s_ex cke_n s_et gnd npn13G2 Nx=2
 xqst s_et ibias est gnd npn13G2 Nx=6  ; 1.6 mA tail
