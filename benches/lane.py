@@ -8,6 +8,7 @@ import argparse
 import os
 import re
 import resource
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -18,7 +19,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dorsaltaprx.measure import (MeasurementError, align, energy_per_bit, error_bit_match, eye, prbs7,  # noqa: E402
-                                 read_columns, read_vcd, value_at)
+                                 read_columns, rising_edges, settled_words, words_from_vcd)
 
 UI = 100e-12
 BIT_RATE = 1 / UI
@@ -33,16 +34,29 @@ TRIM_ODD = 0
 ERROR_THRESHOLD_CODE = 0
 ERROR_STEP = 5e-3                      # error slicer's nominal threshold step, V a code
 
+# POWER-UP
+# The slice has no DC solution that ngspice finds, so the run starts from zero with ramped supplies.
+# VCC ramps over one package resonance period; a faster ramp rings the die rail far above 2.5 V.
+VCC_RAMP = 3.1e-9
+VDD_RAMP = 3.8e-9
+IREF_RAMP = 3.0e-9
+CLOCK_START = 4.0e-9                   # a whole number of clock periods, so the phase is CLOCK_DELAY
+HOLD_RELEASE = 10e-9                   # the die's VDD rings for several ns after its ramp
+SETTLE = 20e-9                         # npn13G2 self-heating and the bias settle before the eye opens
+
 # RUN LENGTH
 COMPARED_WORDS = 4                     # 256 bits compared at the 64-bit output
+RUN_BITS = 640                         # settle, latch to word, four words and one word of framing
 RESET_TIME = 5e-9                      # the logic's reset, released once the clock tree runs
-FIRST_WORD_TIME = 16e-9                # words delivered before this carry start-up bits
 CLOCK_DELAY = 0e-12                    # phase of the bench's 5 GHz clock, one fixed value for every corner
+LATENCY_RANGE = (5e-9, 5e-9 + 127 * UI)  # latch to word; one PRBS7 period wide, so the bit index is unique
 
 MODES = {
     "lane": {"channel": "board_trace", "file": "channel/board_trace.spice", "full": True},
     "lane_short": {"channel": "board_trace_6db", "file": "channel/board_trace_6db.spice", "full": False},
 }
+
+WAVES = ["lat", "clock", "pad", "power", "clk312"]
 
 
 # DECK
@@ -59,18 +73,19 @@ def bits_to_pwl(bits, high, low, ui, edge, start=0.0):
 
 
 def control_sources(codes, full, trims, parked):
-    """DC sources for the static controls that the logic drives."""
-    lines, vdd = [], "{vdd}"
+    """Sources for the static controls that the logic drives, ramped up with VDD."""
+    high = f"pwl(0 0 {VDD_RAMP:.4e} {{vdd}})"
+    lines = []
     for tap in range(7):
         magnitude, negative = abs(codes[tap]), codes[tap] < 0
         for bit in range(5):
-            lines.append(f"vcode{tap}_{bit} code{tap}_{bit} 0 {vdd if magnitude >> bit & 1 else 0}")
-        lines.append(f"vsign{tap} sign{tap} 0 {vdd if negative else 0}")
-        lines.append(f"vpark{tap} park{tap} 0 {vdd if tap in parked else 0}")
+            lines.append(f"vcode{tap}_{bit} code{tap}_{bit} 0 {high if magnitude >> bit & 1 else 0}")
+        lines.append(f"vsign{tap} sign{tap} 0 {high if negative else 0}")
+        lines.append(f"vpark{tap} park{tap} 0 {high if tap in parked else 0}")
     for name, code in trims.items():
         for bit in range(6):
-            lines.append(f"v{name}{bit} {name}{bit} 0 {vdd if (code & 0x3F) >> bit & 1 else 0}")
-    lines.append(f"vfull full 0 {vdd if full else 0}")
+            lines.append(f"v{name}{bit} {name}{bit} 0 {high if (code & 0x3F) >> bit & 1 else 0}")
+    lines.append(f"vfull full 0 {high if full else 0}")
     return "\n".join(lines)
 
 
@@ -83,9 +98,8 @@ def slice_ports():
     return ports
 
 
-def deck(mode, header, netlist, folder, codes, trims, threshold_code, bits, clock_delay, parked=(), start=None):
-    """The lane's ngspice deck as text: its operating point without the TSPC stages when start is None,
-    else the transient from the node voltages in start."""
+def deck(mode, header, netlist, codes, trims, threshold_code, bits, clock_delay, reference_vsg, parked=()):
+    """The lane's ngspice deck as text. File names are relative to the run folder."""
     setting = MODES[mode]
     stop = len(bits) * UI
     driver_p = bits_to_pwl(bits, 0.4, -0.4, UI, 25e-12 / 0.8)
@@ -95,50 +109,28 @@ def deck(mode, header, netlist, folder, codes, trims, threshold_code, bits, cloc
     digital_out = ["dwclk"] + [f"derr{bit}" for bit in range(7, -1, -1)] + [f"ddata{bit}" for bit in range(63, -1, -1)]
     ports = slice_ports()
     nodes = [{"vcc": "vcc_die", "vdd": "vdd_die", "gnd": "0"}.get(port, port) for port in ports]
-    words = " ".join(f"q{bit}" for bit in range(35, -1, -1))
-    tail = _op_tail() if start is None else f"""* DESERIALIZER
-* The bridges and the cosim default to 1 ns of delay, so every one is set here.
-vrst rst 0 pwl(0 0 {RESET_TIME:.4e} 0 {RESET_TIME + 10e-12:.4e} {{vdd}})
-.model to_logic adc_bridge in_low={{0.4*vdd}} in_high={{0.6*vdd}} rise_delay=1p fall_delay=1p
-.model deserializer d_cosim simulation="ivlng" sim_args=["{folder}/rx_deserializer_cosim.vvp"] delay=10p
-abridge [rst clk312 {words}] [{' '.join(digital_in)}] to_logic
-adeserializer [{' '.join(digital_in)}] [{' '.join(digital_out)}] deserializer
-
-* START
-* Every node but those of the TSPC stages starts at the operating point found without them.
-{_start_lines(start)}
-
-.control
-set num_threads=1
-save v(xrx.latp) v(xrx.latn) v(xrx.ck0p) v(xrx.ck0n) v(vccx) v(vddx) i(vvccx) i(vvddx) v(padp) v(padn) v(xrx.clk312)
-tran 1p {stop:.4e} 0 4p uic
-let lat = v(xrx.latp) - v(xrx.latn)
-let clock = v(xrx.ck0p) - v(xrx.ck0n)
-let pad = v(padp) - v(padn)
-let power = -v(vccx) * i(vvccx) - v(vddx) * i(vvddx)
-wrdata {folder}/lane_wave.txt lat clock pad power v(xrx.clk312)
-eprvcd {' '.join(digital_out)} > {folder}/lane_words.vcd
-.endc"""
+    groups = " ".join(f"q{bit}" for bit in range(35, -1, -1))
+    clock = CLOCK_START + clock_delay
     return f"""* {mode}: receive slice on transistors, PRBS7 through the channel
 .include {header}
 .include {netlist}
 .include {ROOT}/circuits/delay_line.spice
-.include {folder}/rx_slice{'' if start else '_op'}.spice
+.include {ROOT}/circuits/rx_slice.spice
 .include {ROOT}/{setting['file']}
 
 * PACKAGE AND RIPPLE
 * 50 mVpp of 1 GHz ripple on VCC outside the package, 1 nH and 0.1 ohm into each rail
-vvccx vccx_dc 0 dc {{vcc}}
+vvccx vccx_dc 0 pwl(0 0 {VCC_RAMP:.4e} {{vcc}})
 vripple vccx vccx_dc sin(0 25m 1g)
 lvcc vccx vcc_pkg 1n
 rvcc vcc_pkg vcc_die 0.1
-vvddx vddx 0 dc {{vdd}}
+vvddx vddx 0 pwl(0 0 {VDD_RAMP:.4e} {{vdd}})
 lvdd vddx vdd_pkg 1n
 rvdd vdd_pkg vdd_die 0.1
 
 * DRIVER
 * 800 mVppd into 100 ohm, 25 ps edges (10 to 90%), DC coupled with its CM at the termination's
-vdrvcm drvcm 0 dc {{vcc - 0.2}}
+vdrvcm drvcm 0 pwl(0 0 {VCC_RAMP:.4e} {{vcc - 0.2}})
 vdrvp drvp drvcm pwl({driver_p})
 vdrvn drvn drvcm pwl({driver_n})
 rdrvp drvp chp 50
@@ -146,14 +138,24 @@ rdrvn drvn chn 50
 xchannel chp chn padp padn 0 {setting['channel']}
 
 * CLOCK AND REFERENCE
-* 5 GHz, 500 mVppd into 100 ohm, 25 ps edges, at one fixed phase
-vckp ckp_src 0 pulse(-0.25 0.25 {clock_delay:.4e} 31.25p 31.25p 68.75p 200p)
-vckn ckn_src 0 pulse(0.25 -0.25 {clock_delay:.4e} 31.25p 31.25p 68.75p 200p)
-rckp ckp_src ckp_r 50
-rckn ckn_src ckn_r 50
-cckp ckp_r ckinp 10p
-cckn ckn_r ckinn 10p
-iref iref 0 dc 100u
+* 5 GHz, 500 mVppd into 100 ohm, 25 ps edges, at one fixed phase. The source is DC coupled at the
+* clock_buffer's own input CM, so no coupling capacitor has to charge after power-up.
+vckcm ckcm_src 0 pwl(0 0 {VCC_RAMP:.4e} {{0.92 * vcc}})
+vckp ckp_src ckcm_src pulse(-0.25 0.25 {clock:.4e} 31.25p 31.25p 68.75p 200p)
+vckn ckn_src ckcm_src pulse(0.25 -0.25 {clock:.4e} 31.25p 31.25p 68.75p 200p)
+rckp ckp_src ckinp 50
+rckn ckn_src ckinn 50
+iref iref 0 pwl(0 0 {IREF_RAMP:.4e} 100u)
+
+* START AID
+* The bias mirrors' gate line carries about 175 pF, which 100 uA would take about a microsecond to
+* pull down. The bench holds the reference pin at its own level below the die's VDD, taken from the
+* bias block's operating point at this corner, and lets go once the rail has stopped ringing. Let go
+* during the ring, the line keeps the error and the mirrors run about 20% low for over 100 ns.
+.model start_switch sw vt=0.5 vh=0 ron=0.1 roff=1e12
+vstart start 0 pwl(0 1 {HOLD_RELEASE - 10e-12:.4e} 1 {HOLD_RELEASE:.4e} 0)
+vreference vdd_die reference pwl(0 0 {VDD_RAMP:.4e} {reference_vsg:.6f})
+sreference iref reference start 0 start_switch on
 
 * CONTROLS
 {control_sources(codes, setting['full'], trims, parked)}
@@ -161,99 +163,100 @@ iref iref 0 dc 100u
 * RECEIVE SLICE
 xrx {' '.join(nodes)} rx_slice
 
-{tail}
+* DESERIALIZER
+* The bridges and the cosim default to 1 ns of delay, so every one is set here. A bridge with
+* in_low below in_high passes a slow edge through X, so both thresholds sit at half of vdd.
+vrst rst 0 pwl(0 0 {RESET_TIME:.4e} 0 {RESET_TIME + 10e-12:.4e} {{vdd}})
+.model to_logic adc_bridge in_low={{0.5*vdd}} in_high={{0.5*vdd}} rise_delay=1p fall_delay=1p
+.model deserializer d_cosim simulation="ivlng" sim_args=["rx_deserializer_cosim.vvp"] delay=10p
+abridge [rst clk312 {groups}] [{' '.join(digital_in)}] to_logic
+adeserializer [{' '.join(digital_in)}] [{' '.join(digital_out)}] deserializer
+
+.option klu
+.control
+set num_threads=1
+save v(xrx.latp) v(xrx.latn) v(xrx.ck0p) v(xrx.ck0n) v(vccx) v(vddx) i(vvccx) i(vvddx) v(padp) v(padn) v(clk312)
+tran 1p {stop:.4e} 0 4p uic
+let lat = v(xrx.latp) - v(xrx.latn)
+let clock = v(xrx.ck0p) - v(xrx.ck0n)
+let pad = v(padp) - v(padn)
+let power = -v(vccx) * i(vvccx) - v(vddx) * i(vvddx)
+wrdata lane_wave.txt lat clock pad power v(clk312)
+eprvcd {' '.join(digital_out)} > lane_words.vcd
+eprvcd {' '.join(digital_in)} > lane_groups.vcd
+.endc
 .end
 """
 
 
-def _start_lines(start):
-    return "\n".join(f".ic v({name})={value:.6g}" for name, value in start.items())
-
-
-def _op_tail():
-    return """* OPERATING POINT
-* The TSPC stages are left out here: under a static clock their storage nodes float and ngspice
-* finds no DC solution. They start the transient from zero and settle within a few clock cycles.
-.nodeset v(xrx.xdivide1.mp)={vcc} v(xrx.xdivide1.mn)={vcc-0.25} v(xrx.xdivide1.sp)={vcc} v(xrx.xdivide1.sn)={vcc-0.25}
-.nodeset v(xrx.xdivide2.mp)={vcc} v(xrx.xdivide2.mn)={vcc-0.25} v(xrx.xdivide2.sp)={vcc} v(xrx.xdivide2.sn)={vcc-0.25}
-.nodeset v(xrx.xcmosdivide.na)={vdd} v(xrx.xcmosdivide.nb)={vdd}
-.nodeset v(xrx.xeven.mp)={vcc} v(xrx.xeven.mn)={vcc-0.25} v(xrx.xeven.sp)={vcc} v(xrx.xeven.sn)={vcc-0.25}
-.nodeset v(xrx.xodd.mp)={vcc} v(xrx.xodd.mn)={vcc-0.25} v(xrx.xodd.sp)={vcc} v(xrx.xodd.sn)={vcc-0.25}
-.nodeset v(xrx.xerror.mp)={vcc} v(xrx.xerror.mn)={vcc-0.25} v(xrx.xerror.sp)={vcc} v(xrx.xerror.sn)={vcc-0.25}
-.option rshunt=1e9
-* The clock is AC coupled, so a current across its input holds every latch in one state.
-iclockhold ckinn ckinp dc 2.5m
-.control
-set num_threads=1
-op
-print all > operating_point.txt
-.endc"""
-
-
-
 # ANALYSIS
 
-def words_from_vcd(path):
-    """The (data, error) words in the order the logic delivered them, read at each word_clk falling edge."""
-    changes = read_vcd(path)
-    wanted = ["dwclk"] + [f"derr{bit}" for bit in range(8)] + [f"ddata{bit}" for bit in range(64)]
-    if missing := [name for name in wanted if name not in changes]:
-        raise MeasurementError(f"{path} lacks {', '.join(missing[:4])}")
-    clock = changes["dwclk"]
-    falls = [time for (time, value), (_, before) in zip(clock[1:], clock[:-1]) if value == "0" and before == "1"]
-    words = []
-    for time in falls:
-        data = [value_at(changes[f"ddata{bit}"], [time])[0] for bit in range(64)]
-        error = [value_at(changes[f"derr{bit}"], [time])[0] for bit in range(8)]
-        if any(value not in "01" for value in data + error):
-            raise MeasurementError(f"an unknown bit came out of the logic at {time * 1e9:.2f} ns")
-        words.append((time, [int(value) for value in data], [int(value) for value in error]))
-    return words
-
-
-def rising_edges(times, volts):
-    """Times at which a differential waveform crosses zero going up."""
-    above = volts > 0
-    index = np.nonzero(~above[:-1] & above[1:])[0]
-    return times[index] - volts[index] * (times[index + 1] - times[index]) / (volts[index + 1] - volts[index])
-
-
 def analyse(folder, bits, threshold):
-    """The lane's figures from the waveform and word files."""
-    wave = read_columns(Path(folder) / "lane_wave.txt", ["lat", "clock", "pad", "power"])
-    words = words_from_vcd(Path(folder) / "lane_words.vcd")
-    kept = [word for word in words if word[0] >= FIRST_WORD_TIME]
-    if len(kept) < COMPARED_WORDS:
-        raise MeasurementError(f"only {len(kept)} words came out after {FIRST_WORD_TIME * 1e9:g} ns, not {COMPARED_WORDS}")
-    kept = kept[:COMPARED_WORDS]
-    received = np.concatenate([data for _, data, _ in kept])
-    pattern = prbs7(127)
-    offset, errors = align(received, pattern)
-    figures = {"prbs7_errors": errors, "prbs7_bits": received.size, "word_offset_bits": offset}
+    """The lane's figures from the waveform and word files, and what could not be measured.
 
-    # eye over the bits that the compared words carried
+    The eye and the energy need only the waveforms, so they are measured even when the logic
+    delivered no usable word.
+    """
+    wave = read_columns(Path(folder) / "lane_wave.txt", WAVES)
     times, lat = wave["time"], wave["lat"]
-    start, stop = kept[0][0] - 20e-9, times[-1] - 0.3e-9
-    start = max(start, 2e-9)
-    found = eye(times, lat, bits, UI, start, stop, 3e-9)
+    figures, problems = {}, []
+
+    # latch-input eye once the slice has settled
+    found = eye(times, lat, bits, UI, SETTLE, times[-1] - 0.3e-9, 3e-9)
     figures["eye_height_mv"] = found["height"] * 1e3
     figures["eye_width_ui"] = found["width"]
     figures["eye_delay_ps"] = found["delay"] * 1e12
 
-    # error bits against the latch input at the error slicer's clock edges
+    # energy over whole ripple periods after the settle
+    last = SETTLE + np.floor((times[-1] - SETTLE) / 1e-9) * 1e-9
+    figures["energy_pj_per_bit"] = energy_per_bit(times, wave["power"], SETTLE, last, BIT_RATE) * 1e12
+    figures["supply_power_mw"] = figures["energy_pj_per_bit"] * BIT_RATE * 1e-12 * 1e3
+
+    # even clock edges against the eye centres
     edges = rising_edges(times, wave["clock"])
+    centres = np.arange(bits.size) * UI + found["delay"]
+    near = np.abs(edges[:, None] - centres[None, :]) < UI / 2
+    sampled = {int(np.argmax(row)): edge for row, edge in zip(near, edges) if row.any()}
+    settled = [index for index in sampled if SETTLE <= sampled[index]]
+    if settled:
+        figures["even_clock_from_eye_centre_ps"] = float(np.median([sampled[index] - centres[index] for index in settled])) * 1e12
+
+    try:
+        figures.update(compare_words(folder, bits, found["delay"], threshold, times, lat, sampled))
+    except MeasurementError as error:
+        problems.append(str(error))
+    return figures, problems
+
+
+def compare_words(folder, bits, delay, threshold, times, lat, sampled):
+    """PRBS errors at the 64-bit output and the error bits against the latch input."""
+    figures = {}
+    words = words_from_vcd(Path(folder) / "lane_words.vcd")
+
+    # words whose bits all passed the latch after the settle
+    pattern = prbs7(127)
+    kept = settled_words(words, pattern, delay, UI, SETTLE, LATENCY_RANGE)
+    if len(kept) < COMPARED_WORDS:
+        raise MeasurementError(f"only {len(kept)} words carry bits latched after {SETTLE * 1e9:g} ns, not {COMPARED_WORDS}")
+    kept = kept[:COMPARED_WORDS]
+    received = np.concatenate([word["data"] for word in kept])
+    offset, errors = align(received, pattern)
+    figures["prbs7_errors"] = errors
+    figures["prbs7_bits"] = received.size
+    figures["first_compared_bit"] = kept[0]["first_bit"]
+    figures["word_latency_ns"] = (kept[0]["time"] - (kept[0]["first_bit"] * UI + delay)) * 1e9
+
+    # error bits against the latch input at the error slicer's clock edges
     best = None
     for p0 in range(8):
         levels, flags = [], []
-        for number, (_, data, error) in enumerate(kept):
+        for word in kept:
             for j in range(8):
-                sent = (offset + number * 64 + 8 * j + p0)
-                centre = sent * UI + found["delay"]
-                near = edges[np.abs(edges - centre) < UI / 2]
-                if near.size != 1:
+                index = word["first_bit"] + 8 * j + p0
+                if index not in sampled:
                     break
-                levels.append(np.interp(near[0], times, lat))
-                flags.append(error[j])
+                levels.append(np.interp(sampled[index], times, lat))
+                flags.append(word["error"][j])
         if len(levels) != 8 * len(kept):
             continue
         match, judged = error_bit_match(levels, flags, threshold)
@@ -262,47 +265,60 @@ def analyse(folder, bits, threshold):
     if best is None:
         raise MeasurementError("no pairing p0 puts every error bit on an even clock edge")
     figures["error_bit_match_pct"], figures["error_bits_judged"], figures["p0"] = best
-
-    # energy over whole ripple periods
-    last = np.floor((times[-1] - start) / 1e-9) * 1e-9 + start
-    figures["energy_pj_per_bit"] = energy_per_bit(times, wave["power"], start, last, BIT_RATE) * 1e12
-    figures["supply_power_mw"] = figures["energy_pj_per_bit"] * BIT_RATE * 1e-12 * 1e3
     return figures
 
 
 # RUN
 
+def reference_level(folder, header, netlist):
+    """VDD less the bias reference pin, from the bias block's operating point into its blocks' diodes."""
+    outputs = " ".join(f"out{n}" for n in range(31))
+    loads = "\n".join(f"xqload{n} out{n} out{n} emitter{n} 0 npn13G2 Nx=1\nxrload{n} emitter{n} 0 0 rppd w=0.5u l=1.27u b=0"
+                      for n in range(31))
+    simulate(folder, "reference", f"""* bias reference level at the corner
+.include {header}
+.include {netlist}
+vvcc vcc 0 {{vcc}}
+vvdd vdd 0 {{vdd}}
+iref iref 0 100u
+xbias iref {outputs} vcm vcc vdd 0 bias
+{loads}
+.control
+set num_threads=1
+op
+let vdd_less_reference = v(vdd) - v(iref)
+print vdd_less_reference
+.endc
+.end
+""")
+    found = re.search(r"vdd_less_reference\s*=\s*(\S+)", (folder / "reference.log").read_text(errors="replace"))
+    if not found:
+        sys.exit(f"lane: the bias operating point printed no reference level; see {folder / 'reference.log'}")
+    return float(found[1])
+
+
+# d_cosim reports an Icarus model it cannot load this way, and the run then goes on without logic.
+COSIM_FAILURES = r"Unable to open|cannot open|No such file"
+
+
 def simulate(folder, name, text):
-    """Run one deck in the folder; any ngspice error stops the bench."""
+    """Run one deck in the folder; any ngspice error, or any sign that the logic did not run, stops the bench."""
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", str(folder / f"{name}.sp")], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
     text = log.read_text(errors="replace")
-    failures = [line for line in text.split("\n") if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|aborted", line)]
+    failures = [line for line in text.split("\n")
+                if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|aborted|" + COSIM_FAILURES, line)]
     if done.returncode or failures:
         sys.exit(f"ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {log}")
 
 
-def operating_point(path):
-    """Node voltages from ngspice's 'print all' after an op."""
-    if not path.is_file():
-        sys.exit(f"lane: {path} is missing, so the operating point was not found")
-    found = {}
-    for line in path.read_text(errors="replace").split("\n"):
-        match = re.match(r"\s*([\w.]+)\s*=\s*(\S+)\s*$", line)
-        if match and "#" not in match[1]:
-            try:
-                found[match[1]] = float(match[2])
-            except ValueError:
-                sys.exit(f"lane: unreadable operating point line {line!r}")
-    if len(found) < 1000 or "vcc_die" not in found:
-        sys.exit(f"lane: {path} holds {len(found)} node voltages, too few for the slice")
-    return found
-
-
 def compile_logic(folder):
-    subprocess.run(["iverilog", "-g2012", "-s", "rx_deserializer_cosim", "-o", str(Path(folder) / "rx_deserializer_cosim.vvp"),
+    iverilog = shutil.which("iverilog")
+    if not iverilog:
+        sys.exit("lane: iverilog is not installed, so the deserializer cannot run")
+    subprocess.run([iverilog, "-g2012", "-s", "rx_deserializer_cosim", "-o", str(Path(folder) / "rx_deserializer_cosim.vvp"),
                     str(ROOT / "rtl/rx_deserializer.sv"), str(ROOT / "benches/rx_deserializer_cosim.sv")], check=True)
 
 
@@ -312,7 +328,7 @@ def main():
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lane"))
-    parser.add_argument("--bits", type=int, default=448)
+    parser.add_argument("--bits", type=int, default=RUN_BITS)
     parser.add_argument("--clock-delay", type=float, default=CLOCK_DELAY)
     arguments = parser.parse_args()
     if not arguments.header or not arguments.netlist:
@@ -325,23 +341,21 @@ def main():
     setting = MODES[arguments.mode]
     parked = () if setting["full"] else (0, 1, 3, 4, 5, 6)
     trims = {"trime": TRIM_EVEN, "trimo": TRIM_ODD}
-    slice_text = (ROOT / "circuits/rx_slice.spice").read_text()
-    (folder / "rx_slice.spice").write_text(slice_text)
-    (folder / "rx_slice_op.spice").write_text("\n".join(line for line in slice_text.split("\n") if not line.startswith("xtspc")))
-    common = (arguments.mode, arguments.header, arguments.netlist, folder, TAP_CODES, trims, ERROR_THRESHOLD_CODE, bits,
-              arguments.clock_delay, parked)
-    simulate(folder, "operating_point", deck(*common))
-    start = operating_point(folder / "operating_point.txt")
-    simulate(folder, "lane", deck(*common, start=start))
+    header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
+    reference_vsg = reference_level(folder, header, netlist)
+    simulate(folder, "lane", deck(arguments.mode, header, netlist, TAP_CODES, trims, ERROR_THRESHOLD_CODE, bits,
+                                  arguments.clock_delay, reference_vsg, parked))
 
     cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        figures = analyse(folder, bits, ERROR_THRESHOLD_CODE * ERROR_STEP)
+        figures, problems = analyse(folder, bits, ERROR_THRESHOLD_CODE * ERROR_STEP)
     except MeasurementError as error:
         sys.exit(f"lane: {error}")
     figures["cpu_s_per_bit"] = (cpu.ru_utime + cpu.ru_stime) / len(bits)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if problems:
+        sys.exit(f"lane: {'; '.join(problems)}")
 
 
 if __name__ == "__main__":

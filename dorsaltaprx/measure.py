@@ -192,3 +192,62 @@ def value_at(changes, when):
     if np.any(index < 0):
         raise MeasurementError("asked for a value before the signal's first change")
     return [changes[n][1] for n in index]
+
+
+# WORDS
+
+def words_from_vcd(path):
+    """The words in the order the logic delivered them, read at each word-clock falling edge.
+
+    Returns a list of dicts with time (s), data (64 bits, data[0] first in time) and error (8 bits).
+    """
+    changes = read_vcd(path)
+    wanted = ["dwclk"] + [f"derr{bit}" for bit in range(8)] + [f"ddata{bit}" for bit in range(64)]
+    if missing := [name for name in wanted if name not in changes]:
+        raise MeasurementError(f"{path} lacks {', '.join(missing[:4])}")
+    clock = changes["dwclk"]
+    falls = [time for (time, value), (_, before) in zip(clock[1:], clock[:-1]) if value == "0" and before == "1"]
+    if not falls:
+        raise MeasurementError(f"{path}: the word clock never fell, so the logic delivered no word")
+    words = []
+    for time in falls:
+        data = [value_at(changes[f"ddata{bit}"], [time])[0] for bit in range(64)]
+        error = [value_at(changes[f"derr{bit}"], [time])[0] for bit in range(8)]
+        if any(value not in "01" for value in data + error):
+            raise MeasurementError(f"an unknown bit came out of the logic at {time * 1e9:.2f} ns")
+        words.append({"time": time, "data": np.array(data, dtype=int), "error": np.array(error, dtype=int)})
+    return words
+
+
+def settled_words(words, pattern, delay, ui, settle, latency):
+    """The consecutive words whose bits all passed the latch after the settle time.
+
+    Bit n of the periodic pattern is sent during [n*ui, (n+1)*ui) and reaches the latch at n*ui + delay.
+    A word delivered at time t carries bits whose latch time lies latency[0] to latency[1] before t;
+    that range must be shorter than one pattern period, so the index of the word's first bit is unique.
+    Each word gains first_bit, its index in the sent sequence. The first settled word is found by its
+    own alignment; the words after it are taken as consecutive, 64 bits apart.
+    """
+    period = len(pattern)
+    if latency[1] - latency[0] > period * ui:
+        raise MeasurementError("the latency range spans more than one pattern period, so a word's bits are ambiguous")
+    for number, word in enumerate(words):
+        offset, errors = align(word["data"], pattern)
+        earliest = (word["time"] - latency[1] - delay) / ui
+        first = offset + period * int(np.ceil((earliest - offset) / period))
+        if first * ui + delay < settle:
+            continue
+        following = words[number:]
+        return [dict(word, first_bit=first + 64 * count) for count, word in enumerate(following)
+                if (first + 64 * count + 63) * ui + delay <= word["time"] - latency[0]]
+    return []
+
+
+# EDGES
+
+def rising_edges(times, volts):
+    """Times at which a differential waveform crosses zero going up."""
+    times, volts = np.asarray(times, float), np.asarray(volts, float)
+    above = volts > 0
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    return times[index] - volts[index] * (times[index + 1] - times[index]) / (volts[index + 1] - volts[index])

@@ -2,7 +2,7 @@ import numpy as np
 import pytest
 
 from dorsaltaprx.measure import (MeasurementError, align, energy_per_bit, error_bit_match, eye, prbs7, read_columns,
-                                 read_vcd, value_at)
+                                 read_vcd, rising_edges, settled_words, value_at, words_from_vcd)
 
 UI = 100e-12
 
@@ -127,3 +127,69 @@ def test_read_vcd(tmp_path):
     path.write_text("$timescale 1 ps $end\n$var wire 1 ! clk $end\n$enddefinitions $end\n#0\n0?\n")
     with pytest.raises(MeasurementError):
         read_vcd(path)
+
+
+def _words(first_bit, count, delay, latency, sent):
+    """Words of 64 bits that a lane with a fixed latency delivers, the first starting at first_bit."""
+    words = []
+    for number in range(count):
+        start = first_bit + 64 * number
+        words.append({"time": (start + 63) * UI + delay + latency, "data": sent[start:start + 64].copy(),
+                      "error": np.zeros(8, dtype=int)})
+    return words
+
+
+def test_settled_words_known_answer():
+    sent = prbs7(1200)
+    words = _words(40, 12, 2.1e-9, 11e-9, sent)
+    kept = settled_words(words, prbs7(127), 2.1e-9, UI, 20e-9, (5e-9, 5e-9 + 127 * UI))
+    assert [word["first_bit"] for word in kept] == [232 + 64 * n for n in range(9)]
+    assert all((word["data"] == sent[word["first_bit"]:word["first_bit"] + 64]).all() for word in kept)
+
+
+def test_settled_words_moves_with_the_settle_time():
+    sent = prbs7(1200)
+    words = _words(40, 12, 2.1e-9, 11e-9, sent)
+    early = settled_words(words, prbs7(127), 2.1e-9, UI, 10e-9, (5e-9, 5e-9 + 127 * UI))
+    late = settled_words(words, prbs7(127), 2.1e-9, UI, 30e-9, (5e-9, 5e-9 + 127 * UI))
+    assert early[0]["first_bit"] == 104 and late[0]["first_bit"] == 296
+
+
+def test_settled_words_keeps_errors_in_later_words():
+    sent = prbs7(1200)
+    words = _words(40, 12, 2.1e-9, 11e-9, sent)
+    words[6]["data"] = 1 - words[6]["data"]
+    kept = settled_words(words, prbs7(127), 2.1e-9, UI, 20e-9, (5e-9, 5e-9 + 127 * UI))
+    assert kept[3]["first_bit"] == 424 and (kept[3]["data"] != sent[424:488]).all()
+
+
+def test_settled_words_refuses_an_ambiguous_latency():
+    with pytest.raises(MeasurementError):
+        settled_words([], prbs7(127), 0, UI, 20e-9, (5e-9, 20e-9))
+
+
+def test_words_from_vcd(tmp_path):
+    declare = ["dwclk"] + [f"derr{bit}" for bit in range(8)] + [f"ddata{bit}" for bit in range(64)]
+    codes = {name: f"s{n}" for n, name in enumerate(declare)}
+    header = "$timescale 1 ps $end\n" + "".join(f"$var wire 1 {codes[name]} {name} $end\n" for name in declare)
+    body = "$enddefinitions $end\n#0\n" + "".join(f"0{code}\n" for code in codes.values())
+    body += f"#1000\n1{codes['dwclk']}\n1{codes['ddata5']}\n1{codes['derr7']}\n#2000\n0{codes['dwclk']}\n"
+    path = tmp_path / "words.vcd"
+    path.write_text(header + body)
+    words = words_from_vcd(path)
+    assert len(words) == 1 and words[0]["time"] == pytest.approx(2e-9)
+    assert list(np.nonzero(words[0]["data"])[0]) == [5] and list(np.nonzero(words[0]["error"])[0]) == [7]
+    path.write_text(header + body.replace(f"1{codes['ddata5']}", f"x{codes['ddata5']}"))
+    with pytest.raises(MeasurementError):
+        words_from_vcd(path)
+    path.write_text(header + "$enddefinitions $end\n#0\n0s0\n")
+    with pytest.raises(MeasurementError):
+        words_from_vcd(path)
+
+
+def test_rising_edges_known_answer():
+    times = np.linspace(0, 1e-9, 1001)
+    volts = np.sin(2 * np.pi * 5e9 * times - 0.3)
+    edges = rising_edges(times, volts)
+    assert edges == pytest.approx((0.3 / (2 * np.pi) + np.arange(5)) / 5e9, abs=1e-13)
+    assert rising_edges(times, -volts) == pytest.approx((0.3 / (2 * np.pi) + 0.5 + np.arange(5)) / 5e9, abs=1e-13)
