@@ -34,6 +34,7 @@ channel:
 plots:
 	signoff sim $(CONFIG) channel --corner tt
 	$(PYTHON) -m dorsaltaprx.plots channel
+	$(PYTHON) -m dorsaltaprx.plots eye
 
 clean:
 	rm -rf build
