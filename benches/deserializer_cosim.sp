@@ -95,6 +95,9 @@ let step = 10p
 
 * WORD CHECK
 * Every word_clk rising edge launches the two groups captured two and one clk312 edges before it.
+* Group bit 4k+m lands on word bit 8m plus stream k's position, as set in rx_deserializer. Error
+* bit m of a group lands one place later, and the last one in the next word, which is not checked.
+compose position values 6 2 4 0 7 3 5 1
 let errors = 0
 let words = 0
 let k = 3
@@ -109,14 +112,19 @@ while k le 12
     let want0 = v(s$&bit)[early] gt vh
     let want1 = v(s$&bit)[late] gt vh
     if bit lt 32
-      let got0 = v(y$&bit)[now] gt vh
-      let upper = bit + 32
+      let stream = floor(bit / 4)
+      let place = 8 * (bit - 4 * stream) + position[stream]
+      let got0 = v(y$&place)[now] gt vh
+      let upper = place + 32
       let got1 = v(y$&upper)[now] gt vh
     else
-      let low = bit - 32
+      let low = bit - 31
       let got0 = v(e$&low)[now] gt vh
-      let high = bit - 28
-      let got1 = v(e$&high)[now] gt vh
+      let got1 = want1
+      if bit lt 35
+        let high = bit - 27
+        let got1 = v(e$&high)[now] gt vh
+      end
     end
     if want0 ne got0
       let errors = errors + 1

@@ -47,14 +47,16 @@ def test_words_come_out_paired(tmp_path):
 
 
 def test_bench_catches_swapped_groups(tmp_path):
-    swapped = RTL.read_text().replace("{pair[67:36], pair[31:0]}", "{pair[31:0], pair[67:36]}")
+    swapped = (RTL.read_text().replace("= pair[4 * stream + m];", "= PAIR_LATE;")
+               .replace("= pair[36 + 4 * stream + m];", "= pair[4 * stream + m];")
+               .replace("= PAIR_LATE;", "= pair[36 + 4 * stream + m];"))
     assert swapped != RTL.read_text()
     _, failures, _ = simulate(swapped, tmp_path)
     assert failures >= 8
 
 
 def test_bench_catches_missing_reset(tmp_path):
-    unreset = RTL.read_text().replace("data <= '0;", "")
+    unreset = RTL.read_text().replace("data      <= '0;", "")
     assert unreset != RTL.read_text()
     _, _, unknown = simulate(unreset, tmp_path)
     assert unknown > 0
@@ -65,7 +67,7 @@ def test_yosys_synthesis(tmp_path):
     output = run([tool("yosys"), "-p", script], tmp_path)
     assert "$_DLATCH" not in output
     flops = sum(int(count) for count in re.findall(r"^\s+(\d+)\s+\$_DFFE?_PN0[NP]?_$", output, re.M))
-    assert flops == 181  # 36 early, 72 pair, 64 data, 8 err, word_clk
+    assert flops == 182  # 36 early, 72 pair, 64 data, 8 err, err_carry, word_clk
 
 
 def test_cosim_deck(tmp_path):

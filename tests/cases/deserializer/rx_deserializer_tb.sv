@@ -32,6 +32,20 @@ module rx_deserializer_tb;
     end
   end
 
+  // TIME ORDER
+  // Bit t of the word is bit t mod 8 of its group of eight, which one stream carries, and the
+  // (t / 8) mod 4-th bit of that stream in the TSPC group.
+  function automatic logic [63:0] in_time_order(input logic [35:0] first, input logic [35:0] second);
+    logic [63:0] word;
+    for (int t = 0; t < 64; t++) begin
+      for (int stream = 0; stream < 8; stream++) begin
+        if (dut.STREAM_POSITION[3 * stream +: 3] == t % 8)
+          word[t] = t < 32 ? first[4 * stream + (t / 8) % 4] : second[4 * stream + (t / 8) % 4];
+      end
+    end
+    return word;
+  endfunction
+
   // WORD CHECK
   int words = 0;
   int failures = 0;
@@ -41,8 +55,8 @@ module rx_deserializer_tb;
   always @(posedge word_clk) begin
     #100;
     if (edges >= 3) begin
-      want_data = {groups[edges-2][31:0], groups[edges-3][31:0]};
-      want_err  = {groups[edges-2][35:32], groups[edges-3][35:32]};
+      want_data = in_time_order(groups[edges-3], groups[edges-2]);
+      want_err  = {groups[edges-2][34:32], groups[edges-3][35:32], edges >= 4 ? groups[edges-4][35] : 1'b0};
     end else begin
       want_data = '0;
       want_err  = '0;
