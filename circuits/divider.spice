@@ -16,27 +16,34 @@ xcckn cke_n gnd cparasitic c=5f
 * of offset, five times the Vbe mismatch of a pair. Whichever latch holds while the clock is
 * static at power-up then settles with mp high or sp low, and the first clock edge finds it there.
 
+* LATCH MARGIN
+* The loads give 370 mV of swing, so that a holding latch rides out the base-charge kick from the
+* pairs that turn on at the same edge together with its own start offset. Each clock pair's hold
+* device has twice the area, so both latches hold from 18 mV before the clock crossing to 18 mV
+* after it. Without that window the slow clock of the second divider leaves master and slave open
+* together, and the state runs through both.
+
 * MASTER, TRANSPARENT WHILE CKP IS LOW
-xrmlp vcc mp gnd rppd w=2.0u l=0.93u b=0  ; 250 mV at 1.6 mA
-xrmln vcc mn gnd rppd w=2.0u l=0.93u b=0
+xrmlp vcc mp gnd rppd w=2.0u l=1.5u b=0  ; 370 mV at 1.6 mA
+xrmln vcc mn gnd rppd w=2.0u l=1.5u b=0
 xqmd1 mn sn m_ed gnd npn13G2 Nx=1  ; single emitter unit, least capacitance
 xqmd2 mp sp m_ed gnd npn13G2 Nx=1
 xqmx1 mn mp m_ex gnd npn13G2 Nx=2  ; start offset, favours mp high
 xqmx2 mp mn m_ex gnd npn13G2 Nx=1  ; matches the data pair
-xqmc1 m_ed cke_n m_et gnd npn13G2 Nx=2  ; about 1 mA per emitter unit
-xqmc2 m_ex cke_p m_et gnd npn13G2 Nx=2
+xqmc1 m_ed cke_n m_et gnd npn13G2 Nx=1  ; 1.6 mA while tracking
+xqmc2 m_ex cke_p m_et gnd npn13G2 Nx=2  ; holds before the crossing
 xqmt m_et ibias emt gnd npn13G2 Nx=6  ; 1.6 mA tail
 xrmt emt gnd gnd rppd w=8.0u l=0.81u b=0  ; 56 mV, 24 mV of Vbe under the reference
 
 * SLAVE
-xrslp vcc sp gnd rppd w=2.0u l=0.93u b=0  ; 250 mV at 1.6 mA
-xrsln vcc sn gnd rppd w=2.0u l=0.93u b=0
+xrslp vcc sp gnd rppd w=2.0u l=1.5u b=0  ; 370 mV at 1.6 mA
+xrsln vcc sn gnd rppd w=2.0u l=1.5u b=0
 xqsd1 sn mp s_ed gnd npn13G2 Nx=1  ; single emitter unit, least capacitance
 xqsd2 sp mn s_ed gnd npn13G2 Nx=1
 xqsx1 sn sp s_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqsx2 sp sn s_ex gnd npn13G2 Nx=2  ; start offset, favours sp low
-xqsc1 s_ed cke_p s_et gnd npn13G2 Nx=2  ; about 1 mA per emitter unit
-xqsc2 s_ex cke_n s_et gnd npn13G2 Nx=2
+xqsc1 s_ed cke_p s_et gnd npn13G2 Nx=1  ; 1.6 mA while tracking
+xqsc2 s_ex cke_n s_et gnd npn13G2 Nx=2  ; holds before the crossing
 xqst s_et ibias est gnd npn13G2 Nx=6  ; 1.6 mA tail
 xrst est gnd gnd rppd w=8.0u l=0.81u b=0  ; 56 mV, 24 mV of Vbe under the reference
 
