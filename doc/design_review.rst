@@ -133,3 +133,105 @@ cases are the reviewers' own arithmetic on the plan, and none of them was simula
      - ``op`` row hbt_vce_max over every HBT in both modes, which has no whole-slice value yet
        because the slice has no operating point. Project row delay_cell_parked_vce holds
        ``delay_line_ac``'s parked_vce_max_v (1.26 V at fast) at every corner.
+
+Review of the first lane
+------------------------
+
+The circuits, benches and first whole-lane runs were read again as a review, by reading and hand
+arithmetic on the project's own bench figures. The table keeps each finding under its title in the
+review. Where a fix is built, the last column names the run that shows it; the rest are listed in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 26 10 26 20
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The slow-corner eye is far under 60 mVppd
+     - Each delay cell loses 2.0 dB at DC and 4.6 dB at 5 GHz at slow, so the main tap sees 4 dB
+       and 9 dB less, and the best code gives about 40 mVppd at the latch.
+     - Blocks eye and PRBS at slow
+     - A cell bias that tracks re, and the tap full scales re-split toward the main tap.
+     - Not built yet (``ptat_bias`` and ``tap_resplit`` in the pending list).
+   * - The fixed clock phase does not follow the data path over corners
+     - The data reach the latch through two cells and the array, the clock does not, so the
+       sampling point moves about 20 ps from the tt eye centre at slow and at fast.
+     - Blocks PRBS at slow or fast
+     - A clock path built from stages of the data path's own design.
+     - Not built yet (``clock_replica``).
+   * - Error-slicer hysteresis sets the trim residual
+     - 10 to 15 mV of hysteresis leaves a trim loop that stops on two reversals at up to 10 mV.
+     - Blocks latch_offset
+     - End the calibration at the midpoint of the reversal codes.
+     - Not built yet (``slicer_hysteresis``, training).
+   * - The converter pairs sit at 0.29 V Vce at slow and 105 C
+     - The diode-foot divider put the pair emitters too close to their collectors when hot.
+     - Blocks hbt_vce_min
+     - The base sits 0.36 of the way up from the foot, and the OTA pair is wider.
+     - A hand operating point of the converter gives at least 0.37 V at slow, 0 C and 105 C. The
+       ``op`` rows still have no whole-slice value.
+   * - The bias mirrors carry 200 pF and the lane cannot start
+     - 31 mirrors on one gate line of about 175 pF, fed by 100 uA, take about a microsecond to bias
+       the slice, and the dividers stay on their balance point.
+     - Blocks every lane row
+     - The lane powers up from zero with ramped supplies and KLU. The dividers start by themselves
+       (next rows). The bias is not yet fast, so the lane bench holds the reference pin at its own
+       operating level until the clock starts.
+     - ``lane`` at every corner. ``bias_start`` shows that the bias itself does not settle (pending
+       ``bias_start``).
+   * - Lesser findings
+     - The lane bench saved clk312 under the wrong name, read the wrong number of vectors, opened
+       its eye window inside the power-up, and glitched the word clock with its bridge thresholds.
+     - Blocked the lane's figures
+     - clk312 is saved at the top level, every vector is read by name, the eye and the compared
+       words start after the 20 ns settle, and the bridge thresholds sit at half of VDD. The other
+       lesser findings (sum_buffer gain at the data rate, ffe_ac loads, threshold DAC, decap load,
+       boost_dc_gain margin, LSB dither) are not built yet.
+     - ``lane`` at tt.
+   * - A movable main tap breaks the clock replica
+     - With the main on tap 0 or 1 the replica's match is lost by 20 to 60 ps.
+     - Blocks PRBS at slow and fast
+     - The main stays on tap 2 in both modes.
+     - The hand-set codes keep the main on tap 2. The replica is not built yet.
+   * - The model sampled at the bench phase while the transistors track the data
+     - The model's data move with the cells while its sampling instant does not.
+     - Blocks model_agreement
+     - The model samples at the bench phase plus the clock path's delay.
+     - Not built yet (``linkmodel``).
+   * - A divider reset from the logic can never start the slice
+     - The logic's clock comes from the dividers, so its reset can never release them.
+     - Blocks every lane row
+     - Each cross pair of the CML divider has one device of twice the area (about 18 mV of offset),
+       and the CMOS divider has a start hold that sets a = b = 0 while its clock is low. The latch
+       swing and a hold window at each clock crossing let divider 2 divide at slow.
+     - ``divider_start`` (row divider_start): the same start for four clock phases at tt, slow and
+       fast. The lane at every corner starts with no hold on the dividers.
+   * - The lane's CPU budget had no basis
+     - 5 CPU s a bit over 580 UI takes 46 minutes a corner.
+     - Costs the 30-minute aim
+     - The TSPC demultiplexer lost its inverter chains (94 devices an instance, not 128).
+     - ``cpu_s_per_bit`` in every lane run: 3.08, 2.79 and 3.53 CPU s a bit at tt, slow and fast.
+   * - The replica was missing from the energy budget
+     - Two full-current cells add 4 pJ/bit.
+     - Costs margin on energy
+     - A scaled replica counted in the budget.
+     - Not built yet (``clock_replica``).
+   * - The lane compared the word in the wrong bit order, and too early
+     - The TSPC outputs hold each stream's bits, not the word's time order, and words delivered
+       before about 32 ns carry bits latched before the slice settled.
+     - Blocked prbs_errors_typical
+     - ``rx_deserializer`` puts the word in time order from the streams' fixed positions, which the
+       dividers' own start sets, and the lane compares only words whose bits reached the latch after
+       the 20 ns settle.
+     - Rows prbs_errors_typical and prbs_bits_typical (0 of 256 bits wrong at tt), row error_bits
+       (100% at tt and fast), and the deserializer's tests.
+   * - A copied path leaves the clock-only stages to drift; untrimmed offset in the replica; part of
+       the 55 ps is not a delay; the clock interface and the replica budget did not fit
+     - The replica's own design cases.
+     - Blocks the 10 ps target at slow and fast
+     - As the review states.
+     - Not built yet (``clock_replica``).

@@ -100,8 +100,46 @@ Trim acting during regeneration (partly open)
 Clock buffer tail at 1.62 V
   The series drop above each buffer tail went from 0.3 V to 0.4 V.
 
+Dividers on their balance point
+  A noiseless power-up leaves both CML dividers balanced, and they never divide, so the lane could
+  only start with a bench's hold. One device of each cross pair now has twice the emitter area, which
+  gives each latch about 18 mV of built-in offset, five times the Vbe mismatch of a pair. While the
+  clock is static before it starts, divider 1 settles with i high and q low and divider 2 with both
+  high, the same at tt, slow and fast and for four clock start phases (``benches/divider_start.sp``).
+  The first cut put the offset in the master only, and divider 1 then settled the other way, because
+  the holding slave followed the master through its data pair.
+
+Divider 2 does not divide at slow
+  At slow, i2 followed i1 at 2.5 GHz and q2 stayed high (``divider_start`` at slow), and in the
+  lane divider 2 also stopped at tt while the bias ran 20% low. A latch going into hold lost its
+  state at the clock edge, because its high output dips under the base charge of the pairs that
+  turn on at that edge and the start offset pulls the same way. Divider 2's slow clock (5 mV/ps at
+  slow against 13 to 19 mV/ps for divider 1) left both latches partly open long enough for the
+  state to run through. The latch loads now give 370 mV instead of 250 mV, and each clock pair's
+  hold device has twice the area of its track device, so a latch holds from 18 mV before the
+  crossing to 18 mV after it. ``divider_start`` now agrees for four clock phases at tt, slow and fast,
+  and the output delays at tt moved by 1 to 3 ps. Three first cuts failed: the hold window alone
+  (the master then flipped as the slave opened), a hold device of four times the area (5 ps more
+  delay, and divider 1 failed at slow with 80% bias), and a stronger I output stage (its 52 fF load
+  still limited the slew).
+
 Bias and decap
 --------------
+
+Bias too slow to start (not fixed)
+  The 31 mirror outputs share one gate line of about 175 pF, tied to VDD by its own capacitance, so
+  the ramp carries it up and the 100 uA reference must then open 0.45 V of Vsg on its own. In
+  ``benches/bias_start.sp`` no output had settled 37 ns after the ramp at any corner, and at tt the
+  outputs still carried 0.02 uA after 120 ns. Shorter devices (300u/0.5u, about 30 pF) and helper
+  loops on the gate line were tried by hand at tt. The helper loops slewed the line in time but
+  overshot by 60 to 450% or rang, and none settled within 5 ns. The lane bench therefore holds the
+  reference pin at its own operating level until the clock starts (see Lane).
+
+Mirror outputs outside 3% at slow (not fixed)
+  At slow and 105 C a pin at 0.98 V leaves 0.16 V of Vsd, and the output falls to 95.6 uA
+  (``bias_start`` at slow). No diode-referenced size met 3% over 0.8 to 0.98 V at slow. A mirror of
+  300u/0.5u with its reference drain held at 0.91 V met it at every corner in DC sweeps, which needs
+  a reference level flat within about 20 mV over the corners.
 
 Mirror headroom
   Mirrors of W/L 20 to 50 lost 8 to 23% at 0.95 V on a 1.14 V rail. W/L of 200 at L = 2 um holds
@@ -132,24 +170,74 @@ Converter headroom
   An emitter follower and a resistor shift left 0.16 V across the pair at ss 0 C. A resistor divider
   with a diode foot replaced it.
 
+Converter pair at 0.31 V Vce at slow and 105 C
+  With the base 0.4 of the way up from the diode foot, the emitters sat too high under collectors at
+  VDD less 0.2 V. The base now sits 0.36 of the way up (24 and 13.5 kohm), which leaves at least
+  0.37 V at slow (a hand operating point of the converter at the demux12 output levels).
+
+Converter OTA tail at 0.33 V Vce at slow and 0 C
+  The NMOS pair's Vgs with body effect and 50 mV of degeneration left the tail short. The pair went
+  to 18 um and the degeneration of the reference and both tails to 250 ohm (0.37 V at slow and 0 C).
+
+TSPC demultiplexer too costly to simulate
+  Each of the nine instances held 128 devices, 36 of them in inverter chains that only set the
+  strobe's timing. The delays now come from loaded stages (cap_cmim on weak inverters), stages 1 and
+  3 of the shift register read the inverted output of the stage before, and the evaluate stages
+  share one foot, which leaves 94 devices. ``cmos_chain`` ran 18% faster at tt, and its sampling
+  margin is 384, 298 and 353 ps at tt, slow and fast. Three first cuts failed on the way. One loaded
+  stage holding the whole 250 ps of clock delay did not finish its swing within a 400 ps clock phase
+  at slow. One long data stage had 77 to 87 ps of pattern-dependent delay. Large caps on the dynamic
+  outputs of the stages without an inverter left them unfinished at slow. The final cut splits each
+  delay over two stages and keeps only 6 and 8.6 fF on those outputs, which also equalise the four
+  taps' clock-to-output delay.
+
+Counter start state set by a bench
+  The ``cmos_chain`` bench set the Johnson counter's storage nodes by ``.ic``, which never held,
+  because ya floated and pulled na low, so the real start was a = 1, b = 0. The counter now has a
+  start hold: while clk stays low after power-up a weak PMOS charges a hold node, which pulls ya and
+  yb low through the evaluate footers, so the count starts from a = b = 0. Each clk high clears it.
+  The bench lost its ``.ic`` and its capture offset moved by one bit.
+
 Lane
 ----
 
 No operating point of the whole slice (open)
   ngspice finds no DC solution of the assembled slice, because under a static clock the TSPC
-  stages' storage nodes float. The slice without the TSPC stages converges once a current across
-  the clock input holds every latch in one state. The lane takes that operating point, starts the
-  transient from it, and lets the TSPC stages settle from zero within a few clock cycles. The
-  ``op`` rows have no value for the whole slice yet.
+  stages' storage nodes float, and the slice without them stopped converging once the slicer had
+  its kickback dummies and trim steering. The lane no longer needs one: it starts by a power-up
+  transient from zero. The ``op`` rows still have no whole-slice value.
 
 Powering up from zero
-  A first try ramped every source from zero instead. The bias mirrors' gates carry about 180 pF,
-  which 100 uA charges in microseconds, so the slice was still unbiased after 40 ns.
+  Ramped sources alone left the slice unbiased after 40 ns, because the bias mirrors' gate line
+  (about 175 pF) rides up with VDD and 100 uA then takes about a microsecond to pull it down. The
+  bench now holds the reference pin at its own operating level, taken from an operating point of the
+  bias block at the corner, until the rail has settled. The first hold, through a 100 ohm switch,
+  could not hold 175 pF against the ramp at all (a 17.5 ns time constant), and the lane ran 40 ns
+  with no bias and no word. The second let go at 4 ns, while the die's VDD still rang 43 mV high,
+  and the mirrors then ran about 20% low, drifting back over more than 100 ns; divider 2 stopped at
+  tt and the eye closed. The hold is now 0.1 ohm, referred to the die's VDD, and lets go at 10 ns.
+
+Word out of time order
+  The TSPC output q(4k+m) holds the m-th bit of stream k, and the streams s0 to s7 carry bits 6, 2,
+  4, 0, 7, 3, 5 and 1 of each group of eight, so the word the deserializer delivered was not in the
+  order the bits were sent. The deserializer now places each stream's bits by a stream-position
+  parameter, which the dividers' own start fixes, and data[0] is the first bit received.
+
+Error bits one group late
+  The decimated error sample of each TSPC group belongs to the first bit of the next group, so the
+  error bits agreed with no data position of their own word (59% at tt). The deserializer moves each
+  error bit one place later, carrying the last one into the next word, and error bit j now pairs
+  with data bit 8j (100% at tt and fast).
+
+Words compared too early
+  Words delivered before about 32 ns carry bits latched before the slice settled. The lane finds each
+  word's first bit from its alignment and the latch-to-word latency (16.1 ns at tt) and compares only
+  the four words whose bits all reached the latch after 20 ns.
 
 Lane too slow for CI
   The first lane deck took about 10 CPU seconds a bit (2,600 devices, 1,150 of them in the TSPC
-  stages). A 4 ps step limit brought it down. KLU would halve it again, but it cannot take the
-  initial conditions of the start.
+  stages). A 4 ps step limit, KLU (possible once the lane needed no initial conditions) and the
+  smaller TSPC stages bring it to 3.1 CPU s a bit at tt.
 
 Rails lost on long instance lines
   On an instance line of over 100 nodes, ngspice turns a node named like a parameter (vcc, vdd)

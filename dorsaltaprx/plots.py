@@ -62,7 +62,7 @@ def channel_loss(s21_path=None, out=None):
 
 
 def lane_eye(wave_path=None, out=None, corner="tt"):
-    """Latch-input eye of a lane run over two UI, as an 800 x 500 PNG."""
+    """Latch-input eye of a lane run over two UI, as a 640 x 400 PNG."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -75,14 +75,14 @@ def lane_eye(wave_path=None, out=None, corner="tt"):
     times, lat = wave["time"], wave["lat"]
     bits = prbs7(int(round(times[-1] / ui)))
     found = eye(times, lat, bits, ui, settle, times[-1] - 0.3e-9, 3e-9)
-    fig, ax = plt.subplots(figsize=(8, 5), dpi=100)
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=80)
     grid = np.linspace(-ui, ui, 201)
     first = int(np.ceil((settle - found["delay"]) / ui)) + 1
     for n in range(first, bits.size - 2):
         centre = n * ui + found["delay"]
         if centre + ui > times[-1]:
             break
-        ax.plot(grid * 1e12, np.interp(centre + grid, times, lat) * 1e3, color="C0", lw=0.4, alpha=0.35)
+        ax.plot(grid * 1e12, np.interp(centre + grid, times, lat) * 1e3, color="C0", lw=0.5)
     ax.axvline(0, color="0.5", lw=0.8, ls="--")
     ax.set_xlabel("time from the eye centre (ps)")
     ax.set_ylabel("latch input, differential (mV)")

@@ -27,14 +27,20 @@ on the 2.5 V rail (VCC), and bias, control, the CMOS demultiplexer and the logic
 
 ## Results
 
-Figures at the typical corner from the schematic (kit devices, junction areas and estimated wire
-loads), each from the run named beside it. Limits are the specification's. Nothing here comes from
-an extracted layout or from the link model, neither of which is built yet. Rows not met and parts not
-built are listed in `signoff/pending`, which CI prints.
+Figures from the schematic (kit devices, junction areas and estimated wire loads), each from the run
+named beside it. Limits are the specification's. Nothing here comes from an extracted layout or from
+the link model, neither of which is built yet. Rows not met and parts not built are listed in
+`signoff/pending`, which CI prints.
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors, bits, eye, error bits and energy of the whole lane | not measured yet | 0 errors in at least 256 bits, at most 44 pJ/bit | schematic | `signoff sim signoff/lane.toml lane --corner tt`: no operating point yet (see below) |
+| PRBS7 errors at the 64-bit output, tt, slow, fast | 0, 41, 0 of 256 bits | 0 in at least 256 bits | schematic | `signoff sim signoff/lane.toml lane --corner tt` (and slow, fast) |
+| Latch-input eye after the 20 ns settle, tt, slow, fast | 28.3 mVppd and 0.78 UI, closed, 52.5 mVppd and 0.89 UI | at least 60 mVppd and 0.45 UI at slow, on the extracted array | schematic | same runs |
+| Error bits that agree with the latch input, tt, slow, fast | 100% of 32, 80% of 10, 100% of 32 | at least 95% | schematic | same runs |
+| Energy, tt (slice without the logic) | 29.5 pJ/bit (295 mW) | at most 44 pJ/bit | schematic | same run at tt |
+| Even slicer's clock edge from the eye centre, tt, slow, fast | -2.9, +44.2, +15.9 ps | none (plan: within 10 ps) | schematic | same runs |
+| Latch to 64-bit word | 16.1 ns | none | schematic | same run at tt |
+| Lane cost, tt, slow, fast | 3.08, 2.79, 3.53 CPU s a bit (640 bits) | none (plan: 3) | ngspice | same runs |
 | Boost at 5 GHz over DC at the strongest code, slow | 15.26 dB | at least 14 dB | schematic | `signoff sim signoff/lane.toml ffe_ac --corner slow` |
 | DC gain x0 to summing node at that code, slow | 0.152 | at least 0.15 | schematic | same run |
 | Boost with the delay cells' degeneration capacitors left out, slow | 11.76 dB | must miss 14 dB | schematic | the same bench on a copy with `tests/faults/delay_cell_no_degeneration_cap.patch` |
@@ -45,21 +51,28 @@ built are listed in `signoff/pending`, which CI prints.
 | Channel loss at 5 GHz (14 dB and 6 dB traces) | 14.00 dB, 6.00 dB | 14 dB, 6 dB | channel model | `signoff sim signoff/lane.toml channel --corner tt` |
 | Termination, differential | 100.1 ohm | 100 ohm | schematic | same run |
 | CMOS chain errors at tt, slow and fast | 0 of 64 each | 0 | schematic | `signoff sim signoff/lane.toml cmos_chain --corner tt` (and slow, fast) |
-| TSPC sampling margin, tt, slow, fast | 342, 355, 343 ps | at least 240 ps | schematic | same runs |
-| TSPC outputs after the clk312 falling edge, fast to slow | 156 to 361 ps | none | schematic | same runs |
+| TSPC sampling margin, tt, slow, fast | 384, 298, 353 ps | at least 240 ps | schematic | same runs |
+| Divider start, clock phases of four that give the same start, tt, slow, fast | 4, 4, 4 | 4 | schematic | `signoff sim signoff/lane.toml divider_start --corner tt` (and slow, fast) |
+| Bias outputs settled within 2%, after the reference ramp, tt | not within the 37 ns run | none (plan: a few ns) | schematic | `signoff sim signoff/lane.toml bias_start --corner tt` |
 | Die ripple at 1 GHz, tt | 10.4 mVpp | none (plan about 8) | schematic | `signoff sim signoff/lane.toml decap --corner tt` |
 | Package resonance, tt | 351 MHz, 8.96 dB, Q 2.45 | none (plan Q of 2) | schematic | same run |
-| Clocking margins, tt: slicer to demux12, error decimator, demux12 to demux12 | 89.7, 82.6, 146.2 ps | 60, 60, 120 ps | schematic (slicer before its last change) | `benches/clocking.sp` by hand at tt, four start states |
 
-The whole lane does not run yet. ngspice finds no operating point of the assembled slice: the TSPC
-stages' storage nodes float under a static clock, and with the final slicer the slice without them
-no longer converges at tt and slow either. `benches/lane.py` takes the operating point of the slice
-without its TSPC stages and starts the transient from it. At the fast corner that operating point
-converged, but the transient could not take its first step from it, because the HBTs' inner nodes
-start from zero. The lane's rows stay in `signoff/pending` until it runs.
+The lane starts from zero. ngspice finds no DC solution of the whole slice, so `benches/lane.py`
+ramps the supplies (VCC over 3.1 ns, VDD over 3.8 ns) and iref (over 3 ns) and starts the 5 GHz
+clock at 4 ns, with KLU and no operating point. The dividers start by themselves in one state. The
+bias mirrors share a gate line of about 175 pF that 100 uA would take about a microsecond to pull
+down, so the bench holds the reference pin at its own operating level below the die's VDD until
+10 ns and then lets go. The eye, the energy and the compared words are taken after 20 ns, once the
+HBTs' self-heating has settled. The deserializer delivers the word in time order (data[0] first),
+and error bit j pairs with data bit 8j. The lane compares the first four words whose bits all
+reached the latch after 20 ns, and runs 640 bits for them.
 
-The clocking deck also shows that the four divider start states only rotate the word: each state
-moves every stream's bit index, and the error stream's, by the same 2, 4 or 6 bits.
+At slow the eye is closed at the fixed tt clock phase. The delay cells lose 2 dB each at DC, and
+the even clock sits 44 ps after the eye centre, because the clock path does not follow the data
+path. The cell bias that tracks re, the tap re-split and the clock replica that fix it are not
+built yet. The tap codes are set by hand (`benches/lane.py`) until the logic trains on the model.
+The typical eye is plotted in `doc/plots/eye_tt.png` from the lane run at tt
+(`python3 -m dorsaltaprx.plots eye` after `make lane`).
 
 ## Use
 
