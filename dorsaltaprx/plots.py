@@ -52,13 +52,7 @@ def channel_loss(s21_path=None, out=None):
     ax.set_title("Board-trace channels between 100 ohm terminations, pads included (ngspice AC)")
     ax.grid(True, alpha=0.3)
     ax.legend(loc="upper left")
-    fig.text(0.99, 0.01, "S21 from benches/channel.sp (wrdata channel_s21.txt)",
-             ha="right", va="bottom", fontsize=7, color="0.5")
-    fig.tight_layout()
-    os.makedirs(os.path.dirname(out), exist_ok=True)
-    fig.savefig(out)
-    plt.close(fig)
-    return out
+    return _save(fig, out, "S21 from benches/channel.sp (wrdata channel_s21.txt)")
 
 
 def lane_eye(wave_path=None, out=None, corner="tt"):
@@ -89,8 +83,14 @@ def lane_eye(wave_path=None, out=None, corner="tt"):
     ax.set_title(f"Latch-input eye at {corner}, transistors (schematic): {found['height'] * 1e3:.1f} mVppd, "
                  f"{found['width']:.2f} UI")
     ax.grid(True, alpha=0.3)
-    fig.text(0.99, 0.01, f"lane bench, bits after {settle * 1e9:g} ns (wrdata lane_wave.txt)",
-             ha="right", va="bottom", fontsize=7, color="0.5")
+    return _save(fig, out, f"lane bench, bits after {settle * 1e9:g} ns (wrdata lane_wave.txt)")
+
+
+def _save(fig, out, source):
+    """Name the plot's source in its corner and write it."""
+    import matplotlib.pyplot as plt
+
+    fig.text(0.99, 0.01, source, ha="right", va="bottom", fontsize=7, color="0.5")
     fig.tight_layout()
     os.makedirs(os.path.dirname(out), exist_ok=True)
     fig.savefig(out)
