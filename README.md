@@ -34,13 +34,13 @@ the link model, neither of which is built yet. Rows not met and parts not built 
 
 | Figure | Value | Limit | Source | Run |
 |---|---|---|---|---|
-| PRBS7 errors at the 64-bit output, tt, slow, fast | 0, 41, 0 of 256 bits | 0 in at least 256 bits | schematic | `signoff sim signoff/lane.toml lane --corner tt` (and slow, fast) |
+| PRBS7 errors at the 64-bit output, tt, slow, fast | 0, 41, 0 of 256 bits | 0 in at least 256 bits | schematic | `signoff sim signoff/lane.toml lane --corner tt` (and slow, fast), and the same figures in the `.ci/run` below |
 | Latch-input eye after the 20 ns settle, tt, slow, fast | 28.3 mVppd and 0.78 UI, closed, 52.5 mVppd and 0.89 UI | at least 60 mVppd and 0.45 UI at slow, on the extracted array | schematic | same runs |
 | Error bits that agree with the latch input, tt, slow, fast | 100% of 32, 80% of 10, 100% of 32 | at least 95% | schematic | same runs |
 | Energy, tt (slice without the logic) | 29.5 pJ/bit (295 mW) | at most 44 pJ/bit | schematic | same run at tt |
 | Even slicer's clock edge from the eye centre, tt, slow, fast | -2.9, +44.2, +15.9 ps | none (plan: within 10 ps) | schematic | same runs |
 | Latch to 64-bit word | 16.1 ns | none | schematic | same run at tt |
-| Lane cost, tt, slow, fast | 3.08, 2.79, 3.53 CPU s a bit (640 bits) | none (plan: 3) | ngspice | same runs |
+| Lane cost, tt, slow, fast | 3.17, 2.83, 3.45 CPU s a bit (640 bits) | none (plan: 3) | ngspice | the `.ci/run` below, eight runs at once on 8 cores |
 | Boost at 5 GHz over DC at the strongest code, slow | 15.26 dB | at least 14 dB | schematic | `signoff sim signoff/lane.toml ffe_ac --corner slow` |
 | DC gain x0 to summing node at that code, slow | 0.152 | at least 0.15 | schematic | same run |
 | Boost with the delay cells' degeneration capacitors left out, slow | 11.76 dB | must miss 14 dB | schematic | the same bench on a copy with `tests/faults/delay_cell_no_degeneration_cap.patch` |
@@ -89,6 +89,9 @@ Two commands do all the set-up and checking:
 
 `.ci/run` installs what it uses, builds the deserializer's cosim model (`make build`), runs
 `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
+On a clean clone with an empty HOME it took 40 minutes (2,396 s) on 8 cores and ended SIGNOFF OPEN,
+which is over the 30-minute aim. The lane at the three corners sets that time (about 36 minutes
+each, in parallel).
 
 ## Layout of the repository
 
