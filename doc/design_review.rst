@@ -214,7 +214,8 @@ review. Where a fix is built, the last column names the run that shows it; the r
      - 5 CPU s a bit over 580 UI takes 46 minutes a corner.
      - Costs the 30-minute aim
      - The TSPC demultiplexer lost its inverter chains (94 devices an instance, not 128).
-     - ``cpu_s_per_bit`` in every lane run: 3.08, 2.79 and 3.53 CPU s a bit at tt, slow and fast.
+     - ``cpu_s_per_bit`` in every lane run: 3.17, 2.83 and 3.45 CPU s a bit at tt, slow and fast in
+       the CI run on 8 cores.
    * - The replica was missing from the energy budget
      - Two full-current cells add 4 pJ/bit.
      - Costs margin on energy

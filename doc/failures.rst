@@ -237,7 +237,7 @@ Words compared too early
 Lane too slow for CI
   The first lane deck took about 10 CPU seconds a bit (2,600 devices, 1,150 of them in the TSPC
   stages). A 4 ps step limit, KLU (possible once the lane needed no initial conditions) and the
-  smaller TSPC stages bring it to 3.1 CPU s a bit at tt.
+  smaller TSPC stages bring it to 3.2 CPU s a bit at tt in the CI run.
 
 Rails lost on long instance lines
   On an instance line of over 100 nodes, ngspice turns a node named like a parameter (vcc, vdd)
