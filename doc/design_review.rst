@@ -140,7 +140,9 @@ Review of the first lane
 The circuits, benches and first whole-lane runs were read again as a review, by reading and hand
 arithmetic on the project's own bench figures. The table keeps each finding under its title in the
 review. Where a fix is built, the last column names the run that shows it; the rest are listed in
-``signoff/pending``.
+``signoff/pending``. The failing cases are the review's arithmetic. Every figure in the last column
+comes from the schematic, in the named bench or hand run, and the lane's figures from the ``.ci/run`` on 8 cores
+that the README states.
 
 .. list-table::
    :header-rows: 1
