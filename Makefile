@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 
-.PHONY: all setup build test lane tap-codes signoff channel plots clean
+.PHONY: all setup build test lane tap-codes logic latch-trim signoff channel plots clean
 
 COSIM := build/cosim/rx_deserializer_cosim.vvp
 
@@ -14,7 +14,7 @@ $(COSIM): rtl/rx_deserializer.sv benches/rx_deserializer_cosim.sv
 	iverilog -g2012 -s rx_deserializer_cosim -o $@ $^
 
 setup:
-	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest
+	$(PYTHON) -m pip install --quiet numpy scipy matplotlib pytest cocotb
 
 test: setup
 	$(PYTHON) -m pytest -q tests
@@ -24,6 +24,12 @@ lane: setup
 
 tap-codes: setup
 	signoff sim $(CONFIG) tap_codes --corner tt
+
+logic: setup
+	signoff sim $(CONFIG) logic --corner tt
+
+latch-trim:
+	signoff sim benches/long_runs.toml latch_trim --corner tt,slow,fast
 
 signoff: build
 	signoff run $(CONFIG)

@@ -17,29 +17,44 @@ xdecap vcc_die vdd_die 0 decap
 
 * BIAS UNDER TEST
 xbias iref out_dl1 out_dl2 out_dl3 out_dl4 out_dl5 out_dl6 out_dac out_sum out_sle out_slo out_slx out_ckb out_div1 out_div2
-+ out_dm1 out_dm2 out_dm3 out_dm4 out_dm5 out_dm6 out_dec out_cc0 out_cc1 out_cc2 out_cc3 out_cc4 out_cc5 out_cc6 out_cc7 out_cc8 out_cc9 vcm vcc_die vdd_die 0 bias
++ out_dm1 out_dm2 out_dm3 out_dm4 out_dm5 out_dm6 out_dec out_cc0 out_cc1 out_cc2 out_cc3 out_cc4 out_cc5 out_cc6 out_cc7 out_cc8 out_cc9 out_rep out_lim vcm vcc_die vdd_die 0 bias
 
 * BLOCK REFERENCE DIODES
 * Each output sees the diode and emitter resistor of the block it feeds, through an ammeter.
 * delay cells
 vsense_dl1 out_dl1 pin_dl1 0
-xqload_dl1 pin_dl1 pin_dl1 emit_dl1 0 npn13G2 Nx=1
-xrload_dl1 emit_dl1 0 0 rppd w=1u l=3.704u b=0
+xqload_dl1 pin_dl1 base_dl1 emit_dl1 0 npn13G2 Nx=1
+xrbase_dl1 pin_dl1 base_dl1 0 rppd w=0.5u l=192.17u b=0
+xrload_dl1 emit_dl1 0 0 rppd w=1u l=3.2u b=0
 vsense_dl2 out_dl2 pin_dl2 0
-xqload_dl2 pin_dl2 pin_dl2 emit_dl2 0 npn13G2 Nx=1
-xrload_dl2 emit_dl2 0 0 rppd w=1u l=3.704u b=0
+xqload_dl2 pin_dl2 base_dl2 emit_dl2 0 npn13G2 Nx=1
+xrbase_dl2 pin_dl2 base_dl2 0 rppd w=0.5u l=192.17u b=0
+xrload_dl2 emit_dl2 0 0 rppd w=1u l=3.2u b=0
 vsense_dl3 out_dl3 pin_dl3 0
-xqload_dl3 pin_dl3 pin_dl3 emit_dl3 0 npn13G2 Nx=1
-xrload_dl3 emit_dl3 0 0 rppd w=1u l=3.704u b=0
+xqload_dl3 pin_dl3 base_dl3 emit_dl3 0 npn13G2 Nx=1
+xrbase_dl3 pin_dl3 base_dl3 0 rppd w=0.5u l=192.17u b=0
+xrload_dl3 emit_dl3 0 0 rppd w=1u l=3.2u b=0
 vsense_dl4 out_dl4 pin_dl4 0
-xqload_dl4 pin_dl4 pin_dl4 emit_dl4 0 npn13G2 Nx=1
-xrload_dl4 emit_dl4 0 0 rppd w=1u l=3.704u b=0
+xqload_dl4 pin_dl4 base_dl4 emit_dl4 0 npn13G2 Nx=1
+xrbase_dl4 pin_dl4 base_dl4 0 rppd w=0.5u l=192.17u b=0
+xrload_dl4 emit_dl4 0 0 rppd w=1u l=3.2u b=0
 vsense_dl5 out_dl5 pin_dl5 0
-xqload_dl5 pin_dl5 pin_dl5 emit_dl5 0 npn13G2 Nx=1
-xrload_dl5 emit_dl5 0 0 rppd w=1u l=3.704u b=0
+xqload_dl5 pin_dl5 base_dl5 emit_dl5 0 npn13G2 Nx=1
+xrbase_dl5 pin_dl5 base_dl5 0 rppd w=0.5u l=192.17u b=0
+xrload_dl5 emit_dl5 0 0 rppd w=1u l=3.2u b=0
 vsense_dl6 out_dl6 pin_dl6 0
-xqload_dl6 pin_dl6 pin_dl6 emit_dl6 0 npn13G2 Nx=1
-xrload_dl6 emit_dl6 0 0 rppd w=1u l=3.704u b=0
+xqload_dl6 pin_dl6 base_dl6 emit_dl6 0 npn13G2 Nx=1
+xrbase_dl6 pin_dl6 base_dl6 0 rppd w=0.5u l=192.17u b=0
+xrload_dl6 emit_dl6 0 0 rppd w=1u l=3.2u b=0
+* clock replica and limiter, made as the delay cells
+vsense_rep out_rep pin_rep 0
+xqload_rep pin_rep base_rep emit_rep 0 npn13G2 Nx=1
+xrbase_rep pin_rep base_rep 0 rppd w=0.5u l=192.17u b=0
+xrload_rep emit_rep 0 0 rppd w=1u l=3.2u b=0
+vsense_lim out_lim pin_lim 0
+xqload_lim pin_lim base_lim emit_lim 0 npn13G2 Nx=1
+xrbase_lim pin_lim base_lim 0 rppd w=0.5u l=192.17u b=0
+xrload_lim emit_lim 0 0 rppd w=1u l=3.2u b=0
 * tap DAC
 vsense_dac out_dac pin_dac 0
 xqload_dac pin_dac pin_dac emit_dac 0 npn13G2 Nx=2
@@ -126,7 +141,7 @@ vvdd_sweep vdd_sweep 0 {vdd}
 vvcc_sweep vcc_sweep 0 {vcc}
 iref_sweep iref_sweep 0 100u
 xsweep iref_sweep swp_dl1 swp_dl2 swp_dl3 swp_dl4 swp_dl5 swp_dl6 swp_dac swp_sum swp_sle swp_slo swp_slx swp_ckb swp_div1 swp_div2
-+ swp_dm1 swp_dm2 swp_dm3 swp_dm4 swp_dm5 swp_dm6 swp_dec swp_cc0 swp_cc1 swp_cc2 swp_cc3 swp_cc4 swp_cc5 swp_cc6 swp_cc7 swp_cc8 swp_cc9 vcm_sweep vcc_sweep vdd_sweep 0 bias
++ swp_dm1 swp_dm2 swp_dm3 swp_dm4 swp_dm5 swp_dm6 swp_dec swp_cc0 swp_cc1 swp_cc2 swp_cc3 swp_cc4 swp_cc5 swp_cc6 swp_cc7 swp_cc8 swp_cc9 swp_rep swp_lim vcm_sweep vcc_sweep vdd_sweep 0 bias
 vswp_dl1 swp_dl1 pin_sweep 0
 vswp_dl2 swp_dl2 pin_sweep 0
 vswp_dl3 swp_dl3 pin_sweep 0
@@ -158,29 +173,26 @@ vswp_cc6 swp_cc6 pin_sweep 0
 vswp_cc7 swp_cc7 pin_sweep 0
 vswp_cc8 swp_cc8 pin_sweep 0
 vswp_cc9 swp_cc9 pin_sweep 0
+vswp_rep swp_rep pin_sweep 0
+vswp_lim swp_lim pin_sweep 0
 vpin pin_sweep 0 0.89
 
 .control
 set num_threads=1
 
 * CURRENT OVER THE PIN RANGE
+* Each output is held to its own current at the middle of the range, because the delay-line group is
+* PTAT and runs away from 100 uA at the slow and fast corners by design.
 dc vpin 0.8 0.98 0.09
 let pin_low = 1
 let pin_high = 0
-foreach name dl1 dl2 dl3 dl4 dl5 dl6 dac sum sle slo slx ckb div1 div2 dm1 dm2 dm3 dm4 dm5 dm6 dec cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cc8 cc9
+let pin_error = 0
+foreach name dl1 dl2 dl3 dl4 dl5 dl6 dac sum sle slo slx ckb div1 div2 dm1 dm2 dm3 dm4 dm5 dm6 dec cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cc8 cc9 rep lim
   let current = i(vswp_$name)
-  let low = vecmin(current)
-  let high = vecmax(current)
-  if low lt pin_low
-    let pin_low = low
-  end
-  if high gt pin_high
-    let pin_high = high
-  end
-end
-let pin_error = abs(pin_low / 100u - 1)
-if abs(pin_high / 100u - 1) gt pin_error
-  let pin_error = abs(pin_high / 100u - 1)
+  let middle = current[1]
+  let pin_error = max(pin_error, vecmax(abs(current / middle - 1)))
+  let pin_low = min(pin_low, vecmin(current))
+  let pin_high = max(pin_high, vecmax(current))
 end
 let pin_error_pct = 100 * pin_error
 let pin_min_ua = pin_low * 1e6
@@ -189,41 +201,51 @@ print pin_error_pct pin_min_ua pin_max_ua
 
 * STEADY STATE
 op
-foreach name dl1 dl2 dl3 dl4 dl5 dl6 dac sum sle slo slx ckb div1 div2 dm1 dm2 dm3 dm4 dm5 dm6 dec cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cc8 cc9
+foreach name dl1 dl2 dl3 dl4 dl5 dl6 dac sum sle slo slx ckb div1 div2 dm1 dm2 dm3 dm4 dm5 dm6 dec cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cc8 cc9 rep lim
   let steady_$name = i(vsense_$name)
 end
 let steady_vdd = -i(vvdd_board)
 
+* HOLD UNDER THE REAL LOADS
+* The fixed outputs are held to the 100 uA reference. The delay-line group is PTAT by design and is
+* judged by the delay line's own rows.
+let hold = 0
+foreach name dac sum sle slo slx ckb div1 div2 dm1 dm2 dm3 dm4 dm5 dm6 dec cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cc8 cc9
+  let hold = max(hold, abs(steady_$name / 100u - 1))
+end
+let hold_error_pct = 100 * hold
+print hold_error_pct
+
 * POWER-UP
-* start_settle_ns counts from the end of the iref ramp. It reads 37 when an output is still
-* more than 2% from its steady current at the end of the run.
+* The settle times count from the end of the iref ramp, for every output and for the delay-line group
+* alone. Either reads 37 when an output is still more than 2% from its steady current at the end of the run.
 tran 2p 40n 0 20p
 let settle = 0
+let line_settle = 0
 let overshoot = 0
 let final_low = 1
 let final_high = 0
-foreach name dl1 dl2 dl3 dl4 dl5 dl6 dac sum sle slo slx ckb div1 div2 dm1 dm2 dm3 dm4 dm5 dm6 dec cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cc8 cc9
+foreach name dl1 dl2 dl3 dl4 dl5 dl6 rep lim dac sum sle slo slx ckb div1 div2 dm1 dm2 dm3 dm4 dm5 dm6 dec cc0 cc1 cc2 cc3 cc4 cc5 cc6 cc7 cc8 cc9
   let final = op1.steady_$name
   let current = i(vsense_$name)
   let late = (abs(current / final - 1) gt 0.02) * time
-  if vecmax(late) gt settle
-    let settle = vecmax(late)
-  end
-  if vecmax(current / final - 1) gt overshoot
-    let overshoot = vecmax(current / final - 1)
-  end
-  if final lt final_low
-    let final_low = final
-  end
-  if final gt final_high
-    let final_high = final
-  end
+  let settle = max(settle, vecmax(late))
+  let overshoot = max(overshoot, vecmax(current / final - 1))
+  let final_low = min(final_low, final)
+  let final_high = max(final_high, final)
+end
+foreach name dl1 dl2 dl3 dl4 dl5 dl6 rep lim
+  let current = i(vsense_$name)
+  let late = (abs(current / op1.steady_$name - 1) gt 0.02) * time
+  let line_settle = max(line_settle, vecmax(late))
 end
 let start_settle_ns = (settle - 3n) * 1e9
+let line_start_settle_ns = (line_settle - 3n) * 1e9
 let overshoot_pct = overshoot * 100
 let steady_min_ua = final_low * 1e6
 let steady_max_ua = final_high * 1e6
+let line_steady_ua = op1.steady_dl1 * 1e6
 let vdd_ma = op1.steady_vdd * 1e3
-print start_settle_ns overshoot_pct steady_min_ua steady_max_ua vdd_ma
+print start_settle_ns line_start_settle_ns overshoot_pct steady_min_ua steady_max_ua line_steady_ua vdd_ma
 .endc
 .end

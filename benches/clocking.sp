@@ -8,16 +8,22 @@ vvdd vdd 0 {vdd}
 vdatap datap 0 pwl(0.0p {vcc-0.2-0.03} 665.0p {vcc-0.2-0.03} 690.0p {vcc-0.2+0.03} 765.0p {vcc-0.2+0.03} 790.0p {vcc-0.2-0.03} 1265.0p {vcc-0.2-0.03} 1290.0p {vcc-0.2+0.03} 1465.0p {vcc-0.2+0.03} 1490.0p {vcc-0.2-0.03} 1865.0p {vcc-0.2-0.03} 1890.0p {vcc-0.2+0.03} 1965.0p {vcc-0.2+0.03} 1990.0p {vcc-0.2-0.03} 2065.0p {vcc-0.2-0.03} 2090.0p {vcc-0.2+0.03} 2165.0p {vcc-0.2+0.03} 2190.0p {vcc-0.2-0.03} 2465.0p {vcc-0.2-0.03} 2490.0p {vcc-0.2+0.03} 2865.0p {vcc-0.2+0.03} 2890.0p {vcc-0.2-0.03} 3065.0p {vcc-0.2-0.03} 3090.0p {vcc-0.2+0.03} 3165.0p {vcc-0.2+0.03} 3190.0p {vcc-0.2-0.03} 3465.0p {vcc-0.2-0.03} 3490.0p {vcc-0.2+0.03} 3565.0p {vcc-0.2+0.03} 3590.0p {vcc-0.2-0.03} 3665.0p {vcc-0.2-0.03} 3690.0p {vcc-0.2+0.03} 3865.0p {vcc-0.2+0.03} 3890.0p {vcc-0.2-0.03} 4065.0p {vcc-0.2-0.03} 4090.0p {vcc-0.2+0.03} 4365.0p {vcc-0.2+0.03} 4390.0p {vcc-0.2-0.03} 4465.0p {vcc-0.2-0.03} 4490.0p {vcc-0.2+0.03} 4565.0p {vcc-0.2+0.03} 4590.0p {vcc-0.2-0.03} 4665.0p {vcc-0.2-0.03} 4690.0p {vcc-0.2+0.03} 4765.0p {vcc-0.2+0.03} 4790.0p {vcc-0.2-0.03} 4965.0p {vcc-0.2-0.03} 4990.0p {vcc-0.2+0.03} 5465.0p {vcc-0.2+0.03} 5490.0p {vcc-0.2-0.03} 5565.0p {vcc-0.2-0.03} 5590.0p {vcc-0.2+0.03} 5665.0p {vcc-0.2+0.03} 5690.0p {vcc-0.2-0.03} 6065.0p {vcc-0.2-0.03} 6090.0p {vcc-0.2+0.03} 6365.0p {vcc-0.2+0.03} 6390.0p {vcc-0.2-0.03} 6665.0p {vcc-0.2-0.03} 6690.0p {vcc-0.2+0.03} 6765.0p {vcc-0.2+0.03} 6790.0p {vcc-0.2-0.03} 6965.0p {vcc-0.2-0.03} 6990.0p {vcc-0.2+0.03} 7065.0p {vcc-0.2+0.03} 7090.0p {vcc-0.2-0.03} 7265.0p {vcc-0.2-0.03} 7290.0p {vcc-0.2+0.03} 7465.0p {vcc-0.2+0.03} 7490.0p {vcc-0.2-0.03} 7565.0p {vcc-0.2-0.03} 7590.0p {vcc-0.2+0.03} 7765.0p {vcc-0.2+0.03} 7790.0p {vcc-0.2-0.03} 7865.0p {vcc-0.2-0.03} 7890.0p {vcc-0.2+0.03} 7965.0p {vcc-0.2+0.03} 7990.0p {vcc-0.2-0.03} 8065.0p {vcc-0.2-0.03} 8090.0p {vcc-0.2+0.03} 8265.0p {vcc-0.2+0.03} 8290.0p {vcc-0.2-0.03} 8365.0p {vcc-0.2-0.03} 8390.0p {vcc-0.2+0.03} 8765.0p {vcc-0.2+0.03} 8790.0p {vcc-0.2-0.03} 8865.0p {vcc-0.2-0.03} 8890.0p {vcc-0.2+0.03} 9065.0p {vcc-0.2+0.03} 9090.0p {vcc-0.2-0.03} 9365.0p {vcc-0.2-0.03} 9390.0p {vcc-0.2+0.03} 9565.0p {vcc-0.2+0.03} 9590.0p {vcc-0.2-0.03} 9665.0p {vcc-0.2-0.03} 9690.0p {vcc-0.2+0.03} 9765.0p {vcc-0.2+0.03} 9790.0p {vcc-0.2-0.03} 9965.0p {vcc-0.2-0.03} 9990.0p {vcc-0.2+0.03} 10065.0p {vcc-0.2+0.03} 10090.0p {vcc-0.2-0.03} 10165.0p {vcc-0.2-0.03} 10190.0p {vcc-0.2+0.03} 10465.0p {vcc-0.2+0.03} 10490.0p {vcc-0.2-0.03} 10565.0p {vcc-0.2-0.03} 10590.0p {vcc-0.2+0.03} 10865.0p {vcc-0.2+0.03} 10890.0p {vcc-0.2-0.03} 11065.0p {vcc-0.2-0.03} 11090.0p {vcc-0.2+0.03})
 vdatan datan 0 pwl(0.0p {vcc-0.2+0.03} 665.0p {vcc-0.2+0.03} 690.0p {vcc-0.2-0.03} 765.0p {vcc-0.2-0.03} 790.0p {vcc-0.2+0.03} 1265.0p {vcc-0.2+0.03} 1290.0p {vcc-0.2-0.03} 1465.0p {vcc-0.2-0.03} 1490.0p {vcc-0.2+0.03} 1865.0p {vcc-0.2+0.03} 1890.0p {vcc-0.2-0.03} 1965.0p {vcc-0.2-0.03} 1990.0p {vcc-0.2+0.03} 2065.0p {vcc-0.2+0.03} 2090.0p {vcc-0.2-0.03} 2165.0p {vcc-0.2-0.03} 2190.0p {vcc-0.2+0.03} 2465.0p {vcc-0.2+0.03} 2490.0p {vcc-0.2-0.03} 2865.0p {vcc-0.2-0.03} 2890.0p {vcc-0.2+0.03} 3065.0p {vcc-0.2+0.03} 3090.0p {vcc-0.2-0.03} 3165.0p {vcc-0.2-0.03} 3190.0p {vcc-0.2+0.03} 3465.0p {vcc-0.2+0.03} 3490.0p {vcc-0.2-0.03} 3565.0p {vcc-0.2-0.03} 3590.0p {vcc-0.2+0.03} 3665.0p {vcc-0.2+0.03} 3690.0p {vcc-0.2-0.03} 3865.0p {vcc-0.2-0.03} 3890.0p {vcc-0.2+0.03} 4065.0p {vcc-0.2+0.03} 4090.0p {vcc-0.2-0.03} 4365.0p {vcc-0.2-0.03} 4390.0p {vcc-0.2+0.03} 4465.0p {vcc-0.2+0.03} 4490.0p {vcc-0.2-0.03} 4565.0p {vcc-0.2-0.03} 4590.0p {vcc-0.2+0.03} 4665.0p {vcc-0.2+0.03} 4690.0p {vcc-0.2-0.03} 4765.0p {vcc-0.2-0.03} 4790.0p {vcc-0.2+0.03} 4965.0p {vcc-0.2+0.03} 4990.0p {vcc-0.2-0.03} 5465.0p {vcc-0.2-0.03} 5490.0p {vcc-0.2+0.03} 5565.0p {vcc-0.2+0.03} 5590.0p {vcc-0.2-0.03} 5665.0p {vcc-0.2-0.03} 5690.0p {vcc-0.2+0.03} 6065.0p {vcc-0.2+0.03} 6090.0p {vcc-0.2-0.03} 6365.0p {vcc-0.2-0.03} 6390.0p {vcc-0.2+0.03} 6665.0p {vcc-0.2+0.03} 6690.0p {vcc-0.2-0.03} 6765.0p {vcc-0.2-0.03} 6790.0p {vcc-0.2+0.03} 6965.0p {vcc-0.2+0.03} 6990.0p {vcc-0.2-0.03} 7065.0p {vcc-0.2-0.03} 7090.0p {vcc-0.2+0.03} 7265.0p {vcc-0.2+0.03} 7290.0p {vcc-0.2-0.03} 7465.0p {vcc-0.2-0.03} 7490.0p {vcc-0.2+0.03} 7565.0p {vcc-0.2+0.03} 7590.0p {vcc-0.2-0.03} 7765.0p {vcc-0.2-0.03} 7790.0p {vcc-0.2+0.03} 7865.0p {vcc-0.2+0.03} 7890.0p {vcc-0.2-0.03} 7965.0p {vcc-0.2-0.03} 7990.0p {vcc-0.2+0.03} 8065.0p {vcc-0.2+0.03} 8090.0p {vcc-0.2-0.03} 8265.0p {vcc-0.2-0.03} 8290.0p {vcc-0.2+0.03} 8365.0p {vcc-0.2+0.03} 8390.0p {vcc-0.2-0.03} 8765.0p {vcc-0.2-0.03} 8790.0p {vcc-0.2+0.03} 8865.0p {vcc-0.2+0.03} 8890.0p {vcc-0.2-0.03} 9065.0p {vcc-0.2-0.03} 9090.0p {vcc-0.2+0.03} 9365.0p {vcc-0.2+0.03} 9390.0p {vcc-0.2-0.03} 9565.0p {vcc-0.2-0.03} 9590.0p {vcc-0.2+0.03} 9665.0p {vcc-0.2+0.03} 9690.0p {vcc-0.2-0.03} 9765.0p {vcc-0.2-0.03} 9790.0p {vcc-0.2+0.03} 9965.0p {vcc-0.2+0.03} 9990.0p {vcc-0.2-0.03} 10065.0p {vcc-0.2-0.03} 10090.0p {vcc-0.2+0.03} 10165.0p {vcc-0.2+0.03} 10190.0p {vcc-0.2-0.03} 10465.0p {vcc-0.2-0.03} 10490.0p {vcc-0.2+0.03} 10565.0p {vcc-0.2+0.03} 10590.0p {vcc-0.2-0.03} 10865.0p {vcc-0.2-0.03} 10890.0p {vcc-0.2+0.03} 11065.0p {vcc-0.2+0.03} 11090.0p {vcc-0.2-0.03})
 
-* CLOCK TREE 0
+* CLOCK TREES
 * The clock edges are 24 ps because 25 ps edges with a 75 ps top stop ngspice on a
-* timestep error at one clock breakpoint in the slicer latch.
-vckp_0 cksp_0 0 pulse(-0.125 0.125 100p 24p 24p 76p 200p)
-vckn_0 cksn_0 0 pulse(0.125 -0.125 100p 24p 24p 76p 200p)
-rckp_0 cksp_0 ckcp_0 50
-rckn_0 cksn_0 ckcn_0 50
-cckp_0 ckcp_0 ckinp_0 10p
-cckn_0 ckcn_0 ckinn_0 10p
-xclock_0 ckinp_0 ckinn_0 ck0p_0 ck0n_0 ck1p_0 ck1n_0 ck2p_0 ck2n_0 ibclock_0 vcc gnd clock_buffer
+* timestep error at one clock breakpoint in the slicer latch. The pins take 500 mVppd, DC coupled
+* at the termination's CM, as in the lane. The data here skip the data path, so the clock starts
+* early by the typical delay of the replica and limiter, which the data path matches in the slice.
+.param phase=6p
+vckcm ckcm 0 {0.92*vcc}
+
+* CLOCK TREE 0
+vckp_0 cksp_0 ckcm pulse(-0.25 0.25 {phase} 24p 24p 76p 200p)
+vckn_0 cksn_0 ckcm pulse(0.25 -0.25 {phase} 24p 24p 76p 200p)
+rckp_0 cksp_0 ckinp_0 50
+rckn_0 cksn_0 ckinn_0 50
+xreplica_0 ckinp_0 ckinn_0 repp_0 repn_0 ibreplica_0 vcc gnd clock_replica
+xlimiter_0 repp_0 repn_0 limp_0 limn_0 iblimiter_0 vcc gnd clock_limiter
+xclock_0 limp_0 limn_0 ck0p_0 ck0n_0 ck1p_0 ck1n_0 ck2p_0 ck2n_0 ibclock_0 vcc gnd clock_buffer
 xdivide1_0 ck2p_0 ck2n_0 i1p_0 i1n_0 q1p_0 q1n_0 ibdivide1_0 vcc gnd divider
 xdivide2_0 i1p_0 i1n_0 i2p_0 i2n_0 q2p_0 q2n_0 ibdivide2_0 vcc gnd divider
 
@@ -36,6 +42,8 @@ xdemuxo1_0 o1p_0 o1n_0 i2p_0 i2n_0 s6p_0 s6n_0 s7p_0 s7n_0 ibdemuxo1_0 vcc gnd d
 xdecimate_0 errorp_0 errorn_0 i2p_0 i2n_0 s8p_0 s8n_0 ibdecimate_0 vcc gnd error_decimator
 
 * BIAS 0
+ibreplica_0 vdd ibreplica_0 dc 100u
+iblimiter_0 vdd iblimiter_0 dc 100u
 ibclock_0 vdd ibclock_0 dc 100u
 ibdivide1_0 vdd ibdivide1_0 dc 100u
 ibdivide2_0 vdd ibdivide2_0 dc 100u
@@ -51,6 +59,10 @@ ibdemuxo1_0 vdd ibdemuxo1_0 dc 100u
 ibdecimate_0 vdd ibdecimate_0 dc 100u
 
 * ROUTING 0
+xrouterepp_0 repp_0 gnd cparasitic c=10f
+xrouterepn_0 repn_0 gnd cparasitic c=10f
+xroutelimp_0 limp_0 gnd cparasitic c=20f
+xroutelimn_0 limn_0 gnd cparasitic c=20f
 xrouteevenp_0 evenp_0 gnd cparasitic c=15f
 xrouteevenn_0 evenn_0 gnd cparasitic c=15f
 xrouteoddp_0 oddp_0 gnd cparasitic c=15f
@@ -106,13 +118,13 @@ iload8_0 load8_0 0 dc 500u
 .ic v(xdivide2_0.mp)={vcc} v(xdivide2_0.mn)={vcc-0.25} v(xdivide2_0.sp)={vcc} v(xdivide2_0.sn)={vcc-0.25}
 
 * CLOCK TREE 1
-vckp_1 cksp_1 0 pulse(-0.125 0.125 100p 24p 24p 76p 200p)
-vckn_1 cksn_1 0 pulse(0.125 -0.125 100p 24p 24p 76p 200p)
-rckp_1 cksp_1 ckcp_1 50
-rckn_1 cksn_1 ckcn_1 50
-cckp_1 ckcp_1 ckinp_1 10p
-cckn_1 ckcn_1 ckinn_1 10p
-xclock_1 ckinp_1 ckinn_1 ck0p_1 ck0n_1 ck1p_1 ck1n_1 ck2p_1 ck2n_1 ibclock_1 vcc gnd clock_buffer
+vckp_1 cksp_1 ckcm pulse(-0.25 0.25 {phase} 24p 24p 76p 200p)
+vckn_1 cksn_1 ckcm pulse(0.25 -0.25 {phase} 24p 24p 76p 200p)
+rckp_1 cksp_1 ckinp_1 50
+rckn_1 cksn_1 ckinn_1 50
+xreplica_1 ckinp_1 ckinn_1 repp_1 repn_1 ibreplica_1 vcc gnd clock_replica
+xlimiter_1 repp_1 repn_1 limp_1 limn_1 iblimiter_1 vcc gnd clock_limiter
+xclock_1 limp_1 limn_1 ck0p_1 ck0n_1 ck1p_1 ck1n_1 ck2p_1 ck2n_1 ibclock_1 vcc gnd clock_buffer
 xdivide1_1 ck2p_1 ck2n_1 i1p_1 i1n_1 q1p_1 q1n_1 ibdivide1_1 vcc gnd divider
 xdivide2_1 i1p_1 i1n_1 i2p_1 i2n_1 q2p_1 q2n_1 ibdivide2_1 vcc gnd divider
 
@@ -131,6 +143,8 @@ xdemuxo1_1 o1p_1 o1n_1 i2p_1 i2n_1 s6p_1 s6n_1 s7p_1 s7n_1 ibdemuxo1_1 vcc gnd d
 xdecimate_1 errorp_1 errorn_1 i2p_1 i2n_1 s8p_1 s8n_1 ibdecimate_1 vcc gnd error_decimator
 
 * BIAS 1
+ibreplica_1 vdd ibreplica_1 dc 100u
+iblimiter_1 vdd iblimiter_1 dc 100u
 ibclock_1 vdd ibclock_1 dc 100u
 ibdivide1_1 vdd ibdivide1_1 dc 100u
 ibdivide2_1 vdd ibdivide2_1 dc 100u
@@ -146,6 +160,10 @@ ibdemuxo1_1 vdd ibdemuxo1_1 dc 100u
 ibdecimate_1 vdd ibdecimate_1 dc 100u
 
 * ROUTING 1
+xrouterepp_1 repp_1 gnd cparasitic c=10f
+xrouterepn_1 repn_1 gnd cparasitic c=10f
+xroutelimp_1 limp_1 gnd cparasitic c=20f
+xroutelimn_1 limn_1 gnd cparasitic c=20f
 xrouteevenp_1 evenp_1 gnd cparasitic c=15f
 xrouteevenn_1 evenn_1 gnd cparasitic c=15f
 xrouteoddp_1 oddp_1 gnd cparasitic c=15f
@@ -201,13 +219,13 @@ iload8_1 load8_1 0 dc 500u
 .ic v(xdivide2_1.mp)={vcc-0.25} v(xdivide2_1.mn)={vcc} v(xdivide2_1.sp)={vcc-0.25} v(xdivide2_1.sn)={vcc}
 
 * CLOCK TREE 2
-vckp_2 cksp_2 0 pulse(-0.125 0.125 100p 24p 24p 76p 200p)
-vckn_2 cksn_2 0 pulse(0.125 -0.125 100p 24p 24p 76p 200p)
-rckp_2 cksp_2 ckcp_2 50
-rckn_2 cksn_2 ckcn_2 50
-cckp_2 ckcp_2 ckinp_2 10p
-cckn_2 ckcn_2 ckinn_2 10p
-xclock_2 ckinp_2 ckinn_2 ck0p_2 ck0n_2 ck1p_2 ck1n_2 ck2p_2 ck2n_2 ibclock_2 vcc gnd clock_buffer
+vckp_2 cksp_2 ckcm pulse(-0.25 0.25 {phase} 24p 24p 76p 200p)
+vckn_2 cksn_2 ckcm pulse(0.25 -0.25 {phase} 24p 24p 76p 200p)
+rckp_2 cksp_2 ckinp_2 50
+rckn_2 cksn_2 ckinn_2 50
+xreplica_2 ckinp_2 ckinn_2 repp_2 repn_2 ibreplica_2 vcc gnd clock_replica
+xlimiter_2 repp_2 repn_2 limp_2 limn_2 iblimiter_2 vcc gnd clock_limiter
+xclock_2 limp_2 limn_2 ck0p_2 ck0n_2 ck1p_2 ck1n_2 ck2p_2 ck2n_2 ibclock_2 vcc gnd clock_buffer
 xdivide1_2 ck2p_2 ck2n_2 i1p_2 i1n_2 q1p_2 q1n_2 ibdivide1_2 vcc gnd divider
 xdivide2_2 i1p_2 i1n_2 i2p_2 i2n_2 q2p_2 q2n_2 ibdivide2_2 vcc gnd divider
 
@@ -226,6 +244,8 @@ xdemuxo1_2 o1p_2 o1n_2 i2p_2 i2n_2 s6p_2 s6n_2 s7p_2 s7n_2 ibdemuxo1_2 vcc gnd d
 xdecimate_2 errorp_2 errorn_2 i2p_2 i2n_2 s8p_2 s8n_2 ibdecimate_2 vcc gnd error_decimator
 
 * BIAS 2
+ibreplica_2 vdd ibreplica_2 dc 100u
+iblimiter_2 vdd iblimiter_2 dc 100u
 ibclock_2 vdd ibclock_2 dc 100u
 ibdivide1_2 vdd ibdivide1_2 dc 100u
 ibdivide2_2 vdd ibdivide2_2 dc 100u
@@ -241,6 +261,10 @@ ibdemuxo1_2 vdd ibdemuxo1_2 dc 100u
 ibdecimate_2 vdd ibdecimate_2 dc 100u
 
 * ROUTING 2
+xrouterepp_2 repp_2 gnd cparasitic c=10f
+xrouterepn_2 repn_2 gnd cparasitic c=10f
+xroutelimp_2 limp_2 gnd cparasitic c=20f
+xroutelimn_2 limn_2 gnd cparasitic c=20f
 xrouteevenp_2 evenp_2 gnd cparasitic c=15f
 xrouteevenn_2 evenn_2 gnd cparasitic c=15f
 xrouteoddp_2 oddp_2 gnd cparasitic c=15f
@@ -296,13 +320,13 @@ iload8_2 load8_2 0 dc 500u
 .ic v(xdivide2_2.mp)={vcc} v(xdivide2_2.mn)={vcc-0.25} v(xdivide2_2.sp)={vcc-0.25} v(xdivide2_2.sn)={vcc}
 
 * CLOCK TREE 3
-vckp_3 cksp_3 0 pulse(-0.125 0.125 100p 24p 24p 76p 200p)
-vckn_3 cksn_3 0 pulse(0.125 -0.125 100p 24p 24p 76p 200p)
-rckp_3 cksp_3 ckcp_3 50
-rckn_3 cksn_3 ckcn_3 50
-cckp_3 ckcp_3 ckinp_3 10p
-cckn_3 ckcn_3 ckinn_3 10p
-xclock_3 ckinp_3 ckinn_3 ck0p_3 ck0n_3 ck1p_3 ck1n_3 ck2p_3 ck2n_3 ibclock_3 vcc gnd clock_buffer
+vckp_3 cksp_3 ckcm pulse(-0.25 0.25 {phase} 24p 24p 76p 200p)
+vckn_3 cksn_3 ckcm pulse(0.25 -0.25 {phase} 24p 24p 76p 200p)
+rckp_3 cksp_3 ckinp_3 50
+rckn_3 cksn_3 ckinn_3 50
+xreplica_3 ckinp_3 ckinn_3 repp_3 repn_3 ibreplica_3 vcc gnd clock_replica
+xlimiter_3 repp_3 repn_3 limp_3 limn_3 iblimiter_3 vcc gnd clock_limiter
+xclock_3 limp_3 limn_3 ck0p_3 ck0n_3 ck1p_3 ck1n_3 ck2p_3 ck2n_3 ibclock_3 vcc gnd clock_buffer
 xdivide1_3 ck2p_3 ck2n_3 i1p_3 i1n_3 q1p_3 q1n_3 ibdivide1_3 vcc gnd divider
 xdivide2_3 i1p_3 i1n_3 i2p_3 i2n_3 q2p_3 q2n_3 ibdivide2_3 vcc gnd divider
 
@@ -321,6 +345,8 @@ xdemuxo1_3 o1p_3 o1n_3 i2p_3 i2n_3 s6p_3 s6n_3 s7p_3 s7n_3 ibdemuxo1_3 vcc gnd d
 xdecimate_3 errorp_3 errorn_3 i2p_3 i2n_3 s8p_3 s8n_3 ibdecimate_3 vcc gnd error_decimator
 
 * BIAS 3
+ibreplica_3 vdd ibreplica_3 dc 100u
+iblimiter_3 vdd iblimiter_3 dc 100u
 ibclock_3 vdd ibclock_3 dc 100u
 ibdivide1_3 vdd ibdivide1_3 dc 100u
 ibdivide2_3 vdd ibdivide2_3 dc 100u
@@ -336,6 +362,10 @@ ibdemuxo1_3 vdd ibdemuxo1_3 dc 100u
 ibdecimate_3 vdd ibdecimate_3 dc 100u
 
 * ROUTING 3
+xrouterepp_3 repp_3 gnd cparasitic c=10f
+xrouterepn_3 repn_3 gnd cparasitic c=10f
+xroutelimp_3 limp_3 gnd cparasitic c=20f
+xroutelimn_3 limn_3 gnd cparasitic c=20f
 xrouteevenp_3 evenp_3 gnd cparasitic c=15f
 xrouteevenn_3 evenn_3 gnd cparasitic c=15f
 xrouteoddp_3 oddp_3 gnd cparasitic c=15f

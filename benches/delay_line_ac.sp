@@ -2,19 +2,19 @@ Delay line AC response, supply current, compression and parked headroom
 .param vcc=2.5 vdd=1.2
 .include ../circuits/delay_cell.spice
 .include ../circuits/delay_line.spice
+.include ../circuits/bias.spice
 
 * SUPPLIES AND BIAS
 * The tap followers run from their own copy of vcc, so that icc_ma counts the delay line alone.
+* The cells take their references from the bias block, whose other outputs are left open here.
 vvcc vcc 0 {vcc}
 vvccf vccf 0 {vcc}
 vvdd vdd 0 {vdd}
 vfull full 0 {vdd}
-iib1 vdd ib1 100u
-iib2 vdd ib2 100u
-iib3 vdd ib3 100u
-iib4 vdd ib4 100u
-iib5 vdd ib5 100u
-iib6 vdd ib6 100u
+iref iref 0 100u
+xbias iref ib1 ib2 ib3 ib4 ib5 ib6 nc_dac nc_sum nc_sle nc_slo nc_slx nc_ckb nc_div1 nc_div2 nc_dm1 nc_dm2
++ nc_dm3 nc_dm4 nc_dm5 nc_dm6 nc_dec nc_cc0 nc_cc1 nc_cc2 nc_cc3 nc_cc4 nc_cc5 nc_cc6 nc_cc7 nc_cc8 nc_cc9
++ nc_rep nc_lim vcm_bias vcc vdd 0 bias
 
 * INPUT AT COLLECTOR LEVEL
 vcm cm 0 {vcc-0.2}
@@ -73,7 +73,7 @@ xw6n x6n 0 cparasitic c=30f
 .control
 set num_threads=1
 
-* SUPPLY CURRENT
+* SUPPLY CURRENT AND REFERENCES
 op
 let icc_ma = -1e3*i(vvcc)
 print icc_ma

@@ -1,4 +1,4 @@
-ffe_ac: delay line and tap array, x0 to the summing node and through the sum_buffer
+ffe_ac: delay line and tap array, x0 to the summing node and through the sum_buffer into the slicers
 
 .param vcc=2.5
 .include ../circuits/delay_cell.spice
@@ -6,41 +6,51 @@ ffe_ac: delay line and tap array, x0 to the summing node and through the sum_buf
 .include ../circuits/tap_array.spice
 .include ../circuits/tap_dac.spice
 .include ../circuits/sum_buffer.spice
+.include ../circuits/slicer.spice
+.include ../circuits/clock_buffer.spice
+.include ../circuits/bias.spice
 
 * STRONGEST CODE
-* This is the strongest code, the greatest boost among codes whose DC gain is at least 0.15. It was
-* found at the slow corner by dorsaltaprx.taps from the slice responses of benches/tap_slices.sp, and
-* tap 4 was then raised from 29 to 31 because this deck measured a DC gain 0.027 below the slice model.
-.param code0=31 sign0=0 park0=0
-.param code1=31 sign1=1 park1=0
-.param code2=30 sign2=1 park2=0
+* The code of greatest boost among those whose DC gain is at least 0.195 in the slice model, found at
+* the slow corner by dorsaltaprx.taps from benches/tap_slices.sp. This deck measures the DC gain of
+* such codes about 0.018 below the model. The bound keeps the code above 0.15 on the extracted array,
+* and also in the AC reading at 1 MHz, which self-heating pulls about 8% low. Its boost is a lower
+* bound of the strongest code's.
+.param code0=30 sign0=0 park0=0
+.param code1=15 sign1=1 park1=0
+.param code2=31 sign2=1 park2=0
 .param code3=31 sign3=0 park3=0
-.param code4=31 sign4=0 park4=0
+.param code4=28 sign4=0 park4=0
 .param code5=31 sign5=1 park5=0
-.param code6=31 sign6=0 park6=0
+.param code6=24 sign6=1 park6=0
 
 * SUPPLIES AND BIAS
-* The array, tap_dac and sum_buffer run from their own sources so that their current can be read.
+* The array, tap_dac and sum_buffer run from their own sources so that their currents can be read.
+* Every block takes its reference from the bias block, fed by the bench's 100 uA.
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-vvcctaps vcctaps 0 {vcc}
-vvddtaps vddtaps 0 {vdd}
+vvccarray vccarray 0 {vcc}
+vvddarray vddarray 0 {vdd}
+vvccdac vccdac 0 {vcc}
+vvdddac vdddac 0 {vdd}
+vvccsum vccsum 0 {vcc}
 vfull full 0 {vdd}
-iib1 vdd ib1 100u
-iib2 vdd ib2 100u
-iib3 vdd ib3 100u
-iib4 vdd ib4 100u
-iib5 vdd ib5 100u
-iib6 vdd ib6 100u
-iibdac vddtaps ibdac 100u
-iibsum vddtaps ibsum 100u
+iiref iref 0 100u
+xbias iref ib1 ib2 ib3 ib4 ib5 ib6 ibdac ibsum ibsle ibslo ibslx ibckb nc_div1 nc_div2 nc_dm1 nc_dm2
++ nc_dm3 nc_dm4 nc_dm5 nc_dm6 nc_dec nc_cc0 nc_cc1 nc_cc2 nc_cc3 nc_cc4 nc_cc5 nc_cc6 nc_cc7 nc_cc8 nc_cc9
++ nc_rep nc_lim vcm_bias vcc vdd 0 bias
+* The bias core is given a starting guess, because one mismatch sample at slow found no operating
+* point without it. A nodeset only seeds the solver and leaves the solution as it is.
+.nodeset v(xbias.core1)=0.74 v(xbias.core2)={vdd-0.49}
 
 * SOURCE
 * 17 ohm a side stands for the termination tap, CM at collector level
 vsrcp srcp 0 dc {vcc-0.2} ac 0.5
 vsrcn srcn 0 dc {vcc-0.2} ac 0.5 180
-rsrcp srcp x0p 17
-rsrcn srcn x0n 17
+vstepp srcp srcpd dc 0
+vstepn srcn srcnd dc 0
+rsrcp srcpd x0p 17
+rsrcn srcnd x0n 17
 
 * CONTROLS
 vcode0_0 code0_0 0 {vdd*(floor(code0/1)-2*floor(code0/2))}
@@ -95,51 +105,61 @@ vpark6 park6 0 {vdd*park6}
 
 * DEVICE UNDER TEST
 xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
-xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vcctaps vddtaps 0 tap_dac
-xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vcctaps vddtaps 0 tap_array
-xsum sump sumn outp outn ibsum vcctaps 0 sum_buffer
+xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vccdac vdddac 0 tap_dac
+xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vccarray vddarray 0 tap_array
+xsum sump sumn latp latn ibsum vccsum 0 sum_buffer
+xclatp latp 0 cparasitic c=20f
+xclatn latn 0 cparasitic c=20f
 
-* SLICER INPUTS
-vvload vload 0 {vcc}
-xqload0p lc0p outp le0 0 npn13G2 Nx=2
-xqload0n lc0n outn le0 0 npn13G2 Nx=2
-rload0p vload lc0p 150
-rload0n vload lc0n 150
-iload0 le0 0 2m
-xqload1p lc1p outp le1 0 npn13G2 Nx=2
-xqload1n lc1n outn le1 0 npn13G2 Nx=2
-rload1p vload lc1p 150
-rload1n vload lc1n 150
-iload1 le1 0 2m
-xqload2p lc2p outp le2 0 npn13G2 Nx=2
-xqload2n lc2n outn le2 0 npn13G2 Nx=2
-rload2p vload lc2p 150
-rload2n vload lc2n 150
-iload2 le2 0 2m
+* SLICERS
+* The clock is held with the even and error masters tracking, so that their data pairs load the
+* sum_buffer as they do before the sampling edge. The odd master holds.
+vckinp ckinsp 0 {vcc-0.3}
+vckinn ckinsn 0 {vcc-0.1}
+rckinp ckinsp ckinp 50
+rckinn ckinsn ckinn 50
+xclock ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ibckb vcc 0 clock_buffer
+vtrim trim 0 0
+xeven latp latn ck0p ck0n evenp evenn trim trim trim trim trim trim ibsle vcc vdd 0 slicer
+xodd latp latn ck1n ck1p oddp oddn trim trim trim trim trim trim ibslo vcc vdd 0 slicer
+xerror latp latn ck0p ck0n errorp errorn trim trim trim trim trim trim ibslx vcc vdd 0 slicer step=5m
 
 .control
 set num_threads=1
 
 * OPERATING POINT AT THE STRONGEST CODE
 op
-let vcc_strongest_ma = -1000*i(vvcctaps)
-let vdd_strongest_ma = -1000*i(vvddtaps)
-print vcc_strongest_ma vdd_strongest_ma
+let array_ma = -1000*i(vvccarray)
+let dac_vcc_ma = -1000*i(vvccdac)
+let dac_vdd_ma = -1000*i(vvdddac)
+let sum_buffer_ma = -1000*i(vvccsum)
+print array_ma dac_vcc_ma dac_vdd_ma sum_buffer_ma
 let sum_cm_v = (v(sump)+v(sumn))/2 - v(vcc)
 print sum_cm_v
+
+* STATIC GAINS
+* Self-heating acts with the wrong sign in AC at low frequency, so the DC gains come from a sweep.
+dc vstepp -0.005 0.005 0.005
+let step_x = v(x0p)-v(x0n)
+let step_sum = v(sump)-v(sumn)
+let step_out = v(latp)-v(latn)
+let dc_gain = (step_sum[2]-step_sum[0])/(step_x[2]-step_x[0])
+let sum_gain_static = (step_out[2]-step_out[0])/(step_sum[2]-step_sum[0])
+print dc_gain sum_gain_static
+set static_gain = $&dc_gain
 
 * RESPONSE AT THE STRONGEST CODE
 ac lin 1001 1e6 10e9
 let hx = v(x0p)-v(x0n)
 let hsum = mag((v(sump)-v(sumn))/hx)
-let hout = mag((v(outp)-v(outn))/hx)
-meas ac dc_gain find hsum at=1e6
+let hbuffer = mag((v(latp)-v(latn))/(v(sump)-v(sumn)))
+meas ac dc_gain_1mhz find hsum at=1e6
 meas ac gain_5ghz find hsum at=5e9
-meas ac sum_gain_dc find hout at=1e6
-meas ac sum_gain_5ghz find hout at=5e9
-let boost = gain_5ghz/dc_gain
-let boost_db = 20*log10(boost)
-print boost_db dc_gain gain_5ghz sum_gain_dc sum_gain_5ghz
+meas ac sum_gain_1mhz find hbuffer at=1e6
+meas ac sum_gain_2g5 find hbuffer at=2.5e9
+meas ac sum_gain_5ghz find hbuffer at=5e9
+let boost_db = 20*log10(gain_5ghz/$static_gain)
+print boost_db gain_5ghz dc_gain_1mhz sum_gain_1mhz sum_gain_2g5 sum_gain_5ghz
 
 * DELAY CELLS
 let ratio1 = (v(x1p)-v(x1n))/(v(x0p)-v(x0n))
@@ -337,9 +357,8 @@ alterparam park6=0
 alterparam code6=31
 reset
 op
-let vcc_full_scale_ma = -1000*i(vvcctaps)
-let vdd_full_scale_ma = -1000*i(vvddtaps)
+let array_full_scale_ma = -1000*i(vvccarray)
 let sum_cm_full_scale_v = (v(sump)+v(sumn))/2 - v(vcc)
-print vcc_full_scale_ma vdd_full_scale_ma sum_cm_full_scale_v
+print array_full_scale_ma sum_cm_full_scale_v
 .endc
 .end

@@ -1,10 +1,5 @@
-"""The whole receive slice on transistors: PRBS7 through the channel and pads to the 64-bit word.
-
-Run by signoff as a command bench (it reads $SIGNOFF_HEADER and $SIGNOFF_NETLIST) or by hand with
---header and --netlist. Prints the lane's figures as name = value lines.
-"""
-
 import argparse
+import json
 import os
 import re
 import resource
@@ -12,27 +7,29 @@ import shutil
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from dorsaltaprx.measure import (MeasurementError, align, energy_per_bit, error_bit_match, eye, prbs7,  # noqa: E402
-                                 read_columns, rising_edges, settled_words, words_from_vcd)
+from dorsaltaprx.measure import (MeasurementError, align, decisions_at, energy_per_bit, error_bit_match, eye,  # noqa: E402
+                                 prbs7, read_columns, rising_edges, sample_offset, settled_words, words_from_vcd)
 
 UI = 100e-12
 BIT_RATE = 1 / UI
 
 # HAND-SET CODES
-# Until the logic trains on the model, the taps take the codes that benches/tap_codes.py found at tt
-# from each tap's pulse response through the channel (peak-distortion eye of 50 mVppd predicted),
-# confirmed on this deck. A negative code sets the tap's sign bit.
+# The codes that benches/tap_codes.py found at tt from each tap's pulse response through the channel
+# (peak-distortion eye of 50 mVppd predicted), confirmed on this deck. Used only with --codes hand.
 TAP_CODES = {0: -2, 1: -2, 2: 31, 3: -18, 4: 0, 5: -1, 6: 0}
 TRIM_EVEN = 0
 TRIM_ODD = 0
 ERROR_THRESHOLD_CODE = 0
+MAIN_TAP = 2
 ERROR_STEP = 5e-3                      # error slicer's nominal threshold step, V a code
+TRAINING_WORDS = 20000                 # the specification's limit on training
 
 # POWER-UP
 # The slice has no DC solution that ngspice finds, so the run starts from zero with ramped supplies.
@@ -41,14 +38,19 @@ VCC_RAMP = 3.1e-9
 VDD_RAMP = 3.8e-9
 IREF_RAMP = 3.0e-9
 CLOCK_START = 4.0e-9                   # a whole number of clock periods, so the phase is CLOCK_DELAY
-HOLD_RELEASE = 10e-9                   # the die's VDD rings for several ns after its ramp
 SETTLE = 20e-9                         # npn13G2 self-heating and the bias settle before the eye opens
+
+# SOURCE EDGES
+# Every corner of a pulse or PWL source is a breakpoint, after which ngspice cuts the step to a tenth
+# and takes about three more points. The clock and the driver are therefore behavioural sources with
+# the same edges, which register no breakpoint.
+CLOCK_SHARPNESS = 2.8406
 
 # RUN LENGTH
 COMPARED_WORDS = 4                     # 256 bits compared at the 64-bit output
 RUN_BITS = 640                         # settle, latch to word, four words and one word of framing
 RESET_TIME = 5e-9                      # the logic's reset, released once the clock tree runs
-CLOCK_DELAY = 0e-12                    # phase of the bench's 5 GHz clock, one fixed value for every corner
+CLOCK_DELAY = 45e-12                   # phase of the bench's 5 GHz clock at every corner, set to centre the tt eye
 LATENCY_RANGE = (5e-9, 5e-9 + 127 * UI)  # latch to word; one PRBS7 period wide, so the bit index is unique
 
 MODES = {
@@ -56,36 +58,50 @@ MODES = {
     "lane_short": {"channel": "board_trace_6db", "file": "channel/board_trace_6db.spice", "full": False},
 }
 
-WAVES = ["lat", "clock", "pad", "power", "clk312"]
+WAVES = ["lat", "clock", "pad", "power", "clk312", "even"]
 
 
 # DECK
 
 def bits_to_pwl(bits, high, low, ui, edge, start=0.0):
-    """PWL points of an NRZ source with linear edges centred on the bit boundaries."""
+    """PWL points of an NRZ source with linear edges centred on the bit boundaries, comma separated."""
     points = [(0.0, high if bits[0] else low)]
     for n in range(1, len(bits)):
         if bits[n] != bits[n - 1]:
             boundary = start + n * ui
             before, after = (high, low) if bits[n - 1] else (low, high)
             points += [(boundary - edge / 2, before), (boundary + edge / 2, after)]
-    return " ".join(f"{time:.4e} {level:.4g}" for time, level in points)
+    # a behavioural pwl() carries its last slope on past the last point
+    points.append((start + (len(bits) + 1) * ui, high if bits[-1] else low))
+    return ", ".join(f"{time:.4e}, {level:.4g}" for time, level in points)
 
 
-def control_sources(codes, full, trims, parked):
+def clock_wave(sign, start):
+    """A 5 GHz clock of 500 mVppd as a behavioural expression, low until start.
+
+    The tanh of a sine gives 25 ps edges (10 to 90%) with the rising crossing 15.6 ps after start,
+    as a pulse source with 31.25 ps ramps would.
+    """
+    phase = start - 34.375e-12
+    shape = f"0.25 * tanh({CLOCK_SHARPNESS} * sin({2 * np.pi * 5e9:.10e} * (time - {phase:.6e}) - {np.pi / 2:.10f})) / tanh({CLOCK_SHARPNESS})"
+    return f"v = {sign}(time < {phase:.6e} ? -0.25 : {shape})"
+
+
+def control_sources(codes):
     """Sources for the static controls that the logic drives, ramped up with VDD."""
     high = f"pwl(0 0 {VDD_RAMP:.4e} {{vdd}})"
     lines = []
     for tap in range(7):
-        magnitude, negative = abs(codes[tap]), codes[tap] < 0
+        magnitude, negative = abs(codes.taps[tap]), codes.taps[tap] < 0
         for bit in range(5):
             lines.append(f"vcode{tap}_{bit} code{tap}_{bit} 0 {high if magnitude >> bit & 1 else 0}")
         lines.append(f"vsign{tap} sign{tap} 0 {high if negative else 0}")
-        lines.append(f"vpark{tap} park{tap} 0 {high if tap in parked else 0}")
+        lines.append(f"vpark{tap} park{tap} 0 {high if codes.parked[tap] else 0}")
+    trims = {"trime": codes.trim_even, "trimo": codes.trim_odd, "trimx": codes.trim_error}
     for name, code in trims.items():
         for bit in range(6):
             lines.append(f"v{name}{bit} {name}{bit} 0 {high if (code & 0x3F) >> bit & 1 else 0}")
-    lines.append(f"vfull full 0 {high if full else 0}")
+    lines.append(f"vfull full 0 {high if codes.full else 0}")
     return "\n".join(lines)
 
 
@@ -98,13 +114,12 @@ def slice_ports():
     return ports
 
 
-def deck(mode, header, netlist, codes, trims, threshold_code, bits, clock_delay, reference_vsg, parked=()):
+def deck(mode, header, netlist, codes, bits, clock_delay):
     """The lane's ngspice deck as text. File names are relative to the run folder."""
     setting = MODES[mode]
     stop = len(bits) * UI
     driver_p = bits_to_pwl(bits, 0.4, -0.4, UI, 25e-12 / 0.8)
     driver_n = bits_to_pwl(bits, -0.4, 0.4, UI, 25e-12 / 0.8)
-    trims = dict(trims, trimx=threshold_code)
     digital_in = ["drst", "dclk"] + [f"dq{bit}" for bit in range(35, -1, -1)]
     digital_out = ["dwclk"] + [f"derr{bit}" for bit in range(7, -1, -1)] + [f"ddata{bit}" for bit in range(63, -1, -1)]
     ports = slice_ports()
@@ -131,34 +146,24 @@ rvdd vdd_pkg vdd_die 0.1
 * DRIVER
 * 800 mVppd into 100 ohm, 25 ps edges (10 to 90%), DC coupled with its CM at the termination's
 vdrvcm drvcm 0 pwl(0 0 {VCC_RAMP:.4e} {{vcc - 0.2}})
-vdrvp drvp drvcm pwl({driver_p})
-vdrvn drvn drvcm pwl({driver_n})
+bdrvp drvp drvcm v = pwl(time, {driver_p})
+bdrvn drvn drvcm v = pwl(time, {driver_n})
 rdrvp drvp chp 50
 rdrvn drvn chn 50
 xchannel chp chn padp padn 0 {setting['channel']}
 
 * CLOCK AND REFERENCE
-* 5 GHz, 500 mVppd into 100 ohm, 25 ps edges, at one fixed phase. The source is DC coupled at the
-* clock_buffer's own input CM, so no coupling capacitor has to charge after power-up.
+* 5 GHz, 500 mVppd into the clock replica's 100 ohm termination, 25 ps edges, at one fixed phase. The
+* source is DC coupled at the termination's own CM (0.92 VCC), so no current flows in its CM path.
 vckcm ckcm_src 0 pwl(0 0 {VCC_RAMP:.4e} {{0.92 * vcc}})
-vckp ckp_src ckcm_src pulse(-0.25 0.25 {clock:.4e} 31.25p 31.25p 68.75p 200p)
-vckn ckn_src ckcm_src pulse(0.25 -0.25 {clock:.4e} 31.25p 31.25p 68.75p 200p)
+bckp ckp_src ckcm_src {clock_wave("", clock)}
+bckn ckn_src ckcm_src {clock_wave("-", clock)}
 rckp ckp_src ckinp 50
 rckn ckn_src ckinn 50
 iref iref 0 pwl(0 0 {IREF_RAMP:.4e} 100u)
 
-* START AID
-* The bias mirrors' gate line carries about 175 pF, which 100 uA would take about a microsecond to
-* pull down. The bench holds the reference pin at its own level below the die's VDD, taken from the
-* bias block's operating point at this corner, and lets go once the rail has stopped ringing. Let go
-* during the ring, the line keeps the error and the mirrors run about 20% low for over 100 ns.
-.model start_switch sw vt=0.5 vh=0 ron=0.1 roff=1e12
-vstart start 0 pwl(0 1 {HOLD_RELEASE - 10e-12:.4e} 1 {HOLD_RELEASE:.4e} 0)
-vreference vdd_die reference pwl(0 0 {VDD_RAMP:.4e} {reference_vsg:.6f})
-sreference iref reference start 0 start_switch on
-
 * CONTROLS
-{control_sources(codes, setting['full'], trims, parked)}
+{control_sources(codes)}
 
 * RECEIVE SLICE
 xrx {' '.join(nodes)} rx_slice
@@ -175,13 +180,15 @@ adeserializer [{' '.join(digital_in)}] [{' '.join(digital_out)}] deserializer
 .option klu
 .control
 set num_threads=1
-save v(xrx.latp) v(xrx.latn) v(xrx.ck0p) v(xrx.ck0n) v(vccx) v(vddx) i(vvccx) i(vvddx) v(padp) v(padn) v(clk312)
+save v(xrx.latp) v(xrx.latn) v(xrx.ck0p) v(xrx.ck0n) v(xrx.evenp) v(xrx.evenn) v(vccx) v(vddx) i(vvccx) i(vvddx) v(padp) v(padn) v(clk312)
 tran 1p {stop:.4e} 0 4p uic
+rusage all
 let lat = v(xrx.latp) - v(xrx.latn)
 let clock = v(xrx.ck0p) - v(xrx.ck0n)
 let pad = v(padp) - v(padn)
 let power = -v(vccx) * i(vvccx) - v(vddx) * i(vvddx)
-wrdata lane_wave.txt lat clock pad power v(clk312)
+let even = v(xrx.evenp) - v(xrx.evenn)
+wrdata lane_wave.txt lat clock pad power v(clk312) even
 eprvcd {' '.join(digital_out)} > lane_words.vcd
 eprvcd {' '.join(digital_in)} > lane_groups.vcd
 .endc
@@ -212,25 +219,33 @@ def analyse(folder, bits, threshold):
     figures["energy_pj_per_bit"] = energy_per_bit(times, wave["power"], SETTLE, last, BIT_RATE) * 1e12
     figures["supply_power_mw"] = figures["energy_pj_per_bit"] * BIT_RATE * 1e-12 * 1e3
 
-    # even clock edges against the eye centres
+    # even slicer's sampling point against the centre of the bits it decides
     edges = rising_edges(times, wave["clock"])
-    centres = np.arange(bits.size) * UI + found["delay"]
-    near = np.abs(edges[:, None] - centres[None, :]) < UI / 2
-    sampled = {int(np.argmax(row)): edge for row, edge in zip(near, edges) if row.any()}
-    settled = [index for index in sampled if SETTLE <= sampled[index]]
-    if settled:
-        figures["even_clock_from_eye_centre_ps"] = float(np.median([sampled[index] - centres[index] for index in settled])) * 1e12
+    edges = edges[edges < times[-1] - UI]
+    sampled = None
+    try:
+        decided = decisions_at(times, wave["even"], edges, UI)
+        found_even = sample_offset(times, lat, bits, UI, edges, decided, SETTLE, times[-1] - 0.3e-9, 3e-9)
+        figures["sample_offset_ps"] = found_even["offset"] * 1e12
+        figures["even_decision_match_pct"] = found_even["agreement"] * 100
+        settled = edges[edges >= SETTLE]
+        sampled = {found_even["first"] + 2 * n: edge for n, edge in enumerate(settled)}
+    except MeasurementError as error:
+        problems.append(f"sampling point: {error}")
 
     try:
-        figures.update(compare_words(folder, bits, found["delay"], threshold, times, lat, sampled))
+        compare_words(folder, bits, found["delay"], threshold, times, lat, sampled, figures)
     except MeasurementError as error:
         problems.append(str(error))
     return figures, problems
 
 
-def compare_words(folder, bits, delay, threshold, times, lat, sampled):
-    """PRBS errors at the 64-bit output and the error bits against the latch input."""
-    figures = {}
+def compare_words(folder, bits, delay, threshold, times, lat, sampled, figures):
+    """PRBS errors at the 64-bit output, then the error bits against the latch input, into figures.
+
+    sampled maps each bit that the even slicer decided to its clock edge; without it the error bits
+    cannot be paired and are not judged.
+    """
     words = words_from_vcd(Path(folder) / "lane_words.vcd")
 
     # words whose bits all passed the latch after the settle
@@ -247,6 +262,8 @@ def compare_words(folder, bits, delay, threshold, times, lat, sampled):
     figures["word_latency_ns"] = (kept[0]["time"] - (kept[0]["first_bit"] * UI + delay)) * 1e9
 
     # error bits against the latch input at the error slicer's clock edges
+    if sampled is None:
+        raise MeasurementError("the error bits are not judged, because the even slicer's decisions were not found")
     best = None
     for p0 in range(8):
         levels, flags = [], []
@@ -265,36 +282,17 @@ def compare_words(folder, bits, delay, threshold, times, lat, sampled):
     if best is None:
         raise MeasurementError("no pairing p0 puts every error bit on an even clock edge")
     figures["error_bit_match_pct"], figures["error_bits_judged"], figures["p0"] = best
-    return figures
 
 
 # RUN
 
-def reference_level(folder, header, netlist):
-    """VDD less the bias reference pin, from the bias block's operating point into its blocks' diodes."""
-    outputs = " ".join(f"out{n}" for n in range(31))
-    loads = "\n".join(f"xqload{n} out{n} out{n} emitter{n} 0 npn13G2 Nx=1\nxrload{n} emitter{n} 0 0 rppd w=0.5u l=1.27u b=0"
-                      for n in range(31))
-    simulate(folder, "reference", f"""* bias reference level at the corner
-.include {header}
-.include {netlist}
-vvcc vcc 0 {{vcc}}
-vvdd vdd 0 {{vdd}}
-iref iref 0 100u
-xbias iref {outputs} vcm vcc vdd 0 bias
-{loads}
-.control
-set num_threads=1
-op
-let vdd_less_reference = v(vdd) - v(iref)
-print vdd_less_reference
-.endc
-.end
-""")
-    found = re.search(r"vdd_less_reference\s*=\s*(\S+)", (folder / "reference.log").read_text(errors="replace"))
+def subcircuit_ports(path, name):
+    """Port names of one subcircuit in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(path).read_text(errors="replace"))
+    found = re.search(rf"^\.subckt\s+{name}\s+([^\n]*)", text, re.M | re.I)
     if not found:
-        sys.exit(f"lane: the bias operating point printed no reference level; see {folder / 'reference.log'}")
-    return float(found[1])
+        sys.exit(f"lane: {path} holds no subcircuit {name}")
+    return [port for port in found[1].split() if "=" not in port]
 
 
 # d_cosim reports an Icarus model it cannot load this way, and the run then goes on without logic.
@@ -322,36 +320,136 @@ def compile_logic(folder):
                     str(ROOT / "rtl/rx_deserializer.sv"), str(ROOT / "benches/rx_deserializer_cosim.sv")], check=True)
 
 
+# CODES
+
+def hand_codes(full):
+    """The hand-set codes, in the fields of the link model's Codes."""
+    taps = [TAP_CODES[tap] if full or tap == MAIN_TAP else 0 for tap in range(7)]
+    return SimpleNamespace(taps=taps, parked=[not full and tap != MAIN_TAP for tap in range(7)], full=full,
+                           trim_even=TRIM_EVEN, trim_odd=TRIM_ODD, trim_error=ERROR_THRESHOLD_CODE, clock_trim=0)
+
+
+def trained_codes(mode, header, netlist, folder, corner):
+    """Codes that the logic found on the model at this corner, with the model's own figures.
+
+    Nothing falls back to the hand-set codes here: a missing model or harness, or training that does
+    not converge, stops the bench.
+    """
+    sys.path.insert(0, str(ROOT / "benches"))
+    try:
+        import linkmodel
+        import training
+    except ImportError as error:
+        sys.exit(f"lane: the link model or the training harness is missing ({error}); --codes hand runs the hand-set codes")
+
+    model_folder = folder / "model"
+    model_folder.mkdir(exist_ok=True)
+    figures = linkmodel.characterise(str(header), str(netlist), str(model_folder), corner)
+    figures_path = folder / "model_figures.json"
+    figures_path.write_text(json.dumps(figures, indent=1))
+
+    result = training.train(str(figures_path), mode="full" if MODES[mode]["full"] else "short",
+                            max_words=TRAINING_WORDS, seed=1, folder=str(folder / "training"))
+    status = result.get("status", {})
+    if result.get("train_words") is None:
+        raised = ", ".join(name for name, value in status.items() if value) or "none"
+        sys.exit(f"lane: training on the {corner} model did not converge within {TRAINING_WORDS} words (status bits set: {raised})")
+    codes = result["codes"]
+
+    link = linkmodel.Link(figures, seed=1)
+    predicted = link.eye(codes)
+    model = {"train_words": result["train_words"], "model_eye_height_mv": predicted["height_mv"],
+             "model_eye_width_ui": predicted["width_ui"],
+             "error_threshold_mv": link.threshold("error", codes.trim_error) * 1e3}
+    if "sample_from_centre_ps" in predicted:
+        model["model_sample_offset_ps"] = predicted["sample_from_centre_ps"]
+    return codes, model
+
+
+def check_codes(codes):
+    """Refuses codes that the slice's pins cannot carry."""
+    problems = []
+    if len(codes.taps) != 7 or any(not -31 <= int(code) <= 31 for code in codes.taps):
+        problems.append(f"tap codes {tuple(codes.taps)}")
+    if len(codes.parked) != 7:
+        problems.append(f"park flags {tuple(codes.parked)}")
+    for name in ("trim_even", "trim_odd", "trim_error"):
+        if not -32 <= int(getattr(codes, name)) <= 31:
+            problems.append(f"{name} {getattr(codes, name)}")
+    # The slice has no clock delay trim pin, so a code other than zero cannot be applied.
+    if int(codes.clock_trim) != 0:
+        problems.append(f"clock_trim {codes.clock_trim} on a slice with no clock trim")
+    if problems:
+        sys.exit(f"lane: codes out of range: {'; '.join(problems)}")
+
+
+def code_figures(codes):
+    figures = {f"tap{tap}_code": int(code) for tap, code in enumerate(codes.taps)}
+    figures["taps_parked"] = int(sum(bool(flag) for flag in codes.parked))
+    figures.update(trim_even_code=int(codes.trim_even), trim_odd_code=int(codes.trim_odd),
+                   trim_error_code=int(codes.trim_error), clock_trim_code=int(codes.clock_trim))
+    return figures
+
+
+# RUN
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("mode", choices=sorted(MODES))
+    parser.add_argument("--codes", choices=("trained", "hand"), default="trained")
     parser.add_argument("--header", default=os.environ.get("SIGNOFF_HEADER"))
     parser.add_argument("--netlist", default=os.environ.get("SIGNOFF_NETLIST"))
+    parser.add_argument("--corner", default=os.environ.get("SIGNOFF_CORNER"))
     parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "build/lane"))
     parser.add_argument("--bits", type=int, default=RUN_BITS)
     parser.add_argument("--clock-delay", type=float, default=CLOCK_DELAY)
     arguments = parser.parse_args()
     if not arguments.header or not arguments.netlist:
         sys.exit("lane.py needs the corner's model header and the cells' netlist ($SIGNOFF_HEADER, $SIGNOFF_NETLIST)")
+    if arguments.codes == "trained" and not arguments.corner:
+        sys.exit("lane.py needs the corner's name to train on its model ($SIGNOFF_CORNER or --corner)")
+    if subcircuit_ports(ROOT / "circuits/rx_slice.spice", "rx_slice") != slice_ports():
+        sys.exit("lane: the ports of rx_slice differ from those the bench connects (slice_ports)")
     folder = Path(arguments.folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
-    compile_logic(folder)
-
-    bits = prbs7(arguments.bits)
-    setting = MODES[arguments.mode]
-    parked = () if setting["full"] else (0, 1, 3, 4, 5, 6)
-    trims = {"trime": TRIM_EVEN, "trimo": TRIM_ODD}
     header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
-    reference_vsg = reference_level(folder, header, netlist)
-    simulate(folder, "lane", deck(arguments.mode, header, netlist, TAP_CODES, trims, ERROR_THRESHOLD_CODE, bits,
-                                  arguments.clock_delay, reference_vsg, parked))
+    full = MODES[arguments.mode]["full"]
 
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN)
+    # codes
+    model = {}
+    if arguments.codes == "trained":
+        codes, model = trained_codes(arguments.mode, header, netlist, folder, arguments.corner)
+    else:
+        codes = hand_codes(full)
+    check_codes(codes)
+    if bool(codes.full) != full:
+        sys.exit(f"lane: codes for {'full' if codes.full else 'short-reach'} mode given to the {arguments.mode} run")
+    model_cpu = sum(usage.ru_utime + usage.ru_stime
+                    for usage in (resource.getrusage(resource.RUSAGE_SELF), resource.getrusage(resource.RUSAGE_CHILDREN)))
+
+    # transistor lane
+    compile_logic(folder)
+    bits = prbs7(arguments.bits)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    simulate(folder, "lane", deck(arguments.mode, header, netlist, codes, bits, arguments.clock_delay))
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+
+    # The error slicer's threshold at the latch input comes from its block run at this corner where
+    # the model was built, and from the nominal step with the hand-set codes.
+    threshold = model["error_threshold_mv"] * 1e-3 if model else codes.trim_error * ERROR_STEP
     try:
-        figures, problems = analyse(folder, bits, ERROR_THRESHOLD_CODE * ERROR_STEP)
+        figures, problems = analyse(folder, bits, threshold)
     except MeasurementError as error:
         sys.exit(f"lane: {error}")
-    figures["cpu_s_per_bit"] = (cpu.ru_utime + cpu.ru_stime) / len(bits)
+    figures["cpu_s_per_bit"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / len(bits)
+    figures.update(code_figures(codes))
+    if model:
+        figures.update(model)
+        figures["model_cpu_s"] = model_cpu
+        if figures["eye_height_mv"] > 0:
+            figures["model_eye_error_pct"] = 100 * abs(model["model_eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
+        else:
+            problems.append("the transistor eye is closed, so the model's eye cannot be compared with it")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if problems:

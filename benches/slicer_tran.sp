@@ -1,19 +1,21 @@
-Slicer: sensitivity at 10 Gb/s and trim thresholds
+Slicer: sensitivity at 10 Gb/s, trim thresholds and hysteresis
 
 * SUPPLIES
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
-* CLOCK, 5 GHZ THROUGH THE CLOCK BUFFER
+* CLOCK, 5 GHZ THROUGH THE LIMITER AND THE CLOCK BUFFER
+* The limiter, which drives the clock buffer in the slice, takes the bench clock AC coupled.
 * The edges are 24 ps because 25 ps edges with a 75 ps top stop ngspice on a timestep
 * error at one clock breakpoint in a trimmed latch.
-vckp cksp 0 pulse(-0.125 0.125 100p 24p 24p 76p 200p)
-vckn cksn 0 pulse(0.125 -0.125 100p 24p 24p 76p 200p)
-rckp cksp ckcp 50
-rckn cksn ckcn 50
-cckp ckcp ckinp 10p
-cckn ckcn ckinn 10p
-xclock ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ibclock vcc gnd clock_buffer
+vckcm ckcm 0 {vcc-0.2}
+vckp cksp ckcm pulse(-0.125 0.125 100p 24p 24p 76p 200p)
+vckn cksn ckcm pulse(0.125 -0.125 100p 24p 24p 76p 200p)
+rckp cksp ckinp 50
+rckn cksn ckinn 50
+xlimiter ckinp ckinn limp limn iblimiter vcc gnd clock_limiter
+iblimiter vdd iblimiter dc 100u
+xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ibclock vcc gnd clock_buffer
 ibclock vdd ibclock dc 100u
 xdivide ck2p ck2n i1p i1n q1p q1n ibdivide vcc gnd divider
 ibdivide vdd ibdivide dc 100u
@@ -32,13 +34,13 @@ xloado oddp oddn q1p q1n lo0p lo0n lo1p lo1n ibloado vcc gnd demux12
 ibloade vdd ibloade dc 100u
 ibloado vdd ibloado dc 100u
 
-* SLOW TRIANGLES, +-80 MV AND +-220 MV, UP THEN DOWN
+* SLOW TRIANGLES, +-80 MV AND +-180 MV, UP THEN DOWN
 vrampp rampp 0 pwl(0 {vcc-0.2-0.04} 1n {vcc-0.2-0.04} 21n {vcc-0.2+0.04} 41n {vcc-0.2-0.04})
 vrampn rampn 0 pwl(0 {vcc-0.2+0.04} 1n {vcc-0.2+0.04} 21n {vcc-0.2-0.04} 41n {vcc-0.2+0.04})
 rrampp rampp rp 150
 rrampn rampn rn 150
-vwidep widep 0 pwl(0 {vcc-0.2-0.11} 1n {vcc-0.2-0.11} 21n {vcc-0.2+0.11} 41n {vcc-0.2-0.11})
-vwiden widen 0 pwl(0 {vcc-0.2+0.11} 1n {vcc-0.2+0.11} 21n {vcc-0.2-0.11} 41n {vcc-0.2+0.11})
+vwidep widep 0 pwl(0 {vcc-0.2-0.09} 1n {vcc-0.2-0.09} 21n {vcc-0.2+0.09} 41n {vcc-0.2-0.09})
+vwiden widen 0 pwl(0 {vcc-0.2+0.09} 1n {vcc-0.2+0.09} 21n {vcc-0.2-0.09} 41n {vcc-0.2+0.09})
 rwidep widep wp 150
 rwiden widen wn 150
 
@@ -58,7 +60,7 @@ xtrim3 wp wn ck0p ck0n t3p t3n gnd gnd gnd gnd gnd vdd ibtrim3 vcc vdd gnd slice
 ibtrim3 vdd ibtrim3 dc 100u
 xctrim3p t3p gnd cparasitic c=30f
 xctrim3n t3n gnd cparasitic c=30f
-xtrim4 wp wn ck0p ck0n t4p t4n gnd gnd gnd gnd gnd gnd ibtrim4 vcc vdd gnd slicer step=5m
+xtrim4 rp rn ck0p ck0n t4p t4n gnd gnd gnd gnd gnd gnd ibtrim4 vcc vdd gnd slicer step=5m
 ibtrim4 vdd ibtrim4 dc 100u
 xctrim4p t4p gnd cparasitic c=30f
 xctrim4n t4n gnd cparasitic c=30f
@@ -101,20 +103,33 @@ let slicers_ma = -supply * 1000
 echo "bench_vcc_ma = $&slicers_ma"
 
 * TRIM THRESHOLDS, MIDWAY BETWEEN THE RISING AND FALLING FLIPS
+* Each flip is dated by the sampling edge that made it, found from the slave, which changes within
+* 100 ps of its edge. The ramp level at that edge and at the edge before it bracket the threshold.
 set names = ( datam32 data0 data31 errorm32 error0 error31 )
 let threshold = vector(6)
 let k = 0
 while k < 6
   let index = k + 1
-  let out = v(t{$&k}p) - v(t{$&k}n)
-  let span = 160
-  if k > 2
-    let span = 440
+  let slave = v(xtrim{$&k}.sp) - v(xtrim{$&k}.sn)
+  let ramp = v(rampp) - v(rampn)
+  if k = 3
+    let ramp = v(widep) - v(widen)
   end
-  meas tran tup when out=0 rise=1 from=2n to=21n > /dev/null
-  meas tran tdown when out=0 fall=1 from=21n > /dev/null
-  let up_mv = span * ((tup - 200p - 1n) / 20n - 0.5)
-  let down_mv = span * (0.5 - (tdown - 200p - 21n) / 20n)
+  if k = 5
+    let ramp = v(widep) - v(widen)
+  end
+  meas tran tup when slave=0 rise=1 from=2n to=21n > /dev/null
+  meas tran tdown when slave=0 fall=1 from=21n > /dev/null
+  let edge_up = 127.5p + 200p * floor((tup - 127.5p) / 200p)
+  let edge_down = 127.5p + 200p * floor((tdown - 127.5p) / 200p)
+  let before_up = edge_up - 200p
+  let before_down = edge_down - 200p
+  meas tran up_at find ramp at=$&edge_up > /dev/null
+  meas tran up_before find ramp at=$&before_up > /dev/null
+  meas tran down_at find ramp at=$&edge_down > /dev/null
+  meas tran down_before find ramp at=$&before_down > /dev/null
+  let up_mv = 500 * (up_at + up_before)
+  let down_mv = 500 * (down_at + down_before)
   let threshold_mv = (up_mv + down_mv) / 2
   let hysteresis_mv = up_mv - down_mv
   echo "threshold_$names[$&index]_mv = $&threshold_mv"

@@ -1,9 +1,9 @@
 """Hand-set tap codes for the lane, from each tap's small-signal pulse response through the channel.
 
-Runs one AC deck of channel, termination, delay line, tap DAC, array and sum_buffer at the corner
-(through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, or --header and --netlist), turns each tap's response
-at code 31 into a pulse response at the latch input, and picks the codes whose peak-distortion eye
-is largest. Prints the codes and the eye that the linear sum predicts.
+Runs one AC deck of channel, termination, delay line, tap DAC, array, sum_buffer and slicers, biased by
+the bias block, at the corner (through $SIGNOFF_HEADER and $SIGNOFF_NETLIST, or --header and --netlist),
+turns each tap's response at code 31 into a pulse response at the latch input, and picks the codes
+whose peak-distortion eye is largest. Prints the codes and the eye that the linear sum predicts.
 """
 
 import argparse
@@ -40,7 +40,6 @@ def deck(header, netlist, folder, vdd):
     for tap in range(7):
         runs += [f"alter vpark{tap} dc={vdd if tap else 0}"] if tap == 0 else [f"alter vpark{tap - 1} dc={vdd}", f"alter vpark{tap} dc=0"]
         runs += ["ac lin 4001 0 40g", f"wrdata {folder}/tap{tap}.txt v(latp)-v(latn)"]
-    ib = "\n".join(f"iib{k} vdd ib{k} 100u" for k in range(1, 7))
     return f"""* tap_codes: pulse responses of each tap through the channel
 .include {header}
 .include {netlist}
@@ -50,10 +49,14 @@ def deck(header, netlist, folder, vdd):
 * SUPPLIES AND BIAS
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
-{ib}
-iibdac vdd ibdac 100u
-iibsum vdd ibsum 100u
 vfull full 0 {{vdd}}
+iiref iref 0 100u
+xbias iref ib1 ib2 ib3 ib4 ib5 ib6 ibdac ibsum ibsle ibslo ibslx ibckb nc_div1 nc_div2 nc_dm1 nc_dm2
++ nc_dm3 nc_dm4 nc_dm5 nc_dm6 nc_dec nc_cc0 nc_cc1 nc_cc2 nc_cc3 nc_cc4 nc_cc5 nc_cc6 nc_cc7 nc_cc8 nc_cc9
++ nc_rep nc_lim vcm_bias vcc vdd 0 bias
+* The bias core is given a starting guess, because one mismatch sample at slow found no operating
+* point without it. A nodeset only seeds the solver and leaves the solution as it is.
+.nodeset v(xbias.core1)=0.74 v(xbias.core2)={{vdd-0.49}}
 
 * DRIVER AND CHANNEL
 * 1 V of differential EMF, so the response is per volt of the driver's open-circuit swing
@@ -71,9 +74,20 @@ xline {' '.join(x)} ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
 xdac {' '.join(codes + signs + parks)} ibdac {' '.join(taps)} sref fbias vtrickle vcas vcc vdd 0 tap_dac
 xarray {' '.join(x + taps)} sref fbias vtrickle vcas {' '.join(parks)} sump sumn vcc vdd 0 tap_array
 xsum sump sumn latp latn ibsum vcc 0 sum_buffer
-* three slicer inputs and the wire between them
-clatp latp 0 95f
-clatn latn 0 95f
+xclatp latp 0 cparasitic c=20f
+xclatn latn 0 cparasitic c=20f
+
+* SLICERS
+* The clock is held with the even and error masters tracking, as before their sampling edge.
+vckinp ckinsp 0 {{vcc - 0.3}}
+vckinn ckinsn 0 {{vcc - 0.1}}
+rckinp ckinsp ckinp 50
+rckinn ckinsn ckinn 50
+xclock ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ibckb vcc 0 clock_buffer
+vtrim trim 0 0
+xeven latp latn ck0p ck0n evenp evenn trim trim trim trim trim trim ibsle vcc vdd 0 slicer
+xodd latp latn ck1n ck1p oddp oddn trim trim trim trim trim trim ibslo vcc vdd 0 slicer
+xerror latp latn ck0p ck0n errorp errorn trim trim trim trim trim trim ibslx vcc vdd 0 slicer step=5m
 
 * CONTROLS
 {chr(10).join(sources)}

@@ -4,13 +4,18 @@ tap_compression: one tap of the array, large-signal gain against small-signal ga
 .include ../circuits/tap_array.spice
 .include ../circuits/tap_dac.spice
 .include ../circuits/sum_buffer.spice
+.include ../circuits/slicer.spice
+.include ../circuits/clock_buffer.spice
+.include ../circuits/bias.spice
 .param code=31
 
 * SUPPLIES AND BIAS
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-iibdac vdd ibdac 100u
-iibsum vdd ibsum 100u
+iiref iref 0 100u
+xbias iref nc_dl1 nc_dl2 nc_dl3 nc_dl4 nc_dl5 nc_dl6 ibdac ibsum ibsle ibslo ibslx ibckb nc_div1 nc_div2
++ nc_dm1 nc_dm2 nc_dm3 nc_dm4 nc_dm5 nc_dm6 nc_dec nc_cc0 nc_cc1 nc_cc2 nc_cc3 nc_cc4 nc_cc5 nc_cc6 nc_cc7
++ nc_cc8 nc_cc9 nc_rep nc_lim vcm_bias vcc vdd 0 bias
 
 * INPUT
 * The main tap is driven through 200 ohm a side, the delay cell's load resistor.
@@ -87,25 +92,21 @@ vpark6 park6 0 {vdd}
 * DEVICE UNDER TEST
 xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vcc vdd 0 tap_dac
 xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vcc vdd 0 tap_array
-xsum sump sumn outp outn ibsum vcc 0 sum_buffer
+xsum sump sumn latp latn ibsum vcc 0 sum_buffer
+xclatp latp 0 cparasitic c=20f
+xclatn latn 0 cparasitic c=20f
 
-* SLICER INPUTS
-vload vload 0 {vcc}
-xqload0p lc0p outp le0 0 npn13G2 Nx=2
-xqload0n lc0n outn le0 0 npn13G2 Nx=2
-rload0p vload lc0p 150
-rload0n vload lc0n 150
-iload0 le0 0 2m
-xqload1p lc1p outp le1 0 npn13G2 Nx=2
-xqload1n lc1n outn le1 0 npn13G2 Nx=2
-rload1p vload lc1p 150
-rload1n vload lc1n 150
-iload1 le1 0 2m
-xqload2p lc2p outp le2 0 npn13G2 Nx=2
-xqload2n lc2n outn le2 0 npn13G2 Nx=2
-rload2p vload lc2p 150
-rload2n vload lc2n 150
-iload2 le2 0 2m
+* SLICERS
+* The clock is held with the even and error masters tracking, as before their sampling edge.
+vckinp ckinsp 0 {vcc-0.3}
+vckinn ckinsn 0 {vcc-0.1}
+rckinp ckinsp ckinp 50
+rckinn ckinsn ckinn 50
+xclock ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ibckb vcc 0 clock_buffer
+vtrim trim 0 0
+xeven latp latn ck0p ck0n evenp evenn trim trim trim trim trim trim ibsle vcc vdd 0 slicer
+xodd latp latn ck1n ck1p oddp oddn trim trim trim trim trim trim ibslo vcc vdd 0 slicer
+xerror latp latn ck0p ck0n errorp errorn trim trim trim trim trim trim ibslx vcc vdd 0 slicer step=5m
 
 .control
 set num_threads=1

@@ -6,6 +6,7 @@ tap_slices: every slice of every tap alone, x0 to the summing node
 .include ../circuits/tap_array.spice
 .include ../circuits/tap_dac.spice
 .include ../circuits/sum_buffer.spice
+.include ../circuits/bias.spice
 
 * CODES
 .param code0=0 sign0=0 park0=1
@@ -17,27 +18,32 @@ tap_slices: every slice of every tap alone, x0 to the summing node
 .param code6=0 sign6=0 park6=1
 
 * SUPPLIES AND BIAS
-* The array, tap_dac and sum_buffer run from their own sources so that their current can be read.
+* The array, tap_dac and sum_buffer run from their own sources so that their currents can be read.
+* Every block takes its reference from the bias block, fed by the bench's 100 uA.
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
-vvcctaps vcctaps 0 {vcc}
-vvddtaps vddtaps 0 {vdd}
+vvccarray vccarray 0 {vcc}
+vvddarray vddarray 0 {vdd}
+vvccdac vccdac 0 {vcc}
+vvdddac vdddac 0 {vdd}
+vvccsum vccsum 0 {vcc}
 vfull full 0 {vdd}
-iib1 vdd ib1 100u
-iib2 vdd ib2 100u
-iib3 vdd ib3 100u
-iib4 vdd ib4 100u
-iib5 vdd ib5 100u
-iib6 vdd ib6 100u
-iibdac vddtaps ibdac 100u
-iibsum vddtaps ibsum 100u
+iiref iref 0 100u
+xbias iref ib1 ib2 ib3 ib4 ib5 ib6 ibdac ibsum ibsle ibslo ibslx ibckb nc_div1 nc_div2 nc_dm1 nc_dm2
++ nc_dm3 nc_dm4 nc_dm5 nc_dm6 nc_dec nc_cc0 nc_cc1 nc_cc2 nc_cc3 nc_cc4 nc_cc5 nc_cc6 nc_cc7 nc_cc8 nc_cc9
++ nc_rep nc_lim vcm_bias vcc vdd 0 bias
+* The bias core is given a starting guess, because one mismatch sample at slow found no operating
+* point without it. A nodeset only seeds the solver and leaves the solution as it is.
+.nodeset v(xbias.core1)=0.74 v(xbias.core2)={vdd-0.49}
 
 * SOURCE
 * 17 ohm a side stands for the termination tap, CM at collector level
 vsrcp srcp 0 dc {vcc-0.2} ac 0.5
 vsrcn srcn 0 dc {vcc-0.2} ac 0.5 180
-rsrcp srcp x0p 17
-rsrcn srcn x0n 17
+vstepp srcp srcpd dc 0
+vstepn srcn srcnd dc 0
+rsrcp srcpd x0p 17
+rsrcn srcnd x0n 17
 
 * CONTROLS
 vcode0_0 code0_0 0 {vdd*(floor(code0/1)-2*floor(code0/2))}
@@ -92,30 +98,19 @@ vpark6 park6 0 {vdd*park6}
 
 * DEVICE UNDER TEST
 xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
-xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vcctaps vddtaps 0 tap_dac
-xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vcctaps vddtaps 0 tap_array
-xsum sump sumn outp outn ibsum vcctaps 0 sum_buffer
-
-* SLICER INPUTS
-vvload vload 0 {vcc}
-xqload0p lc0p outp le0 0 npn13G2 Nx=2
-xqload0n lc0n outn le0 0 npn13G2 Nx=2
-rload0p vload lc0p 150
-rload0n vload lc0n 150
-iload0 le0 0 2m
-xqload1p lc1p outp le1 0 npn13G2 Nx=2
-xqload1n lc1n outn le1 0 npn13G2 Nx=2
-rload1p vload lc1p 150
-rload1n vload lc1n 150
-iload1 le1 0 2m
-xqload2p lc2p outp le2 0 npn13G2 Nx=2
-xqload2n lc2n outn le2 0 npn13G2 Nx=2
-rload2p vload lc2p 150
-rload2n vload lc2n 150
-iload2 le2 0 2m
+xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3 code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vccdac vdddac 0 tap_dac
+xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vccarray vddarray 0 tap_array
+xsum sump sumn latp latn ibsum vccsum 0 sum_buffer
+xclatp latp 0 cparasitic c=20f
+xclatn latn 0 cparasitic c=20f
+* The slicers are left out. They load only the sum_buffer's outputs, and their latches slow every
+* one of the operating points here.
 
 .control
 set num_threads=1
+
+* Self-heating acts with the wrong sign in AC at low frequency, so each tap's static gain at codes 0
+* and 31 also comes from a DC sweep.
 alterparam park0=0
 alterparam park1=1
 alterparam park2=1
@@ -133,6 +128,11 @@ let tap0_zero_dc_im = imag(resp[0])
 let tap0_zero_f5_re = real(resp[2])
 let tap0_zero_f5_im = imag(resp[2])
 print tap0_zero_dc_re tap0_zero_dc_im tap0_zero_f5_re tap0_zero_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap0_zero_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap0_zero_static
 alterparam code0=1
 reset
 ac lin 3 1e6 5e9
@@ -186,6 +186,11 @@ let tap0_full_dc_re = real(resp[0])
 let tap0_full_f5_re = real(resp[2])
 let tap0_full_f5_im = imag(resp[2])
 print tap0_full_dc_re tap0_full_f5_re tap0_full_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap0_full_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap0_full_static
 alterparam park0=1
 alterparam park1=0
 alterparam park2=1
@@ -203,6 +208,11 @@ let tap1_zero_dc_im = imag(resp[0])
 let tap1_zero_f5_re = real(resp[2])
 let tap1_zero_f5_im = imag(resp[2])
 print tap1_zero_dc_re tap1_zero_dc_im tap1_zero_f5_re tap1_zero_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap1_zero_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap1_zero_static
 alterparam code1=1
 reset
 ac lin 3 1e6 5e9
@@ -256,6 +266,11 @@ let tap1_full_dc_re = real(resp[0])
 let tap1_full_f5_re = real(resp[2])
 let tap1_full_f5_im = imag(resp[2])
 print tap1_full_dc_re tap1_full_f5_re tap1_full_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap1_full_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap1_full_static
 alterparam park0=1
 alterparam park1=1
 alterparam park2=0
@@ -273,6 +288,11 @@ let tap2_zero_dc_im = imag(resp[0])
 let tap2_zero_f5_re = real(resp[2])
 let tap2_zero_f5_im = imag(resp[2])
 print tap2_zero_dc_re tap2_zero_dc_im tap2_zero_f5_re tap2_zero_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap2_zero_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap2_zero_static
 alterparam code2=1
 reset
 ac lin 3 1e6 5e9
@@ -326,6 +346,11 @@ let tap2_full_dc_re = real(resp[0])
 let tap2_full_f5_re = real(resp[2])
 let tap2_full_f5_im = imag(resp[2])
 print tap2_full_dc_re tap2_full_f5_re tap2_full_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap2_full_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap2_full_static
 alterparam park0=1
 alterparam park1=1
 alterparam park2=1
@@ -343,6 +368,11 @@ let tap3_zero_dc_im = imag(resp[0])
 let tap3_zero_f5_re = real(resp[2])
 let tap3_zero_f5_im = imag(resp[2])
 print tap3_zero_dc_re tap3_zero_dc_im tap3_zero_f5_re tap3_zero_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap3_zero_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap3_zero_static
 alterparam code3=1
 reset
 ac lin 3 1e6 5e9
@@ -396,6 +426,11 @@ let tap3_full_dc_re = real(resp[0])
 let tap3_full_f5_re = real(resp[2])
 let tap3_full_f5_im = imag(resp[2])
 print tap3_full_dc_re tap3_full_f5_re tap3_full_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap3_full_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap3_full_static
 alterparam park0=1
 alterparam park1=1
 alterparam park2=1
@@ -413,6 +448,11 @@ let tap4_zero_dc_im = imag(resp[0])
 let tap4_zero_f5_re = real(resp[2])
 let tap4_zero_f5_im = imag(resp[2])
 print tap4_zero_dc_re tap4_zero_dc_im tap4_zero_f5_re tap4_zero_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap4_zero_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap4_zero_static
 alterparam code4=1
 reset
 ac lin 3 1e6 5e9
@@ -466,6 +506,11 @@ let tap4_full_dc_re = real(resp[0])
 let tap4_full_f5_re = real(resp[2])
 let tap4_full_f5_im = imag(resp[2])
 print tap4_full_dc_re tap4_full_f5_re tap4_full_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap4_full_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap4_full_static
 alterparam park0=1
 alterparam park1=1
 alterparam park2=1
@@ -483,6 +528,11 @@ let tap5_zero_dc_im = imag(resp[0])
 let tap5_zero_f5_re = real(resp[2])
 let tap5_zero_f5_im = imag(resp[2])
 print tap5_zero_dc_re tap5_zero_dc_im tap5_zero_f5_re tap5_zero_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap5_zero_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap5_zero_static
 alterparam code5=1
 reset
 ac lin 3 1e6 5e9
@@ -536,6 +586,11 @@ let tap5_full_dc_re = real(resp[0])
 let tap5_full_f5_re = real(resp[2])
 let tap5_full_f5_im = imag(resp[2])
 print tap5_full_dc_re tap5_full_f5_re tap5_full_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap5_full_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap5_full_static
 alterparam park0=1
 alterparam park1=1
 alterparam park2=1
@@ -553,6 +608,11 @@ let tap6_zero_dc_im = imag(resp[0])
 let tap6_zero_f5_re = real(resp[2])
 let tap6_zero_f5_im = imag(resp[2])
 print tap6_zero_dc_re tap6_zero_dc_im tap6_zero_f5_re tap6_zero_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap6_zero_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap6_zero_static
 alterparam code6=1
 reset
 ac lin 3 1e6 5e9
@@ -606,5 +666,10 @@ let tap6_full_dc_re = real(resp[0])
 let tap6_full_f5_re = real(resp[2])
 let tap6_full_f5_im = imag(resp[2])
 print tap6_full_dc_re tap6_full_f5_re tap6_full_f5_im
+dc vstepp -0.005 0.005 0.005
+let stepx = v(x0p)-v(x0n)
+let stepsum = v(sump)-v(sumn)
+let tap6_full_static = (stepsum[2]-stepsum[0])/(stepx[2]-stepx[0])
+print tap6_full_static
 .endc
 .end

@@ -11,7 +11,7 @@
 xterm padp padn x0p x0n vcm vcc gnd rx_termination
 xbias iref ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5 ib_dl6 ib_dac ib_sum ib_sle ib_slo ib_slx ib_ckb
 + ib_div1 ib_div2 ib_dm1 ib_dm2 ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3
-+ ib_cc4 ib_cc5 ib_cc6 ib_cc7 ib_cc8 ib_cc9 vcm vcc vdd gnd bias
++ ib_cc4 ib_cc5 ib_cc6 ib_cc7 ib_cc8 ib_cc9 ib_rep ib_lim vcm vcc vdd gnd bias
 xdecap vcc vdd gnd decap
 
 * EQUALISER
@@ -34,7 +34,13 @@ xclatp latp gnd cparasitic c=20f                      ; sum_buffer to three slic
 xclatn latn gnd cparasitic c=20f
 
 * CLOCK AND SLICERS
-xclock ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ib_ckb vcc gnd clock_buffer
+xreplica ckinp ckinn repp repn ib_rep vcc gnd clock_replica
+xcrepp repp gnd cparasitic c=10f                      ; replica to limiter
+xcrepn repn gnd cparasitic c=10f
+xlimiter repp repn limp limn ib_lim vcc gnd clock_limiter
+xclimp limp gnd cparasitic c=20f                      ; limiter to clock_buffer, about 150 um
+xclimn limn gnd cparasitic c=20f
+xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ib_ckb vcc gnd clock_buffer
 xeven latp latn ck0p ck0n evenp evenn trime0 trime1 trime2 trime3 trime4 trime5 ib_sle vcc vdd gnd slicer
 xodd latp latn ck1n ck1p oddp oddn trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 ib_slo vcc vdd gnd slicer
 xerror latp latn ck0p ck0n errorp errorn trimx0 trimx1 trimx2 trimx3 trimx4 trimx5 ib_slx vcc vdd gnd slicer step=5m

@@ -18,14 +18,19 @@ xcckp cke_p gnd cparasitic c=5f  ; clock wiring
 xcckn cke_n gnd cparasitic c=5f
 
 * MASTER, TRANSPARENT WHILE CKP IS LOW
+* The cross pair carries the whole tail while the master holds, so its on device heats with the
+* decision, and the kit's model gives a single emitter unit a thermal time constant near 5 ns, which
+* carries that heat into the next samples. At Nx=1 this set most of the slicer's hysteresis, 13 mV
+* (data) and 20 mV (error) in slicer_tran at tt, schematic. Eight units cut the thermal resistance
+* about sixfold and left 5 mV in both.
 xrmlp vcc mp gnd rppd w=2.0u l=0.69u b=0  ; 250 mV at 2 mA
 xrmln vcc mn gnd rppd w=2.0u l=0.69u b=0
 xqmd1 mn inp m_e1 gnd npn13G2 Nx=1  ; single emitter unit, least capacitance
 xqmd2 mp inn m_e2 gnd npn13G2 Nx=1
 xrme1 m_e1 m_ed gnd rppd w=8u l={(degeneration-8.75)*8u/260} b=0  ; sets the trim gain with the step
 xrme2 m_e2 m_ed gnd rppd w=8u l={(degeneration-8.75)*8u/260} b=0
-xqmx1 mn mp m_ex gnd npn13G2 Nx=1  ; matches the data pair
-xqmx2 mp mn m_ex gnd npn13G2 Nx=1
+xqmx1 mn mp m_ex gnd npn13G2 Nx=8  ; low thermal resistance, little decision memory
+xqmx2 mp mn m_ex gnd npn13G2 Nx=8
 xqmc1 m_ed cke_n m_et gnd npn13G2 Nx=2  ; about 1 mA per emitter unit
 xqmc2 m_ex cke_p m_et gnd npn13G2 Nx=2
 xqmt m_et ibias emt gnd npn13G2 Nx=8  ; 2 mA tail

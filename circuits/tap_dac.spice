@@ -1,9 +1,4 @@
-.subckt tap_dac_tap code0 code1 code2 code3 code4 sign park pgate vtrickle sgn tb0 tb1 tb2 tb3 tb4 vcc vdd gnd
-
-* TAP REFERENCE
-xmref vb pgate vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6 as=2.61p ad=2.61p ps=109u pd=109u ; 129 uA, 1.35 x master for its lower Vsd
-xqref vb vb eref gnd npn13G2 Nx=4                   ; 4 units of 32 uA
-xrref eref gnd gnd rppd w=2u l=2.712u b=0           ; 50 mV degeneration
+.subckt tap_dac_tap code0 code1 code2 code3 code4 sign park vb fbias vtrickle sgn tb0 tb1 tb2 tb3 tb4 vcc vdd gnd
 
 * PARK
 xmparkp npark park vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; minimum, static
@@ -64,7 +59,8 @@ xrsdb1 vcc db gnd rppd w=0.5u l=115.115u b=0        ; as xrsda1
 xrsdb2 db db0 gnd rppd w=0.5u l=268.962u b=0        ; as xrsda1
 xqsa sgn db se gnd npn13G2 Nx=1                     ; 64.5 uA
 xqsb smid da se gnd npn13G2 Nx=1                    ; pair of xqsa
-xqst se vb ste gnd npn13G2 Nx=2                     ; 2 units of 32 uA
+* The sign pair's tail takes the follower reference, so that its swing is the same in every tap.
+xqst se fbias ste gnd npn13G2 Nx=2                  ; 2 units of 32 uA
 xrst ste gnd gnd rppd w=1u l=2.712u b=0             ; 50 mV degeneration
 xrsl1 vcc smid gnd rppd w=1u l=2.712u b=0           ; sign 0 level vcc - 0.05 V
 xrsl2 smid sgn gnd rppd w=0.5u l=11.654u b=0        ; sign 1 level vcc - 0.45 V
@@ -108,19 +104,43 @@ xqcas1 vcas vcas cas1 gnd npn13G2 Nx=1              ; two Vbe for the follower c
 xqcas2 cas1 cas1 gnd gnd npn13G2 Nx=1               ; as xqcas1
 xccas vcas gnd cap_cmim w=18u l=18u                 ; 0.5 pF
 
+* TAP REFERENCES
+* Each tap's reference sets the current of its slice tails, so it sets the tap's full scale.
+xmref0 vb0 pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 as=1.31p ad=1.31p ps=55u pd=55u ; 64.5 uA, half of a full tap
+xqref0 vb0 vb0 eref0 gnd npn13G2 Nx=4               ; 4 units of 16 uA
+xrref0 eref0 gnd gnd rppd w=2u l=2.712u b=0         ; 25 mV, as in the tails
+xmref1 vb1 pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 as=1.31p ad=1.31p ps=55u pd=55u ; as xmref0
+xqref1 vb1 vb1 eref1 gnd npn13G2 Nx=4               ; as xqref0
+xrref1 eref1 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref0
+xmref2 vb2 pgate vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6 as=2.61p ad=2.61p ps=109u pd=109u ; 129 uA, 1.35 x master for its lower Vsd
+xqref2 vb2 vb2 eref2 gnd npn13G2 Nx=4               ; 4 units of 32 uA
+xrref2 eref2 gnd gnd rppd w=2u l=2.712u b=0         ; 50 mV degeneration
+xmref3 vb3 pgate vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6 as=2.61p ad=2.61p ps=109u pd=109u ; as xmref2
+xqref3 vb3 vb3 eref3 gnd npn13G2 Nx=4               ; as xqref2
+xrref3 eref3 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref2
+xmref4 vb4 pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 as=1.31p ad=1.31p ps=55u pd=55u ; as xmref0
+xqref4 vb4 vb4 eref4 gnd npn13G2 Nx=4               ; as xqref0
+xrref4 eref4 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref0
+xmref5 vb5 pgate vdd vdd sg13_lv_pmos w=13.5u l=0.5u ng=3 as=0.65p ad=0.65p ps=28u pd=28u ; 32 uA, a quarter of a full tap
+xqref5 vb5 vb5 eref5 gnd npn13G2 Nx=4               ; 4 units of 8 uA
+xrref5 eref5 gnd gnd rppd w=2u l=2.712u b=0         ; 12 mV, as in the tails
+xmref6 vb6 pgate vdd vdd sg13_lv_pmos w=13.5u l=0.5u ng=3 as=0.65p ad=0.65p ps=28u pd=28u ; as xmref5
+xqref6 vb6 vb6 eref6 gnd npn13G2 Nx=4               ; as xqref5
+xrref6 eref6 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref5
+
 * TAPS
-xtap0 code0_0 code0_1 code0_2 code0_3 code0_4 sign0 park0 pgate vtrickle sgn0 tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 vcc vdd gnd
+xtap0 code0_0 code0_1 code0_2 code0_3 code0_4 sign0 park0 vb0 fbias vtrickle sgn0 tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 vcc vdd gnd
 + tap_dac_tap
-xtap1 code1_0 code1_1 code1_2 code1_3 code1_4 sign1 park1 pgate vtrickle sgn1 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 vcc vdd gnd
+xtap1 code1_0 code1_1 code1_2 code1_3 code1_4 sign1 park1 vb1 fbias vtrickle sgn1 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 vcc vdd gnd
 + tap_dac_tap
-xtap2 code2_0 code2_1 code2_2 code2_3 code2_4 sign2 park2 pgate vtrickle sgn2 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 vcc vdd gnd
+xtap2 code2_0 code2_1 code2_2 code2_3 code2_4 sign2 park2 vb2 fbias vtrickle sgn2 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 vcc vdd gnd
 + tap_dac_tap
-xtap3 code3_0 code3_1 code3_2 code3_3 code3_4 sign3 park3 pgate vtrickle sgn3 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 vcc vdd gnd
+xtap3 code3_0 code3_1 code3_2 code3_3 code3_4 sign3 park3 vb3 fbias vtrickle sgn3 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 vcc vdd gnd
 + tap_dac_tap
-xtap4 code4_0 code4_1 code4_2 code4_3 code4_4 sign4 park4 pgate vtrickle sgn4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 vcc vdd gnd
+xtap4 code4_0 code4_1 code4_2 code4_3 code4_4 sign4 park4 vb4 fbias vtrickle sgn4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 vcc vdd gnd
 + tap_dac_tap
-xtap5 code5_0 code5_1 code5_2 code5_3 code5_4 sign5 park5 pgate vtrickle sgn5 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 vcc vdd gnd
+xtap5 code5_0 code5_1 code5_2 code5_3 code5_4 sign5 park5 vb5 fbias vtrickle sgn5 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 vcc vdd gnd
 + tap_dac_tap
-xtap6 code6_0 code6_1 code6_2 code6_3 code6_4 sign6 park6 pgate vtrickle sgn6 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 vcc vdd gnd
+xtap6 code6_0 code6_1 code6_2 code6_3 code6_4 sign6 park6 vb6 fbias vtrickle sgn6 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 vcc vdd gnd
 + tap_dac_tap
 .ends tap_dac

@@ -5,7 +5,8 @@ Each entry is a failure met while the blocks were designed or the lane was assem
 cause and the fix that went in. Every figure comes from the schematic (kit devices, junction areas
 and estimated wire loads), in the block's own bench run at the corner that the entry names, either
 through ``signoff sim signoff/lane.toml BENCH --corner CORNER`` or as the same deck by hand with the
-kit's corner sections. None comes from the link model or an extracted layout.
+kit's corner sections, except under Link model and Logic, where the entry says which figures come
+from the model. None comes from an extracted layout.
 
 Channel
 -------
@@ -46,10 +47,16 @@ Cascode base at vdd too low
   With the cascode base at 1.2 V the tail Vce fell to 0.22 V at slow and 0 C. The base now sits on a
   Vbe-plus-drop stack from VCC that tracks temperature.
 
-Gain falls with temperature (not fixed)
-  Each cell loses about 1.8 dB from 27 C to 105 C, because re rises and the tail mirror loses beta.
-  At the slow corner a cell loses 2.0 dB at DC and 4.6 dB at 5 GHz. A bias current proportional to
-  absolute temperature would recover most of it and is not built yet.
+Gain lost at slow and hot
+  At the slow corner a cell lost 2.0 dB at DC and 4.6 dB at 5 GHz, and 1.8 dB from 27 C to 105 C.
+  With a fixed 100 uA reference the tail mirror's ratio fell from 19.4 to 15.9 at slow and 105 C,
+  because the four tails' base currents take 22 uA of the reference and the Vt ln 2 term grows with
+  temperature. The tail fell from 1.94 to 1.59 mA and re rose from 27 to 41 ohm. The slow corner's
+  RC costs a further 1.6 dB at 5 GHz whatever the current. The delay line now takes references
+  proportional to absolute temperature from the bias, a 100 kohm resistor feeds the reference
+  diode's base to cancel the tails' base current, the loads rose to 209 ohm (1 dB more gain at tt to
+  cover the slow RC) and the reference degeneration fell to 900 ohm to keep 8 mA a cell at tt.
+  ``delay_line_ac`` at slow now gives +0.40 dB at DC and 2.25 dB of loss at 5 GHz.
 
 Tap array, tap DAC and sum buffer
 ---------------------------------
@@ -91,11 +98,52 @@ Trim sources wired by weight
   The trim sources' bases were indexed by weight and not by bit, so the 8-unit sources floated and
   the thresholds were not monotonic. Found by ``slicer_tran`` and mended.
 
-Trim acting during regeneration (partly open)
+Trim acting during regeneration
   The trim current stayed on while the latch held, so the step was three times too large. It is now
-  steered by a clocked pair and acts only while the master tracks. Kickback from the slave still
-  carries some of the last decision into the master: the error slicer shows 10 to 15 mV of
-  hysteresis at tt.
+  steered by a clocked pair and acts only while the master tracks.
+
+Slicer hysteresis from self-heating
+  ``slicer_tran`` at tt showed 13.2 mV of hysteresis in the data slicer and 19.6 mV in the error
+  slicer, first put down to kickback from the slave. A scratch deck that moved one thing at a time
+  showed otherwise: without the kickback dummies it grew, with the slave fed through ideal buffers it
+  stayed, and with self-heating off in the master's cross and clock pairs it fell to 3 mV. The Nx = 1
+  cross pair carries the whole 2 mA tail while it holds, about 11 kK/W with a 4.9 ns thermal time
+  constant, so the device that decided last stays hot. The cross pair is now Nx = 8, which leaves
+  5.2 mV in both slicers at tt.
+
+Trim step upsets the slicer's bias line
+  Stepping every trim bit at once (code 0 to -1) pulled the slicer's ibias pin from 0.865 V to
+  0.69 V for about 4 ns, because the trim switch inverters take their supply from that line. The
+  training's 16-word step is about 100 ns, so the design stays. ``latch_trim`` judges each code from
+  its own operating point.
+
+Clock path did not follow the data path
+  The fixed bench clock reached the latches in 16.5 ps at tt and 21.5 ps at slow, while the data took
+  116 and 145 ps from x0, so the sampling point moved 25 ps from tt to slow (``clock_path`` on the
+  earlier clock_buffer). The clock now passes a replica of six half-current delay-cell stages with the
+  100 ohm termination at its input, an AC-coupled limiter and the clock_buffer, 109, 137 and 88 ps at
+  tt, slow and fast, and the sampling point moves 3 ps from tt to slow.
+
+Limiter swing at slow
+  The first limiter (two stages, an Nx = 8 pair, 80 fF into 4 kohm) gave 234 mVppd at slow, because
+  the coupling lost half of the 83 mVppd replica output into the pair's capacitance. The coupling is
+  now 150 fF into 2.1 kohm with a third stage, 546 mVppd at slow.
+
+Even and odd edges moved apart by the limiter's offset
+  With the limiting pair right behind the coupling, its offset acted on an edge of about 1.7 mV/ps.
+  A linear preamp of gain 2.5 ahead of the coupling doubles the swing there and its own offset is
+  blocked, which leaves 9.2 ps at worst over 29 mismatch samples at the slicer clock pins
+  (``clock_mismatch`` at tt).
+
+Kit mismatch ignores Nx
+  npn13G2 draws one area error a device whatever its Nx, so an Nx = 4 pair matched no better than
+  Nx = 1. Matching pairs in the replica, limiter and clock_buffer are drawn as several Nx = 1
+  devices.
+
+Clock path operating point lost after small changes
+  The operating point of the ``clock_path`` deck failed after changes as small as a 7 fF capacitor,
+  with "temperature limiting function received NaN" from the VBIC self-heating. Both clock decks find
+  it through ``optran`` in about 30 s.
 
 Clock buffer tail at 1.62 V
   The series drop above each buffer tail went from 0.3 V to 0.4 V.
@@ -126,20 +174,21 @@ Divider 2 does not divide at slow
 Bias and decap
 --------------
 
-Bias too slow to start (not fixed)
-  The 31 mirror outputs share one gate line of about 175 pF, tied to VDD by its own capacitance, so
-  the ramp carries it up and the 100 uA reference must then open 0.45 V of Vsg on its own. In
-  ``benches/bias_start.sp`` no output had settled 37 ns after the ramp at any corner, and at tt the
-  outputs still carried 0.02 uA after 120 ns. Shorter devices (300u/0.5u, about 30 pF) and helper
-  loops on the gate line were tried by hand at tt. The helper loops slewed the line in time but
-  overshot by 60 to 450% or rang, and none settled within 5 ns. The lane bench therefore holds the
-  reference pin at its own operating level until the clock starts (see Lane).
+Bias too slow to start
+  The 31 mirror outputs shared one gate line of about 175 pF, tied to VDD by its own capacitance, so
+  the ramp carried it up and the 100 uA reference then had to open 0.45 V of Vsg on its own. In
+  ``benches/bias_start.sp`` no output had settled 37 ns after the ramp at any corner. Shorter devices
+  and helper loops on the gate line, tried by hand at tt, overshot by 60 to 450% or rang. The
+  outputs are now split over lines of three to five PMOS (100u/0.5u), each with its own 200 uA diode
+  fed by a beta-compensated npn mirror of the reference and a small cap_cmim to ground, about
+  2,650 um2 of gate in all against 26,400 um2. ``bias_start`` settles within 2% 7.1, 7.7 and 6.5 ns
+  after the reference ramp at tt, slow and fast. A PMOS-to-NMOS hop with resistor drops to match Vds
+  was tried first and gave -7% at slow and +9% at fast, because the drops cannot follow Vgs.
 
-Mirror outputs outside 3% at slow (not fixed)
-  At slow and 105 C a pin at 0.98 V leaves 0.16 V of Vsd, and the output falls to 95.6 uA
-  (``bias_start`` at slow). No diode-referenced size met 3% over 0.8 to 0.98 V at slow. A mirror of
-  300u/0.5u with its reference drain held at 0.91 V met it at every corner in DC sweeps, which needs
-  a reference level flat within about 20 mV over the corners.
+Mirror outputs outside 3% at slow
+  At slow and 105 C a pin at 0.98 V left 0.16 V of Vsd, and the output fell to 95.6 uA. With the
+  split lines every fixed output holds within 2.27, 2.24 and 2.19% of the reference into its block's
+  own reference diode at tt, slow and fast (``bias_start``).
 
 Mirror headroom
   Mirrors of W/L 20 to 50 lost 8 to 23% at 0.95 V on a 1.14 V rail. W/L of 200 at L = 2 um holds
@@ -215,7 +264,8 @@ Powering up from zero
   could not hold 175 pF against the ramp at all (a 17.5 ns time constant), and the lane ran 40 ns
   with no bias and no word. The second let go at 4 ns, while the die's VDD still rang 43 mV high,
   and the mirrors then ran about 20% low, drifting back over more than 100 ns; divider 2 stopped at
-  tt and the eye closed. The hold is now 0.1 ohm, referred to the die's VDD, and lets go at 10 ns.
+  tt and the eye closed. A 0.1 ohm hold released at 10 ns carried the lane until the bias was split
+  into small gate lines (see Bias and decap). The bias now starts by itself, and the lane has no hold.
 
 Word out of time order
   The TSPC output q(4k+m) holds the m-th bit of stream k, and the streams s0 to s7 carry bits 6, 2,
@@ -237,7 +287,84 @@ Words compared too early
 Lane too slow for CI
   The first lane deck took about 10 CPU seconds a bit (2,600 devices, 1,150 of them in the TSPC
   stages). A 4 ps step limit, KLU (possible once the lane needed no initial conditions) and the
-  smaller TSPC stages bring it to 3.2 CPU s a bit at tt in the CI run.
+  smaller TSPC stages brought it to 3.2 CPU s a bit at tt. Every corner of a pulse or PWL source is
+  a breakpoint, after which ngspice cuts the step to a tenth and spends about three more points, and
+  at three breakpoints a UI that was a quarter of all time points. The clock is now a tanh of a sine
+  and the driver a behavioural ``pwl(time, ...)`` with the same edges and crossings, which cut a
+  150-bit run by 20%; a behavioural ``pwl`` carries its last slope on past its last point, so the
+  driver ends on a flat point. The lane at tt then took 2.34 CPU s a bit. Profiled by running each
+  group alone, the nine TSPC stages and the CMOS divider take 38% of device evaluation and the tap
+  DAC's static switches 13%. Leaving a group out of a run changes the time step and does not
+  measure its cost.
+
+Trained codes with the clock on the crossing
+  The first lane on trained codes put 64 of 256 bits wrong at tt. The bench's clock phase had been
+  chosen for the earlier clock path, which arrived about 93 ps sooner, and with the clock replica
+  the model sampled 27 ps before the eye centre at tt. From a main-tap-only start at that phase the
+  sign-sign training settled on codes whose eye was closed (-8 mVppd in the model). The phase was
+  swept on the tt model with training at each step, and 45 ps gives a 132 mVppd trained eye with the
+  sample 4 ps after its centre.
+
+Link model
+----------
+
+The figures here come from the model's own block runs on the schematic, and the eyes from the model.
+
+Noise spectrum lost
+  After several AC analyses ngspice does not name the noise plot ``noise1``, so the spectrum was not
+  written. The deck selects it with ``setplot previous``.
+
+Static sweeps too slow
+  Every analysis after an ``alter`` solves the operating point again with gmin stepping, 3 to 10 s
+  each, so 56 static sweeps took about 5 minutes. One DC sweep of a control voltage now steps
+  behavioural tables through all 308 states in order, 2.4 minutes at tt.
+
+Slicer thresholds outside the sweep at slow
+  At slow the thresholds at trims -32 and 31 fell outside the +-80 mV and +-250 mV sweeps of the data
+  and error slicers, and the characterisation failed. The sweeps are now +-200 mV and +-450 mV.
+
+Aperture applied the wrong way
+  The tracking-master filter was sampled one time constant early, and 67% of decisions were right.
+  It is now sampled one time constant after the measured instant, and a test checks that noiseless
+  words match PRBS7 exactly.
+
+Decisions one bit off
+  Bits were assigned by the main tap's cursor, which is one bit off when sampling far from the
+  centre. Decisions are now aligned to the pattern itself.
+
+Static trim step
+  The trim step at DC, with the master tracking, is 1.7 times the step at speed (2.46 against 1.48 mV
+  a code at tt). The model takes its thresholds at speed from slow ramps in a transient, and prints
+  the static values only as a check.
+
+Logic
+-----
+
+The word counts here come from the RTL in Icarus, trained on the model or on a linear plant used by
+the unit tests.
+
+Threshold from zero drove the taps wrong
+  With the threshold starting from zero, taps 1 and 3 ran to -14 before it had found its level, and
+  leakage took about 10,000 words to undo it. Holding the taps until the threshold first stepped down
+  hung between two ISI levels. The taps now wait until the +1 samples no longer all read high, and
+  the plant trains in 8,461 words.
+
+Path offset search stalled
+  The PRBS7 period balances the error signs exactly, so the median search's accumulator never reached
+  its count and the step timed out at 7,183 words. Each search now takes 16 signs a step, ends after
+  128 words without a step, and starts from the error slicer's zero code, so the two edges mirror.
+
+Path offset rounded twice
+  Rounding each median down left 3 mV in the data trims on an offset-free plant. The sum of the
+  reversal codes is kept and rounded once.
+
+Tap 6 runs away at slow (open)
+  At slow the trained eye is closed in the model at the 45 ps phase (-130 mVppd). Tap 4 saturates at
+  -31 and tap 6 creeps to about +30 over the run; with only tap 6 set to 0 the eye opens to 65 mVppd.
+  A noiseless check shows the same push on taps 4 and 6 from the good codes, so the update rule of
+  the architecture's Training section drives them apart and the leakage of one step in 256 words
+  does not stop it. Slow trains open only at a phase about 40 ps later, which no single bench phase
+  gives with tt and fast.
 
 Rails lost on long instance lines
   On an instance line of over 100 nodes, ngspice turns a node named like a parameter (vcc, vdd)

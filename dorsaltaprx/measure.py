@@ -57,22 +57,26 @@ def sample(times, volts, when):
     return np.interp(when, times, volts)
 
 
-def eye(times, volts, bits, ui, start, stop, max_delay, points=100):
+def eye(times, volts, bits, ui, start, stop, max_delay, points=100, chosen=None):
     """Eye of a differential waveform that carries known bits.
 
     Bit k of bits leaves the driver during [k*ui, (k+1)*ui). The delay tau to the waveform is searched
     from 0 to max_delay in steps of ui/points; at each tau the opening is the lowest sample of a one less
-    the highest sample of a zero, over the bits whose sample falls in [start, stop]. The eye's centre is
-    the middle of the widest open region. Returns a dict with height (V) at the centre, width (UI) and
-    delay (s) of the centre.
+    the highest sample of a zero, over the bits whose sample falls in [start, stop] (and, if chosen is
+    given, whose index is in it). The eye's centre is the middle of the widest open region. Returns a
+    dict with height (V) at the centre, width (UI) and delay (s) of the centre.
     """
     bits = np.asarray(bits, dtype=int)
+    allowed = np.ones(bits.size, dtype=bool)
+    if chosen is not None:
+        allowed[:] = False
+        allowed[np.asarray(chosen, dtype=int)] = True
     step = ui / points
     delays = np.arange(0.0, max_delay, step)
     heights = np.full(delays.size, -np.inf)
     for n, tau in enumerate(delays):
         when = np.arange(bits.size) * ui + tau
-        inside = (when >= start) & (when <= stop)
+        inside = (when >= start) & (when <= stop) & allowed
         ones, zeros = inside & (bits == 1), inside & (bits == 0)
         if not ones.any() or not zeros.any():
             continue
@@ -98,6 +102,61 @@ def eye(times, volts, bits, ui, start, stop, max_delay, points=100):
     centre = (first + last) // 2
     return {"height": float(heights[centre]), "width": min(1.0, (last - first + 1) / points),
             "delay": float(delays[centre]), "heights": heights, "delays": delays}
+
+
+# SAMPLING POINT
+
+def decisions_at(times, volts, edges, delay):
+    """A slicer's decisions (0/1), read from its differential output at each edge plus delay."""
+    return (sample(times, volts, np.asarray(edges, float) + delay) > 0).astype(int)
+
+
+def sample_offset(times, volts, bits, ui, edges, decisions, start, stop, max_delay, agreement=0.75):
+    """Signed distance of a half-rate slicer's sampling edges from the centre of its own eye.
+
+    edges are the slicer's clock edges, one every 2 ui, and decisions the bits it decided on them.
+    The bit that edge k decided is found by matching the decisions against the bits sent (bit
+    first + 2k, with the bit sent before its edge and within max_delay of it), so an edge that sits
+    past half a UI from its centre is still read against the bit it took, not the nearest one. The
+    centre is that of the eye of the decided bits alone. Returns a dict with offset (s, positive when
+    the edge is late), first (index of the bit of the first edge kept), agreement (share of decisions
+    that match) and centre (the eye's delay, s).
+    """
+    bits = np.asarray(bits, dtype=int)
+    edges, decisions = np.asarray(edges, float), np.asarray(decisions)
+    if edges.size != decisions.size:
+        raise MeasurementError(f"{decisions.size} decisions against {edges.size} clock edges")
+    if not np.isin(decisions, (0, 1)).all():
+        raise MeasurementError("decisions must be 0 or 1")
+    kept = (edges >= start) & (edges <= stop)
+    edges, decisions = edges[kept], decisions[kept].astype(int)
+    if edges.size < 8:
+        raise MeasurementError(f"only {edges.size} clock edges fall between {start:.4g} and {stop:.4g} s")
+    if np.any(np.abs(np.diff(edges) - 2 * ui) > ui / 2):
+        raise MeasurementError("the clock edges are not one every two UI")
+
+    # which bit each edge decided
+    lowest = max(0, int(np.floor((edges[0] - max_delay) / ui)))
+    highest = min(int(np.floor(edges[0] / ui)), bits.size - 1 - 2 * (edges.size - 1))
+    scores = {}
+    for first in range(lowest, highest + 1):
+        scores[first] = np.count_nonzero(bits[first + 2 * np.arange(edges.size)] == decisions) / edges.size
+    if not scores:
+        raise MeasurementError("no bit sent within the delay range can match the first decision")
+    ranked = sorted(scores, key=scores.get, reverse=True)
+    first = ranked[0]
+    if scores[first] < agreement:
+        runner = f" ({100 * scores[ranked[1]]:.0f}% at the next best alignment)" if len(ranked) > 1 else ""
+        raise MeasurementError(f"the decisions match the bits sent at best {100 * scores[first]:.0f}% of the time{runner}, "
+                               "so the clock edge sits near the eye's crossing")
+    if len(ranked) > 1 and scores[ranked[1]] >= agreement:
+        raise MeasurementError("the decisions match the bits sent at more than one alignment")
+    decided = first + 2 * np.arange(edges.size)
+
+    # eye of the decided bits
+    found = eye(times, volts, bits, ui, start, stop, max_delay, chosen=decided)
+    offset = float(np.median(edges - (decided * ui + found["delay"])))
+    return {"offset": offset, "first": first, "agreement": scores[first], "centre": found["delay"]}
 
 
 # ERROR BITS

@@ -79,6 +79,28 @@ def read_values(text):
     return values
 
 
+def read_raw_last(text):
+    """Node voltages and device currents at the last point of an ngspice ASCII raw file."""
+    header, marker, body = text.partition("Values:")
+    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.M)
+    listed = re.split(r"^Variables:", header, maxsplit=1, flags=re.M)[-1] if count else ""
+    names = [line.split()[1].lower() for line in listed.splitlines() if len(line.split()) >= 3]
+    if not marker or not count or len(names) != int(count[1]):
+        raise OperatingPointError("not an ngspice ASCII raw file with its variables listed")
+    words = body.split()
+    width = len(names) + 1
+    if not words or len(words) % width:
+        raise OperatingPointError(f"{len(words)} values do not make whole points of {len(names)} variables")
+    values = {}
+    for name, word in zip(names, words[-len(names):]):
+        inner = re.fullmatch(r"[vi]\((.+)\)", name)
+        try:
+            values[inner[1] if inner else name] = float(word)
+        except ValueError:
+            raise OperatingPointError(f"not a number for {name}: {word}") from None
+    return values
+
+
 def _voltage(values, node):
     if node == "0":
         return 0.0
@@ -110,13 +132,21 @@ def extremes(hbts, mos, values, threshold=CURRENT_THRESHOLD):
             vce_min, vce_min_device = vce, device.name
     if not vce_min_device:
         raise OperatingPointError(f"no HBT carries more than {threshold:g} A")
+    mos_max, mos_max_device = mos_extremes(mos, values)
+    return Extremes(vce_max, vce_max_device, vce_min, vce_min_device, mos_max, mos_max_device, len(hbts), len(mos))
+
+
+def mos_extremes(mos, values):
+    """Highest voltage between any two terminals of any LV MOS, and that device."""
+    if not mos:
+        raise OperatingPointError("no LV MOS found")
     mos_max, mos_max_device = -math.inf, ""
     for device in mos:
         voltages = [_voltage(values, node) for node in device.nodes]
         worst = max(abs(a - b) for a, b in itertools.combinations(voltages, 2))
         if worst > mos_max:
             mos_max, mos_max_device = worst, device.name
-    return Extremes(vce_max, vce_max_device, vce_min, vce_min_device, mos_max, mos_max_device, len(hbts), len(mos))
+    return mos_max, mos_max_device
 
 
 def combine(results):

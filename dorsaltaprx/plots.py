@@ -9,6 +9,10 @@ folder), into doc/plots/channel_loss.png.
 eye: the latch-input eye of a lane run, folded on the bits that it carried after the settle, from
 the lane_wave.txt that `signoff sim signoff/lane.toml lane --corner tt` leaves in its run folder,
 into doc/plots/eye_tt.png (--wave and --out name others).
+
+bathtub, training: the link model's estimated error rate against the sampling instant, and the
+codes during training, from the bathtub.json and training_trace.json that
+`signoff sim signoff/lane.toml model --corner tt` leaves in its run folder (--data names others).
 """
 
 from __future__ import annotations
@@ -86,6 +90,67 @@ def lane_eye(wave_path=None, out=None, corner="tt"):
     return _save(fig, out, f"lane bench, bits after {settle * 1e9:g} ns (wrdata lane_wave.txt)")
 
 
+def bathtub(source=None, out=None, corner="tt"):
+    """Estimated error rate of the model against the sampling instant, as a 640 x 400 PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = source or os.path.join(ROOT, "build", "signoff", "lane.sim.model", "spec", "model", corner, "bathtub.json")
+    found = _read_json(path, ["shift_ps", "ber_log10", "noise_v_rms", "jitter_s_rms", "corner"])
+    out = out or os.path.join(ROOT, "doc", "plots", f"bathtub_{found['corner']}.png")
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=80)
+    ax.plot(found["shift_ps"], np.maximum(found["ber_log10"], -30), color="C0")
+    ax.axhline(-12, color="0.5", lw=0.8, ls="--")
+    ax.axvline(0, color="0.5", lw=0.8, ls=":")
+    ax.set_ylim(-30, 0)
+    ax.set_xlabel("sampling instant from the lane's (ps)")
+    ax.set_ylabel("log10 of the estimated error rate")
+    ax.set_title(f"Bathtub at {found['corner']}, link model: {found['noise_v_rms'] * 1e6:.0f} uV rms noise, "
+                 f"{found['jitter_s_rms'] * 1e12:g} ps rms jitter")
+    ax.grid(True, alpha=0.3)
+    return _save(fig, out, "model bench (bathtub.json), rates under 1e-30 drawn at 1e-30")
+
+
+def training(source=None, out=None, corner="tt"):
+    """Tap codes and threshold during training, 500-word block means, as a 640 x 400 PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    path = source or os.path.join(ROOT, "build", "signoff", "lane.sim.model", "spec", "model", corner, "training_trace.json")
+    found = _read_json(path, ["trace", "corner"])
+    trace = found["trace"]
+    if not isinstance(trace, dict) or not trace:
+        raise MeasurementError(f"{path}: the trace holds no codes")
+    out = out or os.path.join(ROOT, "doc", "plots", f"training_{found['corner']}.png")
+    fig, ax = plt.subplots(figsize=(8, 5), dpi=80)
+    for name, means in trace.items():
+        means = np.asarray(means, float)
+        ax.plot((np.arange(means.size) + 1) * 500, means, label=name, lw=1)
+    ax.set_xlabel("words from reset")
+    ax.set_ylabel("code, mean over 500 words")
+    ax.set_title(f"Training against the link model at {found['corner']}")
+    ax.grid(True, alpha=0.3)
+    ax.legend(loc="upper right", fontsize=7, ncol=2)
+    return _save(fig, out, "model bench (training_trace.json)")
+
+
+def _read_json(path, keys):
+    import json
+
+    if not os.path.isfile(path):
+        raise MeasurementError(f"{path}: no such file")
+    try:
+        found = json.loads(open(path).read())
+    except ValueError as error:
+        raise MeasurementError(f"{path}: not JSON ({error})") from None
+    missing = [key for key in keys if key not in found]
+    if missing:
+        raise MeasurementError(f"{path}: no {', '.join(missing)}")
+    return found
+
+
 def _save(fig, out, source):
     """Name the plot's source in its corner and write it."""
     import matplotlib.pyplot as plt
@@ -98,14 +163,14 @@ def _save(fig, out, source):
     return out
 
 
-PLOTS = {"channel": channel_loss, "eye": lane_eye}
+PLOTS = {"channel": channel_loss, "eye": lane_eye, "bathtub": bathtub, "training": training}
 
 
 def main(argv=None):
     ap = argparse.ArgumentParser(prog="python3 -m dorsaltaprx.plots")
     ap.add_argument("plot", choices=sorted(PLOTS))
-    ap.add_argument("--s21", "--wave", dest="source", help="wrdata file of the channel or lane bench "
-                                                          "(default: its run folder under build/signoff)")
+    ap.add_argument("--s21", "--wave", "--data", dest="source", help="wrdata or JSON file of the channel, lane or "
+                                                                    "model bench (default: its run folder under build/signoff)")
     ap.add_argument("--out", help="PNG to write")
     a = ap.parse_args(argv)
     try:
@@ -113,7 +178,8 @@ def main(argv=None):
     except ch.WrdataError as e:
         sys.exit(f"error: {e}\n(make it with: signoff sim signoff/lane.toml channel --corner tt)")
     except MeasurementError as e:
-        sys.exit(f"error: {e}\n(make it with: signoff sim signoff/lane.toml lane --corner tt)")
+        bench = "model" if a.plot in ("bathtub", "training") else "lane"
+        sys.exit(f"error: {e}\n(make it with: signoff sim signoff/lane.toml {bench} --corner tt)")
     print("wrote", os.path.relpath(out, ROOT))
 
 

@@ -12,7 +12,7 @@ BITS = 5
 FULL_SCALE = 2 ** BITS - 1
 MIN_DC_GAIN = 0.15
 
-_FIGURE = re.compile(r"^\s*(tap(\d+)_(bit\d+|zero|full)_(dc|f5)_(re|im))\s*=\s*(\S+)\s*$")
+_FIGURE = re.compile(r"^\s*(tap(\d+)_(?:(?:bit\d+|zero|full)_(?:dc|f5)_(?:re|im)|(?:zero|full)_static))\s*=\s*(\S+)\s*$")
 
 
 class TapError(Exception):
@@ -28,6 +28,10 @@ def read_slices(text, taps=TAPS, bits=BITS):
     summing node, f5[k, j] the complex gain at 5 GHz, and full[k] = (DC, 5 GHz) gain of tap k at
     code 31. The response of the same tap at code 0 is taken off each, so that what the parked taps
     let through is not counted as slice gain.
+
+    The DC figures of the AC run are read at 1 MHz, where the HBTs' self-heating acts with the wrong
+    sign, so each tap's DC gains are scaled by its static gain at code 31 (a DC sweep) over its
+    1 MHz gain at code 31.
     """
     values = {}
     for line in text.splitlines():
@@ -35,7 +39,7 @@ def read_slices(text, taps=TAPS, bits=BITS):
         if not match:
             continue
         try:
-            value = float(match.group(6).rstrip(","))
+            value = float(match.group(3).rstrip(","))
         except ValueError as error:
             raise TapError(f"garbled value in line: {line.strip()}") from error
         if not np.isfinite(value):
@@ -64,8 +68,24 @@ def read_slices(text, taps=TAPS, bits=BITS):
             continue
         full[k, 0] = values[names[0]] - values[names[3]]
         full[k, 1] = complex(values[names[1]] - values[names[4]], values[names[2]] - values[names[5]])
+    static = np.zeros(taps)
+    for k in range(taps):
+        names = [f"tap{k}_full_static", f"tap{k}_zero_static"]
+        absent = [name for name in names if name not in values]
+        if absent:
+            missing.extend(absent)
+            continue
+        static[k] = values[names[0]] - values[names[1]]
     if missing:
         raise TapError(f"{len(set(missing))} slice figures missing, the first {missing[0]}")
+
+    # STATIC SCALE
+    for k in range(taps):
+        if full[k, 0] == 0 or static[k] / full[k, 0].real <= 0:
+            raise TapError(f"tap {k}: static gain {static[k]:.4g} against {full[k, 0].real:.4g} at 1 MHz")
+        scale = static[k] / full[k, 0].real
+        dc[k] *= scale
+        full[k, 0] = static[k]
     return dc, f5, full
 
 

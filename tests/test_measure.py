@@ -1,8 +1,9 @@
 import numpy as np
 import pytest
 
-from dorsaltaprx.measure import (MeasurementError, align, energy_per_bit, error_bit_match, eye, prbs7, read_columns,
-                                 read_vcd, rising_edges, settled_words, value_at, words_from_vcd)
+from dorsaltaprx.measure import (MeasurementError, align, decisions_at, energy_per_bit, error_bit_match, eye, prbs7,
+                                 read_columns, read_vcd, rising_edges, sample_offset, settled_words, value_at,
+                                 words_from_vcd)
 
 UI = 100e-12
 
@@ -193,3 +194,69 @@ def test_rising_edges_known_answer():
     edges = rising_edges(times, volts)
     assert edges == pytest.approx((0.3 / (2 * np.pi) + np.arange(5)) / 5e9, abs=1e-13)
     assert rising_edges(times, -volts) == pytest.approx((0.3 / (2 * np.pi) + 0.5 + np.arange(5)) / 5e9, abs=1e-13)
+
+
+# SAMPLING POINT
+# The waveform's bits start 330 ps late with 20 ps edges, so each eye centre sits 390 ps after its bit
+# is sent. The slicer takes the bits of one parity, one edge every 200 ps.
+
+def _even_slicer(bits, offset, first=41, count=60):
+    decided = first + 2 * np.arange(count)
+    return decided * UI + 390e-12 + offset, bits[decided]
+
+
+@pytest.mark.parametrize("offset", [-20e-12, 20e-12, -45e-12])
+def test_sample_offset_known_answer(offset):
+    bits = prbs7(200)
+    times, volts = _waveform(bits, 330e-12, 0.05)
+    edges, decisions = _even_slicer(bits, offset)
+    found = sample_offset(times, volts, bits, UI, edges, decisions, 5e-9, 16e-9, 1e-9)
+    assert found["offset"] == pytest.approx(offset, abs=1.5e-12)
+    assert found["agreement"] == 1.0 and found["centre"] == pytest.approx(390e-12, abs=1.5e-12)
+
+
+def test_sample_offset_does_not_wrap_past_half_a_ui():
+    bits = prbs7(200)
+    times, volts = _waveform(bits, 330e-12, 0.05)
+    edges, decisions = _even_slicer(bits, 55e-12)
+    found = sample_offset(times, volts, bits, UI, edges, decisions, 5e-9, 16e-9, 1e-9)
+    assert found["offset"] == pytest.approx(55e-12, abs=1.5e-12)
+    edges, decisions = _even_slicer(bits, -55e-12)
+    assert sample_offset(times, volts, bits, UI, edges, decisions, 5e-9, 16e-9, 1e-9)["offset"] == pytest.approx(-55e-12, abs=1.5e-12)
+
+
+def test_sample_offset_takes_the_centre_of_its_own_bits():
+    bits = prbs7(200)
+    times, volts = _waveform(bits, 330e-12, 0.05)
+    position = (times - 330e-12) / UI
+    late_odd = (np.floor(position) % 2 == 1) & (position % 1 > 0.6)
+    closed = np.where(late_odd, -volts, volts)
+    assert eye(times, closed, bits, UI, 5e-9, 16e-9, 1e-9)["delay"] < 375e-12
+    edges, decisions = _even_slicer(bits, 0.0, first=42)
+    found = sample_offset(times, closed, bits, UI, edges, decisions, 5e-9, 16e-9, 1e-9)
+    assert found["offset"] == pytest.approx(0.0, abs=1.5e-12)
+
+
+def test_sample_offset_refuses_garbled_decisions():
+    bits = prbs7(200)
+    times, volts = _waveform(bits, 330e-12, 0.05)
+    edges, decisions = _even_slicer(bits, 0.0)
+    with pytest.raises(MeasurementError):
+        sample_offset(times, volts, bits, UI, edges, np.random.default_rng(3).integers(0, 2, edges.size), 5e-9, 16e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        sample_offset(times, volts, bits, UI, edges, np.where(decisions == 1, 2, 0), 5e-9, 16e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        sample_offset(times, volts, bits, UI, edges, decisions[:-1], 5e-9, 16e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        sample_offset(times, volts, bits, UI, edges, decisions, 30e-9, 40e-9, 1e-9)
+    with pytest.raises(MeasurementError):
+        sample_offset(times, volts, bits, UI, edges[::2], decisions[::2], 5e-9, 16e-9, 1e-9)
+
+
+def test_decisions_at_reads_after_the_edge():
+    times = np.linspace(0, 1e-9, 1001)
+    output = np.where((times > 0.25e-9) & (times < 0.65e-9), 0.2, -0.2)
+    assert list(decisions_at(times, output, [0.1e-9, 0.3e-9, 0.5e-9], 50e-12)) == [0, 1, 1]
+    assert list(decisions_at(times, -output, [0.1e-9, 0.3e-9, 0.5e-9], 50e-12)) == [1, 0, 0]
+    with pytest.raises(MeasurementError):
+        decisions_at(times, output, [0.98e-9], 50e-12)

@@ -1,6 +1,5 @@
+import importlib.util
 import pathlib
-import subprocess
-import sys
 
 import pytest
 
@@ -8,6 +7,10 @@ from dorsaltaprx import operating_point as op
 
 CASES = pathlib.Path(__file__).parent / "cases" / "operating_point"
 ROOT = pathlib.Path(__file__).parent.parent
+
+spec = importlib.util.spec_from_file_location("op_chain", ROOT / "benches" / "op_chain.py")
+op_chain = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(op_chain)
 
 
 def load(name):
@@ -85,28 +88,115 @@ def test_empty_inputs_fail():
         op.read_values("")
 
 
-POINT_FILES = {"op_full_clock_high.txt": "full.txt", "op_full_clock_low.txt": "full.txt",
-               "op_short_clock_high.txt": "short.txt", "op_short_clock_low.txt": "short.txt"}
+@pytest.mark.parametrize("reverse", [False, True])
+def test_mos_extremes_takes_the_widest_pair_in_either_order(reverse):
+    _, mos, _ = op.read_listing(load("listing.txt"))
+    values = op.read_values(load("full.txt"))
+    highest, device = op.mos_extremes(list(reversed(mos)) if reverse else mos, values)
+    assert highest == pytest.approx(1.2)
+    assert device == "n.xm1.nsg13_lv_pmos"
 
 
-def test_post_script_fails_on_missing_file(tmp_path):
-    (tmp_path / "op_listing.txt").write_text(load("listing.txt"))
-    for target, name in POINT_FILES.items():
-        if target != "op_short_clock_low.txt":
-            (tmp_path / target).write_text(load(name))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "op_extremes.py"), str(tmp_path)],
-                          capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "op_short_clock_low.txt" in done.stderr
+def test_mos_extremes_without_devices_or_nodes_fails():
+    _, mos, _ = op.read_listing(load("listing.txt"))
+    with pytest.raises(op.OperatingPointError):
+        op.mos_extremes([], op.read_values(load("full.txt")))
+    with pytest.raises(op.OperatingPointError, match="out"):
+        op.mos_extremes(mos, op.read_values(load("full.txt").replace("out = 1.100000e+00\n", "")))
 
 
-def test_post_script_prints_figures(tmp_path):
-    (tmp_path / "op_listing.txt").write_text(load("listing.txt"))
-    for target, name in POINT_FILES.items():
-        (tmp_path / target).write_text(load(name))
-    done = subprocess.run([sys.executable, str(ROOT / "benches" / "op_extremes.py"), str(tmp_path)],
-                          capture_output=True, text=True, check=True)
-    assert "hbt_vce_max_v = 2.3000" in done.stdout
-    assert "hbt_vce_min_v = 0.8000" in done.stdout
-    assert "lv_mos_max_v = 1.2500" in done.stdout
-    assert "hbt_count = 3" in done.stdout
+# CHAINED OPERATING POINTS
+def test_analog_slice_drops_cmos_blocks_and_their_wire_loads():
+    ports, text, cmos = op_chain.analog_slice((CASES / "slice.spice").read_text())
+    assert ports == ["padp", "padn", "clkin", "q0", "q1", "clk312", "vcc", "vdd", "gnd"]
+    assert [row[2] for row in cmos] == ["tspc_demux14", "cmos_divider"]
+    assert cmos[0][1] == ["d0", "clk125", "load", "q0", "q1", "q2", "q3", "vdd", "gnd"]
+    assert "xtspc0" not in text and "xcmosdivide" not in text
+    assert "xcload" not in text and "xcq0" not in text
+    assert "xcclk125" in text and "xcs0p" in text
+    assert "xconvertclk ckp ckn clk125 ib1" in " ".join(text.split())
+    assert text.startswith(".subckt rx_slice_analog padp padn clkin")
+
+
+def test_analog_slice_without_cmos_blocks_fails():
+    text = (CASES / "slice.spice").read_text().replace("tspc_demux14", "other").replace("cmos_divider", "other")
+    with pytest.raises(op_chain.ChainError, match="instantiates none"):
+        op_chain.analog_slice(text)
+
+
+def test_missing_slice_fails():
+    with pytest.raises(op_chain.ChainError, match="no subcircuit rx_slice"):
+        op_chain.analog_slice(".subckt other a b\n.ends\n")
+
+
+def test_converter_levels_take_the_slice_nets():
+    _, _, cmos = op_chain.analog_slice((CASES / "slice.spice").read_text())
+    levels = op_chain.converter_levels({"xslice.d0": 1.19, "d0": 0.5, "xslice.clk125": 0.0}, cmos)
+    assert levels == {"d0": 1.19}
+
+
+def test_slice_connections_rename_rails_and_tie_codes():
+    nets = op_chain.slice_connections(["padp", "code3_4", "trime2", "vcc", "vdd", "gnd"])
+    assert nets == ["padp", "code3", "0", "vcc_die", "vdd_die", "0"]
+
+
+def test_instance_line_stays_short():
+    line = op_chain.instance_line("xslice", [f"net{n}" for n in range(60)], "rx_slice_analog")
+    assert all(len(part) <= 100 for part in line.split("\n"))
+    words = [word for word in line.split() if word != "+"]
+    assert words == ["xslice"] + [f"net{n}" for n in range(60)] + ["rx_slice_analog"]
+    assert all(part.startswith("+") for part in line.split("\n")[1:])
+
+
+def test_chain_fails_on_a_missing_point_file(tmp_path):
+    with pytest.raises(op_chain.ChainError, match="analog_full_clock_low.txt"):
+        op_chain.read(tmp_path, "analog_full_clock_low.txt")
+
+
+RAW = """Title: * test
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(xs.tail)\tvoltage
+\t2\t@q.xs.xqt.qnpn13g2[ic]\tcurrent
+Values:
+ 0\t1.000000e-09
+\t7.000000e-01
+\t1.000000e-03
+ 1\t2.000000e-09
+\t8.000000e-01
+\t2.000000e-03
+"""
+
+
+def test_raw_file_gives_its_last_point():
+    values = op.read_raw_last(RAW)
+    assert values["xs.tail"] == pytest.approx(0.8)
+    assert values["@q.xs.xqt.qnpn13g2[ic]"] == pytest.approx(2e-3)
+    assert values["time"] == pytest.approx(2e-9)
+
+
+def test_raw_file_cut_short_or_garbled_fails():
+    with pytest.raises(op.OperatingPointError, match="whole points"):
+        op.read_raw_last(RAW.rsplit("\n", 2)[0] + "\n")
+    with pytest.raises(op.OperatingPointError, match="not a number"):
+        op.read_raw_last(RAW.replace("8.000000e-01", "8.0x"))
+    with pytest.raises(op.OperatingPointError, match="raw file"):
+        op.read_raw_last("vcc = 2.5\n")
+
+
+def test_clock_that_does_not_reach_the_buffer_fails():
+    held = {"full_clock_high": {"xslice.ck0p": 2.5, "xslice.ck0n": 2.25},
+            "full_clock_low": {"xslice.ck0p": 2.25, "xslice.ck0n": 2.5}}
+    op_chain.check_clock_held(held)
+    balanced = {point: {"xslice.ck0p": 2.375, "xslice.ck0n": 2.375} for point in held}
+    with pytest.raises(op_chain.ChainError, match="does not reach"):
+        op_chain.check_clock_held(balanced)
+    swapped = {"full_clock_high": held["full_clock_low"], "full_clock_low": held["full_clock_high"]}
+    with pytest.raises(op_chain.ChainError, match="does not reach"):
+        op_chain.check_clock_held(swapped)
+    with pytest.raises(op_chain.ChainError, match="no clock buffer output"):
+        op_chain.check_clock_held({point: {} for point in held})

@@ -68,13 +68,21 @@ def test_unreachable_dc_gain_fails():
 
 
 def test_read_slices_from_printout():
-    # Each figure is read less the same tap's response at code 0.
+    # Each figure is read less the same tap's response at code 0, and the DC figures are scaled by the
+    # tap's static gain over its 1 MHz gain: 0.044 / 0.035 for tap 0 and 0.084 / 0.070 for tap 1.
     dc, f5, full = read_slices((CASES / "slices_two_taps.log").read_text(), taps=2, bits=2)
-    assert dc[0, 1] == pytest.approx(0.025)
-    assert dc[1, 0] == pytest.approx(0.027)
+    assert dc[0, 1] == pytest.approx(0.025 * 0.044 / 0.035)
+    assert dc[1, 0] == pytest.approx(0.027 * 1.2)
     assert f5[1, 1] == pytest.approx(0.009 - 0.05j)
-    assert full[1, 0] == pytest.approx(0.070)
+    assert full[0, 0] == pytest.approx(0.044)
+    assert full[1, 0] == pytest.approx(0.084)
     assert full[1, 1] == pytest.approx(0.014 - 0.068j)
+
+
+def test_static_gain_of_wrong_sign_fails():
+    text = (CASES / "slices_two_taps.log").read_text()
+    with pytest.raises(TapError, match="static"):
+        read_slices(text.replace("tap1_full_static = 8.2e-02", "tap1_full_static = -8.2e-02"), taps=2, bits=2)
 
 
 def test_full_scale_droop_scales_with_code():
@@ -92,6 +100,8 @@ def test_read_slices_missing_or_garbled():
         read_slices(text.replace("tap1_bit1_f5_im", "tap1_bit1_f5_xx"), taps=2, bits=2)
     with pytest.raises(TapError, match="missing"):
         read_slices(text.replace("tap0_zero_dc_re", "tap0_zero_dc_xx"), taps=2, bits=2)
+    with pytest.raises(TapError, match="missing"):
+        read_slices(text.replace("tap1_zero_static", "tap1_zero_statix"), taps=2, bits=2)
     with pytest.raises(TapError, match="garbled"):
         read_slices(text.replace("-4.8e-02", "-4.8e-0x"), taps=2, bits=2)
     with pytest.raises(TapError):

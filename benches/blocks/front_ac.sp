@@ -1,0 +1,128 @@
+front_ac: driver, board trace, termination, delay line, tap array and sum_buffer into the three slicers
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/delay_line.spice
+.include @ROOT@/channel/board_trace.spice
+
+* SUPPLIES AND REFERENCES
+* Every block takes its 100 uA reference from its own bench source, as the bias block would give it.
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vfull full 0 {vdd}
+iib1 vdd ib1 100u
+iib2 vdd ib2 100u
+iib3 vdd ib3 100u
+iib4 vdd ib4 100u
+iib5 vdd ib5 100u
+iib6 vdd ib6 100u
+iibdac vdd ibdac 100u
+iibsum vdd ibsum 100u
+iibclock vdd ibclock 100u
+iibeven vdd ibeven 100u
+iibodd vdd ibodd 100u
+iiberror vdd iberror 100u
+
+* DRIVER AND CHANNEL
+* A floating 1 V source behind 50 ohm a side, so every response is per volt of driver EMF. Its CM
+* settles through the channel to the termination's.
+vemf sp sn dc 0 ac 1
+rsp sp chp 50
+rsn sn chn 50
+xchannel chp chn padp padn 0 board_trace
+
+* TERMINATION CM
+* vcm at collector level through 100 ohm, as the bias block's output stands in the lane.
+vvcm vcm_src 0 {vcc-0.2}
+rvcm vcm_src vcm 100
+
+* FRONT END
+xterm padp padn x0p x0n vcm vcc 0 rx_termination
+xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
+xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1
++ code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3
++ code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0
++ sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1
++ tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0
++ tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5
++ tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vcc vdd 0 tap_dac
+xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0
++ tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3
++ tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2
++ tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vcc vdd 0
++ tap_array
+xsum sump sumn latp latn ibsum vcc 0 sum_buffer
+xclatp latp 0 cparasitic c=20f
+xclatn latn 0 cparasitic c=20f
+
+* SLICERS AS THE LOAD
+* The clock stands still with the even and error masters tracking, the state in which they sample.
+* The clock_buffer is driven at DC straight from the bench, because the limiter ahead of it is
+* AC coupled and would hold no clock state.
+vckp ckp_src 0 {0.92*vcc-0.25}
+vckn ckn_src 0 {0.92*vcc+0.25}
+rckp ckp_src ckinp 50
+rckn ckn_src ckinn 50
+xclock ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ibclock vcc 0 clock_buffer
+xck2p ck2p 0 cparasitic c=30f
+xck2n ck2n 0 cparasitic c=30f
+xeven latp latn ck0p ck0n evenp evenn 0 0 0 0 0 0 ibeven vcc vdd 0 slicer
+xodd latp latn ck1n ck1p oddp oddn 0 0 0 0 0 0 ibodd vcc vdd 0 slicer
+xerror latp latn ck0p ck0n errorp errorn 0 0 0 0 0 0 iberror vcc vdd 0 slicer step=5m
+
+* CONTROLS
+* Set by alter between analyses; a reset would reload the models and cost 10 s each time.
+vcode0_0 code0_0 0 0
+vcode0_1 code0_1 0 0
+vcode0_2 code0_2 0 0
+vcode0_3 code0_3 0 0
+vcode0_4 code0_4 0 0
+vsign0 sign0 0 0
+vpark0 park0 0 {vdd}
+vcode1_0 code1_0 0 0
+vcode1_1 code1_1 0 0
+vcode1_2 code1_2 0 0
+vcode1_3 code1_3 0 0
+vcode1_4 code1_4 0 0
+vsign1 sign1 0 0
+vpark1 park1 0 {vdd}
+vcode2_0 code2_0 0 0
+vcode2_1 code2_1 0 0
+vcode2_2 code2_2 0 0
+vcode2_3 code2_3 0 0
+vcode2_4 code2_4 0 0
+vsign2 sign2 0 0
+vpark2 park2 0 {vdd}
+vcode3_0 code3_0 0 0
+vcode3_1 code3_1 0 0
+vcode3_2 code3_2 0 0
+vcode3_3 code3_3 0 0
+vcode3_4 code3_4 0 0
+vsign3 sign3 0 0
+vpark3 park3 0 {vdd}
+vcode4_0 code4_0 0 0
+vcode4_1 code4_1 0 0
+vcode4_2 code4_2 0 0
+vcode4_3 code4_3 0 0
+vcode4_4 code4_4 0 0
+vsign4 sign4 0 0
+vpark4 park4 0 {vdd}
+vcode5_0 code5_0 0 0
+vcode5_1 code5_1 0 0
+vcode5_2 code5_2 0 0
+vcode5_3 code5_3 0 0
+vcode5_4 code5_4 0 0
+vsign5 sign5 0 0
+vpark5 park5 0 {vdd}
+vcode6_0 code6_0 0 0
+vcode6_1 code6_1 0 0
+vcode6_2 code6_2 0 0
+vcode6_3 code6_3 0 0
+vcode6_4 code6_4 0 0
+vsign6 sign6 0 0
+vpark6 park6 0 {vdd}
+
+.control
+set num_threads=1
+@RUNS@
+.endc
+.end

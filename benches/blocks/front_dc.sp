@@ -1,0 +1,69 @@
+front_dc: static curves of the termination, delay line, tap array and sum_buffer
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/circuits/delay_line.spice
+
+* SUPPLIES AND REFERENCES
+* Every block takes its 100 uA reference from its own bench source, as the bias block would give it.
+vvcc vcc 0 {vcc}
+vvdd vdd 0 {vdd}
+vfull full 0 {vdd}
+iib1 vdd ib1 100u
+iib2 vdd ib2 100u
+iib3 vdd ib3 100u
+iib4 vdd ib4 100u
+iib5 vdd ib5 100u
+iib6 vdd ib6 100u
+iibdac vdd ibdac 100u
+iibsum vdd ibsum 100u
+
+* DRIVER
+* A floating source behind 50 ohm a side, set by ctrl. The board trace is left out, because every static curve
+* is taken against the node that drives the block and the trace's 1,400 nodes slow
+* each operating point.
+bemf sp sn v = pwl(v(ctrl), @EMF@)
+rsp sp padp 50
+rsn sn padn 50
+
+* TERMINATION CM
+* vcm at collector level through 100 ohm, as the bias block's output stands in the lane.
+vvcm vcm_src 0 {vcc-0.2}
+rvcm vcm_src vcm 100
+
+* FRONT END
+xterm padp padn x0p x0n vcm vcc 0 rx_termination
+xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
+xdac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4 code2_0 code2_1
++ code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3
++ code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0
++ sign1 sign2 sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibdac tb0_0 tb0_1
++ tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0
++ tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5
++ tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vcc vdd 0 tap_dac
+xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0
++ tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3
++ tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2
++ tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vcc vdd 0
++ tap_array
+xsum sump sumn latp latn ibsum vcc 0 sum_buffer
+xclatp latp 0 cparasitic c=20f
+xclatn latn 0 cparasitic c=20f
+
+* SLICER INPUTS
+* The three slicers draw about 10 uA of base current between them, under 1% of the sum_buffer's
+* load current, so at DC they are left as their input and wire capacitance.
+xcslp latp 0 cparasitic c=30f
+xcsln latn 0 cparasitic c=30f
+
+* CONTROLS
+* One DC sweep of ctrl walks through every code, sign and EMF in turn, each state on one whole
+* value of ctrl. A sweep continues from its last point, where a new analysis for each state would
+* start again from nothing and take three seconds to find its operating point.
+vctrl ctrl 0 0
+@CONTROLS@
+
+.control
+set num_threads=1
+@RUNS@
+.endc
+.end

@@ -1,0 +1,168 @@
+clock_path: delay from the clock pins to the latch clock against x0 to the latch data input
+
+.param vcc=2.5 vdd=1.2
+.include ../circuits/delay_line.spice
+
+* SUPPLIES AND BIAS
+* The replica and limiter run from their own copy of VCC so that the group's current can be read.
+vvcc vcc 0 {vcc}
+vvccclk vccclk 0 {vcc}
+vvdd vdd 0 {vdd}
+iref iref 0 100u
+xbias iref ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5 ib_dl6 ib_dac ib_sum ib_sle ib_slo ib_slx ib_ckb
++ ib_div1 ib_div2 ib_dm1 ib_dm2 ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3
++ ib_cc4 ib_cc5 ib_cc6 ib_cc7 ib_cc8 ib_cc9 ib_rep ib_lim vcm vcc vdd 0 bias
+
+* DATA SOURCE
+* 1010 at 10 Gb/s with 25 ps edges, 300 mVppd at the pads and so 100 mVppd at x0, about the
+* 5 GHz level that the channel leaves
+vdcm dcm 0 {vcc-0.2}
+vdp dsp dcm pulse(-0.15 0.15 0 31.25p 31.25p 68.75p 200p)
+vdn dsn dcm pulse(0.15 -0.15 0 31.25p 31.25p 68.75p 200p)
+rdp dsp padp 50
+rdn dsn padn 50
+xterm padp padn x0p x0n vcm vcc 0 rx_termination
+
+* DATA PATH
+* The main tap, tap 2, holds the lane's code 31. The side taps are at code 0 but not parked, so their
+* followers load the line as in full mode while the sum carries the main tap alone.
+vfull full 0 {vdd}
+vhigh high 0 {vdd}
+xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5
++ ib_dl6 full vcc vdd 0 delay_line
+xdac 0 0 0 0 0 0 0 0 0 0 high high high high high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_dac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3
++ tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2
++ tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias
++ vtrickle vcas vcc vdd 0 tap_dac
+xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0
++ tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3
++ tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2
++ tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas 0 0 0 0 0 0 0 sump sumn vcc vdd 0 tap_array
+xsum sump sumn latp latn ib_sum vcc 0 sum_buffer
+xclatp latp 0 cparasitic c=20f
+xclatn latn 0 cparasitic c=20f
+
+* CLOCK SOURCE
+* 5 GHz, 500 mVppd into the 100 ohm termination, 25 ps edges, DC coupled at the termination's CM
+vckcm ckcm 0 {0.92*vcc}
+vckp cksp ckcm pulse(-0.25 0.25 0 31.25p 31.25p 68.75p 200p)
+vckn cksn ckcm pulse(0.25 -0.25 0 31.25p 31.25p 68.75p 200p)
+rckp cksp ckinp 50
+rckn cksn ckinn 50
+
+* CLOCK PATH
+xreplica ckinp ckinn repp repn ib_rep vccclk 0 clock_replica
+xcrepp repp 0 cparasitic c=10f
+xcrepn repn 0 cparasitic c=10f
+xlimiter repp repn limp limn ib_lim vccclk 0 clock_limiter
+xclimp limp 0 cparasitic c=20f
+xclimn limn 0 cparasitic c=20f
+xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ib_ckb vcc 0 clock_buffer
+
+* SLICERS AND FIRST DIVIDER
+xeven latp latn ck0p ck0n evenp evenn 0 0 0 0 0 0 ib_sle vcc vdd 0 slicer
+xodd latp latn ck1n ck1p oddp oddn 0 0 0 0 0 0 ib_slo vcc vdd 0 slicer
+xerror latp latn ck0p ck0n errorp errorn 0 0 0 0 0 0 ib_slx vcc vdd 0 slicer step=5m
+xdivide ck2p ck2n i1p i1n q1p q1n ib_div1 vcc 0 divider
+xcevenp evenp 0 cparasitic c=15f
+xcevenn evenn 0 cparasitic c=15f
+xcoddp oddp 0 cparasitic c=15f
+xcoddn oddn 0 cparasitic c=15f
+xcerrorp errorp 0 cparasitic c=15f
+xcerrorn errorn 0 cparasitic c=15f
+xci1p i1p 0 cparasitic c=15f
+xci1n i1n 0 cparasitic c=15f
+xcq1p q1p 0 cparasitic c=15f
+xcq1n q1n 0 cparasitic c=15f
+
+.control
+set num_threads=1
+
+* The Newton and gmin steps of the operating point stray into a self-heating overflow in some
+* netlists and then fail, so the operating point is found by a supply ramp from the start.
+optran 1 0 0 5p 4n 2n
+
+* GROUP CURRENT
+op
+let clock_group_ma = -1000*i(vvccclk)
+print clock_group_ma
+
+* EDGES
+tran 1p 3.4n 0 2p
+let pin = v(ckinp)-v(ckinn)
+let replica = v(repp)-v(repn)
+let limiter = v(limp)-v(limn)
+let buffer = v(ck0p)-v(ck0n)
+let follower = v(xeven.cke_p)-v(xeven.cke_n)
+let x0 = v(x0p)-v(x0n)
+let x2 = v(x2p)-v(x2n)
+let sum = v(sump)-v(sumn)
+let latch = v(latp)-v(latn)
+
+* STAGE DELAYS
+* Every stage is non-inverting and far faster than the 200 ps period, so each delay is taken from an
+* input crossing to the next output crossing in the same direction, averaged over four rising and
+* four falling edges once the coupling capacitors have settled. A failed meas keeps its old value,
+* so each time is preset and a missing edge leaves the figures unprinted.
+set inputs = ( pin replica limiter buffer x0 x2 sum )
+set outputs = ( replica limiter buffer follower x2 sum latch )
+set names = ( replica limiter buffer follower cells tap sum_buffer )
+let missing = 0
+let n = 1
+while n <= 7
+  set input = $inputs[$&n]
+  set output = $outputs[$&n]
+  set name = $names[$&n]
+  let total = 0
+  let k = 1
+  while k <= 4
+    foreach edge rise fall
+      let tin = 0
+      meas tran tin when {$input}=0 {$edge}=$&k from=2.4n > /dev/null
+      let tout = 0
+      meas tran tout when {$output}=0 {$edge}=1 from=$&tin > /dev/null
+      if tin < 2.4n or tout <= tin
+        let missing = missing + 1
+      end
+      let total = total + tout - tin
+    end
+    let k = k + 1
+  end
+  let delay = total/8*1e12
+  let {$name}_delay_ps = delay
+  let n = n + 1
+end
+
+* PATH DELAYS
+let clock_delay_ps = replica_delay_ps + limiter_delay_ps + buffer_delay_ps + follower_delay_ps
+let data_delay_ps = cells_delay_ps + tap_delay_ps + sum_buffer_delay_ps
+let path_mismatch_ps = clock_delay_ps - data_delay_ps
+if missing > 0
+  echo "clock_path: $&missing edges not found, no delay printed"
+else
+  foreach name replica limiter buffer follower cells tap sum_buffer
+    let delay = {$name}_delay_ps
+    echo "{$name}_delay_ps = $&delay"
+  end
+  echo "clock_delay_ps = $&clock_delay_ps"
+  echo "data_delay_ps = $&data_delay_ps"
+  echo "path_mismatch_ps = $&path_mismatch_ps"
+end
+
+* SWINGS
+meas tran limiter_high max limiter from=2.4n to=3.4n > /dev/null
+meas tran limiter_low min limiter from=2.4n to=3.4n > /dev/null
+let limiter_swing_mvppd = (limiter_high - limiter_low)*1000
+echo "limiter_swing_mvppd = $&limiter_swing_mvppd"
+meas tran replica_high max replica from=2.4n to=3.4n > /dev/null
+meas tran replica_low min replica from=2.4n to=3.4n > /dev/null
+let replica_swing_mvppd = (replica_high - replica_low)*1000
+echo "replica_swing_mvppd = $&replica_swing_mvppd"
+let coupled = v(xlimiter.ap)-v(xlimiter.an)
+meas tran coupled_high max coupled from=2.4n to=3.4n > /dev/null
+meas tran coupled_low min coupled from=2.4n to=3.4n > /dev/null
+let limiter_input_mvppd = (coupled_high - coupled_low)*1000
+echo "limiter_input_mvppd = $&limiter_input_mvppd"
+.endc
+.end

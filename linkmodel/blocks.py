@@ -1,0 +1,661 @@
+import ast
+import math
+import os
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+from .spectra import ModelError, bulk_delay, pulse_response, slope_at_zero
+
+ROOT = Path(__file__).resolve().parent.parent
+DECKS = ROOT / "benches" / "blocks"
+
+UI = 100e-12
+EDGE = 31.25e-12                       # lane driver edge, 0 to 100%
+DRIVER_SWING = 0.8                     # lane driver EMF, V differential peak
+STEP = 50e6                            # AC grid, so a pulse response spans 20 ns
+TOP = 30e9
+PATCH = 150e6                          # AC is joined to the DC value below this
+SWEEP = (-1.2, 1.2, 0.2)               # driver EMF of the large-signal sweeps, V
+SMALL = 0.1                            # driver EMF of the slope sweeps, V
+MAIN = 2
+TRIMS = (-32, 0, 31)
+CLOCK_START = 1e-9                     # whole clock periods, as in the lane
+CLOCK_CROSSING = 15.625e-12            # rising EMF crossing after the pulse start
+VERNIER_SLIP = 4e-12                   # the data half period is this much longer than the clock half period
+VERNIER_AMPLITUDE = 0.010
+RAMP_AMPLITUDE = 0.050
+CLOCK_STOP = 12e-9
+READ_DELAY = 150e-12                   # slicer output read after its own clock edge
+
+# Ports as the decks connect them. A block whose port list has changed must fail here rather than
+# be connected by position to the wrong nets.
+PORTS = {
+    "rx_termination": "padp padn x0p x0n vcm vcc gnd",
+    "delay_cell": "inp inn outp outn ibias en vcc vdd gnd",
+    "tap_dac": " ".join([f"code{k}_{b}" for k in range(7) for b in range(5)] + [f"sign{k}" for k in range(7)]
+                        + [f"park{k}" for k in range(7)] + ["ibias"]
+                        + [f"{name}" for k in range(7) for name in [f"tb{k}_{b}" for b in range(5)] + [f"sgn{k}"]]
+                        + ["sref", "fbias", "vtrickle", "vcas", "vcc", "vdd", "gnd"]),
+    "tap_array": " ".join([f"x{k}{side}" for k in range(7) for side in "pn"]
+                          + [f"{name}" for k in range(7) for name in [f"tb{k}_{b}" for b in range(5)] + [f"sgn{k}"]]
+                          + ["sref", "fbias", "vtrickle", "vcas"] + [f"park{k}" for k in range(7)]
+                          + ["sump", "sumn", "vcc", "vdd", "gnd"]),
+    "sum_buffer": "sump sumn outp outn ibias vcc gnd",
+    "slicer": "inp inn ckp ckn outp outn trim0 trim1 trim2 trim3 trim4 trim5 ibias vcc vdd gnd",
+    "clock_replica": "ckinp ckinn outp outn ibias vcc gnd",
+    "clock_limiter": "inp inn outp outn ibias vcc gnd",
+    "clock_buffer": "ckinp ckinn ck0p ck0n ck1p ck1n ck2p ck2n ibias vcc gnd",
+    "divider": "ckp ckn ip in qp qn ibias vcc gnd",
+    "demux12": "dp dn ckp ckn q0p q0n q1p q1n ibias vcc gnd",
+    "error_decimator": "ep en ckp ckn outp outn ibias vcc gnd",
+}
+
+
+
+class BlockError(ModelError):
+    """A block run that failed, or a figure that could not be read from it."""
+
+
+# HEADER AND NETLIST
+
+def corner_header(name, path):
+    """Write the model header of a corner of the locked table, for a run that has none of its own."""
+    table = tomllib.loads((ROOT / "signoff" / "lane.limits.toml").read_text())
+    corners = {corner["name"]: corner for corner in table.get("corner", [])}
+    if name not in corners:
+        raise BlockError(f"no corner {name!r} in the locked table; it holds {', '.join(corners)}")
+    corner = corners[name]
+    process = corner["process"]
+    res = corner.get("res", "typ")
+    cap = corner.get("cap", "typ")
+    hbt = corner.get("hbt", "typ")
+    models = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+    lines = [f"* {name}",
+             f".lib {models}/cornerMOSlv.lib mos_{process}",
+             f".lib {models}/cornerMOShv.lib mos_{process}",
+             f".lib {models}/cornerRES.lib res_{res}",
+             f".lib {models}/cornerCAP.lib cap_{cap}",
+             f".lib {models}/cornerHBT.lib hbt_{hbt}",
+             f".lib {models}/cornerDIO.lib dio_{process}",
+             f".include {models}/sg13g2_bondpad.lib",
+             ".option seed=1 reltol=1e-3",
+             f".temp {corner['temp']}",
+             f".param vdd={corner['vdd']}"]
+    lines += [f".param {key}={value}" for key, value in corner.get("params", {}).items()]
+    Path(path).write_text("\n".join(lines) + "\n")
+    return Path(path)
+
+
+def header_values(header):
+    text = Path(header).read_text()
+    values = {}
+    for key in ("vdd", "vcc"):
+        found = re.search(rf"^\.param\s+.*\b{key}\s*=\s*([0-9.eE+-]+)", text, re.M)
+        if not found:
+            raise BlockError(f"{header} sets no .param {key}")
+        values[key] = float(found[1])
+    found = re.search(r"^\.temp\s+(\S+)", text, re.M)
+    values["temp"] = float(found[1]) if found else 27.0
+    return values
+
+
+def subcircuit_ports(netlist):
+    """{name: [ports]} of every .subckt in a netlist, continuation lines joined."""
+    text = re.sub(r"\n\+", " ", Path(netlist).read_text())
+    ports = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            ports[words[1]] = [word for word in words[2:] if "=" not in word and word.lower() != "params:"]
+    return ports
+
+
+def check_ports(netlist):
+    found = subcircuit_ports(netlist)
+    problems = []
+    for name, expected in PORTS.items():
+        if name not in found:
+            problems.append(f"{name} is not in the netlist")
+        elif found[name] != expected.split():
+            problems.append(f"{name} has ports {' '.join(found[name])}, the decks expect {expected}")
+    if problems:
+        raise BlockError("; ".join(problems))
+
+
+def hand_netlist(path, cells):
+    """The cells' schematics in one file, as signoff would give them, for a run by hand."""
+    parts = []
+    for cell in cells:
+        source = ROOT / "circuits" / f"{cell}.spice"
+        if not source.is_file():
+            raise BlockError(f"no schematic {source}")
+        parts.append(source.read_text())
+    Path(path).write_text("\n".join(parts))
+    return Path(path)
+
+
+# RUNS
+
+def spice_init(folder):
+    """A .spiceinit with the kit's compiled models for a run by hand; signoff loads them itself."""
+    init = Path(folder) / ".spiceinit"
+    if init.exists() or os.environ.get("SPICE_USERINIT_DIR"):
+        return
+    osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+    lines = ["set num_threads=1", "set ng_nomodcheck"]
+    lines += [f"osdi {osdi / name}" for name in ("psp103.osdi", "r3_cmc.osdi", "mosvar.osdi")]
+    init.write_text("\n".join(lines) + "\n")
+
+
+def fill(deck, values):
+    text = (DECKS / deck).read_text()
+    for key, value in values.items():
+        text = text.replace(f"@{key}@", str(value))
+    left = re.findall(r"@[A-Z_]+@", text)
+    if left:
+        raise BlockError(f"{deck}: placeholders left unfilled: {', '.join(sorted(set(left)))}")
+    return text
+
+
+FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|aborted|singular matrix|"
+                     r"doAnalyses|simulation\(s\) aborted|no such vector|no such command|not found|"
+                     r"is not a valid .* line, ignored|undefined parameter|unable to open", re.I | re.M)
+
+
+def simulate(folder, name, text):
+    """Run one deck in the folder; any ngspice error fails the block run."""
+    folder = Path(folder)
+    (folder / f"{name}.sp").write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+    failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
+                if FAILURE.search(line) and ".model" not in line]
+    if done.returncode or failures:
+        raise BlockError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {log}")
+    return log.read_text(errors="replace")
+
+
+def read_table(path, vectors, complex_values=False):
+    """Columns of a wrdata file: the scale, then each vector (complex: re and im after each scale)."""
+    path = Path(path)
+    if not path.is_file():
+        raise BlockError(f"{path}: no such file; its run wrote nothing")
+    width = 3 if complex_values else 2
+    rows = []
+    for number, line in enumerate(path.read_text().splitlines(), 1):
+        words = line.split()
+        if not words:
+            continue
+        try:
+            row = [float(word) for word in words]
+        except ValueError:
+            raise BlockError(f"{path}:{number}: not a row of numbers") from None
+        if len(row) != width * vectors:
+            raise BlockError(f"{path}:{number}: {len(row)} columns where {vectors} vectors make {width * vectors}")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BlockError(f"{path}: fewer than two rows")
+    data = np.array(rows)
+    if not np.isfinite(data).all():
+        raise BlockError(f"{path}: a value that is not finite")
+    scale = data[:, 0]
+    if complex_values:
+        columns = [data[:, width * n + 1] + 1j * data[:, width * n + 2] for n in range(vectors)]
+    else:
+        columns = [data[:, width * n + 1] for n in range(vectors)]
+    return scale, columns
+
+
+def figure_values(text, names):
+    """name = number lines printed by a run."""
+    found = {}
+    for name in names:
+        match = re.search(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, re.M)
+        if not match:
+            raise BlockError(f"the run printed no {name}")
+        try:
+            found[name] = float(match[1])
+        except ValueError:
+            raise BlockError(f"{name} is not a number: {match[1]}") from None
+    return found
+
+
+def packed(values):
+    values = np.asarray(values)
+    if np.iscomplexobj(values):
+        return {"re": values.real.tolist(), "im": values.imag.tolist()}
+    return values.tolist()
+
+
+def bits_of(code, width):
+    return [(code >> bit) & 1 for bit in range(width)]
+
+
+def pwl(points):
+    return " ".join(f"{time:.6e} {level:.6g}" for time, level in points)
+
+
+# CHANNEL
+
+def run_channel(folder, header):
+    points = int(round(TOP / STEP)) + 1
+    start = 0.2e-9
+    pulse = [(0, 0), (start - EDGE / 2, 0), (start + EDGE / 2, 1), (start + UI - EDGE / 2, 1), (start + UI + EDGE / 2, 0)]
+    stop = 6e-9
+    simulate(folder, "channel", fill("channel.sp", {
+        "HEADER": header, "ROOT": ROOT, "POINTS": points, "FMAX": f"{TOP:g}", "STOP": f"{stop:g}",
+        "PULSE_P": pwl([(time, level / 2) for time, level in pulse]),
+        "PULSE_N": pwl([(time, -level / 2) for time, level in pulse])}))
+    f, (s21,) = read_table(Path(folder) / "channel_s21.txt", 1, complex_values=True)
+    times, (transient,) = read_table(Path(folder) / "channel_pulse.txt", 1)
+
+    # S21 pulse against the transient pulse, both with the bulk delay taken out
+    delay = bulk_delay(f, s21)
+    t, from_s21 = pulse_response(f, s21 * np.exp(2j * np.pi * f * delay), UI, EDGE, 1e-12, 20e-9)
+    check = np.arange(-0.3e-9, 3e-9, 1e-12)
+    expected = np.interp(check + delay + start, times, transient)
+    predicted = np.interp(check % 20e-9, t, from_s21)
+    difference = predicted - expected
+    return {"f_hz": f.tolist(), "s21": packed(s21), "delay_s": float(delay),
+            "pulse_peak": float(from_s21.max()),
+            "pulse_difference_rms": float(np.sqrt(np.mean(difference ** 2))),
+            "pulse_difference_max": float(np.abs(difference).max())}
+
+
+# FRONT END
+
+class Controls:
+    """alter lines that set the tap codes, written only where a source changes."""
+
+    def __init__(self, vdd):
+        self.vdd, self.lines, self.state = vdd, [], {}
+        for tap in range(7):
+            self.state.update({f"vpark{tap}": vdd, f"vsign{tap}": 0.0})
+            self.state.update({f"vcode{tap}_{bit}": 0.0 for bit in range(5)})
+
+    def source(self, name, value):
+        if self.state.get(name) != value:
+            self.lines.append(f"alter {name} dc={value}")
+            self.state[name] = value
+
+    def tap(self, tap, code, sign=0, park=0):
+        for bit, level in enumerate(bits_of(code, 5)):
+            self.source(f"vcode{tap}_{bit}", self.vdd * level)
+        self.source(f"vsign{tap}", self.vdd * sign)
+        self.source(f"vpark{tap}", self.vdd * park)
+
+    def alone(self, tap, code, sign=0):
+        for other in range(7):
+            if other == tap:
+                self.tap(other, code, sign, 0)
+            else:
+                self.tap(other, 0, 0, 1)
+
+
+NODES = ["pad"] + [f"x{k}" for k in range(7)] + ["sum", "lat"]
+
+
+def vectors():
+    return " ".join(f"v({node}p)-v({node}n)" if node != "pad" else "v(padp)-v(padn)" for node in NODES)
+
+
+def ac_runs(vdd):
+    """One AC run a tap alone at full scale, then the noise at the latch input with the main tap alone."""
+    controls = Controls(vdd)
+    points = int(round(TOP / STEP)) + 1
+    for tap in range(7):
+        controls.alone(tap, 31)
+        controls.lines += [f"ac lin {points} 0 {TOP:g}", f"wrdata ac_tap{tap}.txt {vectors()}"]
+    controls.alone(MAIN, 31)
+    controls.lines += [f"noise v(latp,latn) vemf dec 20 10meg {TOP:g}", "print onoise_total", "setplot previous",
+                       "wrdata noise_spectrum.txt onoise_spectrum"]
+    return "\n".join(controls.lines)
+
+
+def dc_states():
+    """(tap, code, sign, EMF) of every point of the static sweep, in the order swept.
+
+    The EMF runs up and down in turn, so no step jumps across the whole range.
+    """
+    states, downward = [], False
+    large = np.round(np.arange(SWEEP[0], SWEEP[1] + SWEEP[2] / 2, SWEEP[2]), 6)
+    for tap in range(7):
+        for code, sign, levels in [(code, 0, (-SMALL, 0.0, SMALL)) for code in (0, 1, 2, 4, 8, 16)] + [(31, 0, large), (31, 1, large)]:
+            levels = list(levels)[::-1] if downward else list(levels)
+            downward = not downward
+            states += [(tap, code, sign, float(level)) for level in levels]
+    return states
+
+
+def table(values):
+    """pwl points that hold each value over its whole value of ctrl."""
+    return ", ".join(f"{index - 0.45:g}, {value:g}, {index + 0.45:g}, {value:g}" for index, value in enumerate(values))
+
+
+def dc_controls(vdd, states):
+    lines = []
+    for tap in range(7):
+        for bit in range(5):
+            levels = [vdd * (code >> bit & 1) if state_tap == tap else 0 for state_tap, code, _, _ in states]
+            lines.append(f"bcode{tap}_{bit} code{tap}_{bit} 0 v = pwl(v(ctrl), {table(levels)})")
+        lines.append(f"bsign{tap} sign{tap} 0 v = pwl(v(ctrl), {table([vdd * sign if state_tap == tap else 0 for state_tap, _, sign, _ in states])})")
+        lines.append(f"bpark{tap} park{tap} 0 v = pwl(v(ctrl), {table([0 if state_tap == tap else vdd for state_tap, _, _, _ in states])})")
+    return "\n".join(lines)
+
+
+def run_front(folder, header, netlist, vdd, pool):
+    folder = Path(folder)
+    states = dc_states()
+    ac_run = pool.submit(simulate, folder, "front_ac", fill("front_ac.sp", {
+        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "RUNS": ac_runs(vdd)}))
+    dc_run = pool.submit(simulate, folder, "front_dc", fill("front_dc.sp", {
+        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CONTROLS": dc_controls(vdd, states),
+        "EMF": table([emf for _, _, _, emf in states]),
+        "RUNS": f"dc vctrl 0 {len(states) - 1} 1\nwrdata front_dc.txt {vectors()}"}))
+    text = ac_run.result()
+    dc_run.result()
+    figure_values(text, ["onoise_total"])
+    frequency, (density,) = read_table(folder / "noise_spectrum.txt", 1)
+    noise = {"f_hz": frequency.tolist(), "density_v": density.tolist()}
+    ac = {}
+    for tap in range(7):
+        f, columns = read_table(folder / f"ac_tap{tap}.txt", len(NODES), complex_values=True)
+        ac[tap] = dict(zip(NODES, columns))
+    control, columns = read_table(folder / "front_dc.txt", len(NODES))
+    if control.size != len(states) or not np.allclose(control, np.arange(len(states))):
+        raise BlockError(f"the static sweep returned {control.size} points of {len(states)}")
+    sweeps = {}
+    for tap in range(7):
+        for code, sign in [(code, 0) for code in (0, 1, 2, 4, 8, 16)] + [(31, 0), (31, 1)]:
+            index = [n for n, state in enumerate(states) if state[:3] == (tap, code, sign)]
+            index.sort(key=lambda n: states[n][3])
+            sweep = {node: column[index] for node, column in zip(NODES, columns)}
+            sweep["emf"] = np.array([states[n][3] for n in index])
+            sweeps[(tap, code) if code != 31 else (tap, "full", sign)] = sweep
+    return f, ac, sweeps, noise
+
+
+def curve(sweep, tap):
+    return {"x_v": sweep[f"x{tap}"].tolist(), "sum_v": sweep["sum"].tolist()}
+
+
+def front_figures(f, ac, sweeps):
+    """In-situ responses of each block of the data path and their static curves."""
+    main = ac[MAIN]
+    line = sweeps[MAIN, "full", 0]
+    figures = {
+        "pad": packed(main["pad"]),
+        "termination": packed(main["x0"] / main["pad"]),
+        "cells": [packed(main[f"x{k}"] / main[f"x{k - 1}"]) for k in range(1, 7)],
+        "taps": [packed(ac[tap]["sum"] / ac[tap][f"x{tap}"]) for tap in range(7)],
+        "sum_buffer": packed(main["lat"] / main["sum"]),
+        "emf_v": line["emf"].tolist(),
+        "line_v": [line[f"x{k}"].tolist() for k in range(7)],
+        "tap_curves": [{"zero": curve(sweeps[tap, 0], tap),
+                        "bits": [curve(sweeps[tap, 1 << bit], tap) for bit in range(5)],
+                        "full": [curve(sweeps[tap, "full", sign], tap) for sign in (0, 1)]} for tap in range(7)],
+        "sum_curve": {"sum_v": line["sum"].tolist(), "lat_v": line["lat"].tolist()},
+    }
+
+    # DC gains, where AC cannot be trusted
+    def gain(sweep, source, target):
+        return slope_at_zero(sweep[source], sweep[target])
+
+    figures["dc"] = {
+        "cells": [gain(line, f"x{k - 1}", f"x{k}") for k in range(1, 7)],
+        "taps": [gain(sweeps[tap, "full", 0], f"x{tap}", "sum") - gain(sweeps[tap, 0], f"x{tap}", "sum") for tap in range(7)],
+        "sum_buffer": gain(line, "sum", "lat"),
+    }
+    index = int(np.argmin(np.abs(f - 5e9)))
+    figures["report"] = {
+        "cell_loss_db_5ghz": [float(-20 * np.log10(abs(main[f"x{k}"][index] / main[f"x{k - 1}"][index]))) for k in range(1, 7)],
+        "cell_delay_ps_5ghz": [float(-np.angle(main[f"x{k}"][index] / main[f"x{k - 1}"][index]) / (2 * np.pi * f[index]) * 1e12)
+                               for k in range(1, 7)],
+        "tap_gain_5ghz": [float(abs(ac[tap]["sum"][index] / ac[tap][f"x{tap}"][index])) for tap in range(7)],
+        "sum_buffer_gain_5ghz": float(abs(main["lat"][index] / main["sum"][index])),
+    }
+    return figures
+
+
+# SLICERS
+
+def slicer_runs(vdd):
+    lines = []
+    # The static thresholds at the ends of the trim range reach about 120 and 300 mV at slow.
+    for prefix, span, step in (("vtd", 0.2, 0.0005), ("vte", 0.45, 0.001)):
+        for trim in TRIMS:
+            for bit, level in enumerate(bits_of(trim & 63, 6)):
+                lines.append(f"alter {prefix}{bit} dc={vdd * level}")
+            name = "data" if prefix == "vtd" else "error"
+            lines.append(f"dc vin {-span} {span} {step}")
+            lines.append(f"wrdata slicer_{name}_trim{trim}.txt v(x{name}.mp)-v(x{name}.mn)")
+        for bit in range(6):
+            lines.append(f"alter {prefix}{bit} dc=0")
+    lines.append("ac dec 40 100meg 100g")
+    lines.append("wrdata slicer_ac.txt v(xdata.mp)-v(xdata.mn)")
+    return "\n".join(lines)
+
+
+def zero_crossing(x, y):
+    """The x of the one zero crossing of y."""
+    sign = np.sign(y)
+    changes = np.nonzero(sign[:-1] * sign[1:] < 0)[0]
+    if changes.size != 1:
+        raise BlockError(f"a slicer's master output crosses zero {changes.size} times in its sweep, not once")
+    n = changes[0]
+    return float(x[n] - y[n] * (x[n + 1] - x[n]) / (y[n + 1] - y[n]))
+
+
+def run_slicer_dc(folder, header, netlist, vdd):
+    simulate(folder, "slicer_dc", fill("slicer_dc.sp", {"HEADER": header, "NETLIST": netlist, "RUNS": slicer_runs(vdd)}))
+    folder = Path(folder)
+    figures = {}
+    for name in ("data", "error"):
+        thresholds = []
+        for trim in TRIMS:
+            vin, (master,) = read_table(folder / f"slicer_{name}_trim{trim}.txt", 1)
+            thresholds.append(zero_crossing(vin, master))
+        slope, offset = np.polyfit(TRIMS, thresholds, 1)
+        figures[name] = {"trims": list(TRIMS), "thresholds_v": thresholds,
+                         "offset_v": float(thresholds[TRIMS.index(0)]), "step_v": float(slope)}
+    f, (gain,) = read_table(folder / "slicer_ac.txt", 1, complex_values=True)
+    level = np.abs(gain) / abs(gain[0])
+    below = np.nonzero(level < 1 / math.sqrt(2))[0]
+    if not below.size:
+        raise BlockError("the tracking master shows no -3 dB point below 100 GHz")
+    n = below[0]
+    corner = float(np.exp(np.interp(1 / math.sqrt(2), [level[n], level[n - 1]], np.log([f[n], f[n - 1]]))))
+    figures["tracking_corner_hz"] = corner
+    return figures
+
+
+# CLOCK PATH AND SAMPLING INSTANTS
+
+def square_wave(start, stop, half, amplitude, edge):
+    """Edges of a square wave of +-amplitude from -amplitude, first edge at start."""
+    points, level, time = [(0.0, -amplitude)], -amplitude, start
+    while time < stop:
+        points += [(time - edge / 2, level), (time + edge / 2, -level)]
+        level, time = -level, time + half
+    return points
+
+
+def crossings(times, values, rising=True):
+    """Times at which a waveform crosses zero, rising or falling, by linear interpolation."""
+    sign = values > 0
+    if rising:
+        index = np.nonzero(~sign[:-1] & sign[1:])[0]
+    else:
+        index = np.nonzero(sign[:-1] & ~sign[1:])[0]
+    share = values[index] / (values[index] - values[index + 1])
+    return times[index] + share * (times[index + 1] - times[index])
+
+
+def square_level(when, edges, first_level):
+    """Sign of a square wave at given times: first_level before edges[0], flipping at each edge."""
+    count = np.searchsorted(edges, when)
+    return np.where(count % 2 == 0, first_level, -first_level)
+
+
+def sampling_instant(decision_times, decisions, edges, first_level, clock_edges, span=(-300e-12, 500e-12), step=0.25e-12):
+    """Offset from the clock edges at which sampling the square wave best explains the decisions.
+
+    decision k is the value read after clock_edges[k]. Returns (offset, mismatches) with the offset at
+    the middle of the widest run of offsets with the fewest mismatches.
+    """
+    decisions = np.asarray(decisions)
+    clock_edges = np.asarray(clock_edges)
+    if decisions.size != clock_edges.size or decisions.size < 8:
+        raise BlockError("too few slicer decisions to place the sampling instant")
+    offsets = np.arange(span[0], span[1], step)
+    predicted = square_level(clock_edges[None, :] + offsets[:, None], edges, first_level) > 0
+    mismatches = np.count_nonzero(predicted != decisions[None, :].astype(bool), axis=1)
+    best = mismatches.min()
+    good = mismatches == best
+    runs, start = [], None
+    for n, flag in enumerate(np.append(good, False)):
+        if flag and start is None:
+            start = n
+        if not flag and start is not None:
+            runs.append((n - start, start, n - 1))
+            start = None
+    length, first, last = max(runs)
+    return float((offsets[first] + offsets[last]) / 2), int(best)
+
+
+def ramp_thresholds(levels, decided):
+    """Input levels at which a slicer flips up and flips down, each midway between two samples."""
+    rise = np.nonzero(~decided[:-1] & decided[1:])[0]
+    fall = np.nonzero(decided[:-1] & ~decided[1:])[0]
+    if rise.size != 1 or fall.size != 1:
+        raise BlockError(f"a slicer flipped {rise.size} times up and {fall.size} times down on its triangle, not once each")
+    return float((levels[rise[0]] + levels[rise[0] + 1]) / 2), float((levels[fall[0]] + levels[fall[0] + 1]) / 2)
+
+
+def triangle(low, high, up, top, stop):
+    return [(0, low), (up, low), (top, high), (stop, low)]
+
+
+def run_clock_path(folder, header, netlist, static):
+    half = 200e-12 + VERNIER_SLIP
+    data = square_wave(CLOCK_START + 0.5e-9 + 7e-12, CLOCK_STOP, half, VERNIER_AMPLITUDE / 2, 25e-12 / 0.8)
+    up, top = 2e-9, 7e-9
+
+    # each triangle spans zero and 40% past the static threshold at trim 31
+    ramps = {"zero": triangle(-RAMP_AMPLITUDE / 2, RAMP_AMPLITUDE / 2, up, top, CLOCK_STOP)}
+    for kind in ("data", "error"):
+        far = 1.4 * static[kind]["thresholds_v"][TRIMS.index(31)]
+        ramps[kind] = triangle(min(0.0, far), max(0.0, far), up, top, CLOCK_STOP)
+    values = {"HEADER": header, "NETLIST": netlist, "CLOCK_START": f"{CLOCK_START:g}", "CLOCK_CROSSING": f"{CLOCK_CROSSING:g}",
+              "HALF_PERIOD": f"{half:g}", "STOP": f"{CLOCK_STOP:g}",
+              "DATA_PWL": pwl(data), "DATA_PWL_N": pwl([(time, -level) for time, level in data])}
+    for key, name in (("RAMP", "zero"), ("DATA_RAMP", "data"), ("ERROR_RAMP", "error")):
+        values[f"{key}_PWL"] = pwl([(time, level / 2) for time, level in ramps[name]])
+        values[f"{key}_PWL_N"] = pwl([(time, -level / 2) for time, level in ramps[name]])
+    simulate(folder, "clock_path", fill("clock_path.sp", values))
+    names = ["clock_pin", "replica", "limiter", "clock_buffer", "even_clock", "odd_clock", "data", "even", "odd", "ramp",
+             "error", "data0", "data31", "error31"]
+    times, columns = read_table(Path(folder) / "clock_path.txt", len(names))
+    wave = dict(zip(names, columns))
+    settled = CLOCK_START + 1e-9
+
+    # delays from the bench's rising EMF crossings
+    def delay(name, rising=True):
+        edges = crossings(times, wave[name], rising)
+        edges = edges[edges > settled]
+        if edges.size < 10:
+            raise BlockError(f"the clock path run shows {edges.size} clock edges on {name}")
+        source = CLOCK_START + CLOCK_CROSSING + (0 if rising else 100e-12)
+        return float(np.median((edges - source) % 200e-12)), edges
+
+    figures = {}
+    figures["pin_delay_s"], _ = delay("clock_pin")
+    figures["replica_delay_s"], _ = delay("replica")
+    figures["limiter_delay_s"], _ = delay("limiter")
+    figures["clock_buffer_delay_s"], _ = delay("clock_buffer")
+    figures["clock_buffer_fall_delay_s"], _ = delay("clock_buffer", rising=False)
+    figures["even_clock_delay_s"], even_edges = delay("even_clock")
+    figures["odd_clock_delay_s"], odd_edges = delay("odd_clock")
+
+    # sampling instants from the sliding square wave
+    edges = np.array([(a + b) / 2 for (a, _), (b, _) in zip(data[1::2], data[2::2])])
+    for name, clock_edges in (("even", even_edges), ("odd", odd_edges)):
+        clock_edges = clock_edges[clock_edges + READ_DELAY < times[-1]]
+        decisions = np.interp(clock_edges + READ_DELAY, times, wave[name]) > 0
+        source = CLOCK_START + CLOCK_CROSSING + np.round((clock_edges - CLOCK_START - CLOCK_CROSSING) / 200e-12) * 200e-12
+        offset, mismatches = sampling_instant(clock_edges + READ_DELAY, decisions, edges, -1, source)
+        figures[name] = {"raw_offset_s": offset, "offset_s": offset % 200e-12, "mismatches": mismatches}
+
+    # thresholds at speed, sampled at the even instants of each read clock
+    read = even_edges[(even_edges > up) & (even_edges + READ_DELAY < times[-1])]
+    source = CLOCK_START + CLOCK_CROSSING + np.round((read - CLOCK_START - CLOCK_CROSSING) / 200e-12) * 200e-12
+    sampled = source + figures["even"]["raw_offset_s"]
+    thresholds = {}
+    for output, ramp in (("error", "zero"), ("data0", "zero"), ("data31", "data"), ("error31", "error")):
+        points = np.array(ramps[ramp])
+        levels = np.interp(sampled, points[:, 0], points[:, 1])
+        decided = np.interp(read + READ_DELAY, times, wave[output]) > 0
+        thresholds[output] = ramp_thresholds(levels, decided)
+    middle = {name: sum(pair) / 2 for name, pair in thresholds.items()}
+    figures["thresholds_v"] = {name: list(pair) for name, pair in thresholds.items()}
+    figures["data"] = {"offset_v": middle["data0"], "step_v": (middle["data31"] - middle["data0"]) / 31}
+    figures["error"] = {"offset_v": middle["error"], "step_v": (middle["error31"] - middle["error"]) / 31}
+    figures["error_hysteresis_v"] = thresholds["error"][0] - thresholds["error"][1]
+    figures["data_hysteresis_v"] = thresholds["data0"][0] - thresholds["data0"][1]
+    figures["vernier_amplitude_v"] = VERNIER_AMPLITUDE
+    return figures
+
+
+# LANE SETTINGS
+
+def lane_clock_delay():
+    """The lane's fixed clock phase, read from its bench so that the model samples where it does."""
+    tree = ast.parse((ROOT / "benches" / "lane.py").read_text())
+    for node in tree.body:
+        if isinstance(node, ast.Assign) and any(getattr(target, "id", None) == "CLOCK_DELAY" for target in node.targets):
+            return float(ast.literal_eval(node.value))
+    raise BlockError("benches/lane.py sets no CLOCK_DELAY")
+
+
+# ALL BLOCKS
+
+def characterise(header, netlist, folder, corner):
+    """Run every block run at the corner in folder and return the block figures."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist = Path(header).resolve(), Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise BlockError(f"no such file: {path}")
+    check_ports(netlist)
+    spice_init(folder)
+    supplies = header_values(header)
+
+    # The block runs are independent but for the clock path, which needs the slicers' thresholds, so
+    # they run side by side, each ngspice on one thread.
+    with ThreadPoolExecutor(max_workers=4) as pool:
+        channel_run = pool.submit(run_channel, folder, header)
+        slicer_run = pool.submit(run_slicer_dc, folder, header, netlist, supplies["vdd"])
+        f, ac, sweeps, noise = run_front(folder, header, netlist, supplies["vdd"], pool)
+        channel, slicers = channel_run.result(), slicer_run.result()
+        clock = run_clock_path(folder, header, netlist, slicers)
+    if not np.allclose(f, channel["f_hz"]):
+        raise BlockError("the channel and front-end runs used different frequency grids")
+    front = front_figures(f, ac, sweeps)
+
+    # noise at the latch input as the tracking master sees it, through its own pole
+    frequency, density = np.asarray(noise["f_hz"]), np.asarray(noise["density_v"])
+    seen = density ** 2 / (1 + (frequency / slicers["tracking_corner_hz"]) ** 2)
+    noise["through_aperture_v_rms"] = float(np.sqrt(np.trapezoid(seen, frequency)))
+    noise["total_v_rms"] = float(np.sqrt(np.trapezoid(density ** 2, frequency)))
+
+    return {"corner": corner, "supplies": supplies, "ui_s": UI, "edge_s": EDGE, "driver_swing_v": DRIVER_SWING,
+            "patch_hz": PATCH, "main_tap": MAIN,
+            "clock_delay_s": lane_clock_delay(), "channel": channel, "front": front,
+            "slicers": slicers, "clock": clock, "noise": noise, "noise_v_rms": noise["through_aperture_v_rms"]}

@@ -1,0 +1,148 @@
+import importlib.util
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import numpy as np
+import pytest
+
+from dorsaltaprx.measure import rising_edges
+
+ROOT = Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches/lane.py")
+lane = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(lane)
+
+
+def _levels(text):
+    """Pin name to 1 (ramped to vdd) or 0, from the control sources."""
+    return {match[1]: int(match[2] != "0") for match in re.finditer(r"^v\S+ (\S+) 0 (\S+)", text, re.M)}
+
+
+def _codes(**changes):
+    fields = dict(taps=(3, -5, 31, -18, 0, 1, -31), parked=(False,) * 7, full=True,
+                  trim_even=-1, trim_odd=5, trim_error=-32, clock_trim=0)
+    fields.update(changes)
+    return SimpleNamespace(**fields)
+
+
+def test_control_pins_carry_sign_magnitude_and_twos_complement():
+    pins = _levels(lane.control_sources(_codes()))
+    assert [pins[f"code3_{bit}"] for bit in range(5)] == [0, 1, 0, 0, 1]
+    assert pins["sign3"] == 1 and pins["sign2"] == 0 and pins["sign0"] == 0
+    assert [pins[f"code1_{bit}"] for bit in range(5)] == [1, 0, 1, 0, 0] and pins["sign1"] == 1
+    assert [pins[f"trime{bit}"] for bit in range(6)] == [1] * 6
+    assert [pins[f"trimo{bit}"] for bit in range(6)] == [1, 0, 1, 0, 0, 0]
+    assert [pins[f"trimx{bit}"] for bit in range(6)] == [0, 0, 0, 0, 0, 1]
+    assert pins["full"] == 1 and not any(pins[f"park{tap}"] for tap in range(7))
+
+
+def test_every_control_port_of_the_slice_is_driven():
+    pins = _levels(lane.control_sources(_codes()))
+    controls = [port for port in lane.slice_ports() if re.fullmatch(r"full|code\d_\d|sign\d|park\d|trim[eox]\d", port)]
+    assert sorted(controls) == sorted(pins)
+
+
+def test_slice_ports_follow_the_subcircuit():
+    ports = lane.subcircuit_ports(ROOT / "circuits/rx_slice.spice", "rx_slice")
+    assert ports == lane.slice_ports()
+
+
+def test_short_reach_hand_codes_park_all_but_the_main_tap():
+    codes = lane.hand_codes(full=False)
+    assert [tap for tap in range(7) if not codes.parked[tap]] == [lane.MAIN_TAP]
+    pins = _levels(lane.control_sources(codes))
+    assert pins["full"] == 0 and pins["park2"] == 0 and pins["park0"] == 1 and pins["park6"] == 1
+
+
+@pytest.mark.parametrize("changes", [dict(taps=(0, 0, 32, 0, 0, 0, 0)), dict(taps=(0,) * 6), dict(trim_odd=32),
+                                     dict(trim_error=-33), dict(clock_trim=2)])
+def test_codes_the_pins_cannot_carry_stop_the_bench(changes):
+    with pytest.raises(SystemExit):
+        lane.check_codes(_codes(**changes))
+    lane.check_codes(_codes())
+
+
+def _fake_model(train_words):
+    model = SimpleNamespace(characterise=lambda header, netlist, folder, corner: {"corner": corner},
+                            Link=lambda figures, seed=1: SimpleNamespace(eye=lambda codes: {"height_mv": 40.0, "width_ui": 0.5},
+                                                                         threshold=lambda kind, code: 0.004 * code + 0.001))
+    training = SimpleNamespace(train=lambda figures_json, **options: {"train_words": train_words, "status": {"timeout_offset": 1},
+                                                                      "codes": _codes(), "trace": []})
+    return model, training
+
+
+def test_trained_codes_come_with_the_model_eye(tmp_path):
+    model, training = _fake_model(4500)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setitem(sys.modules, "linkmodel", model)
+        patch.setitem(sys.modules, "training", training)
+        codes, figures = lane.trained_codes("lane", tmp_path / "h", tmp_path / "n", tmp_path, "slow")
+    assert codes.taps[3] == -18
+    assert figures == {"train_words": 4500, "model_eye_height_mv": 40.0, "model_eye_width_ui": 0.5,
+                       "error_threshold_mv": pytest.approx(-127.0)}
+    assert '"slow"' in (tmp_path / "model_figures.json").read_text()
+
+
+def test_trained_codes_never_fall_back(tmp_path):
+    model, training = _fake_model(None)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setitem(sys.modules, "linkmodel", model)
+        patch.setitem(sys.modules, "training", training)
+        with pytest.raises(SystemExit, match="did not converge"):
+            lane.trained_codes("lane", tmp_path / "h", tmp_path / "n", tmp_path, "tt")
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setitem(sys.modules, "linkmodel", None)
+        with pytest.raises(SystemExit, match="missing"):
+            lane.trained_codes("lane", tmp_path / "h", tmp_path / "n", tmp_path, "tt")
+
+
+def test_cosim_failure_stops_the_bench(tmp_path):
+    deck = tmp_path / "fake.sp"
+    (tmp_path / "bin").mkdir()
+    fake = tmp_path / "bin/ngspice"
+    fake.write_text("#!/bin/sh\necho 'Unable to open input file rx_deserializer_cosim.vvp'\nexit 0\n")
+    fake.chmod(0o755)
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setenv("PATH", f"{tmp_path / 'bin'}:/usr/bin:/bin")
+        with pytest.raises(SystemExit):
+            lane.simulate(tmp_path, "fake", "* fake\n.end\n")
+    assert deck.exists()
+
+
+def test_driver_points_hold_the_last_level():
+    bits = [1, 0, 0, 1, 1]
+    values = [float(value) for value in lane.bits_to_pwl(bits, 0.4, -0.4, 100e-12, 31.25e-12).split(",")]
+    times, levels = values[0::2], values[1::2]
+    assert times == sorted(times) and times[-1] >= 500e-12
+    assert levels[0] == 0.4 and levels[-1] == levels[-2] == 0.4
+    assert times[1] == pytest.approx(100e-12 - 15.625e-12) and levels[1:3] == [0.4, -0.4]
+
+
+def test_clock_edges_in_ngspice(tmp_path):
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is needed to run the clock source"
+    (tmp_path / "clock.sp").write_text(f"""* clock source
+bp p 0 {lane.clock_wave("", 1e-9)}
+bn n 0 {lane.clock_wave("-", 1e-9)}
+rp p 0 1k
+rn n 0 1k
+.control
+tran 0.1p 2n 0 0.1p
+let clock = v(p) - v(n)
+wrdata clock.txt clock
+.endc
+.end
+""")
+    subprocess.run([ngspice, "-b", "clock.sp"], cwd=tmp_path, check=True, capture_output=True)
+    table = np.loadtxt(tmp_path / "clock.txt")
+    times, clock = table[:, 0], table[:, 1]
+    assert clock[times < 0.95e-9].max() == pytest.approx(-0.5, abs=1e-6)
+    assert rising_edges(times, clock)[:3] == pytest.approx(1e-9 + 15.625e-12 + np.arange(3) * 200e-12, abs=0.2e-12)
+    assert rising_edges(times, -clock)[:2] == pytest.approx(1e-9 + 115.625e-12 + np.arange(2) * 200e-12, abs=0.2e-12)
+    first = (times > 1e-9) & (times < 1.1e-9)
+    low, high = np.interp([-0.4, 0.4], clock[first], times[first])
+    assert high - low == pytest.approx(25e-12, abs=0.3e-12)

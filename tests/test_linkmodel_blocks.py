@@ -1,0 +1,137 @@
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from linkmodel.blocks import (BlockError, check_ports, corner_header, crossings, dc_states, figure_values, header_values,
+                              ramp_thresholds, read_table, sampling_instant, simulate, square_level, square_wave, table,
+                              zero_crossing)
+
+CASES = Path(__file__).parent / "cases" / "linkmodel"
+
+
+# SAMPLING INSTANT
+
+def vernier(offset, slip=4e-12, count=60):
+    clock = 1e-9 + np.arange(count) * 200e-12
+    points = square_wave(1.2e-9, clock[-1] + 400e-12, 200e-12 + slip, 0.005, 31.25e-12)
+    edges = np.array([(a + b) / 2 for (a, _), (b, _) in zip(points[1::2], points[2::2])])
+    decisions = square_level(clock + offset, edges, -1) > 0
+    return clock, decisions, edges
+
+
+@pytest.mark.parametrize("offset", [37e-12, 142e-12])
+def test_sampling_instant_is_found(offset):
+    clock, decisions, edges = vernier(offset)
+    found, mismatches = sampling_instant(clock + 150e-12, decisions, edges, -1, clock)
+    assert mismatches == 0
+    assert found == pytest.approx(offset, abs=2.5e-12)
+
+
+def test_sampling_instant_sees_a_swapped_wave():
+    # An inverted wave is the same wave a clock period later, less the slip that has built up.
+    clock, decisions, edges = vernier(60e-12)
+    found, _ = sampling_instant(clock + 150e-12, decisions, edges, +1, clock)
+    assert abs(found - 60e-12) > 150e-12
+
+
+def test_sampling_instant_needs_decisions():
+    clock, decisions, edges = vernier(60e-12, count=5)
+    with pytest.raises(BlockError):
+        sampling_instant(clock, decisions, edges, -1, clock)
+
+
+def test_crossings_rising_and_falling():
+    t = np.arange(0, 1e-9, 1e-12)
+    wave = np.sin(2 * np.pi * 5e9 * (t - 30e-12))
+    assert crossings(t, wave)[0] == pytest.approx(30e-12, abs=0.1e-12)
+    assert crossings(t, wave, rising=False)[0] == pytest.approx(130e-12, abs=0.1e-12)
+
+
+# THRESHOLDS
+
+def test_zero_crossing_of_a_line():
+    x = np.linspace(-0.1, 0.1, 201)
+    assert zero_crossing(x, 20 * (x - 0.0123)) == pytest.approx(0.0123, abs=1e-6)
+    assert zero_crossing(x, -20 * (x + 0.0123)) == pytest.approx(-0.0123, abs=1e-6)
+
+
+def test_zero_crossing_must_be_single():
+    x = np.linspace(-0.1, 0.1, 201)
+    with pytest.raises(BlockError):
+        zero_crossing(x, x ** 2 - 0.001)
+    with pytest.raises(BlockError):
+        zero_crossing(x, x ** 2 + 0.001)
+
+
+# FILES
+
+def test_table_reads_columns():
+    scale, (column,) = read_table(CASES / "two_columns.txt", 1)
+    assert scale[1] == pytest.approx(1e-12)
+    assert column[2] == pytest.approx(3e-3)
+
+
+@pytest.mark.parametrize("name", ["ragged.txt", "garbled.txt", "absent.txt"])
+def test_table_refuses_bad_files(name):
+    with pytest.raises(BlockError):
+        read_table(CASES / name, 1)
+
+
+def test_table_refuses_the_wrong_vector_count():
+    with pytest.raises(BlockError):
+        read_table(CASES / "two_columns.txt", 2)
+
+
+def test_printed_figures():
+    text = (CASES / "front_ac.log").read_text()
+    assert figure_values(text, ["onoise_total"])["onoise_total"] == pytest.approx(1.2345e-3)
+    with pytest.raises(BlockError):
+        figure_values(text, ["onoise_spectrum"])
+
+
+def test_header_of_the_slow_corner(tmp_path):
+    values = header_values(corner_header("slow", tmp_path / "header.spice"))
+    assert values == {"vdd": 1.14, "vcc": 2.375, "temp": 105.0}
+    assert "hbt_wcs" in (tmp_path / "header.spice").read_text()
+    with pytest.raises(BlockError):
+        corner_header("nominal", tmp_path / "other.spice")
+
+
+def test_changed_port_list_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt sum_buffer sump sumn outp outn ibias vcc vdd gnd\n.ends\n")
+    with pytest.raises(BlockError, match="sum_buffer has ports"):
+        check_ports(netlist)
+
+
+def test_ramp_thresholds_up_and_down():
+    levels = np.concatenate([np.linspace(-0.02, 0.02, 21), np.linspace(0.02, -0.02, 21)])
+    decided = np.concatenate([levels[:21] > 0.0051, levels[21:] > -0.0031])
+    up, down = ramp_thresholds(levels, decided)
+    assert up == pytest.approx(0.005, abs=0.0011)
+    assert down == pytest.approx(-0.003, abs=0.0011)
+    assert up - down == pytest.approx(0.008, abs=0.0021)
+
+
+def test_ramp_thresholds_need_one_flip_each_way():
+    levels = np.linspace(-0.02, 0.02, 21)
+    with pytest.raises(BlockError):
+        ramp_thresholds(levels, levels > 0)
+    with pytest.raises(BlockError):
+        ramp_thresholds(levels, np.zeros(21, bool))
+
+
+def test_static_sweep_walks_without_jumps():
+    states = dc_states()
+    assert len({state[:3] for state in states}) == 7 * 8
+    # from the end of a slope sweep to the same end of the full range at most
+    steps = np.abs(np.diff([emf for _, _, _, emf in states]))
+    assert steps.max() <= 1.1 + 1e-9
+    values = [float(word) for word in table([0.0, 1.2, 0.0]).split(",")]
+    assert values == [-0.45, 0.0, 0.45, 0.0, 0.55, 1.2, 1.45, 1.2, 1.55, 0.0, 2.45, 0.0]
+
+
+def test_a_failing_run_fails(tmp_path):
+    with pytest.raises(BlockError, match="ngspice failed"):
+        simulate(tmp_path, "broken", "broken deck\nr1 a 0\nxmissing a 0 no_such_block\n.control\nop\n.endc\n.end\n")
