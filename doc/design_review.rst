@@ -64,14 +64,16 @@ cases are the reviewers' own arithmetic on the plan, and none of them was simula
      - Blocks model_agreement
      - Segmented taps of five binary-weighted slices, each with its own switched tail and the same
        I R_E.
-     - ``tap_compression`` at codes 1, 5, 10 and 31. Row model_agreement is not built yet.
+     - ``tap_compression`` at codes 1, 5, 10 and 31. The model takes each tap's compression from
+       its own block runs, and row model_agreement compares it with the lane.
    * - 8
      - The threshold moved one step for every usable error sample, so its code never settled
        within one step over 2,000 words and every training run timed out.
      - Blocks training_words
      - The threshold has an accumulator like the taps, and convergence is judged on 500-word block
        means.
-     - Not built yet (the logic's training and its bench).
+     - The logic's unit tests (a one-step dither converges at 2,000 words, a drift of one step in
+       500 words does not) and row training_words on the model.
    * - 9
      - The DAC sank 21.7 mA against a 16 mA budget, and the dummy current moved the summing node
        by 0.3 V in short reach.
@@ -96,7 +98,7 @@ cases are the reviewers' own arithmetic on the plan, and none of them was simula
        offset at the summing node.
      - Costs margin
      - Training step 4 measures the path offset with the error slicer and adds it to the trims.
-     - Not built yet (the logic bench case with a 20 mV path offset).
+     - The logic bench's 20 mV path-offset case on the tt model: 4.7 mV left at the data slicers.
    * - 13
      - 1 nH with 25 pF resonates at 1 GHz with a Q near 63, right on the ripple tone.
      - Costs margin on every row with ripple
@@ -108,7 +110,8 @@ cases are the reviewers' own arithmetic on the plan, and none of them was simula
      - Costs margin
      - Step 4 multiplies the half-sum by the ratio of the DAC steps before adding it to the data
        trims, saturates at the end of range and reports it. The model carries a path offset.
-     - Not built yet (training and the model).
+     - The logic bench's 20 mV path-offset case on the tt model (4.7 mV left), and the training
+       test on a linear plant (0.5 mV left). Saturation is built and no case drives it yet.
    * - 15
      - The TSPC-to-logic transfer had no defined launch edge, so the logic's clock tree could
        capture on the data change, and no check saw it.
@@ -138,103 +141,135 @@ Review of the first lane
 ------------------------
 
 The circuits, benches and first whole-lane runs were read again as a review, by reading and hand
-arithmetic on the project's own bench figures. The table keeps each finding under its title in the
-review. Where a fix is built, the last column names the run that shows it; the rest are listed in
-``signoff/pending``. The failing cases are the review's arithmetic. Every figure in the last column
-comes from the schematic, in the named bench or hand run, and the lane's figures from the ``.ci/run`` on 8 cores
-that the README states.
+arithmetic on the project's own bench figures, and the revised plan and the clock replica were read
+the same way. The table keeps each finding under its number in the review. Where a fix is built, the
+last column names the run that shows it; the rest are listed in ``signoff/pending``. The failing
+cases are the review's arithmetic. Every figure in the last column comes from the schematic, in the
+named bench run at the named corner, except where it says the model. The lane's figures come from the
+``.ci/run`` that the README states.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 26 10 26 20
+   :widths: 4 24 10 32 30
 
-   * - Finding
+   * - No.
      - Failing case
      - Severity
      - Fix
      - Covered by
-   * - The slow-corner eye is far under 60 mVppd
-     - Each delay cell loses 2.0 dB at DC and 4.6 dB at 5 GHz at slow, so the main tap sees 4 dB
-       and 9 dB less, and the best code gives about 40 mVppd at the latch.
+   * - 14
+     - Each delay cell lost 2.0 dB at DC and 4.6 dB at 5 GHz at slow, so the main tap saw 4 dB and
+       9 dB less, and the best code gave about 40 mVppd at the latch.
      - Blocks eye and PRBS at slow
-     - A cell bias that tracks re, and the tap full scales re-split toward the main tap.
-     - Not built yet (``ptat_bias`` and ``tap_resplit`` in the pending list).
-   * - The fixed clock phase does not follow the data path over corners
-     - The data reach the latch through two cells and the array, the clock does not, so the
-       sampling point moves about 20 ps from the tt eye centre at slow and at fast.
+     - The delay line takes references proportional to absolute temperature, the cell's reference
+       cancels the tails' base current, and the loads rose to 209 ohm. Taps 0, 1 and 4 have half the
+       main's full scale and taps 5 and 6 a quarter, and the shared load rose from 56 to 98 ohm
+       within the same 0.37 V drop. The main stays on tap 2.
+     - ``delay_line_ac`` at slow: +0.40 dB at DC and 2.25 dB at 5 GHz (rows delay_cell_dc_gain_slow
+       and delay_cell_loss_slow). ``ffe_ac`` at slow: boost 17.79 dB at a DC gain of 0.175. The
+       slow eye on the lane: 23.2 mVppd and 0.44 UI with the codes trained at slow, 0 of 256 bits wrong (rows eye_height and eye_width wait for the extracted array).
+   * - 15
+     - The data reach the latch through two cells and the array and the clock does not, so the
+       sampling point moved about 20 ps from the tt eye centre at slow and at fast.
      - Blocks PRBS at slow or fast
-     - A clock path built from stages of the data path's own design.
-     - Not built yet (``clock_replica``).
-   * - Error-slicer hysteresis sets the trim residual
-     - 10 to 15 mV of hysteresis leaves a trim loop that stops on two reversals at up to 10 mV.
+     - A clock replica of six half-current delay-cell stages, an AC-coupled limiter and the
+       clock_buffer.
+     - ``clock_path`` before the array was re-split: clock less data -4.5, -7.6 and -3.8 ps at tt,
+       slow and fast, against -99 and -124 ps at tt and slow on the old clock path. The lane's
+       sample_offset_ps: +8.0 ps at tt, +11.0 ps at slow and +6.2 ps at fast with trained codes.
+   * - 16
+     - Hysteresis of 10 to 15 mV leaves a trim loop that stops on two reversals at up to 10 mV.
      - Blocks latch_offset
-     - End the calibration at the midpoint of the reversal codes.
-     - Not built yet (``slicer_hysteresis``, training).
-   * - The converter pairs sit at 0.29 V Vce at slow and 105 C
-     - The diode-foot divider put the pair emitters too close to their collectors when hot.
+     - The hysteresis came from self-heating in the master's cross pair, not from kickback, and the
+       pair is now Nx = 8. Offset calibration ends at the midpoint of the reversal codes.
+     - ``slicer_tran`` at tt: 13.2 and 19.6 mV before, 5.2 and 5.2 mV after (data and error).
+       The logic's unit test of the reversal search. ``latch_trim`` at tt over 4 samples, worst
+       about 5.8 mV; the 30-sample runs are not made (pending latch_offset).
+   * - 17
+     - The converter pairs sat at 0.29 V Vce at slow and 105 C.
      - Blocks hbt_vce_min
-     - The base sits 0.36 of the way up from the foot, and the OTA pair is wider.
-     - A hand operating point of the converter gives at least 0.37 V at slow, 0 C and 105 C. The
-       ``op`` rows still have no whole-slice value.
-   * - The bias mirrors carry 200 pF and the lane cannot start
-     - 31 mirrors on one gate line of about 175 pF, fed by 100 uA, take about a microsecond to bias
-       the slice, and the dividers stay on their balance point.
+     - The base sits 0.36 of the way up from the diode foot, and the OTA pair is wider.
+     - A hand operating point at slow, 0 C and 105 C: at least 0.37 V. The chained op at tt and
+       105 C in full mode: 0.405 V (xconvert8). The op at slow did not converge (pending op rows).
+   * - 18
+     - 31 mirrors on one gate line of about 175 pF took about a microsecond to bias the slice, and
+       the dividers stayed on their balance point.
      - Blocks every lane row
-     - The lane powers up from zero with ramped supplies and KLU. The dividers start by themselves
-       (next rows). The bias is not yet fast, so the lane bench holds the reference pin at its own
-       operating level until the clock starts.
-     - ``lane`` at every corner. ``bias_start`` shows that the bias itself does not settle (pending
-       ``bias_start``).
-   * - Lesser findings
-     - The lane bench saved clk312 under the wrong name, read the wrong number of vectors, opened
-       its eye window inside the power-up, and glitched the word clock with its bridge thresholds.
-     - Blocked the lane's figures
-     - clk312 is saved at the top level, every vector is read by name, the eye and the compared
-       words start after the 20 ns settle, and the bridge thresholds sit at half of VDD. The other
-       lesser findings (sum_buffer gain at the data rate, ffe_ac loads, threshold DAC, decap load,
-       boost_dc_gain margin, LSB dither) are not built yet.
-     - ``lane`` at tt.
-   * - A movable main tap breaks the clock replica
+     - The mirrors are split over lines of three to five devices with their own diodes, about a tenth
+       of the gate area. The dividers start by themselves. The lane has no hold.
+     - ``bias_start``: settled within 2% 7.1, 7.7 and 6.5 ns after the reference ramp at tt, slow and
+       fast, outputs within 2.3% (rows bias_start_settle and bias_hold). ``divider_start`` (row
+       divider_start). The lane at every corner.
+   * - 19
+     - The sum_buffer's gain was read at 1 MHz, ``ffe_ac`` loaded it with ideal sinks, the threshold
+       DAC was never exercised, the decap bench used a resistive load, boost_dc_gain had 1% margin,
+       and one side-tap LSB closed about 9 mVppd.
+     - Costs margin
+     - ``ffe_ac`` loads the sum_buffer with the three slicers and reads its gain at 2.5 and 5 GHz, and
+       the DC gain from a DC sweep. The lane's error threshold comes from training. Side-tap steps
+       are a half or a quarter of the main's. The decap is unchanged (pending decap_sizing).
+     - ``ffe_ac`` at slow: sum_buffer gain 1.90 at 2.5 GHz and 1.88 at 5 GHz (2.06 and 2.05 at tt),
+       boost_dc_gain 0.175. The lane prints the trained error threshold.
+   * - 20
      - With the main on tap 0 or 1 the replica's match is lost by 20 to 60 ps.
      - Blocks PRBS at slow and fast
-     - The main stays on tap 2 in both modes.
-     - The hand-set codes keep the main on tap 2. The replica is not built yet.
-   * - The model sampled at the bench phase while the transistors track the data
-     - The model's data move with the cells while its sampling instant does not.
+     - The logic holds the main on tap 2 at its programmed code in both modes.
+     - The logic bench's register case and the trained codes at every corner.
+   * - 21
+     - The model's data moved with the cells while its sampling instant did not.
      - Blocks model_agreement
-     - The model samples at the bench phase plus the clock path's delay.
-     - Not built yet (``linkmodel``).
-   * - A divider reset from the logic can never start the slice
+     - The model samples at the bench phase plus the clock path's delay and the latch's own sampling
+       instant, both from block runs at the corner.
+     - ``model`` at every corner; row model_agreement in the lane: 14.3% at tt, 670% at slow (the model's slow eye is closed where the transistors' is open) and 8.7% at fast.
+   * - 22
      - The logic's clock comes from the dividers, so its reset can never release them.
      - Blocks every lane row
-     - Each cross pair of the CML divider has one device of twice the area (about 18 mV of offset),
-       and the CMOS divider has a start hold that sets a = b = 0 while its clock is low. The latch
-       swing and a hold window at each clock crossing let divider 2 divide at slow.
-     - ``divider_start`` (row divider_start): the same start for four clock phases at tt, slow and
-       fast. The lane at every corner starts with no hold on the dividers.
-   * - The lane's CPU budget had no basis
+     - Each CML cross pair has one device of twice the area, and the CMOS divider has a start hold.
+       The logic has no divider reset.
+     - ``divider_start`` (4 of 4 clock phases at tt, slow and fast). The lane at every corner.
+   * - 23
      - 5 CPU s a bit over 580 UI takes 46 minutes a corner.
      - Costs the 30-minute aim
-     - The TSPC demultiplexer lost its inverter chains (94 devices an instance, not 128).
-     - ``cpu_s_per_bit`` in every lane run: 3.17, 2.83 and 3.45 CPU s a bit at tt, slow and fast in
-       the CI run on 8 cores.
-   * - The replica was missing from the energy budget
-     - Two full-current cells add 4 pJ/bit.
+     - Smaller TSPC stages, and bench sources without breakpoints (a tanh clock, a behavioural
+       driver).
+     - ``cpu_s_per_bit`` in every lane run: 2.88, 2.72 and 3.49 CPU s a bit at tt, slow and fast, eight runs at once on 8 cores. The CI wall time in the README.
+   * - 24
+     - The replica's two full-current cells add 4 pJ/bit.
      - Costs margin on energy
-     - A scaled replica counted in the budget.
-     - Not built yet (``clock_replica``).
-   * - The lane compared the word in the wrong bit order, and too early
-     - The TSPC outputs hold each stream's bits, not the word's time order, and words delivered
-       before about 32 ns carry bits latched before the slice settled.
+     - The replica runs at half current with the same RC.
+     - ``clock_path`` at tt: replica and limiter 12.1 mA. Row energy: 32.7 pJ/bit at tt.
+   * - 25
+     - The word was not in time order, and words delivered before about 32 ns carried bits latched
+       before the slice settled.
      - Blocked prbs_errors_typical
-     - ``rx_deserializer`` puts the word in time order from the streams' fixed positions, which the
-       dividers' own start sets, and the lane compares only words whose bits reached the latch after
-       the 20 ns settle.
-     - Rows prbs_errors_typical and prbs_bits_typical (0 of 256 bits wrong at tt), row error_bits
-       (100% at tt and fast), and the deserializer's tests.
-   * - A copied path leaves the clock-only stages to drift; untrimmed offset in the replica; part of
-       the 55 ps is not a delay; the clock interface and the replica budget did not fit
-     - The replica's own design cases.
-     - Blocks the 10 ps target at slow and fast
-     - As the review states.
-     - Not built yet (``clock_replica``).
+     - ``rx_deserializer`` puts the word in time order, and the lane compares only words whose bits
+       reached the latch after the 20 ns settle.
+     - Rows prbs_errors_typical and prbs_bits_typical, the deserializer's tests.
+   * - 26
+     - Clock-only stages after the replica drift 11 to 17 ps at slow and fast.
+     - Blocks the 10 ps target
+     - Fewer copied stages, matched in total delay: the replica's 76 ps against 33 ps of limiter,
+       clock_buffer and latch follower at tt.
+     - ``clock_path`` at tt, slow and fast: clock-only stages 33, 43 and 26 ps against a replica of
+       76, 94 and 62 ps. Its data side misreads the re-split array (pending clock_path rows).
+   * - 27
+     - Ten DC-coupled pairs move the even and odd edges apart by up to 26 ps.
+     - Costs margin on one stream
+     - The replica is AC coupled into the limiter behind a linear preamp, and the matching pairs are
+       drawn as Nx = 1 devices.
+     - ``clock_mismatch`` at tt, 30 samples: worst rise-to-fall error at the slicer clock pins
+       9.2 ps (row clock_rise_fall).
+   * - 28
+     - Part of the 55 ps shift was the slow eye centre moving under tt codes.
+     - A replica alone may not reach 10 ps
+     - The lane prints the sampling point's distance from the centre of the eye of the bits the
+       slicer decides, without wrapping. The bench phase (45 ps) was set once on the tt model to
+       centre the trained eye. The clock delay trim is not built.
+     - ``sample_offset_ps`` at every corner (row sample_offset): +8.0 ps at tt, +11.0 ps at slow and +6.2 ps at fast with trained codes.
+   * - 29
+     - The bench's 50 ohm source drove the first replica cell unterminated, and the group drew
+       about 12 mA, not 8.
+     - Costs energy margin
+     - The termination sits at the replica's input, the clock_buffer lost its own, and the budget
+       counts 12 mA.
+     - ``clock_path`` at tt: 12.1 mA. Row energy.

@@ -69,7 +69,7 @@ def lane_eye(wave_path=None, out=None, corner="tt"):
     wave_path = wave_path or os.path.join(ROOT, "build", "signoff", "lane.sim.lane", "spec", "lane", corner,
                                           "lane_wave.txt")
     out = out or os.path.join(ROOT, "doc", "plots", f"eye_{corner}.png")
-    wave = read_columns(wave_path, ["lat", "clock", "pad", "power", "clk312"])
+    wave = read_columns(wave_path, ["lat", "clock", "pad", "power", "clk312", "even"])
     times, lat = wave["time"], wave["lat"]
     bits = prbs7(int(round(times[-1] / ui)))
     found = eye(times, lat, bits, ui, settle, times[-1] - 0.3e-9, 3e-9)
@@ -160,6 +160,10 @@ def _save(fig, out, source):
     os.makedirs(os.path.dirname(out), exist_ok=True)
     fig.savefig(out)
     plt.close(fig)
+
+    # a 64-colour palette keeps the committed PNGs small
+    from PIL import Image
+    Image.open(out).convert("RGB").quantize(64).save(out, optimize=True)
     return out
 
 
@@ -172,9 +176,10 @@ def main(argv=None):
     ap.add_argument("--s21", "--wave", "--data", dest="source", help="wrdata or JSON file of the channel, lane or "
                                                                     "model bench (default: its run folder under build/signoff)")
     ap.add_argument("--out", help="PNG to write")
+    ap.add_argument("--corner", default="tt", help="corner of the lane run whose eye is drawn")
     a = ap.parse_args(argv)
     try:
-        out = PLOTS[a.plot](a.source, a.out)
+        out = lane_eye(a.source, a.out, a.corner) if a.plot == "eye" else PLOTS[a.plot](a.source, a.out)
     except ch.WrdataError as e:
         sys.exit(f"error: {e}\n(make it with: signoff sim signoff/lane.toml channel --corner tt)")
     except MeasurementError as e:

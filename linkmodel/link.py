@@ -82,6 +82,7 @@ class Link:
         if len(slicer_offsets_v) != 3:
             raise ModelError("slicer offsets are three: even, odd, error")
         self.figures = figures
+        self.main = int(need(figures, "main_tap"))
         self.rng = np.random.default_rng(seed)
         self.slicer_offsets = tuple(float(value) for value in slicer_offsets_v)
         self.path_offset = float(path_offset_v)
