@@ -29,7 +29,7 @@ logic: setup
 	signoff sim $(CONFIG) logic --corner tt
 
 latch-trim:
-	signoff sim benches/long_runs.toml latch_trim --corner tt,slow,fast
+	signoff sim benches/long_runs.toml latch_trim --corner tt,slow,fast -j 1
 
 signoff: build
 	signoff run $(CONFIG)

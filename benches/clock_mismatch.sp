@@ -3,18 +3,18 @@ clock_mismatch: rise-to-fall interval at the even and odd latch clocks
 .param vcc=2.5 vdd=1.2
 
 * SUPPLIES AND BIAS
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
-iref iref 0 100u
+vvcc vcc 0 pwl(0 0 2n {vcc})
+vvdd vdd 0 pwl(0 0 3n {vdd})
+iref iref 0 pwl(0 0 3n 100u)
 xbias iref ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5 ib_dl6 ib_dac ib_sum ib_sle ib_slo ib_slx ib_ckb
 + ib_div1 ib_div2 ib_dm1 ib_dm2 ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3
 + ib_cc4 ib_cc5 ib_cc6 ib_cc7 ib_cc8 ib_cc9 ib_rep ib_lim vcm vcc vdd 0 bias
 
 * CLOCK SOURCE
 * 5 GHz, 500 mVppd into the 100 ohm termination, 25 ps edges, an exact half period high
-vckcm ckcm 0 {0.92*vcc}
-vckp cksp ckcm pulse(-0.25 0.25 0 31.25p 31.25p 68.75p 200p)
-vckn cksn ckcm pulse(0.25 -0.25 0 31.25p 31.25p 68.75p 200p)
+vckcm ckcm 0 pwl(0 0 2n {0.92*vcc})
+vckp cksp ckcm pulse(-0.25 0.25 4n 31.25p 31.25p 68.75p 200p)
+vckn cksn ckcm pulse(0.25 -0.25 4n 31.25p 31.25p 68.75p 200p)
 rckp cksp ckinp 50
 rckn cksn ckinn 50
 
@@ -31,8 +31,8 @@ xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ib_ckb vcc 0 clock_buffer
 * The slicers' data inputs hold 30 mV at the sum_buffer's output level. With equal inputs each latch
 * would resolve from its own offset, late and by a different time in every sample, and its kickback
 * would move the clock edges.
-vlatp latp 0 {vcc-0.25+0.015}
-vlatn latn 0 {vcc-0.25-0.015}
+vlatp latp 0 pwl(0 0 2n {vcc-0.25+0.015})
+vlatn latn 0 pwl(0 0 2n {vcc-0.25-0.015})
 xeven latp latn ck0p ck0n evenp evenn 0 0 0 0 0 0 ib_sle vcc vdd 0 slicer
 xodd latp latn ck1n ck1p oddp oddn 0 0 0 0 0 0 ib_slo vcc vdd 0 slicer
 xerror latp latn ck0p ck0n errorp errorn 0 0 0 0 0 0 ib_slx vcc vdd 0 slicer step=5m
@@ -50,10 +50,17 @@ xcq1n q1n 0 cparasitic c=15f
 
 .control
 set num_threads=1
-* The Newton and gmin steps of the operating point stray into a self-heating overflow in some
-* netlists and then fail, so the operating point is found by a supply ramp from the start.
-optran 1 0 0 5p 4n 2n
-tran 1p 3.6n 0 2p
+option klu
+
+* POWER-UP
+* The operating point strays into a self-heating overflow, and a transient op of 4 ns left the
+* clock_buffer and the slicers short of their bias, with about 20 mV of clock at their pins. In
+* mismatch sample 30 at tt (schematic) the odd latch clock's interval then drifted from 121 to 137 ps
+* over four periods and its fifth falling edge never came. The deck therefore powers up from zero and
+* opens its window at 16 ns, once the bias lines and the self-heating have settled. In a 22 ns run of
+* that sample the clocks swung over 200 mV and the intervals read from 16 ns and from 20 ns agreed
+* within 0.1 ps.
+tran 1p 17.3n 0 4p uic
 
 * RISE TO FALL
 * The odd slicer's clock pins are crossed, so its clock is taken with the same sense as the even
@@ -71,10 +78,10 @@ foreach name even odd
   let k = 1
   while k <= 5
     let trise = 0
-    meas tran trise when {$name}=0 rise=$&k from=2.3n > /dev/null
+    meas tran trise when {$name}=0 rise=$&k from=16n > /dev/null
     let tfall = 0
     meas tran tfall when {$name}=0 fall=1 from=$&trise > /dev/null
-    if trise < 2.3n or tfall <= trise
+    if trise < 16n or tfall <= trise
       let missing_pins = missing_pins + 1
     end
     let total = total + tfall - trise
@@ -89,10 +96,10 @@ foreach name even_latch odd_latch
   let k = 1
   while k <= 5
     let trise = 0
-    meas tran trise when {$name}=0 rise=$&k from=2.3n > /dev/null
+    meas tran trise when {$name}=0 rise=$&k from=16n > /dev/null
     let tfall = 0
     meas tran tfall when {$name}=0 fall=1 from=$&trise > /dev/null
-    if trise < 2.3n or tfall <= trise
+    if trise < 16n or tfall <= trise
       let missing_latch = missing_latch + 1
     end
     let total = total + tfall - trise

@@ -5,20 +5,21 @@ clock_path: delay from the clock pins to the latch clock against x0 to the latch
 
 * SUPPLIES AND BIAS
 * The replica and limiter run from their own copy of VCC so that the group's current can be read.
-vvcc vcc 0 {vcc}
-vvccclk vccclk 0 {vcc}
-vvdd vdd 0 {vdd}
-iref iref 0 100u
+vvcc vcc 0 pwl(0 0 2n {vcc})
+vvccclk vccclk 0 pwl(0 0 2n {vcc})
+vvdd vdd 0 pwl(0 0 3n {vdd})
+iref iref 0 pwl(0 0 3n 100u)
 xbias iref ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5 ib_dl6 ib_dac ib_sum ib_sle ib_slo ib_slx ib_ckb
 + ib_div1 ib_div2 ib_dm1 ib_dm2 ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3
 + ib_cc4 ib_cc5 ib_cc6 ib_cc7 ib_cc8 ib_cc9 ib_rep ib_lim vcm vcc vdd 0 bias
 
 * DATA SOURCE
-* 1010 at 10 Gb/s with 25 ps edges, 300 mVppd at the pads and so 100 mVppd at x0, about the
-* 5 GHz level that the channel leaves
-vdcm dcm 0 {vcc-0.2}
-vdp dsp dcm pulse(-0.15 0.15 0 31.25p 31.25p 68.75p 200p)
-vdn dsn dcm pulse(0.15 -0.15 0 31.25p 31.25p 68.75p 200p)
+* 11110000 at 10 Gb/s with 25 ps edges, 300 mVppd at the pads and so 100 mVppd at x0. The runs of
+* four bits are longer than the whole data path, so every edge reaches the latch before the next one
+* leaves x0 and no delay is read one period short or long.
+vdcm dcm 0 pwl(0 0 2n {vcc-0.2})
+vdp dsp dcm pulse(-0.15 0.15 4n 31.25p 31.25p 368.75p 800p)
+vdn dsn dcm pulse(0.15 -0.15 4n 31.25p 31.25p 368.75p 800p)
 rdp dsp padp 50
 rdn dsn padn 50
 xterm padp padn x0p x0n vcm vcc 0 rx_termination
@@ -26,8 +27,8 @@ xterm padp padn x0p x0n vcm vcc 0 rx_termination
 * DATA PATH
 * The main tap, tap 2, holds the lane's code 31. The side taps are at code 0 but not parked, so their
 * followers load the line as in full mode while the sum carries the main tap alone.
-vfull full 0 {vdd}
-vhigh high 0 {vdd}
+vfull full 0 pwl(0 0 3n {vdd})
+vhigh high 0 pwl(0 0 3n {vdd})
 xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5
 + ib_dl6 full vcc vdd 0 delay_line
 xdac 0 0 0 0 0 0 0 0 0 0 high high high high high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
@@ -45,9 +46,9 @@ xclatn latn 0 cparasitic c=20f
 
 * CLOCK SOURCE
 * 5 GHz, 500 mVppd into the 100 ohm termination, 25 ps edges, DC coupled at the termination's CM
-vckcm ckcm 0 {0.92*vcc}
-vckp cksp ckcm pulse(-0.25 0.25 0 31.25p 31.25p 68.75p 200p)
-vckn cksn ckcm pulse(0.25 -0.25 0 31.25p 31.25p 68.75p 200p)
+vckcm ckcm 0 pwl(0 0 2n {0.92*vcc})
+vckp cksp ckcm pulse(-0.25 0.25 4n 31.25p 31.25p 68.75p 200p)
+vckn cksn ckcm pulse(0.25 -0.25 4n 31.25p 31.25p 68.75p 200p)
 rckp cksp ckinp 50
 rckn cksn ckinn 50
 
@@ -78,18 +79,17 @@ xcq1n q1n 0 cparasitic c=15f
 
 .control
 set num_threads=1
+option klu
 
-* The Newton and gmin steps of the operating point stray into a self-heating overflow in some
-* netlists and then fail, so the operating point is found by a supply ramp from the start.
-optran 1 0 0 5p 4n 2n
-
-* GROUP CURRENT
-op
-let clock_group_ma = -1000*i(vvccclk)
-print clock_group_ma
-
-* EDGES
-tran 1p 3.4n 0 2p
+* POWER-UP
+* The deck has no operating point that ngspice finds, and a transient op of 4 ns left the bias lines,
+* the clock_buffer and the tap array far short of their currents. The deck therefore powers up from
+* zero and opens its window at 40 ns. The slowest nodes are the tap_dac's follower bias and sign
+* reference. In a 60 ns power-up of this deck at slow (schematic) the mismatch read from 28 ns was
+* 0.9 ps off its final value and from 40 ns on it held within 0.05 ps. The drift of the follower bias
+* across the window is printed to show that the start is over.
+tran 1p 42.2n 0 4p uic
+let window = 40n
 let pin = v(ckinp)-v(ckinn)
 let replica = v(repp)-v(repn)
 let limiter = v(limp)-v(limn)
@@ -100,11 +100,23 @@ let x2 = v(x2p)-v(x2n)
 let sum = v(sump)-v(sumn)
 let latch = v(latp)-v(latn)
 
+* SETTLING
+meas tran fbias_start find v(fbias) at=40n > /dev/null
+meas tran fbias_end find v(fbias) at=42n > /dev/null
+let fbias_drift_mv = (fbias_end - fbias_start)*1000
+echo "fbias_drift_mv = $&fbias_drift_mv"
+
+* GROUP CURRENT
+meas tran clock_group avg i(vvccclk) from=40n to=42n > /dev/null
+let clock_group_ma = -1000*clock_group
+echo "clock_group_ma = $&clock_group_ma"
+
 * STAGE DELAYS
-* Every stage is non-inverting and far faster than the 200 ps period, so each delay is taken from an
-* input crossing to the next output crossing in the same direction, averaged over four rising and
-* four falling edges once the coupling capacitors have settled. A failed meas keeps its old value,
-* so each time is preset and a missing edge leaves the figures unprinted.
+* Every stage is non-inverting and shorter than its input's period, so each delay is taken from an
+* input crossing to the next output crossing in the same direction. The clock stages average four
+* rising and four falling edges of the 200 ps clock, the data stages two of each in the 800 ps
+* pattern. A failed meas keeps its old value, so each time is preset and a missing edge leaves the
+* figures unprinted.
 set inputs = ( pin replica limiter buffer x0 x2 sum )
 set outputs = ( replica limiter buffer follower x2 sum latch )
 set names = ( replica limiter buffer follower cells tap sum_buffer )
@@ -114,22 +126,26 @@ while n <= 7
   set input = $inputs[$&n]
   set output = $outputs[$&n]
   set name = $names[$&n]
+  let count = 4
+  if n > 4
+    let count = 2
+  end
   let total = 0
   let k = 1
-  while k <= 4
+  while k <= count
     foreach edge rise fall
       let tin = 0
-      meas tran tin when {$input}=0 {$edge}=$&k from=2.4n > /dev/null
+      meas tran tin when {$input}=0 {$edge}=$&k from=$&window > /dev/null
       let tout = 0
       meas tran tout when {$output}=0 {$edge}=1 from=$&tin > /dev/null
-      if tin < 2.4n or tout <= tin
+      if tin < window or tout <= tin
         let missing = missing + 1
       end
       let total = total + tout - tin
     end
     let k = k + 1
   end
-  let delay = total/8*1e12
+  let delay = total/(2*count)*1e12
   let {$name}_delay_ps = delay
   let n = n + 1
 end
@@ -151,18 +167,22 @@ else
 end
 
 * SWINGS
-meas tran limiter_high max limiter from=2.4n to=3.4n > /dev/null
-meas tran limiter_low min limiter from=2.4n to=3.4n > /dev/null
+meas tran limiter_high max limiter from=40n to=42n > /dev/null
+meas tran limiter_low min limiter from=40n to=42n > /dev/null
 let limiter_swing_mvppd = (limiter_high - limiter_low)*1000
 echo "limiter_swing_mvppd = $&limiter_swing_mvppd"
-meas tran replica_high max replica from=2.4n to=3.4n > /dev/null
-meas tran replica_low min replica from=2.4n to=3.4n > /dev/null
+meas tran replica_high max replica from=40n to=42n > /dev/null
+meas tran replica_low min replica from=40n to=42n > /dev/null
 let replica_swing_mvppd = (replica_high - replica_low)*1000
 echo "replica_swing_mvppd = $&replica_swing_mvppd"
 let coupled = v(xlimiter.ap)-v(xlimiter.an)
-meas tran coupled_high max coupled from=2.4n to=3.4n > /dev/null
-meas tran coupled_low min coupled from=2.4n to=3.4n > /dev/null
+meas tran coupled_high max coupled from=40n to=42n > /dev/null
+meas tran coupled_low min coupled from=40n to=42n > /dev/null
 let limiter_input_mvppd = (coupled_high - coupled_low)*1000
 echo "limiter_input_mvppd = $&limiter_input_mvppd"
+meas tran latch_high max latch from=40n to=42n > /dev/null
+meas tran latch_low min latch from=40n to=42n > /dev/null
+let latch_swing_mvppd = (latch_high - latch_low)*1000
+echo "latch_swing_mvppd = $&latch_swing_mvppd"
 .endc
 .end

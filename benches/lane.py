@@ -38,7 +38,9 @@ VCC_RAMP = 3.1e-9
 VDD_RAMP = 3.8e-9
 IREF_RAMP = 3.0e-9
 CLOCK_START = 4.0e-9                   # a whole number of clock periods, so the phase is CLOCK_DELAY
-SETTLE = 20e-9                         # npn13G2 self-heating and the bias settle before the eye opens
+# The tap DAC's reference lines close their last tens of mV slowly after power-up, and at slow they
+# are within a few mV only after about 32 ns (array_start), so every figure is read from there.
+SETTLE = 32e-9
 
 # SOURCE EDGES
 # Every corner of a pulse or PWL source is a breakpoint, after which ngspice cuts the step to a tenth
@@ -48,7 +50,7 @@ CLOCK_SHARPNESS = 2.8406
 
 # RUN LENGTH
 COMPARED_WORDS = 4                     # 256 bits compared at the 64-bit output
-RUN_BITS = 640                         # settle, latch to word, four words and one word of framing
+RUN_BITS = 768                         # settle, latch to word, four words and one word of framing
 RESET_TIME = 5e-9                      # the logic's reset, released once the clock tree runs
 CLOCK_DELAY = 45e-12                   # phase of the bench's 5 GHz clock at every corner, set to centre the tt eye
 LATENCY_RANGE = (5e-9, 5e-9 + 127 * UI)  # latch to word; one PRBS7 period wide, so the bit index is unique
@@ -117,7 +119,9 @@ def slice_ports():
 def deck(mode, header, netlist, codes, bits, clock_delay):
     """The lane's ngspice deck as text. File names are relative to the run folder."""
     setting = MODES[mode]
-    stop = len(bits) * UI
+    # The run ends half a step past the last bit. With trtol at 7 the steps sit on the 4 ps limit, and
+    # a stop time on that grid left a last step of 5e-24 s that did not converge.
+    stop = len(bits) * UI + 2e-12
     driver_p = bits_to_pwl(bits, 0.4, -0.4, UI, 25e-12 / 0.8)
     driver_n = bits_to_pwl(bits, -0.4, 0.4, UI, 25e-12 / 0.8)
     digital_in = ["drst", "dclk"] + [f"dq{bit}" for bit in range(35, -1, -1)]
@@ -180,8 +184,11 @@ adeserializer [{' '.join(digital_in)}] [{' '.join(digital_out)}] deserializer
 .option klu
 .control
 set num_threads=1
+* ngspice cuts trtol to 1 in a deck with XSPICE devices. The 4 ps step limit already bounds the
+* step, so trtol is held at its default of 7 to avoid rejected time points that change no figure.
+set xtrtol=7
 save v(xrx.latp) v(xrx.latn) v(xrx.ck0p) v(xrx.ck0n) v(xrx.evenp) v(xrx.evenn) v(vccx) v(vddx) i(vvccx) i(vvddx) v(padp) v(padn) v(clk312)
-tran 1p {stop:.4e} 0 4p uic
+tran 1p {stop:.6e} 0 4p uic
 rusage all
 let lat = v(xrx.latp) - v(xrx.latn)
 let clock = v(xrx.ck0p) - v(xrx.ck0n)
@@ -226,7 +233,7 @@ def analyse(folder, bits, threshold):
     try:
         decided = decisions_at(times, wave["even"], edges, UI)
         found_even = sample_offset(times, lat, bits, UI, edges, decided, SETTLE, times[-1] - 0.3e-9, 3e-9)
-        figures["sample_offset_ps"] = found_even["offset"] * 1e12
+        figures["clock_edge_offset_ps"] = found_even["offset"] * 1e12
         figures["even_decision_match_pct"] = found_even["agreement"] * 100
         settled = edges[edges >= SETTLE]
         sampled = {found_even["first"] + 2 * n: edge for n, edge in enumerate(settled)}
@@ -363,7 +370,19 @@ def trained_codes(mode, header, netlist, folder, corner):
              "error_threshold_mv": link.threshold("error", codes.trim_error) * 1e3}
     if "sample_from_centre_ps" in predicted:
         model["model_sample_offset_ps"] = predicted["sample_from_centre_ps"]
+
+    model["latch_sampling_delay_ps"] = latch_sampling_delay(figures["clock"]) * 1e12
     return codes, model
+
+
+def latch_sampling_delay(clock):
+    """The even latch's sampling instant less its clock pin's rising crossing, within half a period.
+
+    The latch holds what its tracking stage shows, which lags the pin, so it samples a little before
+    its clock pin crosses. The clock-path block run at the same corner finds that instant with a vernier.
+    """
+    period = 2 * UI
+    return (clock["even"]["offset_s"] - clock["clock_buffer_delay_s"] + period / 2) % period - period / 2
 
 
 def check_codes(codes):
@@ -446,6 +465,8 @@ def main():
     if model:
         figures.update(model)
         figures["model_cpu_s"] = model_cpu
+        if "clock_edge_offset_ps" in figures:
+            figures["sample_offset_ps"] = figures["clock_edge_offset_ps"] + model["latch_sampling_delay_ps"]
         if figures["eye_height_mv"] > 0:
             figures["model_eye_error_pct"] = 100 * abs(model["model_eye_height_mv"] - figures["eye_height_mv"]) / figures["eye_height_mv"]
         else:

@@ -5,10 +5,13 @@ vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 
 * CLOCK, 5 GHZ THROUGH THE LIMITER AND THE CLOCK BUFFER
-* The limiter, which drives the clock buffer in the slice, takes the bench clock AC coupled.
+* The limiter, which drives the clock buffer in the slice, takes the bench clock AC coupled. The
+* clock is a sharpened sine with 25 ps edges that starts at its mean, so the coupling capacitors
+* start charged as they run and the first cycles need no settling. It also has no corners, which
+* keeps KLU from failing on "timestep too small" at a pulse source's breakpoints.
 vckcm ckcm 0 {vcc-0.2}
-vckp cksp ckcm pulse(-0.125 0.125 100p 24p 24p 76p 200p)
-vckn cksn ckcm pulse(0.125 -0.125 100p 24p 24p 76p 200p)
+bckp cksp ckcm v = 0.125 * tanh(2.8406 * sin(3.14159265359e10 * time)) / tanh(2.8406)
+bckn cksn ckcm v = -0.125 * tanh(2.8406 * sin(3.14159265359e10 * time)) / tanh(2.8406)
 rckp cksp ckinp 50
 rckn cksn ckinn 50
 xlimiter ckinp ckinn limp limn iblimiter vcc gnd clock_limiter
@@ -18,7 +21,7 @@ ibclock vdd ibclock dc 100u
 
 * SUMMING NODE
 * Offset calibration parks every tap, so the summing node sits at vcc behind the shared load.
-* The residual sweep pulls one side or the other below vcc through the same load.
+* The threshold search pulls one side or the other below vcc through the same load.
 vsump sumdrivep 0 dc {vcc}
 vsumn sumdriven 0 dc {vcc}
 xrloadp sumdrivep sump gnd rppd w=20u l=4.038u b=0  ; the array's shared load
@@ -39,25 +42,24 @@ ibodd vdd ibodd dc 100u
 iberror vdd iberror dc 100u
 
 * TRIM CODES FROM THE LOGIC
-.param bit_e0=0 bit_e1=0 bit_e2=0 bit_e3=0 bit_e4=0 bit_e5=0 bit_o0=0 bit_o1=0 bit_o2=0 bit_o3=0 bit_o4=0 bit_o5=0 bit_x0=0 bit_x1=0 bit_x2=0 bit_x3=0 bit_x4=0 bit_x5=0
-vte0 te0 0 {bit_e0*vdd}
-vte1 te1 0 {bit_e1*vdd}
-vte2 te2 0 {bit_e2*vdd}
-vte3 te3 0 {bit_e3*vdd}
-vte4 te4 0 {bit_e4*vdd}
-vte5 te5 0 {bit_e5*vdd}
-vto0 to0 0 {bit_o0*vdd}
-vto1 to1 0 {bit_o1*vdd}
-vto2 to2 0 {bit_o2*vdd}
-vto3 to3 0 {bit_o3*vdd}
-vto4 to4 0 {bit_o4*vdd}
-vto5 to5 0 {bit_o5*vdd}
-vtx0 tx0 0 {bit_x0*vdd}
-vtx1 tx1 0 {bit_x1*vdd}
-vtx2 tx2 0 {bit_x2*vdd}
-vtx3 tx3 0 {bit_x3*vdd}
-vtx4 tx4 0 {bit_x4*vdd}
-vtx5 tx5 0 {bit_x5*vdd}
+vte0 te0 0 dc 0
+vte1 te1 0 dc 0
+vte2 te2 0 dc 0
+vte3 te3 0 dc 0
+vte4 te4 0 dc 0
+vte5 te5 0 dc 0
+vto0 to0 0 dc 0
+vto1 to1 0 dc 0
+vto2 to2 0 dc 0
+vto3 to3 0 dc 0
+vto4 to4 0 dc 0
+vto5 to5 0 dc 0
+vtx0 tx0 0 dc 0
+vtx1 tx1 0 dc 0
+vtx2 tx2 0 dc 0
+vtx3 tx3 0 dc 0
+vtx4 tx4 0 dc 0
+vtx5 tx5 0 dc 0
 
 * NEXT STAGES
 xdivide1 ck2p ck2n i1p i1n q1p q1n ibdivide1 vcc gnd divider
@@ -79,37 +81,44 @@ xcerrorn errorn gnd cparasitic c=15f
 
 .control
 set num_threads=1
+option klu noopiter
 
-* SCHEDULE
-* The even and error slicers sample on the rising edge of ck0, the odd slicer 100 ps later. Each
-* decision is read from the slave 170 ps after its edge, while the slave holds it fully regenerated.
-* Each code is judged from the slice's operating point at that code, because a code step
-* disturbs the trim DAC's bias line for about 4 ns (this deck by hand at tt, schematic, every trim
-* bit stepped at once), and the logic's step of 16 words is far longer.
-* One word is shortened to the decision of the third sampling edge: with no noise, repeated
-* decisions at one code are equal, so one decides the ones density.
-tran 4p 1n
-let found_vdd = v(vdd)[0]
-let found_vcc = v(vcc)[0]
-let clock_diff = v(ck0p) - v(ck0n)
-meas tran clock_edge when clock_diff=0 rise=1 from=50p
-let found_edge = clock_edge - 200p * floor(clock_edge / 200p)
-set vdd_text = "$&found_vdd"
-set vcc_text = "$&found_vcc"
-set edge_text = "$&found_edge"
+* METHOD
+* The logic steps each code after 16 words and ends at the midpoint of its two reversal codes. With
+* decisions that depend only on the code, that is the highest code whose slicer reads ones at zero
+* input. Each state below is one transient from its own operating point at a set of codes. It reads
+* every slicer's decision at zero input, then brackets each clocked threshold, referred to the
+* latch input, by bisecting the summing-node drive. State 0 runs at code 0 and places each slicer's
+* next code by the nominal step. State 1 measures the threshold there, and with it the step.
+* A code step inside one transient disturbs the trim DAC's bias line for about 4 ns (tt, schematic,
+* codes 0 to 15 in one step), which costs more than a new operating point.
 
-* The search state lives in the constants plot, which outlasts each run's own plot.
+* SETTINGS, ONE COLUMN A SLICER (EVEN, ODD, ERROR)
 setplot const
-let vdd_level = $vdd_text
-let vcc_level = $vcc_text
-let first_edge = $edge_text
 let period = 200p
-let judged_edge = 3
-let step_limit = 60
-let settle = 1n
-let read_even = first_edge + judged_edge * period + 170p
-let read_odd = read_even + 100p
-let step_stop = read_odd + 20p
+let first_stop = 500p
+let drive_step = 2m
+let cycle_limit = 12
+let state_limit = 5
+* Steps from slicer_tran at tt, schematic
+let nominal_step = vector(3)
+let nominal_step[0] = 1.54m
+let nominal_step[1] = 1.54m
+let nominal_step[2] = 3.43m
+let first_width = vector(3)
+let first_width[0] = 6m
+let first_width[1] = 6m
+let first_width[2] = 12m
+let first_resolution = vector(3)
+let first_resolution[0] = 4m
+let first_resolution[1] = 4m
+let first_resolution[2] = 8m
+let fine_resolution = vector(3)
+let fine_resolution[0] = 0.6m
+let fine_resolution[1] = 0.6m
+let fine_resolution[2] = 1m
+let resolution = first_resolution * 1
+let span = first_width * 1
 let weights = vector(6)
 let weights[0] = 1
 let weights[1] = 2
@@ -117,77 +126,37 @@ let weights[2] = 4
 let weights[3] = 8
 let weights[4] = 16
 let weights[5] = 32
-
-* SEARCH STATE, ONE COLUMN A SLICER (EVEN, ODD, ERROR)
-let code = vector(3) * 0
-let first_reversal = vector(3) * 0
-let moved = vector(3) * 0
-let last_up = vector(3) * 0
-let reversed = vector(3) * 0
-let done = vector(3) * 0
-let end_steps = vector(3) * 0
-let at_end = vector(3) * 0
-let decision = vector(3) * 0
-let steps_taken = 0
 set names = ( e o x )
+set slicer_names = ( even odd error )
 
-let running = 1
-while running > 0
-  * DECISIONS AT THIS CODE
-  destroy all
-  reset
-  tran 4p $&step_stop
-  let even_slave = v(xeven.sp) - v(xeven.sn)
-  let odd_slave = v(xodd.sp) - v(xodd.sn)
-  let error_slave = v(xerror.sp) - v(xerror.sn)
-  meas tran level_even find even_slave at=$&read_even
-  meas tran level_odd find odd_slave at=$&read_odd
-  meas tran level_error find error_slave at=$&read_even
-  let decision[0] = level_even gt 0
-  let decision[1] = level_odd gt 0
-  let decision[2] = level_error gt 0
+* SEARCH STATE
+let code = vector(3) * 0
+let final = vector(3) * 0
+let reads_one = vector(3) * 0
+let tracking = vector(3) * 0
+let tracking_gain = vector(3) + 1
+let tracking_zero = vector(3) * 0
+let first_threshold = vector(3) * 0
+let measured_step = nominal_step * 1
+let threshold = vector(3) * 0
+let low_drive = vector(3) * 0
+let high_drive = vector(3) * 0
+let low_level = vector(3) * 0
+let high_level = vector(3) * 0
+let low_found = vector(3) * 0
+let high_found = vector(3) * 0
+let done = vector(3) * 0
+let gain = 2
+let vcc_level = 0
+let vdd_level = 0
+let even_edge = 0
+let odd_edge = 0
+let zero_level = 0
+let first_zero = 0
+let state = 0
+let states_run = 0
 
-  * ONE STEP OF THE REVERSAL SEARCH
-  * A slicer that reads ones sits above its threshold, so its code goes up. Each reversal code
-  * is the first code that read the other way, and the search ends at their midpoint.
-  let s = 0
-  while s < 3
-    if (done[s] eq 0) and (at_end[s] eq 0)
-      let up = decision[s]
-      let reversal = moved[s] and (up ne last_up[s])
-      if reversal and reversed[s]
-        let code[s] = floor((first_reversal[s] + code[s]) / 2)
-        let done[s] = 1
-      else
-        if reversal
-          let first_reversal[s] = code[s]
-          let reversed[s] = 1
-        end
-        let moved[s] = 1
-        let last_up[s] = up
-        let blocked = (up and (code[s] ge 31)) or ((not up) and (code[s] le -32))
-        if blocked
-          let end_steps[s] = end_steps[s] + 1
-          if end_steps[s] ge 8
-            let at_end[s] = 1
-          end
-        else
-          let end_steps[s] = 0
-          let code[s] = code[s] + 2 * up - 1
-        end
-      end
-    end
-    let s = s + 1
-  end
-  let steps_taken = steps_taken + 1
-  let even_code = code[0]
-  let odd_code = code[1]
-  let error_code = code[2]
-  let even_read = decision[0]
-  let odd_read = decision[1]
-  let error_read = decision[2]
-  echo "step $&steps_taken read $&even_read $&odd_read $&error_read codes $&even_code $&odd_code $&error_code"
-
+while state < state_limit
   * TRIM PINS, TWO'S COMPLEMENT
   let s = 0
   while s < 3
@@ -198,153 +167,343 @@ while running > 0
     end
     let b = 0
     while b < 6
-      let level = floor(bits / weights[b]) % 2
-      alterparam bit_$names[$&index]$&b = $&level
+      let level = vdd_level * (floor(bits / weights[b]) % 2)
+      alter vt$names[$&index]$&b dc = $&level
       let b = b + 1
     end
     let s = s + 1
   end
 
-  let finished = (done[0] or at_end[0]) and (done[1] or at_end[1]) and (done[2] or at_end[2])
-  if finished or (steps_taken ge step_limit)
-    let running = 0
+  * START FROM ZERO
+  * Each state's operating point is found from an unpowered circuit, as the first one is. From the
+  * last state's solution the latches and their self-heating settle in another state, and the
+  * thresholds in the next few ns then moved by up to 3.6 mV at one code (tt, schematic). A reset
+  * would also do, but it reads the kit's models again, about 10 s a state.
+  if state gt 0
+    delete all
+    foreach source vvcc vvdd vckcm vsump vsumn iblimiter ibclock ibsum ibeven ibodd iberror ibdivide1 ibdivide2 ibdemuxe ibdemuxo ibdecimate
+      alter $source dc = 0
+    end
+    op
+    alter vvcc dc = $&vcc_level
+    alter vvdd dc = $&vdd_level
+    let found = vcc_level - 0.2
+    alter vckcm dc = $&found
+    alter vsump dc = $&vcc_level
+    alter vsumn dc = $&vcc_level
+    foreach source iblimiter ibclock ibsum ibeven ibodd iberror ibdivide1 ibdivide2 ibdemuxe ibdemuxo ibdecimate
+      alter $source dc = 100u
+    end
   end
-end
+  destroy all
 
-* RESIDUAL SWEEP AT THE FINAL CODES
-* The summing node steps through +-sweep_limit at the sum_buffer input, up and then down, one level
-* a clock cycle. A level is applied 170 ps before an even edge, so it also holds through the odd
-* slicer's tracking for the falling edge 70 ps later. A threshold lies between the latch-input levels
-* of the last decision that reads one way and the first that reads the other, taken from the
-* latch-input level at zero drive, because the trim also takes out the sum_buffer's own offset.
-* The residual is the far end of the wider bracket.
-destroy all
-reset
-setplot const
-let sweep_step = 0.75m
-let sweep_limit = 5.25m
-let levels = 2 * sweep_limit / sweep_step + 1
-let zero_level = (levels - 1) / 2
-let drive_levels = 2 * levels
-let first_level_edge = floor(settle / period)
-let stop_time = first_edge + first_level_edge * period - 170p
-stop when time > $&stop_time
-tran 4p 40n
-let n = 0
-while n < drive_levels
-  let drive = -sweep_limit + n * sweep_step
-  if n ge levels
-    let drive = sweep_limit - (n - levels) * sweep_step
-  end
-  let below_p = vcc_level - (drive lt 0) * abs(drive)
-  let below_n = vcc_level - (drive gt 0) * drive
-  let stop_time = first_edge + (first_level_edge + n) * period - 170p
+  * OPERATING POINT AND ZERO INPUT
+  * Edges are found after first_stop. The run then stops 10 ps after an odd edge, the point from
+  * which every later drive level is applied.
+  stop when time > $&first_stop
+  tran 4p 20n
+  let found = v(vcc)[0]
+  let vcc_level[0] = found
+  let found = v(vdd)[0]
+  let vdd_level[0] = found
+  alter vsump dc = $&vcc_level
+  alter vsumn dc = $&vcc_level
+  let clock_even = v(ck0p) - v(ck0n)
+  let clock_odd = v(ck1n) - v(ck1p)
+  meas tran edge_a when clock_even=0 rise=1 from=150p > /dev/null
+  meas tran edge_b when clock_odd=0 rise=1 from=$&edge_a > /dev/null
+  let found = edge_b + period * ceil((first_stop - edge_b) / period)
+  let odd_edge[0] = found
+  let found = odd_edge - edge_b + edge_a
+  let even_edge[0] = found
+  let stop_time = odd_edge + 10p
   delete all
   stop when time > $&stop_time
   resume
-  alter vsump dc = $&below_p
-  alter vsumn dc = $&below_n
-  let n = n + 1
-end
-let stop_time = first_edge + (first_level_edge + drive_levels) * period + 200p
-delete all
-stop when time > $&stop_time
-resume
 
-let threshold_up = vector(3) * 0
-let threshold_down = vector(3) * 0
-let bracket = vector(3) * 0
-let previous_level = 0
-let found_up = vector(3) * 0
-let found_down = vector(3) * 0
-let previous = vector(3) * 0
-let latch_input = v(latp) - v(latn)
-let even_slave = v(xeven.sp) - v(xeven.sn)
-let odd_slave = v(xodd.sp) - v(xodd.sn)
-let error_slave = v(xerror.sp) - v(xerror.sn)
-let at_zero = first_edge + (first_level_edge + zero_level) * period - 50p
-let at_bottom = first_edge + first_level_edge * period - 50p
-let at_top = first_edge + (first_level_edge + levels - 1) * period - 50p
-meas tran latch_zero find latch_input at=$&at_zero
-meas tran latch_bottom find latch_input at=$&at_bottom
-meas tran latch_top find latch_input at=$&at_top
-let reach = abs(latch_top - latch_zero)
-if abs(latch_bottom - latch_zero) lt reach
-  let reach = abs(latch_bottom - latch_zero)
-end
-let n = 0
-while n < drive_levels
-  let at_sample = first_edge + (first_level_edge + n) * period
-  let at_even = at_sample + 170p
-  let at_odd = at_sample + 70p
-  let at_level = at_sample - 50p
-  meas tran level_even find even_slave at=$&at_even
-  meas tran level_odd find odd_slave at=$&at_odd
-  meas tran level_error find error_slave at=$&at_even
-  meas tran latch_level find latch_input at=$&at_level
-  let decision[0] = level_even gt 0
-  let decision[1] = level_odd gt 0
-  let decision[2] = level_error gt 0
+  * DECISIONS AND TRACKING LEVELS AT ZERO INPUT
+  * The master's output 10 ps before its edge is the tracking level, which is linear in the input.
+  let latch_input = v(latp) - v(latn)
+  let from_time = even_edge - 30p
+  meas tran level_zero avg latch_input from=$&from_time to=$&even_edge > /dev/null
+  let zero_level[0] = level_zero
   let s = 0
   while s < 3
-    let flip = abs(latch_level - latch_zero)
-    let before = abs(previous_level - latch_zero)
-    if before gt flip
-      let flip = before
+    let edge_time = even_edge
+    if s eq 1
+      let edge_time = odd_edge - period
     end
-    if (n gt 0) and (n lt levels) and (found_up[s] eq 0) and (decision[s] gt previous[s])
-      let threshold_up[s] = (latch_level + previous_level) / 2 - latch_zero
-      let found_up[s] = 1
-      if flip gt bracket[s]
-        let bracket[s] = flip
-      end
+    let at_time = edge_time + 50p
+    let track_time = edge_time - 10p
+    if s eq 0
+      let master = v(xeven.mp) - v(xeven.mn)
     end
-    if (n gt levels) and (found_down[s] eq 0) and (decision[s] lt previous[s])
-      let threshold_down[s] = (latch_level + previous_level) / 2 - latch_zero
-      let found_down[s] = 1
-      if flip gt bracket[s]
-        let bracket[s] = flip
-      end
+    if s eq 1
+      let master = v(xodd.mp) - v(xodd.mn)
     end
-    let previous[s] = decision[s]
+    if s eq 2
+      let master = v(xerror.mp) - v(xerror.mn)
+    end
+    meas tran decision_level find master at=$&at_time > /dev/null
+    meas tran track_level find master at=$&track_time > /dev/null
+    let reads_one[s] = decision_level gt 0
+    let tracking[s] = track_level
     let s = s + 1
   end
-  let previous_level = latch_level
-  let n = n + 1
+  let level = 0
+
+  * TRACKING GAIN
+  * Only at code 0, from one cycle with the drive stepped by drive_step.
+  if state eq 0
+    let first_zero = zero_level
+    let drive = drive_step
+    let below_n = vcc_level - drive
+    alter vsumn dc = $&below_n
+    let level = 1
+    let stop_time = odd_edge + period + 10p
+    delete all
+    stop when time > $&stop_time
+    resume
+    let latch_input = v(latp) - v(latn)
+    let edge_time = even_edge + period
+    let from_time = edge_time - 30p
+    meas tran level_step avg latch_input from=$&from_time to=$&edge_time > /dev/null
+    let gain = (level_step - zero_level) / drive
+    let s = 0
+    while s < 3
+      let track_time = even_edge + period - 10p
+      if s eq 1
+        let track_time = odd_edge + period - 10p
+      end
+      if s eq 0
+        let master = v(xeven.mp) - v(xeven.mn)
+      end
+      if s eq 1
+        let master = v(xodd.mp) - v(xodd.mn)
+      end
+      if s eq 2
+        let master = v(xerror.mp) - v(xerror.mn)
+      end
+      meas tran track_level find master at=$&track_time > /dev/null
+      let tracking_gain[s] = (track_level - tracking[s]) / (level_step - zero_level)
+      let s = s + 1
+    end
+  end
+
+  * BRACKETS, IN DRIVE AT THE SUMMING NODE
+  * At code 0 each bracket is centred on the slicer's tracking threshold, which can lie some mV from
+  * its clocked threshold. Later ones are centred on the threshold predicted from code 0 by the
+  * step, and are as wide as an 8% error in the step over the codes moved, plus 0.5 mV.
+  let s = 0
+  while s < 3
+    let tracking_zero[s] = -tracking[s] / tracking_gain[s]
+    let predicted = tracking_zero[s]
+    let span[s] = first_width[s]
+    let resolution[s] = first_resolution[s]
+    if state gt 0
+      let predicted = first_threshold[s] + code[s] * measured_step[s]
+      let span[s] = 0.5m + 0.08 * abs(code[s]) * measured_step[s]
+      let resolution[s] = fine_resolution[s]
+    end
+    let low_drive[s] = (predicted - span[s]) / gain
+    let high_drive[s] = (predicted + span[s]) / gain
+    let low_found[s] = 0
+    let high_found[s] = 0
+    let done[s] = final[s]
+    let s = s + 1
+  end
+
+  * BISECTION
+  * Level n is applied 10 ps after odd edge n - 1 and holds for the next even edge (even and error
+  * slicers) and the odd edge after it, so the run stops once a cycle. Each level bisects the widest
+  * open bracket and narrows every bracket that it falls in. Decisions are read from the masters
+  * 50 ps after their edges, the odd slicer's a cycle later than the others', and the latch-input
+  * level is the mean over the 30 ps before each edge.
+  let cycles = 0
+  let odd_drive = 0
+  let odd_pending = 0
+  let drive = 0
+  let probing = 1 - (done[0] and done[1] and done[2])
+  while probing gt 0
+    let drive = 0
+    let widest = 0
+    let pick = -1
+    let s = 0
+    while s < 3
+      let width = (high_drive[s] - low_drive[s]) * gain / resolution[s]
+      let open = (done[s] eq 0) and ((s ne 1) or (odd_pending eq 0))
+      if open and (width gt widest)
+        let widest = width
+        let pick = s
+      end
+      let s = s + 1
+    end
+    if pick ge 0
+      let drive = (low_drive[pick] + high_drive[pick]) / 2
+    end
+    let below_p = vcc_level - (drive lt 0) * abs(drive)
+    let below_n = vcc_level - (drive gt 0) * drive
+    alter vsump dc = $&below_p
+    alter vsumn dc = $&below_n
+    let level = level + 1
+    let stop_time = odd_edge + level * period + 10p
+    delete all
+    stop when time > $&stop_time
+    resume
+    let latch_input = v(latp) - v(latn)
+
+    * ODD SLICER, LEVEL BEFORE LAST
+    if odd_pending gt 0
+      let edge_time = odd_edge + (level - 1) * period
+      let from_time = edge_time - 30p
+      let at_time = edge_time + 50p
+      let master = v(xodd.mp) - v(xodd.mn)
+      meas tran probe_level avg latch_input from=$&from_time to=$&edge_time > /dev/null
+      meas tran decision_level find master at=$&at_time > /dev/null
+      if decision_level gt 0
+        let high_drive[1] = odd_drive
+        let high_level[1] = probe_level
+        let high_found[1] = 1
+      else
+        let low_drive[1] = odd_drive
+        let low_level[1] = probe_level
+        let low_found[1] = 1
+      end
+      let odd_pending = 0
+    end
+    if (done[1] eq 0) and (drive gt low_drive[1]) and (drive lt high_drive[1])
+      let odd_drive = drive
+      let odd_pending = 1
+    end
+
+    * EVEN AND ERROR SLICERS, LAST LEVEL
+    let edge_time = even_edge + level * period
+    let from_time = edge_time - 30p
+    let at_time = edge_time + 50p
+    meas tran probe_level avg latch_input from=$&from_time to=$&edge_time > /dev/null
+    let s = 0
+    while s < 3
+      if (done[s] eq 0) and (drive gt low_drive[s]) and (drive lt high_drive[s])
+        if s eq 0
+          let master = v(xeven.mp) - v(xeven.mn)
+        else
+          let master = v(xerror.mp) - v(xerror.mn)
+        end
+        meas tran decision_level find master at=$&at_time > /dev/null
+        if decision_level gt 0
+          let high_drive[s] = drive
+          let high_level[s] = probe_level
+          let high_found[s] = 1
+        else
+          let low_drive[s] = drive
+          let low_level[s] = probe_level
+          let low_found[s] = 1
+        end
+      end
+      let s = s + 2
+    end
+
+    * SPAN AND END OF EACH BRACKET
+    * A threshold outside its bracket shows as a side never probed. That side moves out by two
+    * spans once the bracket has shrunk to half a span or to the resolution.
+    let s = 0
+    while s < 3
+      if (done[s] eq 0) and ((s ne 1) or (odd_pending eq 0))
+        let width = (high_drive[s] - low_drive[s]) * gain
+        if (width le (span[s] / 2)) or (width le resolution[s])
+          if low_found[s] eq 0
+            let low_drive[s] = low_drive[s] - 2 * span[s] / gain
+          end
+          if high_found[s] eq 0
+            let high_drive[s] = high_drive[s] + 2 * span[s] / gain
+          end
+        end
+        let width = (high_drive[s] - low_drive[s]) * gain
+        if (width le resolution[s]) and low_found[s] and high_found[s]
+          let done[s] = 1
+        end
+      end
+      let s = s + 1
+    end
+    let cycles = cycles + 1
+    let probing = 1 - (done[0] and done[1] and done[2])
+    if cycles ge cycle_limit
+      let probing = 0
+    end
+  end
+
+  * NEXT CODES
+  * A clocked threshold is the mean of the latch-input levels at the two probes that bracket it, less
+  * the level at zero drive. The step is measured between code 0 and each later state's code, when
+  * they are 4 or more codes apart, because the first threshold is coarse. Closer, the nominal serves.
+  * The slicer's own decision at zero input sets the direction, as in the logic, and the search ends
+  * at the highest code whose threshold lies at or below zero. Within two codes of a measured one,
+  * that code and its threshold follow from the measured step, so no further state is run.
+  let s = 0
+  while s < 3
+    if final[s] eq 0
+      let bracketed = low_found[s] and high_found[s]
+      let low_at = low_level[s]
+      if low_found[s] eq 0
+        let low_at = zero_level + gain * low_drive[s]
+      end
+      let high_at = high_level[s]
+      if high_found[s] eq 0
+        let high_at = zero_level + gain * high_drive[s]
+      end
+      let threshold[s] = (low_at + high_at) / 2 - zero_level
+      let index = s + 1
+      let shown_code = code[s]
+      let shown_reads = reads_one[s]
+      let low_mv = 1000 * (low_at - zero_level)
+      let high_mv = 1000 * (high_at - zero_level)
+      let shown_low = low_found[s]
+      let shown_high = high_found[s]
+      echo "probe state $&state slicer $slicer_names[$&index] code $&shown_code reads $&shown_reads low_mv $&low_mv high_mv $&high_mv found $&shown_low $&shown_high"
+      if state eq 0
+        let first_threshold[s] = threshold[s]
+      else
+        if abs(code[s]) ge 4
+          let measured_step[s] = (threshold[s] - first_threshold[s]) / code[s]
+        end
+      end
+      let move = floor(-threshold[s] / measured_step[s])
+      if (reads_one[s] gt 0) and (move lt 0)
+        let move = 0
+      end
+      if (reads_one[s] eq 0) and (move gt -1)
+        let move = -1
+      end
+      let next = code[s] + move
+      if next gt 31
+        let next = 31
+      end
+      if next lt -32
+        let next = -32
+      end
+      let move = next - code[s]
+      if (state gt 0) and bracketed and (abs(move) le 2)
+        let final[s] = 1
+      end
+      let code[s] = next
+    end
+    let s = s + 1
+  end
+  let states_run = states_run + 1
+  let state = state + 1
+  if final[0] and final[1] and final[2]
+    let state = state_limit + 1
+  end
 end
 
 * FIGURES
-* A slicer that does not switch within the sweep reads as the sweep's reach at the latch input, a
-* lower bound. The reach is kept above 8 mV at a sum_buffer gain of 1.6, so such a slicer fails.
-set names = ( even odd error )
-let residual = vector(3) * 0
-let s = 0
-while s < 3
-  let index = s + 1
-  let up_mv = 1000 * threshold_up[s]
-  let down_mv = 1000 * threshold_down[s]
-  let residual[s] = 1000 * bracket[s]
-  if (found_up[s] eq 0) or (found_down[s] eq 0)
-    let residual[s] = 1000 * reach
-  end
-  let final_code = code[s]
-  let hysteresis_mv = up_mv - down_mv
-  let residual_mv = residual[s]
-  let ended = at_end[s]
-  echo "trim_code_$names[$&index] = $&final_code"
-  echo "end_stop_$names[$&index] = $&ended"
-  if (found_up[s] gt 0) and (found_down[s] gt 0)
-    echo "threshold_up_$names[$&index]_mv = $&up_mv"
-    echo "threshold_down_$names[$&index]_mv = $&down_mv"
-    echo "hysteresis_$names[$&index]_mv = $&hysteresis_mv"
-  end
-  echo "residual_$names[$&index]_mv = $&residual_mv"
-  let s = s + 1
-end
-let worst = vecmax(residual)
-let gain = (latch_top - latch_bottom) / (2 * sweep_limit)
-echo "residual_offset_mv = $&worst"
+* benches/latch_trim.py works out the final codes and residuals from the probe lines.
+let offset_mv = 1000 * first_zero
+echo "latch_zero_mv = $&offset_mv"
 echo "sum_buffer_gain = $&gain"
-echo "trim_steps = $&steps_taken"
+echo "trim_states = $&states_run"
+if (final[0] and final[1] and final[2]) eq 0
+  echo "The search did not settle in $&state_limit states."
+end
 .endc
 .end

@@ -16,7 +16,7 @@ import linkmodel  # noqa: E402
 from linkmodel.blocks import hand_netlist  # noqa: E402
 
 CELLS = ["rx_termination", "delay_cell", "tap_array", "tap_dac", "sum_buffer", "slicer", "clock_buffer", "divider",
-         "demux12", "error_decimator", "clock_replica", "clock_limiter"]
+         "demux12", "error_decimator", "clock_replica", "clock_limiter", "bias"]
 MAX_WORDS = 40000
 JITTER = 1e-12                          # random jitter that the error-rate estimate assumes, s rms
 UNCALIBRATABLE_OFFSET = 0.25            # even slicer offset past the trim range, V
@@ -97,11 +97,16 @@ def train(figures_path, problems):
     lines = {"hand_set_codes": 0}
     folder = Path(figures_path).parent
     result = training.train(str(figures_path), mode="full", max_words=MAX_WORDS, seed=1, folder=str(folder / "training"))
+    # Training that stops or runs out of words is a figure, MAX_WORDS, which the training_words row fails.
     if result["train_words"] is None:
         raised = [name for name, value in result["status"].items() if value is True]
-        problems.append(f"training did not converge within {MAX_WORDS} words (status bits set: {', '.join(raised) or 'none'})")
+        print(f"model: training did not converge within {MAX_WORDS} words (status bits set: {', '.join(raised) or 'none'})",
+              file=sys.stderr)
+        lines["train_words"] = MAX_WORDS
+        lines["train_converged"] = 0
     else:
         lines["train_words"] = result["train_words"]
+        lines["train_converged"] = 1
 
     # the case that cannot calibrate: an even slicer offset past the end of its trim range
     stuck = training.train(str(figures_path), mode="full", max_words=MAX_WORDS, seed=1, folder=str(folder / "uncalibratable"),

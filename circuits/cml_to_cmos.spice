@@ -12,8 +12,8 @@ xr1p inp bp gnd rppd w=0.5u l=45.88u b=0 ; 24 kohm, about 40 uA from each input
 xr2p bp dm gnd rppd w=0.5u l=25.69u b=0 ; 13.5 kohm, base 0.36 of the way up from the foot
 xr1n inn bn gnd rppd w=0.5u l=45.88u b=0 ; 24 kohm, about 40 uA from each input
 xr2n bn dm gnd rppd w=0.5u l=25.69u b=0 ; 13.5 kohm, base 0.36 of the way up from the foot
-xc1p inp bp cap_cmim w=2.4u l=2.4u ; 8.6 fF, compensates the divider against the base capacitance
-xc1n inn bn cap_cmim w=2.4u l=2.4u ; 8.6 fF, compensates the divider against the base capacitance
+xc1p inp bp cap_cmim w=3.2u l=3.2u ; 15.4 fF over-compensates the divider, so edges reach the base at about half the input swing and a 150 mV input switches the pair at ss 105 C with low rppd. More would slow the second CML divider.
+xc1n inn bn cap_cmim w=3.2u l=3.2u ; as xc1p
 xqd dm dm gnd gnd npn13G2 Nx=2 ; both divider currents at the pair's current density
 
 * HBT PAIR
@@ -39,7 +39,7 @@ xmn8 o1 x gnd gnd sg13_lv_nmos w=2u l=0.13u ng=2 as=0.4p ad=0.3p ps=3.8u pd=2.6u
 * OUTPUT INVERTERS
 * The first threshold sits high because o1 falls through one more mirror than it rises.
 xmn9 o2 o1 gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.15p ad=0.15p ps=1.6u pd=1.6u ; weak pull-down raises the threshold
-xmp9 o2 o1 vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u ; four times the NMOS, equal duty cycle
+xmp9 o2 o1 vdd vdd sg13_lv_pmos w=3u l=0.13u ng=1 as=0.9p ad=0.9p ps=6.6u pd=6.6u ; six times the NMOS, so an o1 that falls slowly at ss 105 C still ends the high half
 xmn10 out o2 gnd gnd sg13_lv_nmos w=4u l=0.13u ng=2 as=0.8p ad=0.6p ps=6.8u pd=4.6u ; ten clock inputs and 100 fF of wire
 xmp10 out o2 vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.6p ad=1.2p ps=11.2u pd=6.6u ; twice the NMOS for equal edges
 .ends cml_to_cmos

@@ -183,8 +183,10 @@ named bench run at the named corner, except where it says the model. The lane's 
      - The hysteresis came from self-heating in the master's cross pair, not from kickback, and the
        pair is now Nx = 8. Offset calibration ends at the midpoint of the reversal codes.
      - ``slicer_tran`` at tt: 13.2 and 19.6 mV before, 5.2 and 5.2 mV after (data and error).
-       The logic's unit test of the reversal search. ``latch_trim`` at tt over 4 samples, worst
-       about 5.8 mV; the 30-sample runs are not made (pending latch_offset).
+       The logic's unit test of the reversal search. ``latch_trim`` (``make latch-trim``): worst
+       residual 4.17, 3.61 and 2.46 mV over the 14, 6 and 8 samples that finished at tt, slow and
+       fast; 9 of 37 samples found no operating point and the 30-sample runs are not made (pending
+       latch_offset).
    * - 17
      - The converter pairs sat at 0.29 V Vce at slow and 105 C.
      - Blocks hbt_vce_min

@@ -117,6 +117,23 @@ Trim step upsets the slicer's bias line
   training's 16-word step is about 100 ns, so the design stays. ``latch_trim`` judges each code from
   its own operating point.
 
+Latch trim runs too long for CI
+  The first ``latch_trim`` stepped the trim codes one by one in a transient, 2 to 5 CPU minutes a
+  mismatch sample. It now runs a few states, each one transient from its own operating point with
+  all three slicers at once. A state reads each slicer's decision at zero input and bisects its
+  clocked threshold at the latch input, and the final code is the highest that reads ones at zero
+  input, where the logic's midpoint search ends. This costs 40 to 80 CPU s a sample at tt and fast
+  and several minutes at slow. On tt sample 1 the bisection agrees with a slow staircase within
+  1.1 mV. Some operating points depend on the path taken, up to 1.7 mV on one code, so every state
+  first solves its operating point with all sources at zero. A pulse clock under KLU stopped on
+  "timestep too small", and a sharpened sine that starts at its mean replaced it.
+
+Latch trim samples without an operating point (open)
+  9 of 37 mismatch samples (tt 4, 13, 15, slow 3, 4, 8, 9, fast 1, 3) find no operating point, with
+  "temperature limiting function received NaN" and a singular matrix in the error slicer's trim
+  mirror. A plain op, sparse, ``rshunt``, ``optran``, other clocks, a half-supply step and nodesets
+  from a good sample all failed. The cause is not traced.
+
 Clock path did not follow the data path
   The fixed bench clock reached the latches in 16.5 ps at tt and 21.5 ps at slow, while the data took
   116 and 145 ps from x0, so the sampling point moved 25 ps from tt to slow (``clock_path`` on the
@@ -132,8 +149,8 @@ Limiter swing at slow
 Even and odd edges moved apart by the limiter's offset
   With the limiting pair right behind the coupling, its offset acted on an edge of about 1.7 mV/ps.
   A linear preamp of gain 2.5 ahead of the coupling doubles the swing there and its own offset is
-  blocked, which leaves 9.2 ps at worst over 29 mismatch samples at the slicer clock pins
-  (``clock_mismatch`` at tt).
+  blocked, which leaves 5.14 ps at worst over 30 mismatch samples at the slicer clock pins
+  (``clock_mismatch`` at tt, the power-up deck below).
 
 Kit mismatch ignores Nx
   npn13G2 draws one area error a device whatever its Nx, so an Nx = 4 pair matched no better than
@@ -142,8 +159,18 @@ Kit mismatch ignores Nx
 
 Clock path operating point lost after small changes
   The operating point of the ``clock_path`` deck failed after changes as small as a 7 fF capacitor,
-  with "temperature limiting function received NaN" from the VBIC self-heating. Both clock decks find
-  it through ``optran`` in about 30 s.
+  with "temperature limiting function received NaN" from the VBIC self-heating. Both clock decks then
+  took it from a 4 ns ``optran``, which is the next failure.
+
+Clock decks measured before the bias had started
+  The 4 ns ``optran`` handed on a state with the bias lines at a few percent of their currents, and
+  nothing warned of it. In ``clock_path`` at tt the summing node swung less than 1 uV and the
+  clock_buffer output 15 mV a side, so the data crossings were noise, and with a 1010 pattern that
+  wraps any path over 100 ps the data path read -160.1, -176.0 and -264.1 ps. In ``clock_mismatch``
+  sample 30 the clocks were about 20 mV a side and a falling edge never came. Both decks now power
+  up from zero like the lane (KLU, ``uic``, no operating point). ``clock_path`` reads from 40 ns on
+  an 11110000 pattern, whose runs are longer than the path, and prints ``fbias_drift_mv`` to show
+  that the start is over. ``clock_mismatch`` reads from 16 ns.
 
 Clock buffer tail at 1.62 V
   The series drop above each buffer tail went from 0.3 V to 0.4 V.
@@ -194,6 +221,16 @@ Mirror headroom
   Mirrors of W/L 20 to 50 lost 8 to 23% at 0.95 V on a 1.14 V rail. W/L of 200 at L = 2 um holds
   every output within 3.5%.
 
+Mirror outputs outside 3% at the crossed corners (not fixed)
+  ``bias_start`` holds every output within 2.27, 2.24 and 2.19% at tt, slow and fast, but 9.76% at
+  slow devices and 0 C and 3.61% at fast devices, 105 C and 1.14 V. At slow and 0 C the 0.5 um
+  outputs lose 6.2% (0.24 V of Vsd into pins at 0.90 V, against 0.51 V in the group diode), the feed
+  mirror 2.8% and the sinks 1.4%. A drop resistor in each group diode helped there (7.1 to 8.5%) but
+  raised the fast corner to 4.0 to 5.5%. Longer PMOS still lost 3.5 to 3.9% and took four times the
+  gate area, and an error amplifier has no headroom for its tail at pins of 0.9 V on 1.14 V. Either
+  an internal rail of about 1.5 V from VCC, which leaves room to cascode, or reference pins about
+  0.1 V lower would mend it.
+
 Decap targets in conflict (not fixed)
   With 200 pF, half behind 2.2 ohm, the die ripple is 10.4 mVpp and the resonance's Q is 2.45 at tt.
   Both the plan's 8 mVpp and a Q of 2 need about 300 pF. The plan's sizing was kept.
@@ -228,12 +265,24 @@ Converter OTA tail at 0.33 V Vce at slow and 0 C
   The NMOS pair's Vgs with body effect and 50 mV of degeneration left the tail short. The pair went
   to 18 um and the degeneration of the reference and both tails to 250 ohm (0.37 V at slow and 0 C).
 
+Converter clock lost at slow devices and fast passives
+  With ss MOS, wcs HBT, bcs resistors, 105 C and 1.14 V, the pair gave 110 mV a side to the OTA,
+  whose NMOS pair sat in triode (Vds 0.02 to 0.09 V), so its output swung 0.38 to 1.0 V and the
+  clock never fell below 0.96 V. ``cmos_chain`` measured nothing there, and even at the slow corner
+  the clock's duty was 57%. The input divider's speed-up capacitors went from 8.6 to 15.4 fF
+  (edges reach the base at 0.48 of the input at 1.25 GHz, 0.36 at DC) and the first inverter's PMOS
+  from 2 to 3 um, which raises its threshold. The converter's operating point is unchanged. That
+  crossing now gives 0 errors in 64 bits, a TSPC margin of 339 ps and a 55.8% duty, and the duty
+  over the seven corners run is 40 to 56%. A first cut with 37.5 fF loaded the second CML divider
+  and made ``divider_start`` miss 9 times a phase at the same crossing.
+
 TSPC demultiplexer too costly to simulate
   Each of the nine instances held 128 devices, 36 of them in inverter chains that only set the
   strobe's timing. The delays now come from loaded stages (cap_cmim on weak inverters), stages 1 and
   3 of the shift register read the inverted output of the stage before, and the evaluate stages
   share one foot, which leaves 94 devices. ``cmos_chain`` ran 18% faster at tt, and its sampling
-  margin is 384, 298 and 353 ps at tt, slow and fast. Three first cuts failed on the way. One loaded
+  margin was then 384, 298 and 353 ps at tt, slow and fast (341, 348 and 324 ps since the converter
+  change below). Three first cuts failed on the way. One loaded
   stage holding the whole 250 ps of clock delay did not finish its swing within a 400 ps clock phase
   at slow. One long data stage had 77 to 87 ps of pattern-dependent delay. Large caps on the dynamic
   outputs of the stages without an inverter left them unfinished at slow. The final cut splits each
@@ -255,6 +304,31 @@ No operating point of the whole slice (open)
   stages' storage nodes float, and the slice without them stopped converging once the slicer had
   its kickback dummies and trim steering. The lane no longer needs one: it starts by a power-up
   transient from zero. The ``op`` rows still have no whole-slice value.
+
+Chained operating points lose latch states (partly open)
+  The ``op`` bench solves the slice as blocks in order, each loaded by the blocks it drives and fed
+  the levels found before it, with the limiter split at its coupling capacitors. A ``.nodeset`` does
+  not hold a latch's state: Newton fails from it, gmin stepping starts from zero and the latch ends
+  balanced (slicer master at 1 mV). Each step is now a DC sweep that starts from zero once for each
+  clock level and then moves only data and mode, with a 30 uA set current ramped off before any
+  point is kept, and 32 substeps where a latch holds. A source on a latch node that is also a
+  subcircuit port made a new floating node once ngspice flattened the netlist, so ports are mapped
+  to their nets. A step fails when any latch it solves sits within 30 mV of balance. At 105 C the
+  bench gives every figure in 3 to 4 minutes a corner. At 0 C the sum_buffer step (tt and slow) and
+  the clock_limiter step (fast) find no operating point from zero ("trouble with xbias.xq_feed"),
+  which is not mended. At fast and 105 C the main tap's sign quad (xarray.xtap2.xqqa) has 0.274 V
+  of Vce with the data low in full mode, under the 0.3 V of hbt_vce_min, which is not mended.
+
+Tap DAC references settle slowly after power-up (open)
+  The tap DAC's reference lines come within 1 mV of their final levels 19 to 27 ns after power-up at
+  tt, 21 to 39 ns at slow and 15 to 22 ns at fast (``array_start``, which powers the bias, tap DAC,
+  array, delay line and sum_buffer up as the lane does). The master gate is held off until the DAC's
+  bias input arrives at about 5 ns and is then slewed by 100 uA, and fbias then closes its last tens
+  of mV with a time constant of about 3 ns at tt and 6 to 7 ns at slow. The lines are already at
+  0.45 to 0.55 V at the end of the VDD ramp, so kickers that trip on a low line level did nothing. A
+  start-up pull-down on the master gate gained only 2 to 6 ns and put vb2 and vb3 5.35 mV above their
+  final level at fast, so it was taken out. The lane reads every figure from 32 ns, where the slow
+  lines are within a few mV, and runs 768 bits.
 
 Powering up from zero
   Ramped sources alone left the slice unbiased after 40 ns, because the bias mirrors' gate line
@@ -297,6 +371,15 @@ Lane too slow for CI
   DAC's static switches 13%. Leaving a group out of a run changes the time step and does not
   measure its cost.
 
+Short and rejected steps from the cosim
+  ngspice cuts trtol to 1 in a deck with XSPICE devices, which made 39% of the lane's time points
+  shorter than the 4 ps limit and rejected 1,624 of them at tt. ``.option trtol`` does not undo
+  this, ``set xtrtol=7`` before ``tran`` does. At tt with the same codes the lane then took 16,031
+  time points with none rejected, 9.5% fewer Newton iterations, and gave the same eye (140.9
+  against 140.8 mVppd), energy and offset. With every step on the 4 ps limit, a stop time on that
+  grid failed on a last step of 5e-24 s, so the run stops 2 ps past the last bit. A step limit of 6
+  or 8 ps makes the npn13G2 self-heating go NaN.
+
 Trained codes with the clock on the crossing
   The first lane on trained codes put 64 of 256 bits wrong at tt. The bench's clock phase had been
   chosen for the earlier clock path, which arrived about 93 ps sooner, and with the clock replica
@@ -337,6 +420,36 @@ Static trim step
   a code at tt). The model takes its thresholds at speed from slow ramps in a transient, and prints
   the static values only as a check.
 
+Outer taps past their input floor
+  Each tap's response is the summing node over its own input x_k. Above about 12 GHz the outer taps'
+  x_k falls to the coupling floor on the summing node (about 5e-6 of the pad), so the ratio grew
+  without bound (tap 6 read 185 at 20 GHz and 4,771 at 25 GHz in the slow block runs). The model's
+  compression leaves broadband content at x_k, and tap 6 at code 30 gave 358 mVpp at the summing
+  node against 148 mVpp from the main tap. Above the frequency where x_k is 40 dB under x_0, a tap
+  now follows tap 0's roll-off. With this alone the model gives 55.4 mVppd on the slow codes of the
+  earlier lane run, against 53.5 mVppd from a front-end transient on the schematic.
+
+Block runs on ideal references
+  The front-end decks fed every block an ideal 100 uA, where the bias block gives the delay cells a
+  PTAT current of about 116 uA at slow. Cell DC gain was 0.95 in the model against 1.047 in the
+  lane, and the model was 14 to 32% low from DC to 6 GHz. ``front_ac`` and ``front_dc`` now run the
+  bias block from the bench's 100 uA reference. At fast the AC deck then found no operating point
+  ("temperature limiting function received NaN"), and a ``.nodeset`` on the bias core, its feed and
+  the fed ibias lines finds it in 15 to 20 s.
+
+Sampling instant one alias off
+  The clock-path block run searched the latch's sampling instant over 800 ps, but its vernier
+  pattern repeated every 408 ps, and twice the search took the wrong one of two equally good answers
+  (even at fast 85.4 ps where 77.4 ps is right, odd at slow 33.4 ps where 25.4 ps is right). The
+  vernier is now a 1010 pattern of 102 ps bits, searched over one pattern period around the latch's
+  own clock edge, and the run stops at 7.3 ns instead of 12 ns (2,692 time points against 4,020).
+  It starts as soon as the slicer run ends, where it used to wait for the front-end runs.
+
+Training that did not converge stopped the bench
+  ``model.py`` exited with an error when training did not converge, so a fault that stops the
+  offset calibration crashed the bench instead of failing a row. It now prints ``train_words`` as
+  the 40,000 words spent, with ``train_converged = 0``.
+
 Logic
 -----
 
@@ -358,13 +471,12 @@ Path offset rounded twice
   Rounding each median down left 3 mV in the data trims on an offset-free plant. The sum of the
   reversal codes is kept and rounded once.
 
-Tap 6 runs away at slow (open)
-  At slow the trained eye is closed in the model at the 45 ps phase (-130 mVppd). Tap 4 saturates at
-  -31 and tap 6 creeps to about +30 over the run; with only tap 6 set to 0 the eye opens to 65 mVppd.
-  A noiseless check shows the same push on taps 4 and 6 from the good codes, so the update rule of
-  the architecture's Training section drives them apart and the leakage of one step in 256 words
-  does not stop it. Slow trains open only at a phase about 40 ps later, which no single bench phase
-  gives with tt and fast.
+Tap 6 runs away at slow
+  At slow the trained eye was closed in the model at the 45 ps phase (-130 mVppd). Tap 4 saturated at
+  -31 and tap 6 crept to about +30 over the run; with only tap 6 set to 0 the eye opened to 65 mVppd.
+  The update rule was not the cause. The model was wrong, as the next two entries under Link model
+  show, and with both mended the slow model trains to -12 0 31 -1 -31 -1 22 in 15,064 words with a
+  73.6 mVppd eye (model bench at slow).
 
 Rails lost on long instance lines
   On an instance line of over 100 nodes, ngspice turns a node named like a parameter (vcc, vdd)

@@ -79,28 +79,6 @@ def read_values(text):
     return values
 
 
-def read_raw_last(text):
-    """Node voltages and device currents at the last point of an ngspice ASCII raw file."""
-    header, marker, body = text.partition("Values:")
-    count = re.search(r"^No\. Variables:\s*(\d+)", header, re.M)
-    listed = re.split(r"^Variables:", header, maxsplit=1, flags=re.M)[-1] if count else ""
-    names = [line.split()[1].lower() for line in listed.splitlines() if len(line.split()) >= 3]
-    if not marker or not count or len(names) != int(count[1]):
-        raise OperatingPointError("not an ngspice ASCII raw file with its variables listed")
-    words = body.split()
-    width = len(names) + 1
-    if not words or len(words) % width:
-        raise OperatingPointError(f"{len(words)} values do not make whole points of {len(names)} variables")
-    values = {}
-    for name, word in zip(names, words[-len(names):]):
-        inner = re.fullmatch(r"[vi]\((.+)\)", name)
-        try:
-            values[inner[1] if inner else name] = float(word)
-        except ValueError:
-            raise OperatingPointError(f"not a number for {name}: {word}") from None
-    return values
-
-
 def _voltage(values, node):
     if node == "0":
         return 0.0

@@ -24,12 +24,12 @@ SWEEP = (-1.2, 1.2, 0.2)               # driver EMF of the large-signal sweeps, 
 SMALL = 0.1                            # driver EMF of the slope sweeps, V
 MAIN = 2
 TRIMS = (-32, 0, 31)
-CLOCK_START = 1e-9                     # whole clock periods, as in the lane
+CLOCK_START = 0.4e-9                   # whole clock periods, as in the lane
 CLOCK_CROSSING = 15.625e-12            # rising EMF crossing after the pulse start
-VERNIER_SLIP = 4e-12                   # the data half period is this much longer than the clock half period
+VERNIER_SLIP = 4e-12                   # data edges move this much against the clock each period
 VERNIER_AMPLITUDE = 0.010
-RAMP_AMPLITUDE = 0.050
-CLOCK_STOP = 12e-9
+RAMP_AMPLITUDE = 0.025
+CLOCK_STOP = 7.3e-9                    # the data edges pass every phase of a bit after the settle
 READ_DELAY = 150e-12                   # slicer output read after its own clock edge
 
 # Ports as the decks connect them. A block whose port list has changed must fail here rather than
@@ -53,6 +53,9 @@ PORTS = {
     "divider": "ckp ckn ip in qp qn ibias vcc gnd",
     "demux12": "dp dn ckp ckn q0p q0n q1p q1n ibias vcc gnd",
     "error_decimator": "ep en ckp ckn outp outn ibias vcc gnd",
+    "bias": ("iref ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5 ib_dl6 ib_dac ib_sum ib_sle ib_slo ib_slx ib_ckb ib_div1 ib_div2 ib_dm1 ib_dm2 "
+             "ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3 ib_cc4 ib_cc5 ib_cc6 ib_cc7 ib_cc8 ib_cc9 ib_rep ib_lim "
+             "vcm vcc vdd gnd"),
 }
 
 
@@ -543,15 +546,17 @@ def triangle(low, high, up, top, stop):
 
 
 def run_clock_path(folder, header, netlist, static):
-    half = 200e-12 + VERNIER_SLIP
+    half = UI + VERNIER_SLIP / 2
+    settled = CLOCK_START + 1e-9
     data = square_wave(CLOCK_START + 0.5e-9 + 7e-12, CLOCK_STOP, half, VERNIER_AMPLITUDE / 2, 25e-12 / 0.8)
-    up, top = 2e-9, 7e-9
+    up, top = settled, (settled + CLOCK_STOP) / 2
 
-    # each triangle spans zero and 40% past the static threshold at trim 31
+    # Each triangle spans zero, or 0.3 to 0.9 of the static threshold at trim 31, because the
+    # schematic's block runs put the threshold at speed at 0.45 to 0.8 of the static one at every corner.
     ramps = {"zero": triangle(-RAMP_AMPLITUDE / 2, RAMP_AMPLITUDE / 2, up, top, CLOCK_STOP)}
     for kind in ("data", "error"):
-        far = 1.4 * static[kind]["thresholds_v"][TRIMS.index(31)]
-        ramps[kind] = triangle(min(0.0, far), max(0.0, far), up, top, CLOCK_STOP)
+        far = static[kind]["thresholds_v"][TRIMS.index(31)]
+        ramps[kind] = triangle(min(0.3 * far, 0.9 * far), max(0.3 * far, 0.9 * far), up, top, CLOCK_STOP)
     values = {"HEADER": header, "NETLIST": netlist, "CLOCK_START": f"{CLOCK_START:g}", "CLOCK_CROSSING": f"{CLOCK_CROSSING:g}",
               "HALF_PERIOD": f"{half:g}", "STOP": f"{CLOCK_STOP:g}",
               "DATA_PWL": pwl(data), "DATA_PWL_N": pwl([(time, -level) for time, level in data])}
@@ -559,11 +564,11 @@ def run_clock_path(folder, header, netlist, static):
         values[f"{key}_PWL"] = pwl([(time, level / 2) for time, level in ramps[name]])
         values[f"{key}_PWL_N"] = pwl([(time, -level / 2) for time, level in ramps[name]])
     simulate(folder, "clock_path", fill("clock_path.sp", values))
-    names = ["clock_pin", "replica", "limiter", "clock_buffer", "even_clock", "odd_clock", "data", "even", "odd", "ramp",
-             "error", "data0", "data31", "error31"]
+    names = ["clock_pin", "replica", "limiter", "clock_buffer", "even_clock", "odd_clock", "even", "odd", "error", "data0",
+             "data31", "error31"]
     times, columns = read_table(Path(folder) / "clock_path.txt", len(names))
     wave = dict(zip(names, columns))
-    settled = CLOCK_START + 1e-9
+    base = CLOCK_START + CLOCK_CROSSING
 
     # delays from the bench's rising EMF crossings
     def delay(name, rising=True):
@@ -571,8 +576,11 @@ def run_clock_path(folder, header, netlist, static):
         edges = edges[edges > settled]
         if edges.size < 10:
             raise BlockError(f"the clock path run shows {edges.size} clock edges on {name}")
-        source = CLOCK_START + CLOCK_CROSSING + (0 if rising else 100e-12)
+        source = base + (0 if rising else 100e-12)
         return float(np.median((edges - source) % 200e-12)), edges
+
+    def own_source(edges, lag):
+        return base + np.round((edges - lag - base) / 200e-12) * 200e-12
 
     figures = {}
     figures["pin_delay_s"], _ = delay("clock_pin")
@@ -583,19 +591,21 @@ def run_clock_path(folder, header, netlist, static):
     figures["even_clock_delay_s"], even_edges = delay("even_clock")
     figures["odd_clock_delay_s"], odd_edges = delay("odd_clock")
 
-    # sampling instants from the sliding square wave
+    # sampling instants from the sliding data
+    # The data repeat every two half periods, so the instant is searched over exactly that span
+    # around the latch's own clock edge, where it has one solution.
     edges = np.array([(a + b) / 2 for (a, _), (b, _) in zip(data[1::2], data[2::2])])
     for name, clock_edges in (("even", even_edges), ("odd", odd_edges)):
+        lag = figures[f"{name}_clock_delay_s"]
         clock_edges = clock_edges[clock_edges + READ_DELAY < times[-1]]
         decisions = np.interp(clock_edges + READ_DELAY, times, wave[name]) > 0
-        source = CLOCK_START + CLOCK_CROSSING + np.round((clock_edges - CLOCK_START - CLOCK_CROSSING) / 200e-12) * 200e-12
-        offset, mismatches = sampling_instant(clock_edges + READ_DELAY, decisions, edges, -1, source)
+        offset, mismatches = sampling_instant(clock_edges + READ_DELAY, decisions, edges, -1, own_source(clock_edges, lag),
+                                              span=(lag - half, lag + half))
         figures[name] = {"raw_offset_s": offset, "offset_s": offset % 200e-12, "mismatches": mismatches}
 
     # thresholds at speed, sampled at the even instants of each read clock
     read = even_edges[(even_edges > up) & (even_edges + READ_DELAY < times[-1])]
-    source = CLOCK_START + CLOCK_CROSSING + np.round((read - CLOCK_START - CLOCK_CROSSING) / 200e-12) * 200e-12
-    sampled = source + figures["even"]["raw_offset_s"]
+    sampled = own_source(read, figures["even_clock_delay_s"]) + figures["even"]["raw_offset_s"]
     thresholds = {}
     for output, ramp in (("error", "zero"), ("data0", "zero"), ("data31", "data"), ("error31", "error")):
         points = np.array(ramps[ramp])
@@ -638,13 +648,18 @@ def characterise(header, netlist, folder, corner):
     supplies = header_values(header)
 
     # The block runs are independent but for the clock path, which needs the slicers' thresholds, so
-    # they run side by side, each ngspice on one thread.
+    # they run side by side, each ngspice on one thread, and the clock path follows the slicers in
+    # their own worker. No task waits on another task of the pool, so it cannot deadlock.
+    def slicers_then_clock():
+        slicers = run_slicer_dc(folder, header, netlist, supplies["vdd"])
+        return slicers, run_clock_path(folder, header, netlist, slicers)
+
     with ThreadPoolExecutor(max_workers=4) as pool:
         channel_run = pool.submit(run_channel, folder, header)
-        slicer_run = pool.submit(run_slicer_dc, folder, header, netlist, supplies["vdd"])
+        clock_run = pool.submit(slicers_then_clock)
         f, ac, sweeps, noise = run_front(folder, header, netlist, supplies["vdd"], pool)
-        channel, slicers = channel_run.result(), slicer_run.result()
-        clock = run_clock_path(folder, header, netlist, slicers)
+        channel = channel_run.result()
+        slicers, clock = clock_run.result()
     if not np.allclose(f, channel["f_hz"]):
         raise BlockError("the channel and front-end runs used different frequency grids")
     front = front_figures(f, ac, sweeps)

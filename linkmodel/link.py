@@ -7,7 +7,7 @@ import numpy as np
 from dorsaltaprx.measure import MeasurementError, eye as measured_eye, prbs7
 
 from .blocks import CLOCK_CROSSING
-from .spectra import (ModelError, error_rate_log10, extended, filtered, one_pole, patch_low, periodic_sample,
+from .spectra import (ModelError, error_rate_log10, extended, filtered, joined, one_pole, patch_low, periodic_sample,
                       periodic_wave, slope_at_zero)
 
 DT = 1e-12
@@ -16,6 +16,7 @@ WORD = 64
 ERRORS = 8
 TAPS = 7
 TOP_CODE = 31
+REACH_FLOOR = 0.01                      # x_k against x_0 below which tap k's own ratio is not trusted
 
 
 @dataclass
@@ -130,11 +131,18 @@ class Link:
         # tap k at code c and sign s: its code-0 path g0 x plus r(c) times the full-scale curve's rest,
         # with r(c) from the slopes of the five slices and the droop that code 31 shows against their sum
         self.tap_waves, self.weights = [], []
+        taps = [patch_low(f, unpacked(need(figures, f"front.taps.{k}"), "tap"), need(figures, f"front.dc.taps.{k}"), corner)
+                for k in range(TAPS)]
         for k in range(TAPS):
             dc_gain = float(need(figures, f"front.dc.taps.{k}"))
             if dc_gain == 0:
                 raise ModelError(f"tap {k} has no DC gain")
-            dynamics = patch_low(f, unpacked(need(figures, f"front.taps.{k}"), "tap"), dc_gain, corner) / dc_gain
+
+            # Where x_k has fallen 40 dB under x_0, the summing node carries more coupling from the line than
+            # output of tap k, and sum/x_k climbs without bound (185 for tap 6 at 20 GHz in the schematic block
+            # runs at slow). Above that point the tap takes the roll-off of tap 0, whose input never falls so far.
+            reach = np.nonzero((np.abs(to_x[k] / to_x[0]) < REACH_FLOOR) & (f > corner))[0]
+            dynamics = (joined(taps[k], taps[0], reach[0]) if reach.size else taps[k]) / dc_gain
             zero_slope = slope_at_zero(*self._curve(f"front.tap_curves.{k}.zero"))
             slices = np.array([slope_at_zero(*self._curve(f"front.tap_curves.{k}.bits.{bit}")) - zero_slope for bit in range(5)])
             full = [self._curve(f"front.tap_curves.{k}.full.{sign}", zero) for sign in (0, 1)]

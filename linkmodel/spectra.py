@@ -43,6 +43,16 @@ def patch_low(f, response, dc, corner):
     return response
 
 
+def joined(response, reference, join):
+    """A response up to index join, then the reference's shape scaled to meet it at join."""
+    response = np.array(response, complex)
+    reference = np.asarray(reference, complex)
+    if reference[join] == 0:
+        raise ModelError("the reference response is zero where the join is made")
+    response[join:] = response[join] * reference[join:] / reference[join]
+    return response
+
+
 def on_grid(f, response, frequencies):
     """A response interpolated onto other frequencies, zero beyond the last one measured."""
     f = np.asarray(f, float)

@@ -1,9 +1,3 @@
-"""The measurements of the clock_path and clock_mismatch decks, run by ngspice on ideal waveforms.
-
-Each test keeps the deck's own control block and puts sources with known edges on the nets that it
-reads, so the circuits and the kit are not needed.
-"""
-
 import re
 import shutil
 import subprocess
@@ -16,6 +10,8 @@ ROOT = Path(__file__).resolve().parent.parent
 pytestmark = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
 
 
+# Each test runs the deck's own control block on ideal sources placed on the nets that it reads, so
+# neither the circuits nor the kit are needed.
 def control_block(deck):
     text = (ROOT / "benches" / deck).read_text()
     found = re.search(r"^\.control\n.*?^\.endc\n", text, re.M | re.S)
@@ -45,6 +41,11 @@ def run(folder, name, netlist, control):
 
 # CLOCK_PATH
 
+def data(node, delay_ps):
+    """An 11110000 pattern at 10 Gb/s on node against a 0.5 V reference, crossing at delay_ps + 5 ps."""
+    return f"v{node} {node} 0 pulse(0 1 {delay_ps}p 10p 10p 390p 800p)\nr{node} {node} 0 1k"
+
+
 def clock_path_netlist(clock_delays, data_delays, latch_crosses=True):
     """Nets of clock_path with the given stage delays in ps; each stage's output follows its input."""
     replica, limiter, buffer, follower = clock_delays
@@ -53,6 +54,7 @@ def clock_path_netlist(clock_delays, data_delays, latch_crosses=True):
     lines = [
         "vhalf half 0 0.5",
         "vvccclk vccclk 0 2.5\nrclk vccclk 0 250",
+        "vfbias fbias 0 0.8",
         clock("ckinp", start), "rckinn ckinn half 1",
         clock("repp", start + replica), "rrepn repn half 1",
         clock("limp", start + replica + limiter), "rlimn limn half 1",
@@ -63,12 +65,12 @@ def clock_path_netlist(clock_delays, data_delays, latch_crosses=True):
         f"xeven even slicer delay={start + replica + limiter + buffer + follower}",
         ".subckt clock_limiter port\nvp ap 0 pulse(0.4 0.6 0 10p 10p 90p 200p)\nrp ap 0 1k\nvn an 0 0.5\nrport port 0 1k\n.ends clock_limiter",
         "xlimiter coupled clock_limiter",
-        clock("x0p", start), "rx0n x0n half 1",
-        clock("x2p", start + cells), "rx2n x2n half 1",
-        clock("sump", start + cells + tap), "rsumn sumn half 1",
+        data("x0p", start), "rx0n x0n half 1",
+        data("x2p", start + cells), "rx2n x2n half 1",
+        data("sump", start + cells + tap), "rsumn sumn half 1",
     ]
     if latch_crosses:
-        lines.append(clock("latp", start + cells + tap + sum_buffer))
+        lines.append(data("latp", start + cells + tap + sum_buffer))
     else:
         lines.append("vlatp latp 0 0.4")
     lines.append("rlatn latn half 1")
@@ -83,6 +85,7 @@ def test_clock_path_reads_known_delays(tmp_path):
     assert figures["replica_delay_ps"] == pytest.approx(80, abs=0.3)
     assert figures["tap_delay_ps"] == pytest.approx(11, abs=0.3)
     assert figures["clock_group_ma"] == pytest.approx(10, abs=0.01)
+    assert figures["fbias_drift_mv"] == pytest.approx(0, abs=0.01)
 
 
 def test_clock_path_mismatch_takes_its_sign_from_the_clock(tmp_path):
@@ -90,6 +93,17 @@ def test_clock_path_mismatch_takes_its_sign_from_the_clock(tmp_path):
     late, _ = run(tmp_path, "late", clock_path_netlist((80, 30, 14, 4), (70, 11, 6)), control_block("clock_path.sp"))
     assert early["path_mismatch_ps"] == pytest.approx(-19, abs=0.3)
     assert late["path_mismatch_ps"] == pytest.approx(41, abs=0.3)
+
+
+def test_clock_path_reads_paths_longer_than_a_period_without_a_wrap(tmp_path):
+    # A data path of 270 ps read on a 1010 pattern would come out as 70 ps, and a clock path of 210 ps
+    # read from pin to latch in one step as 10 ps.
+    figures, log = run(tmp_path, "long", clock_path_netlist((120, 40, 30, 20), (100, 60, 110)),
+                       control_block("clock_path.sp"))
+    assert figures["clock_delay_ps"] == pytest.approx(210, abs=0.3), log
+    assert figures["data_delay_ps"] == pytest.approx(270, abs=0.3)
+    assert figures["sum_buffer_delay_ps"] == pytest.approx(110, abs=0.3)
+    assert figures["path_mismatch_ps"] == pytest.approx(-60, abs=0.3)
 
 
 def test_clock_path_prints_nothing_without_a_latch_edge(tmp_path):

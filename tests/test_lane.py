@@ -51,6 +51,13 @@ def test_slice_ports_follow_the_subcircuit():
     assert ports == lane.slice_ports()
 
 
+def test_deck_keeps_trtol_and_the_step_limit():
+    text = lane.deck("lane", "header.spice", "cells.spice", _codes(), lane.prbs7(64), lane.CLOCK_DELAY)
+    control = text[text.index(".control"):]
+    assert control.index("set xtrtol=7") < control.index("\ntran ")
+    assert re.search(r"^tran 1p \S+ 0 4p uic$", control, re.M)
+
+
 def test_short_reach_hand_codes_park_all_but_the_main_tap():
     codes = lane.hand_codes(full=False)
     assert [tap for tap in range(7) if not codes.parked[tap]] == [lane.MAIN_TAP]
@@ -67,7 +74,8 @@ def test_codes_the_pins_cannot_carry_stop_the_bench(changes):
 
 
 def _fake_model(train_words):
-    model = SimpleNamespace(characterise=lambda header, netlist, folder, corner: {"corner": corner},
+    model = SimpleNamespace(characterise=lambda header, netlist, folder, corner: {
+                                "corner": corner, "clock": {"even": {"offset_s": 97.38e-12}, "clock_buffer_delay_s": 106.3e-12}},
                             Link=lambda figures, seed=1: SimpleNamespace(eye=lambda codes: {"height_mv": 40.0, "width_ui": 0.5},
                                                                          threshold=lambda kind, code: 0.004 * code + 0.001))
     training = SimpleNamespace(train=lambda figures_json, **options: {"train_words": train_words, "status": {"timeout_offset": 1},
@@ -83,7 +91,7 @@ def test_trained_codes_come_with_the_model_eye(tmp_path):
         codes, figures = lane.trained_codes("lane", tmp_path / "h", tmp_path / "n", tmp_path, "slow")
     assert codes.taps[3] == -18
     assert figures == {"train_words": 4500, "model_eye_height_mv": 40.0, "model_eye_width_ui": 0.5,
-                       "error_threshold_mv": pytest.approx(-127.0)}
+                       "error_threshold_mv": pytest.approx(-127.0), "latch_sampling_delay_ps": pytest.approx(-8.92, abs=0.01)}
     assert '"slow"' in (tmp_path / "model_figures.json").read_text()
 
 
@@ -146,3 +154,13 @@ wrdata clock.txt clock
     first = (times > 1e-9) & (times < 1.1e-9)
     low, high = np.interp([-0.4, 0.4], clock[first], times[first])
     assert high - low == pytest.approx(25e-12, abs=0.3e-12)
+
+
+def test_latch_sampling_delay_is_signed_and_wrapped():
+    # a latch that samples 8.9 ps before its clock pin crosses
+    clock = {"even": {"offset_s": 97.38e-12}, "clock_buffer_delay_s": 106.3e-12}
+    assert lane.latch_sampling_delay(clock) == pytest.approx(-8.92e-12, abs=0.01e-12)
+    late = {"even": {"offset_s": 3e-12}, "clock_buffer_delay_s": 195e-12}
+    assert lane.latch_sampling_delay(late) == pytest.approx(8e-12, abs=0.01e-12)
+    early = {"even": {"offset_s": 195e-12}, "clock_buffer_delay_s": 3e-12}
+    assert lane.latch_sampling_delay(early) == pytest.approx(-8e-12, abs=0.01e-12)

@@ -7,7 +7,7 @@ from scipy.stats import norm
 
 from dorsaltaprx.measure import align, prbs7
 from linkmodel import Codes, Link, ModelError
-from linkmodel.spectra import error_rate_log10, periodic_wave, pulse_response
+from linkmodel.spectra import error_rate_log10, joined, periodic_wave, pulse_response
 
 UI = 100e-12
 EDGE = 31.25e-12
@@ -192,6 +192,41 @@ def test_flat_link_margins_and_error_rate():
     margins, _ = link.margins(MAIN_ONLY)
     assert margins.min() == pytest.approx(0.2667, rel=0.03)
     assert link.ber_log10(MAIN_ONLY, 0.0267) == pytest.approx(math.log10(norm.sf(10)), abs=0.3)
+
+
+# TAPS BEYOND THEIR REACH
+
+def test_joined_takes_the_reference_shape_above_the_join():
+    reference = 1 / (1 + 1j * F / 5e9)
+    response = np.full(F.shape, 0.25 + 0j)
+    response[200:] = 1e4
+    found = joined(response, reference, 180)
+    assert np.array_equal(found[:180], response[:180])
+    assert np.allclose(found[180:], 0.25 * reference[180:] / reference[180])
+    assert abs(found[-1]) < 0.25 / 2
+    with pytest.raises(ModelError):
+        joined(response, np.zeros(F.shape, complex), 180)
+
+
+def rolled_off_figures(tap6):
+    """Cells of one 5 GHz pole each, so x6 is 40 dB under x0 from about 9.5 GHz, and tap 6 alone at 0.25."""
+    figures = flat_figures()
+    front = figures["front"]
+    front["cells"] = [packed(1 / (1 + 1j * F / 5e9))] * 6
+    front["taps"] = [packed(1.0)] * 6 + [packed(tap6)]
+    front["dc"]["taps"] = [1.0] * 6 + [0.25]
+    front["tap_curves"][6]["full"] = [linear_curve(0.25, 0.3), linear_curve(-0.25, 0.3)]
+    return figures
+
+
+def test_tap_ratio_past_its_input_floor_is_not_used():
+    # sum/x6 as a block run measures it: right below 9 GHz, then climbing with the coupling from the line
+    measured = 0.25 * (1 + (F / 9e9) ** 12)
+    codes = Codes(taps=[0, 0, 0, 0, 0, 0, 31], parked=[True] * 6 + [False])
+    clean = Link(rolled_off_figures(np.full(F.shape, 0.25))).latch_input(codes)
+    found = Link(rolled_off_figures(measured)).latch_input(codes)
+    assert np.abs(found - clean).max() < 0.01 * np.ptp(clean)
+    assert np.ptp(clean) == pytest.approx(2 * 0.8 / 2 / 3 * 0.25 * 2, rel=0.1)
 
 
 def test_bathtub_falls_to_half_outside_the_eye():

@@ -41,6 +41,22 @@ def test_sampling_instant_needs_decisions():
         sampling_instant(clock, decisions, edges, -1, clock)
 
 
+def pattern(offset, count=29, bit=102e-12):
+    source = 1.4e-9 + np.arange(count) * 200e-12
+    points = square_wave(0.9e-9, source[-1] + 600e-12, bit, 0.005, 31.25e-12)
+    edges = np.array([(a + b) / 2 for (a, _), (b, _) in zip(points[1::2], points[2::2])])
+    return source, square_level(source + offset, edges, -1) > 0, edges
+
+
+@pytest.mark.parametrize("lag, offset", [(110e-12, 97e-12), (9e-12, -20e-12), (140e-12, 151e-12)])
+def test_sampling_instant_over_one_pattern_period(lag, offset):
+    # A 1010 pattern of 102 ps bits repeats every 204 ps, so the search spans one period around the clock edge.
+    source, decisions, edges = pattern(offset)
+    found, mismatches = sampling_instant(source + 150e-12, decisions, edges, -1, source, span=(lag - 102e-12, lag + 102e-12))
+    assert mismatches == 0
+    assert found == pytest.approx(offset, abs=2.5e-12)
+
+
 def test_crossings_rising_and_falling():
     t = np.arange(0, 1e-9, 1e-12)
     wave = np.sin(2 * np.pi * 5e9 * (t - 30e-12))

@@ -41,9 +41,9 @@ xcqp qp 0 cparasitic c=15f
 xcqn qn 0 cparasitic c=15f
 
 * DATA
-* A square wave whose half period is @HALF_PERIOD@ s, a few ps longer than the clock's, so its
-* edges slide through every sampling phase. It drives the even and odd slicers behind the
-* sum_buffer's 130 ohm a side.
+* A 1010 pattern whose bits last @HALF_PERIOD@ s, a little longer than a UI, so its edges slide
+* through every sampling phase within one pattern period. It drives the even and odd slicers
+* behind the sum_buffer's 130 ohm a side.
 vdcm dcm 0 {vcc-0.25}
 vdata dp dcm pwl(@DATA_PWL@)
 vdatan dn dcm pwl(@DATA_PWL_N@)
@@ -104,6 +104,9 @@ xcs8n s8n 0 cparasitic c=15f
 
 .control
 set num_threads=1
+save v(ckinp) v(ckinn) v(repp) v(repn) v(limp) v(limn) v(ck0p) v(ck0n) v(xeven.cke_p) v(xeven.cke_n)
++ v(xodd.cke_p) v(xodd.cke_n) v(evenp) v(evenn) v(oddp) v(oddn) v(errorp) v(errorn) v(data0p) v(data0n)
++ v(data31p) v(data31n) v(error31p) v(error31n)
 tran 1p @STOP@ 0 4p
 let clock_pin = v(ckinp) - v(ckinn)
 let replica = v(repp) - v(repn)
@@ -111,14 +114,12 @@ let limiter = v(limp) - v(limn)
 let clock_buffer = v(ck0p) - v(ck0n)
 let even_clock = v(xeven.cke_p) - v(xeven.cke_n)
 let odd_clock = v(xodd.cke_p) - v(xodd.cke_n)
-let data = v(latp) - v(latn)
 let even = v(evenp) - v(evenn)
 let odd = v(oddp) - v(oddn)
-let ramp = v(ramp_p) - v(ramp_n)
 let error = v(errorp) - v(errorn)
 let data0 = v(data0p) - v(data0n)
 let data31 = v(data31p) - v(data31n)
 let error31 = v(error31p) - v(error31n)
-wrdata clock_path.txt clock_pin replica limiter clock_buffer even_clock odd_clock data even odd ramp error data0 data31 error31
+wrdata clock_path.txt clock_pin replica limiter clock_buffer even_clock odd_clock even odd error data0 data31 error31
 .endc
 .end

@@ -5,22 +5,20 @@ front_ac: driver, board trace, termination, delay line, tap array and sum_buffer
 .include @ROOT@/channel/board_trace.spice
 
 * SUPPLIES AND REFERENCES
-* Every block takes its 100 uA reference from its own bench source, as the bias block would give it.
+* The bias block takes the bench's 100 uA reference and feeds every block here, as in the lane. Its PTAT
+* group sets the delay cells' tails (116 uA at slow in a schematic run of the bias block), which a fixed
+* bench current would miss. Outputs for blocks outside this deck are left open and carry nothing.
 vvcc vcc 0 {vcc}
 vvdd vdd 0 {vdd}
 vfull full 0 {vdd}
-iib1 vdd ib1 100u
-iib2 vdd ib2 100u
-iib3 vdd ib3 100u
-iib4 vdd ib4 100u
-iib5 vdd ib5 100u
-iib6 vdd ib6 100u
-iibdac vdd ibdac 100u
-iibsum vdd ibsum 100u
-iibclock vdd ibclock 100u
-iibeven vdd ibeven 100u
-iibodd vdd ibodd 100u
-iiberror vdd iberror 100u
+iref iref 0 100u
+xbias iref ib1 ib2 ib3 ib4 ib5 ib6 ibdac ibsum ibeven ibodd iberror ibclock ib_div1 ib_div2 ib_dm1
++ ib_dm2 ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3 ib_cc4 ib_cc5 ib_cc6 ib_cc7
++ ib_cc8 ib_cc9 ib_rep ib_lim vcm vcc vdd 0 bias
+* A starting guess for the bias core and the lines it feeds, because the first operating point at
+* fast found none without it. A nodeset only seeds the solver and leaves the solution as it is.
+.nodeset v(xbias.core1)=0.8 v(xbias.core2)={vdd-0.45} v(xbias.feed)=0.9
+.nodeset v(ib1)=0.85 v(ib2)=0.85 v(ib3)=0.85 v(ib4)=0.85 v(ib5)=0.85 v(ib6)=0.85 v(ibdac)=0.85 v(ibsum)=0.85 v(ibeven)=0.85 v(ibodd)=0.85 v(iberror)=0.85 v(ibclock)=0.85
 
 * DRIVER AND CHANNEL
 * A floating 1 V source behind 50 ohm a side, so every response is per volt of driver EMF. Its CM
@@ -29,11 +27,6 @@ vemf sp sn dc 0 ac 1
 rsp sp chp 50
 rsn sn chn 50
 xchannel chp chn padp padn 0 board_trace
-
-* TERMINATION CM
-* vcm at collector level through 100 ohm, as the bias block's output stands in the lane.
-vvcm vcm_src 0 {vcc-0.2}
-rvcm vcm_src vcm 100
 
 * FRONT END
 xterm padp padn x0p x0n vcm vcc 0 rx_termination

@@ -108,7 +108,7 @@ Two commands do all the set-up and checking:
 | `make lane` | installs the Python packages, makes the block runs, builds the link model, trains the logic on it and runs the whole lane on transistors with the trained codes, at the typical corner |
 | `make test` | installs the Python packages and runs the tests of the measurement code, channel, taps, link model and logic |
 | `make logic` | the logic's bench against the link model at tt, slow and fast, and its reset test |
-| `make latch-trim` | the 30-sample latch trim runs at the three corners, too long for CI |
+| `make latch-trim` | the 30-sample latch trim runs at the three corners, 40 CPU s to several CPU minutes a sample, so not in CI |
 
 `.ci/run` installs what it uses, builds the deserializer's cosim model (`make build`), runs
 `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
