@@ -167,16 +167,18 @@ named bench run at the named corner, except where it says the model. The lane's 
        within the same 0.37 V drop. The main stays on tap 2.
      - ``delay_line_ac`` at slow: +0.40 dB at DC and 2.25 dB at 5 GHz (rows delay_cell_dc_gain_slow
        and delay_cell_loss_slow). ``ffe_ac`` at slow: boost 17.79 dB at a DC gain of 0.175. The
-       slow eye on the lane: 23.2 mVppd and 0.44 UI with the codes trained at slow, 0 of 256 bits wrong (rows eye_height and eye_width wait for the extracted array).
+       slow eye on the lane from 32 ns: 74.1 mVppd and 0.54 UI with the codes trained at slow, 0 of
+       256 bits wrong (rows eye_height and eye_width, on the schematic until the array is drawn).
    * - 15
      - The data reach the latch through two cells and the array and the clock does not, so the
        sampling point moved about 20 ps from the tt eye centre at slow and at fast.
      - Blocks PRBS at slow or fast
      - A clock replica of six half-current delay-cell stages, an AC-coupled limiter and the
        clock_buffer.
-     - ``clock_path`` before the array was re-split: clock less data -4.5, -7.6 and -3.8 ps at tt,
-       slow and fast, against -99 and -124 ps at tt and slow on the old clock path. The lane's
-       sample_offset_ps: +8.0 ps at tt, +11.0 ps at slow and +6.2 ps at fast with trained codes.
+     - ``clock_path`` (powered up from zero, read from 40 ns): clock less data -4.49, -7.38 and
+       -4.19 ps at tt, slow and fast (rows clock_path_mismatch_typical and clock_path_mismatch),
+       against -99 and -124 ps at tt and slow on the old clock path. The lane's sample_offset_ps
+       at every corner (row sample_offset).
    * - 16
      - Hysteresis of 10 to 15 mV leaves a trim loop that stops on two reversals at up to 10 mV.
      - Blocks latch_offset
@@ -191,8 +193,9 @@ named bench run at the named corner, except where it says the model. The lane's 
      - The converter pairs sat at 0.29 V Vce at slow and 105 C.
      - Blocks hbt_vce_min
      - The base sits 0.36 of the way up from the diode foot, and the OTA pair is wider.
-     - A hand operating point at slow, 0 C and 105 C: at least 0.37 V. The chained op at tt and
-       105 C in full mode: 0.405 V (xconvert8). The op at slow did not converge (pending op rows).
+     - A hand operating point at slow, 0 C and 105 C: at least 0.37 V. The chained ``op`` at 105 C:
+       the converters' lowest is 0.385 V at slow. At 0 C the chained op finds no operating point
+       (pending op rows).
    * - 18
      - 31 mirrors on one gate line of about 175 pF took about a microsecond to bias the slice, and
        the dividers stayed on their balance point.
@@ -222,7 +225,9 @@ named bench run at the named corner, except where it says the model. The lane's 
      - Blocks model_agreement
      - The model samples at the bench phase plus the clock path's delay and the latch's own sampling
        instant, both from block runs at the corner.
-     - ``model`` at every corner; row model_agreement in the lane: 14.3% at tt, 670% at slow (the model's slow eye is closed where the transistors' is open) and 8.7% at fast.
+     - ``model`` at every corner; row model_agreement in the lane: 4.5%, 0.7% and 4.2% at tt, slow
+       and fast. The slow miss of the earlier run (670%) came from the outer taps' response past
+       their input floor and from block runs on ideal references, both mended in the model.
    * - 22
      - The logic's clock comes from the dividers, so its reset can never release them.
      - Blocks every lane row
@@ -234,7 +239,8 @@ named bench run at the named corner, except where it says the model. The lane's 
      - Costs the 30-minute aim
      - Smaller TSPC stages, and bench sources without breakpoints (a tanh clock, a behavioural
        driver).
-     - ``cpu_s_per_bit`` in every lane run: 2.88, 2.72 and 3.49 CPU s a bit at tt, slow and fast, eight runs at once on 8 cores. The CI wall time in the README.
+     - ``cpu_s_per_bit`` in every lane run: 2.04, 1.84 and 2.32 CPU s a bit at tt, slow and fast
+       with trtol held at 7, every bench of CI at once on 8 cores. The CI wall time in the README.
    * - 24
      - The replica's two full-current cells add 4 pJ/bit.
      - Costs margin on energy
@@ -245,29 +251,33 @@ named bench run at the named corner, except where it says the model. The lane's 
        before the slice settled.
      - Blocked prbs_errors_typical
      - ``rx_deserializer`` puts the word in time order, and the lane compares only words whose bits
-       reached the latch after the 20 ns settle.
+       reached the latch after the settle (32 ns since the tap DAC start was measured).
      - Rows prbs_errors_typical and prbs_bits_typical, the deserializer's tests.
    * - 26
      - Clock-only stages after the replica drift 11 to 17 ps at slow and fast.
      - Blocks the 10 ps target
      - Fewer copied stages, matched in total delay: the replica's 76 ps against 33 ps of limiter,
        clock_buffer and latch follower at tt.
-     - ``clock_path`` at tt, slow and fast: clock-only stages 33, 43 and 26 ps against a replica of
-       76, 94 and 62 ps. Its data side misreads the re-split array (pending clock_path rows).
+     - ``clock_path`` at tt, slow and fast: clock-only stages 33.6, 44.0 and 26.0 ps against a
+       replica of 76.0, 93.4 and 61.6 ps, and cells of 93.2, 115.5 and 75.8 ps with tap and
+       sum_buffer at 20.8, 29.2 and 16.0 ps (rows clock_path_mismatch_typical and
+       clock_path_mismatch).
    * - 27
      - Ten DC-coupled pairs move the even and odd edges apart by up to 26 ps.
      - Costs margin on one stream
      - The replica is AC coupled into the limiter behind a linear preamp, and the matching pairs are
        drawn as Nx = 1 devices.
-     - ``clock_mismatch`` at tt, 30 samples: worst rise-to-fall error at the slicer clock pins
-       9.2 ps (row clock_rise_fall).
+     - ``clock_mismatch`` at tt, 30 samples, powered up from zero: worst rise-to-fall error at the
+       slicer clock pins 5.14 ps (row clock_rise_fall).
    * - 28
      - Part of the 55 ps shift was the slow eye centre moving under tt codes.
      - A replica alone may not reach 10 ps
      - The lane prints the sampling point's distance from the centre of the eye of the bits the
-       slicer decides, without wrapping. The bench phase (45 ps) was set once on the tt model to
-       centre the trained eye. The clock delay trim is not built.
-     - ``sample_offset_ps`` at every corner (row sample_offset): +8.0 ps at tt, +11.0 ps at slow and +6.2 ps at fast with trained codes.
+       slicer decides, without wrapping, from the latch's sampling instant (its clock edge plus its
+       own sampling delay from the clock-path block run). The bench phase (45 ps) was set once on
+       the tt model. The replica leaves less than 10 ps, so no clock delay trim is built.
+     - ``sample_offset_ps`` at every corner (row sample_offset): +3.1, -2.7 and +1.9 ps at tt, slow
+       and fast with trained codes.
    * - 29
      - The bench's 50 ohm source drove the first replica cell unterminated, and the group drew
        about 12 mA, not 8.

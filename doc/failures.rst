@@ -83,6 +83,13 @@ Boost of 12.5 dB at slow
   The delay cells lose 4 dB each at 5 GHz at slow. The tap gain was raised by taking I R_E from 0.2 V
   to 0.15 V and the load from 50 to 56 ohm, which gave 15.3 dB.
 
+DC gain at slow devices with fast passives (not fixed)
+  At ss MOS, wcs HBT, bcs passives and 105 C, ``ffe_ac`` gives boost_dc_gain 0.139 against 0.15 (boost
+  18.14 dB). The tap currents are set by iref through the tap DAC (array 9.02 mA there, 8.97 mA at
+  slow) while the 98 ohm rppd load follows the passives corner, so the gain drops with the sheet
+  resistance (0.82 of its slow value). The locked slow corner pairs ss with wcs passives, which
+  raises the load and hides this. A tap current that tracks rppd would hold the gain.
+
 Slicers and clocking
 --------------------
 
@@ -231,6 +238,14 @@ Mirror outputs outside 3% at the crossed corners (not fixed)
   an internal rail of about 1.5 V from VCC, which leaves room to cascode, or reference pins about
   0.1 V lower would mend it.
 
+Operating point lost at 0 C with wcs passives (not fixed)
+  At slow and 0 C, and at fast devices, 0 C and 1.26 V with wcs passives, ``tap_compression``,
+  ``ffe_ac`` and the nominal ``array_psrr`` find no operating point. Dynamic gmin, true gmin and source
+  stepping fail, then the transient op, and ngspice names the bias block's group-sink diode
+  (xbias.xq_feed), whose feed mirror is short of headroom there (previous entry). The same blocks
+  start in the power-up decks of ``clock_path`` and ``clock_mismatch`` at those crossings, so the
+  operating point exists and the solver misses it.
+
 Decap targets in conflict (not fixed)
   With 200 pF, half behind 2.2 ohm, the die ripple is 10.4 mVpp and the resonance's Q is 2.45 at tt.
   Both the plan's 8 mVpp and a Q of 2 need about 300 pF. The plan's sizing was kept.
@@ -356,7 +371,15 @@ Error bits one group late
 Words compared too early
   Words delivered before about 32 ns carry bits latched before the slice settled. The lane finds each
   word's first bit from its alignment and the latch-to-word latency (16.1 ns at tt) and compares only
-  the four words whose bits all reached the latch after 20 ns.
+  the four words whose bits all reached the latch after the settle (20 ns then, 32 ns since the tap
+  DAC's slow start was found, see below).
+
+Sampling point read at the clock pin
+  The lane measured the even slicer's clock pin edge against the eye centre, +8.0, +11.0 and +6.2 ps
+  at tt, slow and fast, over the 10 ps row at slow. The latch holds what its tracking stage shows,
+  which lags the pin, so it samples 4.0 to 6.3 ps before its clock pin crosses (clock-path block run
+  at each corner). The lane now adds that delay, and the sampling instant sits +3.1, -2.7 and
+  +1.9 ps from the eye centre with the codes trained at each corner.
 
 Lane too slow for CI
   The first lane deck took about 10 CPU seconds a bit (2,600 devices, 1,150 of them in the TSPC

@@ -34,66 +34,75 @@ PRBS7 and PRBS31, and holds the registers. The data path and its clocking run on
 Figures from the schematic (kit devices, junction areas and estimated wire loads) or from the link
 model, as the Source column says. Nothing here comes from an extracted layout, because the tap
 array has no layout yet. Limits are the specification's, and the project's own where the limit
-column says so. The lane and model figures come from one `signoff run signoff/lane.toml` on 8 cores
-(the CI configuration) at commit 1512735, with the trained codes that each corner's lane found by
-training the logic on its own model. The rest come from the same run unless the Run column says
-otherwise. Rows not met and parts not built are listed in `signoff/pending`, which CI prints.
+column says so. Unless the Source column says otherwise, every figure comes from one `.ci/run` on
+a clean clone of commit 5afccca on 8 cores (the CI configuration), with the trained codes that each
+corner's lane found by training the logic on its own model. The commits after it change time-outs,
+the pending list and documents, and no circuit, bench or model. Rows not met and parts not built
+are listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | PRBS7 errors at the 64-bit output | 0 of 256 | 0 of 256 | 0 of 256 | 0 in at least 256 bits | schematic |
-| Latch-input eye from 20 ns | 140.8 mVppd, 0.76 UI | 23.2 mVppd, 0.44 UI | 165.2 mVppd, 0.82 UI | at least 60 mVppd and 0.45 UI at slow, on the extracted array | schematic |
-| Error bits that agree with the latch input | 100% of 21 | 100% of 25 | 100% of 30 | at least 95% | schematic |
-| Even sampling point from its eye centre | +8.0 ps | +11.0 ps | +6.2 ps | within 10 ps (project row) | schematic |
-| Energy (slice without the logic) | 32.7 pJ/bit | 30.4 pJ/bit | 36.6 pJ/bit | at most 44 pJ/bit at tt | schematic |
-| Lane cost (640 bits, eight runs at once) | 2.88 CPU s a bit | 2.72 | 3.49 | none (plan: 3 at tt) | ngspice |
-| Words of training from reset | 15,559 | 11,537 | 12,619 | at most 20,000 | model and RTL |
-| Trained taps 0 to 6 | -11 0 31 0 -23 0 4 | -7 -1 31 -6 -31 0 30 | -15 0 31 -1 -11 -8 -3 | | model and RTL |
-| Model's latch-input eye with those codes | 120.6 mVppd, 0.52 UI | -132.0 mVppd (closed) | 150.9 mVppd, 0.84 UI | | model |
-| Model against transistors, eye height | 14.3% | 670% | 8.7% | at most 20% | model, schematic |
-| Estimated error rate, log10 (2.0, 1.5, 2.1 mV rms noise, 1 ps rms jitter) | -176.7 | -1.5 | -194.9 | at most -12 (stretch) | model |
+| Latch-input eye from 32 ns | 141.4 mVppd, 0.77 UI | 74.1 mVppd, 0.54 UI | 161.4 mVppd, 0.84 UI | at least 60 mVppd and 0.45 UI at slow, on the extracted array | schematic |
+| Error bits that agree with the latch input | 100% of 22 | 100% of 27 | 100% of 22 | at least 95% | schematic |
+| Even sampling instant from its eye centre | +3.1 ps | -2.7 ps | +1.9 ps | within 10 ps (project row) | schematic |
+| Energy (slice without the logic) | 32.6 pJ/bit | 30.4 pJ/bit | 36.6 pJ/bit | at most 44 pJ/bit at tt | schematic |
+| Lane cost (768 bits, with every bench of CI at once) | 2.04 CPU s a bit | 1.84 | 2.32 | none (plan: 3 at tt) | ngspice |
+| Words of training from reset | 14,992 | 15,064 | 11,206 | at most 20,000 | model and RTL |
+| Trained taps 0 to 6 | -12 -1 31 0 -22 0 3 | -12 0 31 -1 -31 -1 22 | -11 -3 31 -2 -11 -7 -2 | | model and RTL |
+| Model's latch-input eye with those codes | 147.8 mVppd, 0.78 UI | 73.6 mVppd, 0.53 UI | 154.5 mVppd, 0.84 UI | | model |
+| Model against transistors, eye height | 4.5% | 0.7% | 4.2% | at most 20% | model, schematic |
+| Estimated error rate, log10 (1 ps rms jitter and the noise from `.noise`) | -205.6 | -77.4 | -217.7 | at most -12 (stretch) | model |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model |
 | Boost at 5 GHz over DC at the strongest code | | 17.79 dB | | at least 14 dB at slow | schematic |
 | DC gain x0 to summing node at that code | | 0.175 | | at least 0.15 at slow | schematic |
-| Boost with the degeneration capacitors left out | | 9.36 dB | | must miss 14 dB | schematic, `tests/faults/delay_cell_no_degeneration_cap.patch` by hand |
 | Ripple rejection at 1 GHz, worst of 30 samples | 51.1 dB | | | at least 20 dB | schematic |
-| Delay cell at 5 GHz: delay, phase, loss | 51.0 ps, 92.6 deg, 0.69 dB | 59.5 ps, 113.5 deg, 2.25 dB | 42.6 ps, 75.2 deg, -0.23 dB | tt: 50 +- 5 ps, 90 +- 10 deg, 2.5 dB; slow: 2.5 dB (project rows) | schematic |
+| Delay cell at 5 GHz: delay, phase, loss | 51.0 ps, 92.6 deg, 0.69 dB | loss 2.25 dB | | tt: 50 +- 5 ps, 90 +- 10 deg, 2.5 dB; slow: 2.5 dB (project row) | schematic |
 | Delay cell DC gain | +1.01 dB | +0.40 dB | +1.35 dB | at least -1 dB at slow (project row) | schematic |
 | Highest Vce in a parked delay cell | 1.20 V | 1.15 V | 1.26 V | at most 1.6 V (project row) | schematic |
 | Bias settled within 2% after the reference ramp | 7.1 ns | 7.7 ns | 6.5 ns | at most 10 ns (project row) | schematic |
 | Bias outputs against the reference | 2.27% | 2.24% | 2.19% | at most 3% (project row) | schematic |
-| Clock rise-to-fall error at the slicer clock pins, worst of 30 samples | 9.2 ps | | | at most 10 ps (project row) | schematic |
+| Clock path less data path | -4.49 ps | -7.38 ps | -4.19 ps | within 25 ps at tt and 10 ps at every corner (project rows) | schematic |
+| Clock rise-to-fall error at the slicer clock pins, worst of 30 samples | 5.14 ps | | | at most 10 ps (project row) | schematic |
 | Slicer hysteresis, data and error slicers | 5.2, 5.2 mV | | | none | schematic, `signoff sim signoff/lane.toml slicer_tran --corner tt` |
-| Tap compression at 150 mV, codes 1, 5, 10, 31 | | 0.41, 0.48, 0.58, 0.89 dB | | none | schematic |
-| CMOS chain errors, TSPC margin | 0 of 64, 384 ps | 0 of 64, 298 ps | 0 of 64, 353 ps | 0, at least 240 ps (project rows) | schematic |
+| Tap compression at 150 mV, codes 5 and 31 | | 0.48, 0.89 dB | | none | schematic |
+| CMOS chain errors, TSPC margin | 0 of 64, 341 ps | 0 of 64, 348 ps | 0 of 64, 324 ps | 0, at least 240 ps (project rows) | schematic |
 | Divider start, clock phases of four that agree | 4 | 4 | 4 | 4 (project row) | schematic |
-| Die ripple at 1 GHz, package resonance | 10.4 mVpp, 351 MHz, Q 2.45 | | | none (plan 8 mVpp, Q of 2) | schematic |
-| Channel loss at 5 GHz (14 dB and 6 dB traces) | 14.00 dB, 6.00 dB | | | 14 dB, 6 dB (project row) | channel model |
+| Die ripple at 1 GHz, package resonance | 10.4 mVpp, Q 2.45 | | | none (plan 8 mVpp, Q of 2) | schematic |
+| Channel loss at 5 GHz | 14.00 dB | | | 14 dB (project row) | channel model |
+| Highest and lowest HBT Vce, highest LV MOS voltage, at 105 C | 1.393, 0.315, 1.213 V | 1.273, 0.343, 1.154 V | 1.526, 0.274, 1.272 V | at most 1.6 V, at least 0.3 V, at most 1.32 V, at 0 and 105 C | schematic, chained op, `signoff sim signoff/lane.toml op` by hand; no operating point at 0 C |
+| Latch trim residual, worst of the samples that finished | 4.17 mV (14) | 3.61 mV (6) | 2.46 mV (8) | at most 8 mV over 30 samples | schematic, `make latch-trim` stopped early; 9 of 37 samples found no operating point |
 
 The lane starts from zero. ngspice finds no DC solution of the whole slice, so `benches/lane.py`
 ramps the supplies (VCC over 3.1 ns, VDD over 3.8 ns) and iref (over 3 ns) and starts the 5 GHz
 clock at 4 ns, with KLU and no operating point. The bias and the dividers start by themselves. The
-eye, the energy and the compared words are taken after 20 ns, once the HBTs' self-heating has
-settled. The deserializer delivers the word in time order (data[0] first), and error bit j pairs
-with data bit 8j. The lane compares the first four words whose bits all reached the latch after
-20 ns, and runs 640 bits for them. Before the deck runs, the bench makes its own block runs at the
-corner, builds the link model and trains the logic on it, and the deck runs with the codes that
-training found. The bench clock has one phase (45 ps) at every corner, set once to centre the
-trained eye of the tt model.
-
-At slow the transistors carry the PRBS with the trained codes, but the model predicts a closed eye
-for them, so model_agreement and one case of the logic bench are missed at slow. Training drives
-taps 4 and 6 apart at slow (-31 and +30). The logic's ports, registers and training are described
-in `doc/logic.rst`. The plots in `doc/plots/` come from the same run: the latch-input eyes
+tap DAC's reference lines come within a few mV of their final levels only after about 32 ns at slow,
+so the eye, the energy and the compared words are taken after 32 ns. The deserializer delivers the
+word in time order (data[0] first), and error bit j pairs with data bit 8j. The lane compares the
+first four words whose bits all reached the latch after 32 ns, and runs 768 bits for them. Before
+the deck runs, the bench makes its own block runs at the corner, builds the link model and trains
+the logic on it, and the deck runs with the codes that training found. The bench clock has one
+phase (45 ps) at every corner. The sampling instant is the even slicer's clock edge plus the latch's
+own sampling delay (-4.0, -4.7 and -6.3 ps at tt, slow and fast), which the clock-path block run at
+the corner finds with a vernier. The replica keeps it within 3.1 ps of the eye centre at every
+corner, so no clock delay trim is built. The logic's ports, registers and training are described in
+`doc/logic.rst`. The plots in `doc/plots/` come from the same run: the latch-input eyes
 (`eye_tt.png`, `eye_slow.png`, transistors), the bathtubs and the training traces (model), and the
 channel loss.
 
 Crossed corners were run once each outside CI, with `signoff sim` on a configuration that adds
 four corners to the locked three (ss devices at 0 C, ff devices at 105 C on low rails, and each
-device corner against the other passive corner). The delay cells, divider start, decap and slicers
-held there. Three blocks did not: the CMOS chain's clock converter loses its swing with ss MOS,
-bcs passives, 105 C and low rails, the bias misses its 3% hold at ss and 0 C (9.8%) and at ff, 105 C
-and low rails (3.6%), and the clock_path deck leaves the delay cells without tail current at ss and
-0 C. They stand in `signoff/pending` and are not mended yet.
+device corner against the other passive corner). Every block's shortest bench ran there. The delay
+cells, divider start, decap, slicers, clock path (clock less data -3.3 to -7.6 ps) and clock
+mismatch held. The CMOS chain's clock converter lost its swing with ss MOS, bcs passives, 105 C and
+low rails, and was mended (0 errors, 339 ps of TSPC margin there). Three cases are not mended and
+stand in `signoff/pending`:
+
+- the bias misses its 3% hold at ss and 0 C (9.8%) and at ff, 105 C and low rails (3.6%);
+- at 0 C with wcs passives, `tap_compression`, `ffe_ac` and `array_psrr` find no operating point
+  (the same blocks start in the power-up decks there);
+- boost_dc_gain is 0.139 at ss devices with bcs passives and 105 C, because the tap currents come
+  from iref while the summing load follows the passives.
 
 ## Use
 
