@@ -121,10 +121,19 @@ Two commands do all the set-up and checking:
 
 `.ci/run` installs what it uses, builds the deserializer's cosim model (`make build`), runs
 `make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
-In the `signoff run` of the whole configuration at commit 1512735 on 8 cores, the three lanes ended
-58 minutes after the start, which is over the 30-minute aim and the 45-minute budget. Each lane
-makes its block runs and trains the logic (about 13 minutes with every core busy) and then runs the
-deck (33 to 40 minutes). The planted faults then run on copies.
+The `.ci/run` at commit 5afccca on 8 cores (clean clone, empty HOME) took 67 minutes, over the
+plan's 30-minute aim and the 45-minute budget, and ended `SIGNOFF OPEN` with every failed row on
+the pending list. Each lane makes its block runs and trains the logic (17 to 26 minutes with every
+bench of CI running at once, most of it in the front-end block runs, which now carry the bias
+block) and then runs the deck (about 30 minutes). The model and logic benches make the same block
+runs again, as the benches share no results. The planted faults then ran on copies for 12.5
+minutes, and each was caught:
+
+| Fault | Row | Result with the fault |
+|---|---|---|
+| `tests/faults/delay_cell_no_degeneration_cap.patch` | boost | 9.36 dB at slow, against at least 14 |
+| `tests/faults/lms_sign.patch` | logic_bench | failures = 4 (every corner trains every tap to 31) |
+| `tests/faults/slicer_trim_sign.patch` | training_words | 40,000 words without convergence |
 
 ## Layout of the repository
 
