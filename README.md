@@ -36,9 +36,9 @@ model, as the Source column says. Nothing here comes from an extracted layout, b
 array has no layout yet. Limits are the specification's, and the project's own where the limit
 column says so. Unless the Source column says otherwise, every figure comes from one `.ci/run` on
 a clean clone of commit 5afccca on 8 cores (the CI configuration), with the trained codes that each
-corner's lane found by training the logic on its own model. The commits after it change time-outs,
-the pending list and documents, and no circuit, bench or model. Rows not met and parts not built
-are listed in `signoff/pending`, which CI prints.
+corner's lane found by training the logic on its own model. The commits after it change
+time-outs, the plot script, the pending list and documents, and no circuit, bench or model. Rows
+not met and parts not built are listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
