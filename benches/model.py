@@ -1,5 +1,4 @@
 import argparse
-import ast
 import json
 import os
 import resource
@@ -13,6 +12,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import linkmodel  # noqa: E402
+from dorsaltaprx import lane_settings  # noqa: E402
 from linkmodel.blocks import hand_netlist  # noqa: E402
 
 CELLS = ["rx_termination", "delay_cell", "tap_array", "tap_dac", "sum_buffer", "slicer", "clock_buffer", "divider",
@@ -24,11 +24,10 @@ UNCALIBRATABLE_OFFSET = 0.25            # even slicer offset past the trim range
 
 def lane_setting(name):
     """A constant of the lane bench, so that the model runs as the lane does."""
-    tree = ast.parse((ROOT / "benches" / "lane.py").read_text())
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and any(getattr(target, "id", None) == name for target in node.targets):
-            return ast.literal_eval(node.value)
-    sys.exit(f"model: benches/lane.py sets no {name}")
+    try:
+        return lane_settings.lane_setting(name)
+    except LookupError as error:
+        sys.exit(f"model: {error}")
 
 
 def hand_set_codes():

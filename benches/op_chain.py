@@ -355,21 +355,21 @@ def controls(nets, walk):
             raise ChainError(f"no bench source for the slice input {net}")
     if any(net in ("padp", "padn") for net in nets):
         data = [DATA_LEVEL * state["data"] for state in walk]
-        lines += ["", "* DRIVER",
-                  "* The driver's long run of ones or zeros, DC coupled at the termination's CM.",
-                  "vdrvcm drvcm 0 {vcc-0.2}",
-                  sweep_source("drvp", "drvp drvcm", data),
-                  sweep_source("drvn", "drvn drvcm", [-value for value in data]),
-                  "rdrvp drvp chp 50", "rdrvn drvn chn 50"]
+        lines += held_pair("DRIVER", "The driver's long run of ones or zeros, DC coupled at the termination's CM.",
+                           "drv", ("drvp", "drvn"), "drvcm", "{vcc-0.2}", ("chp", "chn"), data)
     if any(net in ("ckinp", "ckinn") for net in nets):
         clock = [CLOCK_LEVEL * state["clock"] for state in walk]
-        lines += ["", "* CLOCK",
-                  "* The bench clock held at either peak, DC coupled at the replica termination's CM.",
-                  "vckcm ckcm 0 {0.92*vcc}",
-                  sweep_source("ckp", "ckp_source ckcm", clock),
-                  sweep_source("ckn", "ckn_source ckcm", [-value for value in clock]),
-                  "rckp ckp_source ckinp 50", "rckn ckn_source ckinn 50"]
+        lines += held_pair("CLOCK", "The bench clock held at either peak, DC coupled at the replica termination's CM.",
+                           "ck", ("ckp_source", "ckn_source"), "ckcm", "{0.92*vcc}", ("ckinp", "ckinn"), clock)
     return lines
+
+
+def held_pair(title, comment, name, sources, common, level, pins, values):
+    """A differential source behind 50 ohm a side, one value a point of the walk, about a held CM."""
+    return ["", f"* {title}", f"* {comment}", f"v{common} {common} 0 {level}",
+            sweep_source(f"{name}p", f"{sources[0]} {common}", values),
+            sweep_source(f"{name}n", f"{sources[1]} {common}", [-value for value in values]),
+            f"r{name}p {sources[0]} {pins[0]} 50", f"r{name}n {sources[1]} {pins[1]} 50"]
 
 
 @dataclass

@@ -18,14 +18,13 @@ codes during training, from the bathtub.json and training_trace.json that
 from __future__ import annotations
 
 import argparse
-import ast
 import os
 import sys
-from pathlib import Path
 
 import numpy as np
 
 from . import channel as ch
+from .lane_settings import lane_setting
 from .measure import MeasurementError, eye, prbs7, read_columns
 
 ROOT = ch.ROOT
@@ -61,22 +60,13 @@ def channel_loss(s21_path=None, out=None):
     return _save(fig, out, "S21 from benches/channel.sp (wrdata channel_s21.txt)")
 
 
-def lane_settle():
-    """The lane bench's settle time, so that the plot shows the bits its eye is measured on."""
-    tree = ast.parse(Path(ROOT, "benches", "lane.py").read_text())
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and any(getattr(target, "id", None) == "SETTLE" for target in node.targets):
-            return float(ast.literal_eval(node.value))
-    raise ValueError("benches/lane.py sets no SETTLE")
-
-
 def lane_eye(wave_path=None, out=None, corner="tt"):
     """Latch-input eye of a lane run over two UI, as a 640 x 400 PNG."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    ui, settle = 100e-12, lane_settle()
+    ui, settle = 100e-12, float(lane_setting("SETTLE"))
     wave_path = wave_path or os.path.join(ROOT, "build", "signoff", "lane.sim.lane", "spec", "lane", corner,
                                           "lane_wave.txt")
     out = out or os.path.join(ROOT, "doc", "plots", f"eye_{corner}.png")

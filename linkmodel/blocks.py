@@ -1,4 +1,3 @@
-import ast
 import math
 import os
 import re
@@ -8,6 +7,8 @@ from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
+
+from dorsaltaprx.lane_settings import lane_setting
 
 from .spectra import ModelError, bulk_delay, pulse_response, slope_at_zero
 
@@ -626,11 +627,10 @@ def run_clock_path(folder, header, netlist, static):
 
 def lane_clock_delay():
     """The lane's fixed clock phase, read from its bench so that the model samples where it does."""
-    tree = ast.parse((ROOT / "benches" / "lane.py").read_text())
-    for node in tree.body:
-        if isinstance(node, ast.Assign) and any(getattr(target, "id", None) == "CLOCK_DELAY" for target in node.targets):
-            return float(ast.literal_eval(node.value))
-    raise BlockError("benches/lane.py sets no CLOCK_DELAY")
+    try:
+        return float(lane_setting("CLOCK_DELAY"))
+    except LookupError as error:
+        raise BlockError(str(error)) from None
 
 
 # ALL BLOCKS
