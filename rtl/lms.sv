@@ -11,20 +11,24 @@ module lms (
     input  logic [63:0]       data,
     input  logic              later,             // first bit of the next word
     input  logic [7:0]        err,
-    input  logic [41:0]       start_taps,        // 6-bit signed code per tap, tap 0 lowest
+    input  logic [48:0]       start_taps,        // 7-bit signed code per tap, tap 0 lowest
     input  logic signed [6:0] start_threshold,
     input  logic signed [6:0] threshold_low,
     input  logic signed [6:0] threshold_high,
-    output logic [41:0]       taps,
+    output logic [48:0]       taps,              // tap 4 within -63 .. 63, the others within -31 .. 31
     output logic signed [6:0] threshold
 );
 
   localparam int MAIN = 2;
+  localparam int WIDE = 4;                       // the 1 UI postcursor, with a sixth magnitude bit
   localparam int STEP = 64;                      // accumulator count for one code step
 
   logic [66:0] bits;                             // bits[n + 2] is data bit n, n = -2 .. 64
-  logic [34:0] tap_inc;                          // 5-bit signed per-word increment per tap
+  logic [34:0] word_tap_inc;                     // 5-bit signed per-word increment per tap
+  logic signed [4:0] word_threshold_inc;
+  logic [34:0] tap_inc;                          // the same, registered
   logic signed [4:0] threshold_inc;
+  logic inc_valid;                               // the registered increments belong to this adaptation
   logic [55:0] tap_acc;                          // 8-bit signed accumulator per tap
   logic signed [7:0] threshold_acc;
   logic [7:0] leak_count;
@@ -38,10 +42,21 @@ module lms (
   // SAMPLE NEIGHBOURHOODS
   // window[4j + i] is data bit 8j + p0 + i - 2, so the decisions from two bits before the
   // sample to one after it are picked once for every tap.
+  // They are registered with the error bits, so the select by p0 and the increments take a word each.
   logic [31:0] window;
+  logic [7:0]  window_err;
+  logic        window_valid;
 
-  always_comb begin
-    for (int j = 0; j < 8; j++) window[4 * j +: 4] = bits[8 * j + p0 +: 4];
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      window       <= '0;
+      window_err   <= '0;
+      window_valid <= 1'b0;
+    end else begin
+      for (int j = 0; j < 8; j++) window[4 * j +: 4] <= bits[8 * j + p0 +: 4];
+      window_err   <= err;
+      window_valid <= enable && !load;
+    end
   end
 
   // PER-WORD INCREMENTS
@@ -51,48 +66,65 @@ module lms (
   always_comb begin
     logic signed [4:0] sum;
     int near, far;
-    tap_inc       = '0;
-    threshold_inc = '0;
+    word_tap_inc       = '0;
+    word_threshold_inc = '0;
     for (int k = 0; k < 7; k++) begin
       near = 2 - ((k - MAIN) >>> 1);
       far  = 2 - ((k - MAIN + 1) >>> 1);
       sum  = '0;
       for (int j = 0; j < 8; j++) begin
         if (window[4 * j + 2] && window[4 * j + near] == window[4 * j + far])
-          sum = (err[j] ^ window[4 * j + near]) ? sum + 5'sd1 : sum - 5'sd1;
+          sum = (window_err[j] ^ window[4 * j + near]) ? sum + 5'sd1 : sum - 5'sd1;
       end
-      tap_inc[5 * k +: 5] = sum;
+      word_tap_inc[5 * k +: 5] = sum;
     end
     for (int j = 0; j < 8; j++)
-      if (window[4 * j + 2]) threshold_inc = err[j] ? threshold_inc + 5'sd1 : threshold_inc - 5'sd1;
+      if (window[4 * j + 2]) word_threshold_inc = window_err[j] ? word_threshold_inc + 5'sd1 : word_threshold_inc - 5'sd1;
+  end
+
+  // INCREMENT REGISTER
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tap_inc       <= '0;
+      threshold_inc <= '0;
+      inc_valid     <= 1'b0;
+    end else begin
+      tap_inc       <= word_tap_inc;
+      threshold_inc <= word_threshold_inc;
+      inc_valid     <= window_valid && enable && !load;
+    end
   end
 
   // TAP CODES
-  logic [41:0] next_taps;
+  logic [48:0] next_taps;
   logic [55:0] next_tap_acc;
+  logic        adapt;
+
+  assign adapt = enable && inc_valid;
 
   always_comb begin
     logic signed [7:0] acc;
-    logic signed [6:0] code;
+    logic signed [7:0] code, limit;
     next_taps    = taps;
     next_tap_acc = tap_acc;
     for (int k = 0; k < 7; k++) begin
       if (k != MAIN) begin
-        acc  = $signed(tap_acc[8 * k +: 8]) + $signed(tap_inc[5 * k +: 5]);
-        code = 7'($signed(taps[6 * k +: 6]));
+        limit = k == WIDE ? 8'sd63 : 8'sd31;
+        acc   = $signed(tap_acc[8 * k +: 8]) + $signed(tap_inc[5 * k +: 5]);
+        code  = 8'($signed(taps[7 * k +: 7]));
         if (acc >= STEP) begin
-          code = code + 7'sd1;
+          code = code + 8'sd1;
           acc  = '0;
         end else if (acc <= -STEP) begin
-          code = code - 7'sd1;
+          code = code - 8'sd1;
           acc  = '0;
         end
-        if (leak && code > 0) code = code - 7'sd1;
-        else if (leak && code < 0) code = code + 7'sd1;
-        if (code > 7'sd31) code = 7'sd31;
-        if (code < -7'sd31) code = -7'sd31;
+        if (leak && code > 0) code = code - 8'sd1;
+        else if (leak && code < 0) code = code + 8'sd1;
+        if (code > limit) code = limit;
+        if (code < -limit) code = -limit;
         next_tap_acc[8 * k +: 8] = acc;
-        next_taps[6 * k +: 6]    = code[5:0];
+        next_taps[7 * k +: 7]    = code[6:0];
       end
     end
   end
@@ -106,7 +138,7 @@ module lms (
       taps       <= start_taps;
       tap_acc    <= '0;
       leak_count <= '0;
-    end else if (enable && taps_enable && !taps_waiting) begin
+    end else if (adapt && taps_enable && !taps_waiting) begin
       leak_count <= leak_count + 8'd1;
       taps       <= next_taps;
       tap_acc    <= next_tap_acc;
@@ -121,7 +153,7 @@ module lms (
   logic signed [6:0] next_threshold;
   logic signed [7:0] next_threshold_acc;
 
-  assign threshold_fell = enable && threshold_inc <= 5'sd0;
+  assign threshold_fell = adapt && threshold_inc <= 5'sd0;
 
   always_comb begin
     logic signed [7:0] code;
@@ -148,7 +180,7 @@ module lms (
       threshold     <= start_threshold;
       threshold_acc <= '0;
       taps_waiting  <= threshold_first;
-    end else if (enable) begin
+    end else if (adapt) begin
       if (threshold_fell) taps_waiting <= 1'b0;
       threshold     <= next_threshold;
       threshold_acc <= next_threshold_acc;

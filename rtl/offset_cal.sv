@@ -20,6 +20,9 @@ module offset_cal (
   logic [7:0] ones_error;             // up to 128 over 16 words
   logic [5:0] word_even, word_odd;
   logic [3:0] word_error;
+  logic [5:0] counted_even, counted_odd;     // the word's counts, registered
+  logic [3:0] counted_error;
+  logic       counted;                       // they belong to this search
   logic       decide;
   logic [2:0] up, down, slicer_done;
   logic [9:0] total_even, total_odd;
@@ -37,11 +40,25 @@ module offset_cal (
     for (int j = 0; j < 8; j++) word_error = word_error + 4'(err[j]);
   end
 
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      counted_even  <= '0;
+      counted_odd   <= '0;
+      counted_error <= '0;
+      counted       <= 1'b0;
+    end else begin
+      counted_even  <= word_even;
+      counted_odd   <= word_odd;
+      counted_error <= word_error;
+      counted       <= !start;
+    end
+  end
+
   // DENSITY OVER 16 WORDS
-  assign decide      = word_count == 4'd15;
-  assign total_even  = ones_even + 10'(word_even);
-  assign total_odd   = ones_odd + 10'(word_odd);
-  assign total_error = ones_error + 8'(word_error);
+  assign decide      = counted && word_count == 4'd15;
+  assign total_even  = ones_even + 10'(counted_even);
+  assign total_odd   = ones_odd + 10'(counted_odd);
+  assign total_error = ones_error + 8'(counted_error);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -54,7 +71,7 @@ module offset_cal (
       ones_even  <= '0;
       ones_odd   <= '0;
       ones_error <= '0;
-    end else begin
+    end else if (counted) begin
       word_count <= word_count + 4'd1;
       ones_even  <= total_even;
       ones_odd   <= total_odd;

@@ -13,13 +13,17 @@ module prbs (
     output logic [47:0] error_count
 );
 
-  // Bit n of either sequence is bit n - LONG xor bit n - SHORT.
+  // Bit n of either sequence is bit n - LONG xor bit n - SHORT. Each sequence is unrolled on its
+  // own and the pattern selected once, because a select inside the recursion chains 64 muxes.
   function automatic logic [63:0] extend(input logic [30:0] recent, input logic prbs31);
-    logic [94:0] bits;                  // recent[30] is the latest bit before the word
-    bits = {64'b0, recent};
-    for (int i = 31; i < 95; i++)
-      bits[i] = prbs31 ? bits[i - 31] ^ bits[i - 28] : bits[i - 7] ^ bits[i - 6];
-    return bits[94:31];
+    logic [94:0] bits7, bits31;         // recent[30] is the latest bit before the word
+    bits7  = {64'b0, recent};
+    bits31 = {64'b0, recent};
+    for (int i = 31; i < 95; i++) begin
+      bits7[i]  = bits7[i - 7] ^ bits7[i - 6];
+      bits31[i] = bits31[i - 31] ^ bits31[i - 28];
+    end
+    return prbs31 ? bits31[94:31] : bits7[94:31];
   endfunction
 
   function automatic logic [6:0] ones(input logic [63:0] word);
@@ -51,41 +55,83 @@ module prbs (
   logic [30:0] received;                // last 31 bits received
   logic [30:0] reference;               // expected last 31 bits once locked
   logic [63:0] predicted, expected;
-  logic [6:0]  sync_errors, word_errors;
+  logic [63:0] wrong;                   // bits of a locked word that differ from the reference
+  logic        counting;                // wrong holds a counted word
+  logic [6:0]  word_errors;
+  logic        errors_valid;
 
-  assign predicted   = extend(received, prbs31);
-  assign expected    = extend(reference, prbs31);
-  assign sync_errors = ones(predicted ^ data);
-  assign word_errors = ones(expected ^ data);
+  assign predicted = extend(received, prbs31);
+  assign expected  = extend(reference, prbs31);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       received    <= '0;
       reference   <= '0;
       locked      <= 1'b0;
-      bit_count   <= '0;
-      error_count <= '0;
+      wrong       <= '0;
+      counting    <= 1'b0;
     end else begin
       received <= data[63:33];
-      if (clear) begin
-        bit_count   <= '0;
-        error_count <= '0;
-      end
+      counting <= 1'b0;
       if (!check_enable) begin
         locked <= 1'b0;
       end else if (!locked) begin
-        if (sync_errors == 7'd0 && data[63:33] != '0) begin
+        if (predicted == data && data[63:33] != '0) begin
           locked    <= 1'b1;
           reference <= data[63:33];
         end
       end else begin
         reference <= expected[63:33];
-        if (!clear) begin
-          bit_count   <= bit_count + 48'd64;
-          error_count <= error_count + 48'(word_errors);
-        end
+        wrong     <= expected ^ data;
+        counting  <= 1'b1;
         // A pattern this far off is another pattern or none, so the checker starts again.
-        if (word_errors > 7'd16) locked <= 1'b0;
+        if (errors_valid && word_errors > 7'd16) locked <= 1'b0;
+      end
+    end
+  end
+
+  // COUNTERS
+  // A locked word's wrong bits are counted a word after it arrives and added a word later. Each
+  // 48-bit count is added in two 24-bit halves, the upper half a word behind with the carry of the
+  // lower, and the lower half is read a word late to match, so a count read out is always whole.
+  logic [23:0] bits_low, errors_low, bits_low_read, errors_low_read;
+  logic [23:0] bits_high, errors_high;
+  logic        bits_carry, errors_carry;
+
+  assign bit_count   = {bits_high, bits_low_read};
+  assign error_count = {errors_high, errors_low_read};
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      word_errors     <= '0;
+      errors_valid    <= 1'b0;
+      bits_low        <= '0;
+      bits_carry      <= 1'b0;
+      bits_high       <= '0;
+      bits_low_read   <= '0;
+      errors_low      <= '0;
+      errors_carry    <= 1'b0;
+      errors_high     <= '0;
+      errors_low_read <= '0;
+    end else begin
+      word_errors  <= ones(wrong);
+      errors_valid <= counting && locked;
+      if (clear) begin
+        bits_low        <= '0;
+        bits_carry      <= 1'b0;
+        bits_high       <= '0;
+        bits_low_read   <= '0;
+        errors_low      <= '0;
+        errors_carry    <= 1'b0;
+        errors_high     <= '0;
+        errors_low_read <= '0;
+      end else begin
+        {bits_carry, bits_low}     <= errors_valid ? {1'b0, bits_low} + 25'd64 : {1'b0, bits_low};
+        {errors_carry, errors_low} <= errors_valid ? {1'b0, errors_low} + 25'(word_errors) : {1'b0, errors_low};
+        bits_high       <= bits_high + 24'(bits_carry);
+        errors_high     <= errors_high + 24'(errors_carry);
+        bits_low_read   <= bits_low;
+        errors_low_read <= errors_low;
       end
     end
   end

@@ -16,17 +16,23 @@ module rx_deserializer #(
   logic [71:0] pair;       // both groups, stable across the word_clk rising edge
   logic [63:0] ordered;    // pair's data bits, data[0] received first
   logic        err_carry;  // last error bit of the previous pair
+  (* keep *) logic phase_n;  // inverse of word_clk, for the enables
 
   // GROUP PAIRING
+  // The divider and the enables both follow their own phase flop, so the divided clock reaches
+  // clock pins only and the clock tree can be built on it. The phase flop is kept apart from the
+  // divider flop, which would otherwise be merged with it.
   always_ff @(posedge clk312 or negedge rst_n) begin
     if (!rst_n) begin
       word_clk <= 1'b0;
+      phase_n  <= 1'b1;
       early    <= '0;
       pair     <= '0;
     end else begin
-      word_clk <= ~word_clk;
-      if (!word_clk) early <= din;
-      else           pair  <= {din, early};
+      word_clk <= phase_n;
+      phase_n  <= ~phase_n;
+      if (phase_n) early <= din;
+      else         pair  <= {din, early};
     end
   end
 

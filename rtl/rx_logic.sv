@@ -15,7 +15,7 @@ module rx_logic (
     output logic [31:0] bus_read_data,
 
     // SLICE CONTROLS
-    output logic [34:0] tap_code,           // 5-bit magnitude per tap, tap 0 lowest
+    output logic [35:0] tap_code,           // magnitude per tap from tap 0, 6 bits for tap 4 and 5 for the others
     output logic [6:0]  tap_sign,           // set for a negative weight
     output logic [6:0]  tap_park,
     output logic        full,               // delay cells 3 to 6 on
@@ -54,12 +54,12 @@ module rx_logic (
   // REGISTERS
   logic        short_reach, train_enable, restart;
   logic        prbs31, check_enable, generate_enable, prbs_clear;
-  logic [41:0] tap_setting;
+  logic [48:0] tap_setting;
   logic [6:0]  tap_override;
   logic [17:0] trim_setting;
   logic [2:0]  trim_override;
   logic [79:0] timeouts;
-  logic [41:0] tap_live;
+  logic [48:0] tap_live;
   logic [17:0] trim_live;
   logic [31:0] status;
   logic        prbs_locked;
@@ -79,7 +79,7 @@ module rx_logic (
   logic [2:0]        offset_end;
   logic [2:0]        p0;
   logic              align_found;
-  logic [41:0]       lms_taps;
+  logic [48:0]       lms_taps;
   logic signed [6:0] threshold, path_threshold, path_threshold_out;
   logic signed [6:0] threshold_low, threshold_high;
   logic              settled;
@@ -121,10 +121,7 @@ module rx_logic (
 
   convergence settling (
       .clk, .rst_n, .clear(adapt_load || readapt_load),
-      .codes({threshold,
-              7'($signed(lms_taps[41:36])), 7'($signed(lms_taps[35:30])), 7'($signed(lms_taps[29:24])),
-              7'($signed(lms_taps[23:18])), 7'($signed(lms_taps[17:12])), 7'($signed(lms_taps[11:6])),
-              7'($signed(lms_taps[5:0]))}),
+      .codes({threshold, lms_taps}),
       .converged(settled));
 
   path_offset path (
@@ -167,8 +164,8 @@ module rx_logic (
 
   always_comb begin
     for (int k = 0; k < 7; k++) begin
-      if (tap_override[k] || !trained || !adapted) tap_live[6 * k +: 6] = tap_setting[6 * k +: 6];
-      else tap_live[6 * k +: 6] = lms_taps[6 * k +: 6];
+      if (tap_override[k] || !trained || !adapted) tap_live[7 * k +: 7] = tap_setting[7 * k +: 7];
+      else tap_live[7 * k +: 7] = lms_taps[7 * k +: 7];
     end
     trim_live[5:0]   = trim_override[0] || !trained ? trim_setting[5:0]   : state == OFFSET ? offset_even : cal_even;
     trim_live[11:6]  = trim_override[1] || !trained ? trim_setting[11:6]  : state == OFFSET ? offset_odd  : cal_odd;
@@ -180,15 +177,20 @@ module rx_logic (
 
   // SLICE OUTPUTS
   // The pins are registered so that the DACs see one change per word.
-  logic [34:0] magnitude;
+  logic [35:0] magnitude;
   logic [6:0]  negative;
 
   always_comb begin
-    logic signed [5:0] code;
+    logic signed [6:0] code;
+    logic [5:0]        size;
+    magnitude = '0;
     for (int k = 0; k < 7; k++) begin
-      code                  = tap_live[6 * k +: 6];
-      negative[k]           = code < 0;
-      magnitude[5 * k +: 5] = code == -6'sd32 ? 5'd31 : 5'(code < 0 ? -code : code);
+      code        = tap_live[7 * k +: 7];
+      negative[k] = code < 0;
+      size        = code == -7'sd64 ? 6'd63 : 6'(code < 0 ? -code : code);
+      if (k < 4) magnitude[5 * k +: 5] = size > 6'd31 ? 5'd31 : size[4:0];
+      else if (k == 4) magnitude[25:20] = size;
+      else magnitude[5 * k + 1 +: 5] = size > 6'd31 ? 5'd31 : size[4:0];
     end
   end
 

@@ -18,14 +18,14 @@ module rx_regs (
     output logic        check_enable,
     output logic        generate_enable,
     output logic        prbs_clear,
-    output logic [41:0] tap_setting,        // 6-bit signed per tap, tap 0 lowest
+    output logic [48:0] tap_setting,        // 7-bit signed per tap, tap 0 lowest
     output logic [6:0]  tap_override,
     output logic [17:0] trim_setting,       // even, odd, error from the low bits
     output logic [2:0]  trim_override,
     output logic [79:0] timeouts,
 
     // STATE
-    input  logic [41:0] tap_live,
+    input  logic [48:0] tap_live,
     input  logic [6:0]  tap_parked,
     input  logic [17:0] trim_live,
     input  logic signed [6:0] threshold,
@@ -45,10 +45,16 @@ module rx_regs (
   localparam logic [7:0] PRBS_ERRORS_LOW = 8'h22, PRBS_ERRORS_HIGH = 8'h23;
 
   // RESET VALUES
-  localparam logic [41:0] TAP_RESET = {6'sd0, 6'sd0, 6'sd0, 6'sd0, 6'sd31, 6'sd0, 6'sd0};
+  localparam int WIDE = 4;                // tap 4 takes a 7-bit code, the others 6 bits
+  localparam logic [48:0] TAP_RESET = {7'sd0, 7'sd0, 7'sd0, 7'sd0, 7'sd31, 7'sd0, 7'sd0};
   localparam logic [79:0] TIMEOUT_RESET = {20'd4096, 20'd16384, 20'd1024, 20'd2048};
 
   logic [15:0] bits_high, errors_high;    // upper counter words, caught when the low word is read
+
+  // A 6-bit tap reads back with bit 6 clear, as it was written.
+  function automatic logic [6:0] readable(input int k, input logic [6:0] code);
+    return k == WIDE ? code : {1'b0, code[5:0]};
+  endfunction
 
   // WRITES
   always_ff @(posedge clk or negedge rst_n) begin
@@ -87,7 +93,7 @@ module rx_regs (
           default: begin
             for (int k = 0; k < 7; k++) begin
               if (bus_address == TAP0 + 8'(k)) begin
-                tap_setting[6 * k +: 6] <= bus_write_data[5:0];
+                tap_setting[7 * k +: 7] <= k == WIDE ? bus_write_data[6:0] : {bus_write_data[5], bus_write_data[5:0]};
                 tap_override[k]         <= bus_write_data[8];
               end
             end
@@ -133,7 +139,8 @@ module rx_regs (
         default: begin
           for (int k = 0; k < 7; k++)
             if (bus_address == TAP0 + 8'(k))
-              bus_read_data <= {7'd0, tap_parked[k], 2'd0, tap_live[6 * k +: 6], 7'd0, tap_override[k], 2'd0, tap_setting[6 * k +: 6]};
+              bus_read_data <= {7'd0, tap_parked[k], 1'd0, readable(k, tap_live[7 * k +: 7]),
+                                7'd0, tap_override[k], 1'd0, readable(k, tap_setting[7 * k +: 7])};
           for (int s = 0; s < 3; s++)
             if (bus_address == TRIM_EVEN + 8'(s))
               bus_read_data <= {10'd0, trim_live[6 * s +: 6], 7'd0, trim_override[s], 2'd0, trim_setting[6 * s +: 6]};

@@ -31,9 +31,11 @@ async def start(dut, **inputs):
 
 # PRBS
 
+COUNT_LATENCY = 3           # words from a word's arrival to its place in the read-out counts
+
 async def check_injected(dut, prbs31):
     words = 40
-    bits = sequence(64 * words, prbs31).reshape(words, 64).copy()
+    bits = sequence(64 * (words + COUNT_LATENCY), prbs31).reshape(words + COUNT_LATENCY, 64).copy()
     flips = [(10, 5), (10, 6), (20, 63), (21, 0), (30, 17)]
     for word, bit in flips:
         bits[word, bit] ^= 1
@@ -41,7 +43,8 @@ async def check_injected(dut, prbs31):
     for word in bits:
         dut.data.value = word_value(word)
         await FallingEdge(dut.clk)
-    # The checker locks on word 1, so words 2 to 39 are counted.
+    # The checker locks on word 1, so words 2 to 39 are counted once the last of them has gone
+    # through the counters.
     assert int(dut.locked.value) == 1
     assert int(dut.bit_count.value) == 64 * (words - 2), int(dut.bit_count.value)
     assert int(dut.error_count.value) == len(flips), int(dut.error_count.value)
@@ -85,6 +88,11 @@ async def prbs_generator_patterns(dut):
 
 # CONVERGENCE
 
+# Code c's first whole block ends on word 500 + c and each check takes a word, so four steady blocks
+# of code 7 show on word 2,009.
+FIRST_CONVERGED = 2009
+
+
 def packed(codes):
     return sum((code & 0x7F) << (7 * index) for index, code in enumerate(codes))
 
@@ -103,7 +111,7 @@ async def converged_after(dut, code_at, words):
 @cocotb.test()
 async def convergence_dither(dut):
     seen = await converged_after(dut, lambda word: [10 + word % 2, -5, 31, -3 - word % 2, 0, 0, 0, 20], 3000)
-    assert seen == 2000, seen
+    assert seen == FIRST_CONVERGED, seen
 
 
 @cocotb.test()
@@ -122,7 +130,7 @@ async def convergence_drift_on_tap0(dut):
 async def convergence_one_step(dut):
     # One step of mean between the first and the last block is still converged.
     seen = await converged_after(dut, lambda word: [10 + (word >= 1500), -5, 31, -3, 0, 0, 0, 20], 3000)
-    assert seen == 2000, seen
+    assert seen == FIRST_CONVERGED, seen
 
 
 # ALIGNMENT

@@ -198,7 +198,7 @@ async def register_access(dut):
                 wrong.append(f"{address:#x}: {found:#x} not {value:#x}")
 
     # overrides reach the pins
-    await driver.write(TAP0 + 4, 0x100 | (-13 & 0x3F))
+    await driver.write(TAP0 + 4, 0x100 | (-13 & 0x7F))
     await driver.write(TRIM_ODD, 0x100 | (-7 & 0x3F))
     await driver.word()
     await driver.word()

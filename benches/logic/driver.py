@@ -20,6 +20,10 @@ STATUS_BITS = {
 }
 STATES = ["idle", "offset", "align", "adapt", "path", "readapt", "track", "stopped"]
 
+# TAP_CODE PINS
+# Lowest bit and width of each tap's magnitude, in the order code0_0 .. code6_4 of the slice.
+TAP_FIELDS = [(0, 5), (5, 5), (10, 5), (15, 5), (20, 6), (26, 5), (31, 5)]
+
 
 def signed(value, bits):
     value &= (1 << bits) - 1
@@ -77,7 +81,8 @@ class Driver:
         magnitude = int(dut.tap_code.value)
         sign = int(dut.tap_sign.value)
         park = int(dut.tap_park.value)
-        taps = [(-1 if sign >> k & 1 else 1) * (magnitude >> (5 * k) & 31) for k in range(7)]
+        taps = [(-1 if sign >> k & 1 else 1) * (magnitude >> low & (1 << size) - 1)
+                for k, (low, size) in enumerate(TAP_FIELDS)]
         return {
             "taps": taps,
             "parked": [bool(park >> k & 1) for k in range(7)],
