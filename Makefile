@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIG := signoff/lane.toml
 
-.PHONY: all setup build test lane tap-codes logic latch-trim signoff channel plots clean
+.PHONY: all setup build test lane tap-codes logic logic-timing latch-trim signoff channel plots clean
 
 COSIM := build/cosim/rx_deserializer_cosim.vvp
 
@@ -27,6 +27,9 @@ tap-codes: setup
 
 logic: setup
 	signoff sim $(CONFIG) logic --corner tt
+
+logic-timing:
+	$(PYTHON) flow/timing.py
 
 latch-trim:
 	signoff sim benches/long_runs.toml latch_trim --corner tt,slow,fast -j 1
