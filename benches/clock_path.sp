@@ -116,7 +116,9 @@ echo "clock_group_ma = $&clock_group_ma"
 * input crossing to the next output crossing in the same direction. The clock stages average four
 * rising and four falling edges of the 200 ps clock, the data stages two of each in the 800 ps
 * pattern. A failed meas keeps its old value, so each time is preset and a missing edge leaves the
-* figures unprinted.
+* figures unprinted. The output search starts 20 ps ahead of the input edge, because a meas that
+* starts at the input edge misses an output crossing that falls inside its first time step (the
+* follower's 3.6 ps once read as 203.6 ps).
 set inputs = ( pin replica limiter buffer x0 x2 sum )
 set outputs = ( replica limiter buffer follower x2 sum latch )
 set names = ( replica limiter buffer follower cells tap sum_buffer )
@@ -137,7 +139,8 @@ while n <= 7
       let tin = 0
       meas tran tin when {$input}=0 {$edge}=$&k from=$&window > /dev/null
       let tout = 0
-      meas tran tout when {$output}=0 {$edge}=1 from=$&tin > /dev/null
+      let start = tin - 20p
+      meas tran tout when {$output}=0 {$edge}=1 from=$&start > /dev/null
       if tin < window or tout <= tin
         let missing = missing + 1
       end

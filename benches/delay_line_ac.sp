@@ -27,48 +27,71 @@ rsn sn x0n 25
 xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
 
 * TAP INPUT COPIES
-xfol0p vccf x0p f0p 0 npn13G2 Nx=2
-xfol0n vccf x0n f0n 0 npn13G2 Nx=2
-xfol1p vccf x1p f1p 0 npn13G2 Nx=2
-xfol1n vccf x1n f1n 0 npn13G2 Nx=2
-xfol2p vccf x2p f2p 0 npn13G2 Nx=2
-xfol2n vccf x2n f2n 0 npn13G2 Nx=2
-xfol3p vccf x3p f3p 0 npn13G2 Nx=2
-xfol3n vccf x3n f3n 0 npn13G2 Nx=2
-xfol4p vccf x4p f4p 0 npn13G2 Nx=2
-xfol4n vccf x4n f4n 0 npn13G2 Nx=2
-xfol5p vccf x5p f5p 0 npn13G2 Nx=2
-xfol5n vccf x5n f5n 0 npn13G2 Nx=2
-xfol6p vccf x6p f6p 0 npn13G2 Nx=2
-xfol6n vccf x6n f6n 0 npn13G2 Nx=2
-ifol0p f0p 0 1m
-ifol0n f0n 0 1m
-ifol1p f1p 0 1m
-ifol1n f1n 0 1m
-ifol2p f2p 0 1m
-ifol2n f2n 0 1m
-ifol3p f3p 0 1m
-ifol3n f3n 0 1m
-ifol4p f4p 0 1m
-ifol4n f4n 0 1m
-ifol5p f5p 0 1m
-ifol5n f5n 0 1m
-ifol6p f6p 0 1m
-ifol6n f6n 0 1m
-xw0p x0p 0 cparasitic c=30f
-xw0n x0n 0 cparasitic c=30f
-xw1p x1p 0 cparasitic c=30f
-xw1n x1n 0 cparasitic c=30f
-xw2p x2p 0 cparasitic c=30f
-xw2n x2n 0 cparasitic c=30f
-xw3p x3p 0 cparasitic c=30f
-xw3n x3n 0 cparasitic c=30f
-xw4p x4p 0 cparasitic c=30f
-xw4n x4n 0 cparasitic c=30f
-xw5p x5p 0 cparasitic c=30f
-xw5n x5n 0 cparasitic c=30f
-xw6p x6p 0 cparasitic c=30f
-xw6n x6n 0 cparasitic c=30f
+* Each x node carries a copy of the array's input follower, its 8 um drop and its emitter route as
+* the floorplan estimates them. The tails are ideal sinks, because the bench holds the cells alone.
+xfol0p vccf x0p f0p 0 npn13G2 Nx=1
+xfol0n vccf x0n f0n 0 npn13G2 Nx=1
+xfol1p vccf x1p f1p 0 npn13G2 Nx=1
+xfol1n vccf x1n f1n 0 npn13G2 Nx=1
+xfol2p vccf x2p f2p 0 npn13G2 Nx=1
+xfol2n vccf x2n f2n 0 npn13G2 Nx=1
+xfol3p vccf x3p f3p 0 npn13G2 Nx=1
+xfol3n vccf x3n f3n 0 npn13G2 Nx=1
+xfol4p vccf x4p f4p 0 npn13G2 Nx=1
+xfol4n vccf x4n f4n 0 npn13G2 Nx=1
+xfol5p vccf x5p f5p 0 npn13G2 Nx=1
+xfol5n vccf x5n f5n 0 npn13G2 Nx=1
+xfol6p vccf x6p f6p 0 npn13G2 Nx=1
+xfol6n vccf x6n f6n 0 npn13G2 Nx=1
+ifol0p f0p 0 258u
+ifol0n f0n 0 258u
+ifol1p f1p 0 258u
+ifol1n f1n 0 258u
+ifol2p f2p 0 258u
+ifol2n f2n 0 258u
+ifol3p f3p 0 258u
+ifol3n f3n 0 258u
+ifol4p f4p 0 258u
+ifol4n f4n 0 258u
+ifol5p f5p 0 258u
+ifol5n f5n 0 258u
+ifol6p f6p 0 258u
+ifol6n f6n 0 258u
+xw0p x0p 0 cparasitic c=1f
+xw0n x0n 0 cparasitic c=1f
+xw1p x1p 0 cparasitic c=1f
+xw1n x1n 0 cparasitic c=1f
+xw2p x2p 0 cparasitic c=1f
+xw2n x2n 0 cparasitic c=1f
+xw3p x3p 0 cparasitic c=1f
+xw3n x3n 0 cparasitic c=1f
+xw4p x4p 0 cparasitic c=1f
+xw4n x4n 0 cparasitic c=1f
+xw5p x5p 0 cparasitic c=1f
+xw5n x5n 0 cparasitic c=1f
+xw6p x6p 0 cparasitic c=1f
+xw6n x6n 0 cparasitic c=1f
+xe0p f0p 0 cparasitic c=7f
+xe0n f0n 0 cparasitic c=7f
+xe0 f0p f0n cparasitic c=3f
+xe1p f1p 0 cparasitic c=7f
+xe1n f1n 0 cparasitic c=7f
+xe1 f1p f1n cparasitic c=3f
+xe2p f2p 0 cparasitic c=7f
+xe2n f2n 0 cparasitic c=7f
+xe2 f2p f2n cparasitic c=3f
+xe3p f3p 0 cparasitic c=7f
+xe3n f3n 0 cparasitic c=7f
+xe3 f3p f3n cparasitic c=3f
+xe4p f4p 0 cparasitic c=7f
+xe4n f4n 0 cparasitic c=7f
+xe4 f4p f4n cparasitic c=3f
+xe5p f5p 0 cparasitic c=7f
+xe5n f5n 0 cparasitic c=7f
+xe5 f5p f5n cparasitic c=3f
+xe6p f6p 0 cparasitic c=7f
+xe6n f6n 0 cparasitic c=7f
+xe6 f6p f6n cparasitic c=3f
 
 .control
 set num_threads=1

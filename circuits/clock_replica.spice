@@ -96,6 +96,9 @@ xr5eb e5b t5 gnd rppd w=1u l=1.012u b=0            ; as stage 1
 xr5s e5a d5 gnd rppd w=0.5u l=2.446u b=0           ; as stage 1
 xc5e d5 e5b cap_cmim w=2.85u l=2.85u               ; as stage 1
 xc5l o5p o5n cap_cmim w=3.01u l=3.01u              ; as stage 1
+* The summing bus's wire RC is copied here at this stage's 4.27 times the load resistance, so the
+* clock follows the bus over the resistor and capacitor corners.
+xc5s o5p o5n cap_cmim w=1.51u l=1.51u              ; 3.4 fF, 29 fF a side of bus on 98 ohm
 xq5c t5 vb s5 gnd npn13G2 Nx=1                     ; as stage 1
 xq5t s5 ibias u5 gnd npn13G2 Nx=5                  ; as stage 1
 xr5t u5 gnd gnd rppd w=4u l=0.81u b=0              ; as stage 1

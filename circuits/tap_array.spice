@@ -28,8 +28,13 @@ xmfbp fb park fbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58
 xmfbn fb park vtrickle gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; parked, 9.6 uA holds fp down
 
 * WIRES
-xcxp xp gnd cparasitic c=10f                        ; route from the delay line
-xcxn xn gnd cparasitic c=10f                        ; as xcxp
+* Floorplan estimates. The followers stand beside the delay line, so x drops only a few um and the
+* follower outputs cross the tap on Metal4 to the slice bases at the bus edge.
+xcxp xp gnd cparasitic c=1f                         ; 8 um drop on Metal3
+xcxn xn gnd cparasitic c=1f                         ; as xcxp
+xcfp fp gnd cparasitic c=7f                         ; 100 um of Metal4 to the slices
+xcfn fn gnd cparasitic c=7f                         ; as xcfp
+xcfpn fp fn cparasitic c=3f                         ; the pair 2 um apart
 .ends tap_array_input
 
 .subckt tap_array_full xp xn tb0 tb1 tb2 tb3 tb4 sgn sref fbias vtrickle vcas park sump sumn vcc vdd gnd
@@ -226,9 +231,12 @@ xrloadp vcc sump gnd rppd w=20u l=7.27u b=0         ; 98 ohm, 0.37 V at full sca
 xrloadn vcc sumn gnd rppd w=20u l=7.27u b=0         ; pair of xrloadp
 
 * WIRES
-xcsump sump gnd cparasitic c=40f                    ; summing bus across seven taps
-xcsumn sumn gnd cparasitic c=40f                    ; as xcsump
-xcsref sref gnd cparasitic c=40f                    ; as xcsump
-xcvcas vcas gnd cparasitic c=40f                    ; as xcsump
-xcfbias fbias gnd cparasitic c=40f                  ; as xcsump
+* Floorplan estimates. The bus is a Metal5 pair, 3 um wide and 2 um apart, over 137.6 um, with the
+* quad stubs, the load halves and the sum_buffer route.
+xcsump sump gnd cparasitic c=19f                    ; bus, seven quad stubs, load and sum_buffer routes
+xcsumn sumn gnd cparasitic c=19f                    ; as xcsump
+xcsum sump sumn cparasitic c=5f                     ; bus pair side to side
+xcsref sref gnd cparasitic c=33f                    ; 325 um of Metal2 along both rows of quads
+xcvcas vcas gnd cparasitic c=32f                    ; 315 um of Metal2 along both rows of followers
+xcfbias fbias gnd cparasitic c=32f                  ; as xcvcas
 .ends tap_array

@@ -64,7 +64,7 @@ xqst se fbias ste gnd npn13G2 Nx=2                  ; 2 units of 32 uA
 xrst ste gnd gnd rppd w=1u l=2.712u b=0             ; 50 mV degeneration
 xrsl1 vcc smid gnd rppd w=1u l=2.712u b=0           ; sign 0 level vcc - 0.05 V
 xrsl2 smid sgn gnd rppd w=0.5u l=11.654u b=0        ; sign 1 level vcc - 0.45 V
-xcsgn sgn gnd cparasitic c=10f                      ; route to the quad
+xcsgn sgn gnd cparasitic c=15f                      ; 160 um of Metal2 to the farthest quad
 .ends tap_dac_tap
 
 .subckt tap_dac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4
