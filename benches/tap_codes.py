@@ -23,14 +23,15 @@ UI = 100e-12
 DRIVER_SWING = 0.8        # open-circuit differential amplitude of the lane's driver, V
 MAIN = 2
 FULL_SCALE = 31
+WIDTHS = (5, 5, 5, 5, 6, 5, 5)          # code bits of each tap
 
 
 def deck(header, netlist, folder, vdd):
     taps = []
     for tap in range(7):
-        taps += [f"tb{tap}_{bit}" for bit in range(5)] + [f"sgn{tap}"]
+        taps += [f"tb{tap}_{bit}" for bit in range(WIDTHS[tap])] + [f"sgn{tap}"]
     x = [f"x{k}{side}" for k in range(7) for side in "pn"]
-    codes = [f"code{tap}_{bit}" for tap in range(7) for bit in range(5)]
+    codes = [f"code{tap}_{bit}" for tap in range(7) for bit in range(WIDTHS[tap])]
     signs = [f"sign{tap}" for tap in range(7)]
     parks = [f"park{tap}" for tap in range(7)]
     sources = [f"v{name} {name} 0 {vdd}" for name in codes]
@@ -49,11 +50,57 @@ def deck(header, netlist, folder, vdd):
 * SUPPLIES AND BIAS
 vvcc vcc 0 {{vcc}}
 vvdd vdd 0 {{vdd}}
+vvdddac vdddac 0 {{vdd}}
 vfull full 0 {{vdd}}
 iiref iref 0 100u
 xbias iref ib1 ib2 ib3 ib4 ib5 ib6 ibdac ibsum ibsle ibslo ibslx ibckb nc_div1 nc_div2 nc_dm1 nc_dm2
 + nc_dm3 nc_dm4 nc_dm5 nc_dm6 nc_dec nc_cc0 nc_cc1 nc_cc2 nc_cc3 nc_cc4 nc_cc5 nc_cc6 nc_cc7 nc_cc8 nc_cc9
 + nc_rep nc_lim vcm_bias vcc vdd 0 bias
+* Bias outputs that feed no block here end in their blocks' reference diodes.
+xqend_div1 nc_div1 nc_div1 end_emitter_div1 0 npn13G2 Nx=1
+xrend_div1 end_emitter_div1 0 0 rppd w=0.5u l=1.27u b=0
+xqend_div2 nc_div2 nc_div2 end_emitter_div2 0 npn13G2 Nx=1
+xrend_div2 end_emitter_div2 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm1 nc_dm1 nc_dm1 end_emitter_dm1 0 npn13G2 Nx=1
+xrend_dm1 end_emitter_dm1 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm2 nc_dm2 nc_dm2 end_emitter_dm2 0 npn13G2 Nx=1
+xrend_dm2 end_emitter_dm2 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm3 nc_dm3 nc_dm3 end_emitter_dm3 0 npn13G2 Nx=1
+xrend_dm3 end_emitter_dm3 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm4 nc_dm4 nc_dm4 end_emitter_dm4 0 npn13G2 Nx=1
+xrend_dm4 end_emitter_dm4 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm5 nc_dm5 nc_dm5 end_emitter_dm5 0 npn13G2 Nx=1
+xrend_dm5 end_emitter_dm5 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm6 nc_dm6 nc_dm6 end_emitter_dm6 0 npn13G2 Nx=1
+xrend_dm6 end_emitter_dm6 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dec nc_dec nc_dec end_emitter_dec 0 npn13G2 Nx=1
+xrend_dec end_emitter_dec 0 0 rppd w=0.5u l=1.27u b=0
+xqend_cc0 nc_cc0 nc_cc0 end_emitter_cc0 0 npn13G2 Nx=2
+xrend_cc0 end_emitter_cc0 0 0 rppd w=1u l=0.69u b=0
+xqend_cc1 nc_cc1 nc_cc1 end_emitter_cc1 0 npn13G2 Nx=2
+xrend_cc1 end_emitter_cc1 0 0 rppd w=1u l=0.69u b=0
+xqend_cc2 nc_cc2 nc_cc2 end_emitter_cc2 0 npn13G2 Nx=2
+xrend_cc2 end_emitter_cc2 0 0 rppd w=1u l=0.69u b=0
+xqend_cc3 nc_cc3 nc_cc3 end_emitter_cc3 0 npn13G2 Nx=2
+xrend_cc3 end_emitter_cc3 0 0 rppd w=1u l=0.69u b=0
+xqend_cc4 nc_cc4 nc_cc4 end_emitter_cc4 0 npn13G2 Nx=2
+xrend_cc4 end_emitter_cc4 0 0 rppd w=1u l=0.69u b=0
+xqend_cc5 nc_cc5 nc_cc5 end_emitter_cc5 0 npn13G2 Nx=2
+xrend_cc5 end_emitter_cc5 0 0 rppd w=1u l=0.69u b=0
+xqend_cc6 nc_cc6 nc_cc6 end_emitter_cc6 0 npn13G2 Nx=2
+xrend_cc6 end_emitter_cc6 0 0 rppd w=1u l=0.69u b=0
+xqend_cc7 nc_cc7 nc_cc7 end_emitter_cc7 0 npn13G2 Nx=2
+xrend_cc7 end_emitter_cc7 0 0 rppd w=1u l=0.69u b=0
+xqend_cc8 nc_cc8 nc_cc8 end_emitter_cc8 0 npn13G2 Nx=2
+xrend_cc8 end_emitter_cc8 0 0 rppd w=1u l=0.69u b=0
+xqend_cc9 nc_cc9 nc_cc9 end_emitter_cc9 0 npn13G2 Nx=2
+xrend_cc9 end_emitter_cc9 0 0 rppd w=1u l=0.69u b=0
+xqend_rep nc_rep end_base_rep end_emitter_rep 0 npn13G2 Nx=1
+xrend_base_rep nc_rep end_base_rep 0 rppd w=0.5u l=192.17u b=0
+xrend_rep end_emitter_rep 0 0 rppd w=1u l=3.2u b=0
+xqend_lim nc_lim end_base_lim end_emitter_lim 0 npn13G2 Nx=1
+xrend_base_lim nc_lim end_base_lim 0 rppd w=0.5u l=192.17u b=0
+xrend_lim end_emitter_lim 0 0 rppd w=1u l=3.2u b=0
 * The bias core is given a starting guess, because one mismatch sample at slow found no operating
 * point without it. A nodeset only seeds the solver and leaves the solution as it is.
 .nodeset v(xbias.core1)=0.74 v(xbias.core2)={{vdd-0.49}}
@@ -71,7 +118,7 @@ rvcm vcm_src vcm 100
 * FRONT END
 xterm padp padn x0p x0n vcm vcc 0 rx_termination
 xline {' '.join(x)} ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
-xdac {' '.join(codes + signs + parks)} ibdac {' '.join(taps)} sref fbias vtrickle vcas vcc vdd 0 tap_dac
+xdac {' '.join(codes + signs + parks)} ibdac {' '.join(taps)} sref fbias vtrickle vcas vcc vdddac 0 tap_dac
 xarray {' '.join(x + taps)} sref fbias vtrickle vcas {' '.join(parks)} sump sumn vcc vdd 0 tap_array
 xsum sump sumn latp latn ibsum vcc 0 sum_buffer
 xclatp latp 0 cparasitic c=20f
@@ -101,7 +148,7 @@ set num_threads=1
 
 
 def pulses(folder):
-    """{tap: (t, p)}: the pulse response at the latch input of each tap at full scale, per volt of EMF."""
+    """{tap: (t, p)}: the pulse response at the latch input of each tap at its full-scale code, per volt of EMF."""
     found, delay = {}, None
     for tap in (MAIN, *(tap for tap in range(7) if tap != MAIN)):
         table = read_wrdata(Path(folder) / f"tap{tap}.txt", ncols=3)
@@ -123,14 +170,14 @@ def cursor_table(responses, phases):
 
 def eyes(codes, table):
     """Peak-distortion eye (V, differential peak to peak) at each phase of the table."""
-    weights = np.array([codes[tap] / FULL_SCALE for tap in range(7)])
+    weights = np.array([codes[tap] / (2 ** WIDTHS[tap] - 1) for tap in range(7)])
     total = np.tensordot(weights, table, axes=1)
     main = total[:, CURSORS == 0][:, 0]
     return 2 * DRIVER_SWING * (main - np.abs(total[:, CURSORS != 0]).sum(axis=1))
 
 
 def best_codes(responses, passes=4):
-    """Codes (signed, -31 to 31, main tap at full scale) and phase that give the largest eye."""
+    """Codes (signed, within each tap's width, main tap at full scale) and phase that give the largest eye."""
     t, main = responses[MAIN]
     peak = t[np.argmax(np.abs(main))]
     phases = np.arange(peak - UI / 2, peak + UI / 2, 2e-12)
@@ -145,7 +192,8 @@ def best_codes(responses, passes=4):
     best = score(codes)
     for _ in range(passes):
         for tap in (tap for tap in range(7) if tap != MAIN):
-            for code in range(-FULL_SCALE, FULL_SCALE + 1):
+            top = 2 ** WIDTHS[tap] - 1
+            for code in range(-top, top + 1):
                 trial = dict(codes)
                 trial[tap] = code
                 found = score(trial)

@@ -147,6 +147,81 @@ xqqc sump sgn cn gnd npn13G2 Nx=1                   ; as xqqa
 xqqd sumn sref cn gnd npn13G2 Nx=1                  ; as xqqa
 .ends tap_array_half
 
+.subckt tap_array_six xp xn tb0 tb1 tb2 tb3 tb4 tb5 sgn sref fbias vtrickle vcas park sump sumn vcc vdd gnd
+
+* INPUT
+xin xp xn fp fn fbias vtrickle vcas park vcc vdd gnd tap_array_input
+
+* SLICES
+* The first postcursor keeps the half tap's 32 uA step and gains a sixth bit, so it reaches 2 mA.
+* Bits 1 to 5 are the slices of bits 0 to 4 of a full tap, with tails of 16 uA units.
+xqs0p cp fp s0p gnd npn13G2 Nx=1                    ; 32 uA slice
+xqs0n cn fn s0n gnd npn13G2 Nx=1                    ; pair of xqs0p
+xrd0 s0p s0n gnd rppd w=1u l=35.88u b=0             ; 9.4 kohm, 0.15 V a side at 16 uA
+xqt0p s0p tb0 t0p gnd npn13G2 Nx=1                  ; 1 unit of 16 uA
+xqt0n s0n tb0 t0n gnd npn13G2 Nx=1                  ; pair of xqt0p
+xrt0p t0p gnd gnd rppd w=1u l=5.692u b=0            ; 25 mV, as in the tap's reference
+xrt0n t0n gnd gnd rppd w=1u l=5.692u b=0            ; pair of xrt0p
+xqs1p cp fp s1p gnd npn13G2 Nx=1                    ; 64 uA slice
+xqs1n cn fn s1n gnd npn13G2 Nx=1                    ; pair of xqs1p
+xrd1 s1p s1n gnd rppd w=1u l=17.619u b=0            ; as bit 0 of a full tap
+xqt1p s1p tb1 t1p gnd npn13G2 Nx=2                  ; 2 units of 16 uA
+xqt1n s1n tb1 t1n gnd npn13G2 Nx=2                  ; pair of xqt1p
+xrt1p t1p gnd gnd rppd w=1u l=2.712u b=0            ; 25 mV, as in the tap's reference
+xrt1n t1n gnd gnd rppd w=1u l=2.712u b=0            ; pair of xrt1p
+xqs2p cp fp s2p gnd npn13G2 Nx=1                    ; 129 uA slice
+xqs2n cn fn s2n gnd npn13G2 Nx=1                    ; pair of xqs2p
+xrd2 s2p s2n gnd rppd w=1u l=8.450u b=0             ; as bit 1 of a full tap
+xqt2p s2p tb2 t2p gnd npn13G2 Nx=4                  ; 4 units of 16 uA
+xqt2n s2n tb2 t2n gnd npn13G2 Nx=4                  ; pair of xqt2p
+xrt2p t2p gnd gnd rppd w=2u l=2.712u b=0            ; 25 mV, as in the tap's reference
+xrt2n t2n gnd gnd rppd w=2u l=2.712u b=0            ; pair of xrt2p
+xqs3p cp fp s3p gnd npn13G2 Nx=1                    ; 258 uA slice
+xqs3n cn fn s3n gnd npn13G2 Nx=1                    ; pair of xqs3p
+xrd3 s3p s3n gnd rppd w=1u l=3.904u b=0             ; as bit 2 of a full tap
+xqt3p s3p tb3 t3p gnd npn13G2 Nx=8                  ; 8 units of 16 uA
+xqt3n s3n tb3 t3n gnd npn13G2 Nx=8                  ; pair of xqt3p
+xrt3p t3p gnd gnd rppd w=4u l=2.712u b=0            ; 25 mV, as in the tap's reference
+xrt3n t3n gnd gnd rppd w=4u l=2.712u b=0            ; pair of xrt3p
+xqs4p cp fp s4p gnd npn13G2 Nx=1                    ; 516 uA slice
+xqs4n cn fn s4n gnd npn13G2 Nx=1                    ; pair of xqs4p
+xrd4 s4p s4n gnd rppd w=2u l=3.554u b=0             ; as bit 3 of a full tap
+xqt4pa s4p tb4 t4pa gnd npn13G2 Nx=8                ; 16 units as two of 8
+xrt4pa t4pa gnd gnd rppd w=4u l=2.712u b=0          ; 25 mV, as in the tap's reference
+xqt4pb s4p tb4 t4pb gnd npn13G2 Nx=8                ; as xqt4pa
+xrt4pb t4pb gnd gnd rppd w=4u l=2.712u b=0          ; as xrt4pa
+xqt4na s4n tb4 t4na gnd npn13G2 Nx=8                ; as xqt4pa
+xrt4na t4na gnd gnd rppd w=4u l=2.712u b=0          ; as xrt4pa
+xqt4nb s4n tb4 t4nb gnd npn13G2 Nx=8                ; as xqt4pa
+xrt4nb t4nb gnd gnd rppd w=4u l=2.712u b=0          ; as xrt4pa
+
+xqs5p cp fp s5p gnd npn13G2 Nx=2                    ; 1 mA slice, Nx=2 for a lower Vbe
+xqs5n cn fn s5n gnd npn13G2 Nx=2                    ; pair of xqs5p
+xrd5 s5p s5n gnd rppd w=2u l=1.546u b=0             ; as bit 4 of a full tap
+xqt5pa s5p tb5 t5pa gnd npn13G2 Nx=8                ; 32 units as four of 8
+xrt5pa t5pa gnd gnd rppd w=4u l=2.712u b=0          ; 25 mV, as in the tap's reference
+xqt5pb s5p tb5 t5pb gnd npn13G2 Nx=8                ; as xqt5pa
+xrt5pb t5pb gnd gnd rppd w=4u l=2.712u b=0          ; as xrt5pa
+xqt5pc s5p tb5 t5pc gnd npn13G2 Nx=8                ; as xqt5pa
+xrt5pc t5pc gnd gnd rppd w=4u l=2.712u b=0          ; as xrt5pa
+xqt5pd s5p tb5 t5pd gnd npn13G2 Nx=8                ; as xqt5pa
+xrt5pd t5pd gnd gnd rppd w=4u l=2.712u b=0          ; as xrt5pa
+xqt5na s5n tb5 t5na gnd npn13G2 Nx=8                ; as xqt5pa
+xrt5na t5na gnd gnd rppd w=4u l=2.712u b=0          ; as xrt5pa
+xqt5nb s5n tb5 t5nb gnd npn13G2 Nx=8                ; as xqt5pa
+xrt5nb t5nb gnd gnd rppd w=4u l=2.712u b=0          ; as xrt5pa
+xqt5nc s5n tb5 t5nc gnd npn13G2 Nx=8                ; as xqt5pa
+xrt5nc t5nc gnd gnd rppd w=4u l=2.712u b=0          ; as xrt5pa
+xqt5nd s5n tb5 t5nd gnd npn13G2 Nx=8                ; as xqt5pa
+xrt5nd t5nd gnd gnd rppd w=4u l=2.712u b=0          ; as xrt5pa
+
+* SIGN QUAD
+xqqa sumn sgn cp gnd npn13G2 Nx=1                   ; 2 mA at most
+xqqb sump sref cp gnd npn13G2 Nx=1                  ; as xqqa
+xqqc sump sgn cn gnd npn13G2 Nx=1                   ; as xqqa
+xqqd sumn sref cn gnd npn13G2 Nx=1                  ; as xqqa
+.ends tap_array_six
+
 .subckt tap_array_quarter xp xn tb0 tb1 tb2 tb3 tb4 sgn sref fbias vtrickle vcas park sump sumn vcc vdd gnd
 
 * INPUT
@@ -204,23 +279,24 @@ xqqd sumn sref cn gnd npn13G2 Nx=1                  ; as xqqa
 
 .subckt tap_array x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n
 + tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3
-+ tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1
-+ tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1
-+ park2 park3 park4 park5 park6 sump sumn vcc vdd gnd
++ tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 tb4_5 sgn4 tb5_0
++ tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0
++ park1 park2 park3 park4 park5 park6 sump sumn vcc vdd gnd
 
 * TAPS
-* The main tap and the first postcursor carry 2 mA at full scale, taps 0, 1 and 4 carry 1 mA and
-* the outer postcursors 0.5 mA, because the codes that open the eye use little of the side taps.
+* Full scale follows each tap's role. The main tap carries 2 mA and the 1 UI postcursor 2 mA in
+* 63 steps of 32 uA, the first precursor 1 mA, and the half-UI taps and the outer postcursors 0.5 mA,
+* because their trained codes sit near zero. The sum is 7 mA, under the 7.9 mA of equal halves.
 xtap0 x0p x0n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 sref fbias vtrickle vcas park0 sump sumn vcc vdd gnd
 + tap_array_half
 xtap1 x1p x1n tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 sref fbias vtrickle vcas park1 sump sumn vcc vdd gnd
-+ tap_array_half
++ tap_array_quarter
 xtap2 x2p x2n tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 sref fbias vtrickle vcas park2 sump sumn vcc vdd gnd
 + tap_array_full
 xtap3 x3p x3n tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 sref fbias vtrickle vcas park3 sump sumn vcc vdd gnd
-+ tap_array_full
-xtap4 x4p x4n tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 sref fbias vtrickle vcas park4 sump sumn vcc vdd gnd
-+ tap_array_half
++ tap_array_quarter
+xtap4 x4p x4n tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 tb4_5 sgn4 sref fbias vtrickle vcas park4 sump sumn vcc vdd gnd
++ tap_array_six
 xtap5 x5p x5n tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 sref fbias vtrickle vcas park5 sump sumn vcc vdd gnd
 + tap_array_quarter
 xtap6 x6p x6n tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park6 sump sumn vcc vdd gnd

@@ -1,4 +1,5 @@
-.subckt tap_dac_tap code0 code1 code2 code3 code4 sign park vb fbias vtrickle sgn tb0 tb1 tb2 tb3 tb4 vcc vdd gnd
+.subckt tap_dac_tap code0 code1 code2 code3 code4 sign park vb fbias vtrickle sgn tb0 tb1 tb2 tb3 tb4 npark low
++ vcc vdd gnd
 
 * PARK
 xmparkp npark park vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; minimum, static
@@ -67,12 +68,21 @@ xrsl2 smid sgn gnd rppd w=0.5u l=11.654u b=0        ; sign 1 level vcc - 0.45 V
 xcsgn sgn gnd cparasitic c=15f                      ; 160 um of Metal2 to the farthest quad
 .ends tap_dac_tap
 
+.subckt tap_dac_bit code npark vb low tb vdd gnd
+xmnap nen code vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; NAND of code and not park
+xmnbp nen npark vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as xmnap
+xmnan nen code ns gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as xmnap
+xmnbn ns npark gnd gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; as xmnap
+xmtbp tb nen vb vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; passes the tail bias, as in tap_dac_tap
+xmtbn tb nen low gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; pulls the tail base off
+.ends tap_dac_bit
+
 .subckt tap_dac code0_0 code0_1 code0_2 code0_3 code0_4 code1_0 code1_1 code1_2 code1_3 code1_4
 + code2_0 code2_1 code2_2 code2_3 code2_4 code3_0 code3_1 code3_2 code3_3 code3_4 code4_0 code4_1 code4_2 code4_3
-+ code4_4 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2
++ code4_4 code4_5 code5_0 code5_1 code5_2 code5_3 code5_4 code6_0 code6_1 code6_2 code6_3 code6_4 sign0 sign1 sign2
 + sign3 sign4 sign5 sign6 park0 park1 park2 park3 park4 park5 park6 ibias tb0_0 tb0_1
 + tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3
-+ tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4
++ tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 tb4_5 sgn4
 + tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias
 + vtrickle vcas vcc vdd gnd
 
@@ -109,18 +119,18 @@ xccas vcas gnd cap_cmim w=18u l=18u                 ; 0.5 pF
 xmref0 vb0 pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 as=1.31p ad=1.31p ps=55u pd=55u ; 64.5 uA, half of a full tap
 xqref0 vb0 vb0 eref0 gnd npn13G2 Nx=4               ; 4 units of 16 uA
 xrref0 eref0 gnd gnd rppd w=2u l=2.712u b=0         ; 25 mV, as in the tails
-xmref1 vb1 pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 as=1.31p ad=1.31p ps=55u pd=55u ; as xmref0
-xqref1 vb1 vb1 eref1 gnd npn13G2 Nx=4               ; as xqref0
-xrref1 eref1 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref0
+xmref1 vb1 pgate vdd vdd sg13_lv_pmos w=13.5u l=0.5u ng=3 as=0.65p ad=0.65p ps=28u pd=28u ; 32 uA, half-UI tap trains near zero
+xqref1 vb1 vb1 eref1 gnd npn13G2 Nx=4               ; 4 units of 8 uA
+xrref1 eref1 gnd gnd rppd w=2u l=2.712u b=0         ; 12 mV, as in the tails
 xmref2 vb2 pgate vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6 as=2.61p ad=2.61p ps=109u pd=109u ; 129 uA, 1.35 x master for its lower Vsd
 xqref2 vb2 vb2 eref2 gnd npn13G2 Nx=4               ; 4 units of 32 uA
 xrref2 eref2 gnd gnd rppd w=2u l=2.712u b=0         ; 50 mV degeneration
-xmref3 vb3 pgate vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6 as=2.61p ad=2.61p ps=109u pd=109u ; as xmref2
-xqref3 vb3 vb3 eref3 gnd npn13G2 Nx=4               ; as xqref2
-xrref3 eref3 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref2
-xmref4 vb4 pgate vdd vdd sg13_lv_pmos w=27u l=0.5u ng=3 as=1.31p ad=1.31p ps=55u pd=55u ; as xmref0
-xqref4 vb4 vb4 eref4 gnd npn13G2 Nx=4               ; as xqref0
-xrref4 eref4 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref0
+xmref3 vb3 pgate vdd vdd sg13_lv_pmos w=13.5u l=0.5u ng=3 as=0.65p ad=0.65p ps=28u pd=28u ; as xmref1
+xqref3 vb3 vb3 eref3 gnd npn13G2 Nx=4               ; as xqref1
+xrref3 eref3 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref1
+xmref4 vb4 pgate vdd vdd sg13_lv_pmos w=54u l=0.5u ng=6 as=2.61p ad=2.61p ps=109u pd=109u ; 129 uA, twice xmref0 for 2 mA of tails
+xqref4 vb4 vb4 eref4 gnd npn13G2 Nx=8               ; 8 units of 16 uA, the half tap's density
+xrref4 eref4 gnd gnd rppd w=4u l=2.712u b=0         ; 25 mV, as in the tails
 xmref5 vb5 pgate vdd vdd sg13_lv_pmos w=13.5u l=0.5u ng=3 as=0.65p ad=0.65p ps=28u pd=28u ; 32 uA, a quarter of a full tap
 xqref5 vb5 vb5 eref5 gnd npn13G2 Nx=4               ; 4 units of 8 uA
 xrref5 eref5 gnd gnd rppd w=2u l=2.712u b=0         ; 12 mV, as in the tails
@@ -129,18 +139,19 @@ xqref6 vb6 vb6 eref6 gnd npn13G2 Nx=4               ; as xqref5
 xrref6 eref6 gnd gnd rppd w=2u l=2.712u b=0         ; as xrref5
 
 * TAPS
-xtap0 code0_0 code0_1 code0_2 code0_3 code0_4 sign0 park0 vb0 fbias vtrickle sgn0 tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 vcc vdd gnd
-+ tap_dac_tap
-xtap1 code1_0 code1_1 code1_2 code1_3 code1_4 sign1 park1 vb1 fbias vtrickle sgn1 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 vcc vdd gnd
-+ tap_dac_tap
-xtap2 code2_0 code2_1 code2_2 code2_3 code2_4 sign2 park2 vb2 fbias vtrickle sgn2 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 vcc vdd gnd
-+ tap_dac_tap
-xtap3 code3_0 code3_1 code3_2 code3_3 code3_4 sign3 park3 vb3 fbias vtrickle sgn3 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 vcc vdd gnd
-+ tap_dac_tap
-xtap4 code4_0 code4_1 code4_2 code4_3 code4_4 sign4 park4 vb4 fbias vtrickle sgn4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 vcc vdd gnd
-+ tap_dac_tap
-xtap5 code5_0 code5_1 code5_2 code5_3 code5_4 sign5 park5 vb5 fbias vtrickle sgn5 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 vcc vdd gnd
-+ tap_dac_tap
-xtap6 code6_0 code6_1 code6_2 code6_3 code6_4 sign6 park6 vb6 fbias vtrickle sgn6 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 vcc vdd gnd
-+ tap_dac_tap
+xtap0 code0_0 code0_1 code0_2 code0_3 code0_4 sign0 park0 vb0 fbias vtrickle sgn0 tb0_0 tb0_1 tb0_2 tb0_3 tb0_4
++ npark0 low0 vcc vdd gnd tap_dac_tap
+xtap1 code1_0 code1_1 code1_2 code1_3 code1_4 sign1 park1 vb1 fbias vtrickle sgn1 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4
++ npark1 low1 vcc vdd gnd tap_dac_tap
+xtap2 code2_0 code2_1 code2_2 code2_3 code2_4 sign2 park2 vb2 fbias vtrickle sgn2 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4
++ npark2 low2 vcc vdd gnd tap_dac_tap
+xtap3 code3_0 code3_1 code3_2 code3_3 code3_4 sign3 park3 vb3 fbias vtrickle sgn3 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4
++ npark3 low3 vcc vdd gnd tap_dac_tap
+xtap4 code4_0 code4_1 code4_2 code4_3 code4_4 sign4 park4 vb4 fbias vtrickle sgn4 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4
++ npark4 low4 vcc vdd gnd tap_dac_tap
+xtap4bit5 code4_5 npark4 vb4 low4 tb4_5 vdd gnd tap_dac_bit
+xtap5 code5_0 code5_1 code5_2 code5_3 code5_4 sign5 park5 vb5 fbias vtrickle sgn5 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4
++ npark5 low5 vcc vdd gnd tap_dac_tap
+xtap6 code6_0 code6_1 code6_2 code6_3 code6_4 sign6 park6 vb6 fbias vtrickle sgn6 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4
++ npark6 low6 vcc vdd gnd tap_dac_tap
 .ends tap_dac

@@ -9,8 +9,10 @@ import numpy as np
 
 TAPS = 7
 BITS = 5
+WIDTHS = (5, 5, 5, 5, 6, 5, 5)          # code bits of each tap; the 1 UI postcursor has six
 FULL_SCALE = 2 ** BITS - 1
 MIN_DC_GAIN = 0.15
+MAIN = 2
 
 _FIGURE = re.compile(r"^\s*(tap(\d+)_(?:(?:bit\d+|zero|full)_(?:dc|f5)_(?:re|im)|(?:zero|full)_static))\s*=\s*(\S+)\s*$")
 
@@ -21,12 +23,22 @@ class TapError(Exception):
 
 # SLICE RESPONSES
 
-def read_slices(text, taps=TAPS, bits=BITS):
+def widths_of(bits, taps):
+    """Code bits of each tap from one count for all or one count a tap."""
+    if np.ndim(bits) == 0:
+        return (int(bits),) * taps
+    widths = tuple(int(width) for width in bits)
+    if len(widths) != taps:
+        raise TapError(f"{len(widths)} code widths for {taps} taps")
+    return widths
+
+
+def read_slices(text, taps=TAPS, bits=WIDTHS):
     """Slice responses from the printout of the tap_slices deck.
 
     Returns (dc, f5, full): dc[k, j] is the DC gain of bit j of tap k alone, sign 0, from x0 to the
     summing node, f5[k, j] the complex gain at 5 GHz, and full[k] = (DC, 5 GHz) gain of tap k at
-    code 31. The response of the same tap at code 0 is taken off each, so that what the parked taps
+    its full-scale code. Bits beyond a tap's own width are zero. The response of the same tap at code 0 is taken off each, so that what the parked taps
     let through is not counted as slice gain.
 
     The DC figures of the AC run are read at 1 MHz, where the HBTs' self-heating acts with the wrong
@@ -46,10 +58,13 @@ def read_slices(text, taps=TAPS, bits=BITS):
             raise TapError(f"non-finite value in line: {line.strip()}")
         values[match.group(1)] = value
 
-    dc = np.zeros((taps, bits))
-    f5 = np.zeros((taps, bits), complex)
+    widths = widths_of(bits, taps)
+    dc = np.zeros((taps, max(widths)))
+    f5 = np.zeros((taps, max(widths)), complex)
     missing = []
-    for k, j in product(range(taps), range(bits)):
+    for k, j in product(range(taps), range(max(widths))):
+        if j >= widths[k]:
+            continue
         names = [f"tap{k}_{slice_}_{point}_{part}" for slice_ in (f"bit{j}", "zero")
                  for point in ("dc", "f5") for part in ("re", "im")]
         absent = [name for name in names if name not in values]
@@ -112,24 +127,26 @@ def _droop(dc, f5, full):
     return np.stack([1 - full[:, 0] / dc.sum(axis=1), 1 - full[:, 1] / f5.sum(axis=1)], axis=1)
 
 
-def tap_gain(code, dc_row, f5_row, droop_row=(0, 0)):
+def tap_gain(code, dc_row, f5_row, droop_row=(0, 0), bits=None):
     """DC and 5 GHz gain of one tap at a signed code."""
-    weights, sign = code_weights(code, len(dc_row))
-    share = weights @ 2.0 ** np.arange(len(dc_row)) / (2 ** len(dc_row) - 1)
-    gain_dc = sign * (weights @ dc_row) * (1 - np.real(droop_row[0]) * share)
-    gain_f5 = sign * (weights @ f5_row) * (1 - droop_row[1] * share)
+    bits = len(dc_row) if bits is None else bits
+    weights, sign = code_weights(code, bits)
+    share = weights @ 2.0 ** np.arange(bits) / (2 ** bits - 1)
+    gain_dc = sign * (weights @ dc_row[:bits]) * (1 - np.real(droop_row[0]) * share)
+    gain_f5 = sign * (weights @ f5_row[:bits]) * (1 - droop_row[1] * share)
     return gain_dc, gain_f5
 
 
-def response(codes, dc, f5, full=None):
+def response(codes, dc, f5, full=None, bits=None):
     """DC and 5 GHz gain of a set of signed codes, one a tap, by superposition of the slices."""
     dc, f5 = np.asarray(dc, float), np.asarray(f5, complex)
     if len(codes) != dc.shape[0]:
         raise TapError(f"{len(codes)} codes for {dc.shape[0]} taps")
+    widths = widths_of(dc.shape[1] if bits is None else bits, dc.shape[0])
     droop = _droop(dc, f5, full)
     gain_dc, gain_f5 = 0.0, 0j
     for k, code in enumerate(codes):
-        tap_dc, tap_f5 = tap_gain(code, dc[k], f5[k], droop[k])
+        tap_dc, tap_f5 = tap_gain(code, dc[k], f5[k], droop[k], widths[k])
         gain_dc += tap_dc
         gain_f5 += tap_f5
     return gain_dc, gain_f5
@@ -141,33 +158,40 @@ def boost_db(gain_dc, gain_f5):
 
 # SEARCH
 
-def _options(dc, f5, full=None):
-    """Every signed code of every tap with its DC and 5 GHz gain."""
-    top = 2 ** dc.shape[1] - 1
+def _options(dc, f5, full=None, widths=None, fixed=None):
+    """Every signed code of every tap with its DC and 5 GHz gain, and which of them the tap can take."""
+    widths = widths_of(dc.shape[1], dc.shape[0]) if widths is None else widths
+    top = 2 ** max(widths) - 1
     codes = np.arange(-top, top + 1)
     droop = _droop(dc, f5, full)
     option_dc = np.zeros((dc.shape[0], codes.size))
     option_f5 = np.zeros((dc.shape[0], codes.size), complex)
+    allowed = np.zeros((dc.shape[0], codes.size), bool)
     for k in range(dc.shape[0]):
         for m, code in enumerate(codes):
-            option_dc[k, m], option_f5[k, m] = tap_gain(code, dc[k], f5[k], droop[k])
-    return codes, option_dc, option_f5
+            if abs(code) > 2 ** widths[k] - 1 or (fixed and k in fixed and code != fixed[k]):
+                continue
+            allowed[k, m] = True
+            option_dc[k, m], option_f5[k, m] = tap_gain(code, dc[k], f5[k], droop[k], widths[k])
+    return codes, option_dc, option_f5, allowed
 
 
-def _score(total_dc, total_f5, min_dc):
-    if abs(total_dc) < min_dc:
+def _score(total_dc, total_f5, min_dc, polarity=0):
+    """Boost of a code, or -inf where its DC gain misses min_dc (in the given polarity, if one)."""
+    seen = total_dc * polarity if polarity else abs(total_dc)
+    if seen < min_dc:
         return -np.inf
     return abs(total_f5) / abs(total_dc)
 
 
-def _polish(choice, option_dc, option_f5, min_dc):
+def _polish(choice, option_dc, option_f5, min_dc, allowed, polarity=0):
     """Change one tap at a time while the boost grows."""
     choice = choice.copy()
     taps = len(choice)
     index = np.arange(taps)
     total_dc = option_dc[index, choice].sum()
     total_f5 = option_f5[index, choice].sum()
-    best = _score(total_dc, total_f5, min_dc)
+    best = _score(total_dc, total_f5, min_dc, polarity)
     improved = True
     while improved:
         improved = False
@@ -176,7 +200,8 @@ def _polish(choice, option_dc, option_f5, min_dc):
             rest_f5 = total_f5 - option_f5[k, choice[k]]
             trial_dc = rest_dc + option_dc[k]
             trial_f5 = rest_f5 + option_f5[k]
-            scores = np.where(np.abs(trial_dc) >= min_dc, np.abs(trial_f5) / np.maximum(np.abs(trial_dc), 1e-30), -np.inf)
+            seen = trial_dc * polarity if polarity else np.abs(trial_dc)
+            scores = np.where((seen >= min_dc) & allowed[k], np.abs(trial_f5) / np.maximum(np.abs(trial_dc), 1e-30), -np.inf)
             pick = int(np.argmax(scores))
             if scores[pick] > best * (1 + 1e-12):
                 choice[k], best = pick, scores[pick]
@@ -185,34 +210,43 @@ def _polish(choice, option_dc, option_f5, min_dc):
     return choice, best
 
 
-def strongest_code(dc, f5, min_dc=MIN_DC_GAIN, full=None, angles=144, slopes=96, keep=40):
+def strongest_code(dc, f5, min_dc=MIN_DC_GAIN, full=None, angles=144, slopes=96, keep=40, bits=None, fixed=None):
     """The signed codes of greatest boost |H(5 GHz)| / |H(0)| whose DC gain is at least min_dc.
 
     Candidates come from the separable problem max sum_k Re(exp(-j theta) H5_k) - mu H0_k over a grid
     of theta and mu, which reaches the corners of the achievable set; the best are then improved one
-    tap at a time. The result is returned with the global sign chosen to make the DC gain positive.
+    tap at a time. With fixed codes ({tap: code}, the main tap at +31) those taps keep them, and the DC
+    gain must reach min_dc in the polarity of the fixed taps' own gain, so the code is never flipped.
+    Without, the result is returned with the global sign chosen to make the DC gain positive.
     """
     dc, f5 = np.asarray(dc, float), np.asarray(f5, complex)
     if dc.shape != f5.shape or dc.ndim != 2:
         raise TapError("DC and 5 GHz responses must be arrays of the same shape, taps by bits")
     if not (np.isfinite(dc).all() and np.isfinite(f5).all()):
         raise TapError("slice responses hold a non-finite value")
-    codes, option_dc, option_f5 = _options(dc, f5, full)
+    widths = widths_of(dc.shape[1] if bits is None else bits, dc.shape[0])
+    codes, option_dc, option_f5, allowed = _options(dc, f5, full, widths, fixed)
     index = np.arange(dc.shape[0])
-    if np.abs(option_dc).max(axis=1).sum() < min_dc:
+    polarity = 0
+    if fixed:
+        own = sum(option_dc[k, allowed[k]][0] for k in fixed)
+        if own == 0:
+            raise TapError("the fixed taps have no DC gain to take a polarity from")
+        polarity = float(np.sign(own))
+    if np.abs(np.where(allowed, option_dc, 0)).max(axis=1).sum() < min_dc:
         raise TapError(f"no code reaches a DC gain of {min_dc}")
 
     # CANDIDATES
     ratio_scale = np.abs(option_f5).max(axis=1).sum() / max(min_dc, 1e-12)
     candidates = []
     for theta in np.linspace(0, 2 * np.pi, angles, endpoint=False):
-        projected = np.real(np.exp(-1j * theta) * option_f5)
+        projected = np.where(allowed, np.real(np.exp(-1j * theta) * option_f5), -np.inf)
         for mu in np.concatenate(([0.0], np.geomspace(1e-3, 1, slopes - 1) * ratio_scale)):
             for direction in (1.0, -1.0):
                 choice = np.argmax(projected - direction * mu * option_dc, axis=1)
                 total_dc = option_dc[index, choice].sum()
                 total_f5 = option_f5[index, choice].sum()
-                candidates.append((_score(total_dc, total_f5, min_dc), tuple(choice)))
+                candidates.append((_score(total_dc, total_f5, min_dc, polarity), tuple(choice)))
     candidates = sorted(set(candidates), reverse=True)[:keep]
 
     # POLISH
@@ -220,15 +254,15 @@ def strongest_code(dc, f5, min_dc=MIN_DC_GAIN, full=None, angles=144, slopes=96,
     for score, choice in candidates:
         if not np.isfinite(score):
             continue
-        polished, polished_score = _polish(np.array(choice), option_dc, option_f5, min_dc)
+        polished, polished_score = _polish(np.array(choice), option_dc, option_f5, min_dc, allowed, polarity)
         if polished_score > best_score:
             best_choice, best_score = polished, polished_score
     if best_choice is None:
         raise TapError(f"no candidate reaches a DC gain of {min_dc}")
 
     result = [int(codes[c]) for c in best_choice]
-    gain_dc, gain_f5 = response(result, dc, f5, full)
-    if gain_dc < 0:
+    gain_dc, gain_f5 = response(result, dc, f5, full, widths)
+    if gain_dc < 0 and not fixed:
         result = [-code for code in result]
     return result
 
@@ -238,7 +272,7 @@ def exhaustive_code(dc, f5, min_dc=MIN_DC_GAIN):
     dc, f5 = np.asarray(dc, float), np.asarray(f5, complex)
     if dc.shape[0] > 3:
         raise TapError("the exhaustive search is for three taps or fewer")
-    codes, option_dc, option_f5 = _options(dc, f5)
+    codes, option_dc, option_f5, _ = _options(dc, f5)
     grids = np.meshgrid(*[np.arange(codes.size)] * dc.shape[0], indexing="ij")
     total_dc = sum(option_dc[k][grids[k]] for k in range(dc.shape[0]))
     total_f5 = sum(option_f5[k][grids[k]] for k in range(dc.shape[0]))
@@ -260,8 +294,8 @@ def main(argv):
         print(f"no such log: {path}", file=sys.stderr)
         return 1
     dc, f5, full = read_slices(path.read_text())
-    codes = strongest_code(dc, f5, min_dc, full)
-    gain_dc, gain_f5 = response(codes, dc, f5, full)
+    codes = strongest_code(dc, f5, min_dc, full, bits=WIDTHS, fixed={MAIN: FULL_SCALE})
+    gain_dc, gain_f5 = response(codes, dc, f5, full, WIDTHS)
     print("strongest_code = " + ",".join(str(code) for code in codes))
     print(f"boost_db = {boost_db(gain_dc, gain_f5):.3f}")
     print(f"dc_gain = {gain_dc:.4f}")

@@ -16,6 +16,7 @@ WORD = 64
 ERRORS = 8
 TAPS = 7
 TOP_CODE = 31
+WIDTHS = (5, 5, 5, 5, 6, 5, 5)          # code bits of each tap; the 1 UI postcursor has six
 REACH_FLOOR = 0.01                      # x_k against x_0 below which tap k's own ratio is not trusted
 
 
@@ -32,9 +33,10 @@ class Codes:
     def check(self):
         if len(self.taps) != TAPS or len(self.parked) != TAPS:
             raise ModelError(f"codes need {TAPS} taps and {TAPS} park bits")
-        for code in self.taps:
-            if int(code) != code or not -TOP_CODE <= code <= TOP_CODE:
-                raise ModelError(f"tap code {code} is outside -{TOP_CODE} to {TOP_CODE}")
+        for code, width in zip(self.taps, WIDTHS):
+            top = 2 ** width - 1
+            if int(code) != code or not -top <= code <= top:
+                raise ModelError(f"tap code {code} is outside -{top} to {top}")
         for name in ("trim_even", "trim_odd", "trim_error"):
             code = getattr(self, name)
             if int(code) != code or not -32 <= code <= 31:
@@ -129,7 +131,7 @@ class Link:
             self.x.append(extended(linear, gain * emf, line))
 
         # tap k at code c and sign s: its code-0 path g0 x plus r(c) times the full-scale curve's rest,
-        # with r(c) from the slopes of the five slices and the droop that code 31 shows against their sum
+        # with r(c) from the slopes of its slices and the droop that its full-scale code shows against their sum
         self.tap_waves, self.weights = [], []
         taps = [patch_low(f, unpacked(need(figures, f"front.taps.{k}"), "tap"), need(figures, f"front.dc.taps.{k}"), corner)
                 for k in range(TAPS)]
@@ -144,12 +146,15 @@ class Link:
             reach = np.nonzero((np.abs(to_x[k] / to_x[0]) < REACH_FLOOR) & (f > corner))[0]
             dynamics = (joined(taps[k], taps[0], reach[0]) if reach.size else taps[k]) / dc_gain
             zero_slope = slope_at_zero(*self._curve(f"front.tap_curves.{k}.zero"))
-            slices = np.array([slope_at_zero(*self._curve(f"front.tap_curves.{k}.bits.{bit}")) - zero_slope for bit in range(5)])
+            # Block runs that drive five code bits leave tap 4 at 31 steps, and codes past that fail below.
+            bits = min(max(len(need(figures, f"front.tap_curves.{k}.bits")), 5), WIDTHS[k])
+            top = 2 ** bits - 1
+            slices = np.array([slope_at_zero(*self._curve(f"front.tap_curves.{k}.bits.{bit}")) - zero_slope for bit in range(bits)])
             full = [self._curve(f"front.tap_curves.{k}.full.{sign}", zero) for sign in (0, 1)]
             full_slope = slope_at_zero(*full[0]) - zero_slope
             droop = 1 - full_slope / slices.sum()
-            self.weights.append([(1 - droop * code / TOP_CODE) * sum(slices[bit] for bit in range(5) if code >> bit & 1) / full_slope
-                                 for code in range(TOP_CODE + 1)])
+            self.weights.append([(1 - droop * code / top) * sum(slices[bit] for bit in range(bits) if code >> bit & 1) / full_slope
+                                 for code in range(top + 1)])
             base = filtered(zero_slope * self.x[k], DT, f, dynamics)
             shapes = [filtered(extended(self.x[k], *curve) - zero_slope * self.x[k], DT, f, dynamics) for curve in full]
             self.tap_waves.append((base, shapes))
@@ -202,6 +207,8 @@ class Link:
             if codes.parked[k] or (not codes.full and k != self.main):
                 continue
             base, shapes = self.tap_waves[k]
+            if abs(int(code)) >= len(self.weights[k]):
+                raise ModelError(f"tap {k} code {code} is beyond the {len(self.weights[k]) - 1} that the block runs characterised")
             total += base + self.weights[k][abs(int(code))] * shapes[1 if code < 0 else 0]
         lat = extended(total, *self.sum_curve)
         return filtered(lat, DT, self.f, self.buffer) + self.path_offset
