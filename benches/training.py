@@ -11,7 +11,7 @@ for path in (ROOT, LOGIC):
         sys.path.insert(0, str(path))
 
 RTL = ["prbs", "reversal_search", "offset_cal", "error_align", "lms", "convergence", "path_offset",
-       "sequencer", "rx_regs", "rx_logic"]
+       "sequencer", "rx_regs", "rx_logic", "reset_sync", "rx_deserializer", "rx_top"]
 SOURCES = [ROOT / "rtl" / f"{name}.sv" for name in RTL]
 TOP = "rx_logic"
 

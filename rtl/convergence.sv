@@ -16,7 +16,7 @@ module convergence (
   logic                 first_round;    // no block has ended yet
   logic [1:0]           blocks;         // blocks in the history, saturating at 3
   logic [127:0]         sums;           // 16-bit signed sum per code
-  logic [8*3*KEPT-1:0]  history;        // three earlier kept means per code
+  logic [8*3*KEPT-1:0]  history;        // three earlier kept means per code, next code checked lowest
   logic                 all_steady;     // codes 0 to 6 of this round have been steady
   logic                 checking;       // this word ends one code's block
   logic [2:0]           current;        // the code whose block ends on this word
@@ -28,7 +28,8 @@ module convergence (
 
   // CHECK OF ONE CODE
   // The ended block's kept mean is registered on its own word and compared with the code's history
-  // on the next, so the 8-way selects and the compare sit in separate cycles.
+  // on the next. The codes are checked in turn, so the history rotates by one code each check and
+  // the code being checked always sits at its bottom.
   logic                   ended;        // mean holds a block that has just ended
   logic [2:0]             ended_code;
   logic signed [KEPT-1:0] mean;
@@ -38,7 +39,7 @@ module convergence (
     logic signed [KEPT-1:0] values[4];
     logic signed [KEPT:0]   difference;
     values[0] = mean;
-    for (int b = 0; b < 3; b++) values[b + 1] = history[(3 * ended_code + b) * KEPT +: KEPT];
+    for (int b = 0; b < 3; b++) values[b + 1] = history[b * KEPT +: KEPT];
     steady = blocks == 2'd3;
     for (int i = 0; i < 4; i++) begin
       for (int j = i + 1; j < 4; j++) begin
@@ -90,7 +91,7 @@ module convergence (
 
       // HISTORY AND DECISION
       if (ended) begin
-        history[3 * KEPT * ended_code +: 3 * KEPT] <= {history[3 * KEPT * ended_code +: 2 * KEPT], mean};
+        history <= {history[0 +: 2 * KEPT], mean, history[3 * KEPT +: 7 * 3 * KEPT]};
         all_steady <= (ended_code == 3'd0 || all_steady) && steady;
         if (ended_code == 3'd7) begin
           converged <= all_steady && steady;

@@ -67,9 +67,13 @@ module path_offset #(
   logic       sampled_valid;
 
   always_comb begin
-    word_inc = '0;
-    for (int j = 0; j < 8; j++)
-      if (sampled[j] == polarity) word_inc = sampled_err[j] ? word_inc + 5'sd1 : word_inc - 5'sd1;
+    logic signed [1:0] votes[8];
+    logic signed [2:0] pairs[4];
+    logic signed [3:0] halves[2];
+    for (int j = 0; j < 8; j++) votes[j] = sampled[j] != polarity ? 2'sd0 : sampled_err[j] ? 2'sd1 : -2'sd1;
+    for (int i = 0; i < 4; i++) pairs[i] = 3'(votes[2 * i]) + 3'(votes[2 * i + 1]);
+    for (int i = 0; i < 2; i++) halves[i] = 4'(pairs[2 * i]) + 4'(pairs[2 * i + 1]);
+    word_inc = 5'(halves[0]) + 5'(halves[1]);
   end
 
   always_ff @(posedge clk or negedge rst_n) begin

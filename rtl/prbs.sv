@@ -13,24 +13,44 @@ module prbs (
     output logic [47:0] error_count
 );
 
-  // Bit n of either sequence is bit n - LONG xor bit n - SHORT. Each sequence is unrolled on its
-  // own and the pattern selected once, because a select inside the recursion chains 64 muxes.
+  // Bit n of either sequence is bit n - LONG xor bit n - SHORT. Each word bit is written as the
+  // parity of the recent bits that its constant mask picks, so it is one balanced XOR tree rather
+  // than a chain through the bits before it, and the pattern is selected once at the end.
   function automatic logic [63:0] extend(input logic [30:0] recent, input logic prbs31);
-    logic [94:0] bits7, bits31;         // recent[30] is the latest bit before the word
-    bits7  = {64'b0, recent};
-    bits31 = {64'b0, recent};
-    for (int i = 31; i < 95; i++) begin
-      bits7[i]  = bits7[i - 7] ^ bits7[i - 6];
-      bits31[i] = bits31[i - 31] ^ bits31[i - 28];
+    logic [30:0] masks7[95], masks31[95];   // recent[30] is the latest bit before the word
+    logic [63:0] bits7, bits31;
+    for (int i = 0; i < 31; i++) begin
+      masks7[i]  = 31'(1) << i;
+      masks31[i] = 31'(1) << i;
     end
-    return prbs31 ? bits31[94:31] : bits7[94:31];
+    for (int i = 31; i < 95; i++) begin
+      masks7[i]  = masks7[i - 7] ^ masks7[i - 6];
+      masks31[i] = masks31[i - 31] ^ masks31[i - 28];
+    end
+    for (int i = 0; i < 64; i++) begin
+      bits7[i]  = ^(recent & masks7[i + 31]);
+      bits31[i] = ^(recent & masks31[i + 31]);
+    end
+    return prbs31 ? bits31 : bits7;
   endfunction
 
-  function automatic logic [6:0] ones(input logic [63:0] word);
-    logic [6:0] count;
-    count = '0;
-    for (int i = 0; i < 64; i++) count = count + 7'(word[i]);
-    return count;
+  // Wrong bits of a word, counted by bytes on the word's own cycle and added up on the next.
+  function automatic logic [31:0] byte_counts(input logic [63:0] word);
+    logic [1:0] twos[32];
+    logic [2:0] fours[16];
+    logic [31:0] counts;
+    for (int i = 0; i < 32; i++) twos[i] = 2'(word[2 * i]) + 2'(word[2 * i + 1]);
+    for (int i = 0; i < 16; i++) fours[i] = 3'(twos[2 * i]) + 3'(twos[2 * i + 1]);
+    for (int i = 0; i < 8; i++) counts[4 * i +: 4] = 4'(fours[2 * i]) + 4'(fours[2 * i + 1]);
+    return counts;
+  endfunction
+
+  function automatic logic [6:0] byte_total(input logic [31:0] counts);
+    logic [4:0] pairs[4];
+    logic [5:0] halves[2];
+    for (int i = 0; i < 4; i++) pairs[i] = 5'(counts[8 * i +: 4]) + 5'(counts[8 * i + 4 +: 4]);
+    for (int i = 0; i < 2; i++) halves[i] = 6'(pairs[2 * i]) + 6'(pairs[2 * i + 1]);
+    return 7'(halves[0]) + 7'(halves[1]);
   endfunction
 
   // GENERATOR
@@ -51,17 +71,17 @@ module prbs (
 
   // CHECKER
   // The checker locks on a word that its own previous bits predict, then runs a reference of its
-  // own, so a wrong bit counts once rather than once for each tap it passes through.
+  // own, so a wrong bit counts once rather than once for each tap it passes through. One extension
+  // serves both, from the received bits until it locks and from the reference after.
   logic [30:0] received;                // last 31 bits received
   logic [30:0] reference;               // expected last 31 bits once locked
-  logic [63:0] predicted, expected;
-  logic [63:0] wrong;                   // bits of a locked word that differ from the reference
+  logic [63:0] expected;
+  logic [31:0] wrong;                   // wrong bits of a locked word in each byte
   logic        counting;                // wrong holds a counted word
   logic [6:0]  word_errors;
   logic        errors_valid;
 
-  assign predicted = extend(received, prbs31);
-  assign expected  = extend(reference, prbs31);
+  assign expected = extend(locked ? reference : received, prbs31);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -76,13 +96,13 @@ module prbs (
       if (!check_enable) begin
         locked <= 1'b0;
       end else if (!locked) begin
-        if (predicted == data && data[63:33] != '0) begin
+        if (expected == data && data[63:33] != '0) begin
           locked    <= 1'b1;
           reference <= data[63:33];
         end
       end else begin
         reference <= expected[63:33];
-        wrong     <= expected ^ data;
+        wrong     <= byte_counts(expected ^ data);
         counting  <= 1'b1;
         // A pattern this far off is another pattern or none, so the checker starts again.
         if (errors_valid && word_errors > 7'd16) locked <= 1'b0;
@@ -91,7 +111,7 @@ module prbs (
   end
 
   // COUNTERS
-  // A locked word's wrong bits are counted a word after it arrives and added a word later. Each
+  // A locked word's wrong bits are counted over two words and added a word later. Each
   // 48-bit count is added in two 24-bit halves, the upper half a word behind with the carry of the
   // lower, and the lower half is read a word late to match, so a count read out is always whole.
   logic [23:0] bits_low, errors_low, bits_low_read, errors_low_read;
@@ -114,7 +134,7 @@ module prbs (
       errors_high     <= '0;
       errors_low_read <= '0;
     end else begin
-      word_errors  <= ones(wrong);
+      word_errors  <= byte_total(wrong);
       errors_valid <= counting && locked;
       if (clear) begin
         bits_low        <= '0;

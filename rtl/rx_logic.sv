@@ -86,8 +86,16 @@ module rx_logic (
   logic              path_done, path_saturated;
   logic signed [5:0] path_even, path_odd, path_zero;
 
-  assign threshold_low  = -7'sd32 - 7'(error_zero);
-  assign threshold_high = 7'sd31 - 7'(error_zero);
+  // The threshold's range is registered, as error_zero changes only between training steps.
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      threshold_low  <= -7'sd32;
+      threshold_high <= 7'sd31;
+    end else begin
+      threshold_low  <= -7'sd32 - 7'(error_zero);
+      threshold_high <= 7'sd31 - 7'(error_zero);
+    end
+  end
 
   rx_regs regs (
       .clk, .rst_n, .bus_address, .bus_write, .bus_read, .bus_write_data, .bus_read_data,

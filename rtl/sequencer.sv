@@ -36,14 +36,16 @@ module sequencer (
                          PATH = 3'd4, READAPT = 3'd5, TRACK = 3'd6, STOPPED = 3'd7;
 
   logic        entering;                         // first word of a state
-  logic [19:0] step_words;
+  logic [19:0] words_left;                       // of the step's time-out
   logic [19:0] limit;
   logic        timed_out;
   logic [2:0]  next_state;
 
   // STEP TIME-OUT
+  // Each step counts its time-out down from the limit taken as it starts, so the word-by-word check
+  // is a test for zero.
   always_comb begin
-    case (state)
+    case (next_state)
       OFFSET:          limit = timeouts[19:0];
       ALIGN:           limit = timeouts[39:20];
       ADAPT, READAPT:  limit = timeouts[59:40];
@@ -53,7 +55,7 @@ module sequencer (
   end
 
   assign timed_out = (state == OFFSET || state == ALIGN || state == ADAPT || state == PATH || state == READAPT)
-                     && !entering && step_words >= limit;
+                     && !entering && words_left == '0;
 
   // NEXT STATE
   always_comb begin
@@ -83,7 +85,7 @@ module sequencer (
     if (!rst_n) begin
       state      <= IDLE;
       entering   <= 1'b0;
-      step_words <= '0;
+      words_left <= '0;
       trim_even  <= '0;
       trim_odd   <= '0;
       error_zero <= '0;
@@ -92,12 +94,12 @@ module sequencer (
     end else if (restart || state == IDLE) begin
       state      <= train_enable ? OFFSET : IDLE;
       entering   <= train_enable;
-      step_words <= '0;
+      words_left <= timeouts[19:0];
       flags      <= '0;
       words      <= '0;
     end else begin
       entering   <= next_state != state;
-      step_words <= next_state != state ? 20'd0 : step_words + 20'd1;
+      words_left <= next_state != state ? limit : words_left == '0 ? '0 : words_left - 20'd1;
       state      <= next_state;
       if (state != TRACK && state != STOPPED && words != '1) words <= words + 24'd1;
 

@@ -5,6 +5,7 @@ import cocotb
 import numpy as np
 from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge
+from cocotb.types import LogicArray
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches" / "logic"))
 from driver import word_value  # noqa: E402
@@ -200,3 +201,33 @@ async def search_end_stop(dut):
     await FallingEdge(dut.clk)
     assert int(dut.at_end.value) == 1
     assert int(dut.code.value) == 32       # -32 as six bits
+
+
+# TOP-LEVEL RESET
+
+TOP_OUTPUTS = ["data", "err", "bus_read_data", "tap_code", "tap_sign", "tap_park", "full", "trim_even", "trim_odd",
+               "trim_error", "converged", "stopped", "prbs_pattern"]
+
+
+@cocotb.test()
+async def top_reset_from_unknown(dut):
+    """Unknown inputs in reset, then a release with clk312 running: both synchronisers must clear every output."""
+    for name in ("din", "bus_address", "bus_write", "bus_read", "bus_write_data"):
+        handle = getattr(dut, name)
+        handle.value = LogicArray("X" * len(handle))
+    dut.rst_n.value = 0
+    Clock(dut.clk312, 3.2, unit="ns").start()
+    for _ in range(4):
+        await FallingEdge(dut.clk312)
+    dut.din.value = 0
+    dut.bus_address.value = 0
+    dut.bus_write.value = 0
+    dut.bus_read.value = 0
+    dut.bus_write_data.value = 0
+    dut.rst_n.value = 1
+    for _ in range(16):
+        await FallingEdge(dut.clk312)
+    unknown = {name: sum(1 for bit in str(getattr(dut, name).value) if bit not in "01") for name in TOP_OUTPUTS}
+    unknown = {name: count for name, count in unknown.items() if count}
+    assert not unknown, unknown
+    assert str(dut.tap_park.value) == "1111111"

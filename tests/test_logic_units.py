@@ -16,6 +16,7 @@ CASES = {
                     "convergence_one_step"],
     "error_align": ["align_position_5", "align_position_2", "align_needs_90_percent"],
     "reversal_search": ["search_cancels_hysteresis", "search_end_stop"],
+    "rx_top": ["top_reset_from_unknown"],
 }
 
 
