@@ -8,6 +8,7 @@ clock_path: delay from the clock pins to the latch clock against x0 to the latch
 vvcc vcc 0 pwl(0 0 2n {vcc})
 vvccclk vccclk 0 pwl(0 0 2n {vcc})
 vvdd vdd 0 pwl(0 0 3n {vdd})
+vvdddac vdd_dac 0 pwl(0 0 3n {vdd})          ; tap_dac's vdd sits past node 99, where vdd would read as the parameter
 iref iref 0 pwl(0 0 3n 100u)
 xbias iref ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5 ib_dl6 ib_dac ib_sum ib_sle ib_slo ib_slx ib_ckb
 + ib_div1 ib_div2 ib_dm1 ib_dm2 ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3
@@ -31,15 +32,15 @@ vfull full 0 pwl(0 0 3n {vdd})
 vhigh high 0 pwl(0 0 3n {vdd})
 xline x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5
 + ib_dl6 full vcc vdd 0 delay_line
-xdac 0 0 0 0 0 0 0 0 0 0 high high high high high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
+xdac 0 0 0 0 0 0 0 0 0 0 high high high high high 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + 0 0 0 0 0 0 0 0 0 0 0 0 0 0 ib_dac tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3
 + tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2
-+ tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias
-+ vtrickle vcas vcc vdd 0 tap_dac
++ tb4_3 tb4_4 tb4_5 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref
++ fbias vtrickle vcas vcc vdd_dac 0 tap_dac
 xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0
 + tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3
-+ tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2
-+ tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas 0 0 0 0 0 0 0 sump sumn vcc vdd 0 tap_array
++ tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 tb4_5 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1
++ tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas 0 0 0 0 0 0 0 sump sumn vcc vdd 0 tap_array
 xsum sump sumn latp latn ib_sum vcc 0 sum_buffer
 xclatp latp 0 cparasitic c=20f
 xclatn latn 0 cparasitic c=20f
