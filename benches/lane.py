@@ -28,6 +28,7 @@ TRIM_EVEN = 0
 TRIM_ODD = 0
 ERROR_THRESHOLD_CODE = 0
 MAIN_TAP = 2
+TAP_BITS = (5, 5, 5, 5, 6, 5, 5)       # tap 4, the 1 UI postcursor, has a sixth bit
 ERROR_STEP = 5e-3                      # error slicer's nominal threshold step, V a code
 TRAINING_WORDS = 20000                 # the specification's limit on training
 
@@ -40,7 +41,8 @@ IREF_RAMP = 3.0e-9
 CLOCK_START = 4.0e-9                   # a whole number of clock periods, so the phase is CLOCK_DELAY
 # The tap DAC's reference lines close their last tens of mV slowly after power-up, and at slow they
 # are within a few mV only after about 32 ns (array_start), so every figure is read from there.
-SETTLE = 32e-9
+SETTLE_BITS = 320
+SETTLE = SETTLE_BITS * UI
 
 # SOURCE EDGES
 # Every corner of a pulse or PWL source is a breakpoint, after which ngspice cuts the step to a tenth
@@ -49,11 +51,17 @@ SETTLE = 32e-9
 CLOCK_SHARPNESS = 2.8406
 
 # RUN LENGTH
+# The compared words begin at the first word boundary after the settle, up to 64 bits later. A word
+# leaves the deserializer within LATENCY_RANGE of its first bit reaching the latch (16.1 ns at tt in the
+# first lane that delivered words), so the run ends one latency past the last compared word's first
+# bit. The channel's delay drops out of the sum.
 COMPARED_WORDS = 4                     # 256 bits compared at the 64-bit output
-RUN_BITS = 768                         # settle, latch to word, four words and one word of framing
+FRAMING_BITS = 64
+LATENCY_LOW_BITS = 50
+LATENCY_RANGE = (LATENCY_LOW_BITS * UI, (LATENCY_LOW_BITS + 127) * UI)  # one PRBS7 period wide, so the bit index is unique
+RUN_BITS = SETTLE_BITS + FRAMING_BITS + 64 * (COMPARED_WORDS - 1) + LATENCY_LOW_BITS + 127
 RESET_TIME = 5e-9                      # the logic's reset, released once the clock tree runs
 CLOCK_DELAY = 45e-12                   # phase of the bench's 5 GHz clock at every corner, set to centre the tt eye
-LATENCY_RANGE = (5e-9, 5e-9 + 127 * UI)  # latch to word; one PRBS7 period wide, so the bit index is unique
 
 MODES = {
     "lane": {"channel": "board_trace", "file": "channel/board_trace.spice", "full": True},
@@ -95,7 +103,7 @@ def control_sources(codes):
     lines = []
     for tap in range(7):
         magnitude, negative = abs(codes.taps[tap]), codes.taps[tap] < 0
-        for bit in range(5):
+        for bit in range(TAP_BITS[tap]):
             lines.append(f"vcode{tap}_{bit} code{tap}_{bit} 0 {high if magnitude >> bit & 1 else 0}")
         lines.append(f"vsign{tap} sign{tap} 0 {high if negative else 0}")
         lines.append(f"vpark{tap} park{tap} 0 {high if codes.parked[tap] else 0}")
@@ -109,10 +117,10 @@ def control_sources(codes):
 
 def slice_ports():
     ports = ["padp", "padn", "ckinp", "ckinn", "iref", "full"]
-    ports += [f"code{tap}_{bit}" for tap in range(7) for bit in range(5)]
+    ports += [f"code{tap}_{bit}" for tap in range(7) for bit in range(TAP_BITS[tap])]
     ports += [f"sign{tap}" for tap in range(7)] + [f"park{tap}" for tap in range(7)]
     ports += [f"{name}{bit}" for name in ("trime", "trimo", "trimx") for bit in range(6)]
-    ports += [f"q{bit}" for bit in range(36)] + ["clk312", "vcc", "vdd", "gnd"]
+    ports += [f"q{bit}" for bit in range(36)] + ["clk312", "vcc_die", "vdd_die", "gnd"]
     return ports
 
 
@@ -388,7 +396,7 @@ def latch_sampling_delay(clock):
 def check_codes(codes):
     """Refuses codes that the slice's pins cannot carry."""
     problems = []
-    if len(codes.taps) != 7 or any(not -31 <= int(code) <= 31 for code in codes.taps):
+    if len(codes.taps) != 7 or any(abs(int(code)) >= 1 << bits for code, bits in zip(codes.taps, TAP_BITS)):
         problems.append(f"tap codes {tuple(codes.taps)}")
     if len(codes.parked) != 7:
         problems.append(f"park flags {tuple(codes.parked)}")

@@ -12,15 +12,15 @@ sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
 import training  # noqa: E402
 
-CORNERS = ["tt", "slow", "fast"]
-CASES = ["converge_tt", "converge_slow", "converge_fast", "path_offset_20mv", "trim_out_of_range",
-         "short_reach_and_back", "register_access", "prbs_injected_errors"]
+# The bench closes its loops around the tt model only. The model bench trains the same logic on the
+# slow and fast models at those corners and holds their convergence, so the bench makes no block runs there.
+CORNERS = ["tt"]
+CASES = ["converge_tt", "path_offset_20mv", "trim_out_of_range", "short_reach_and_back", "register_access",
+         "prbs_injected_errors"]
 
 # FIGURES PRINTED BESIDE THE COUNTS
 REPORTED = {
     "converge_tt": ["train_words", "eye_height_mv", "prbs_errors"],
-    "converge_slow": ["train_words", "eye_height_mv", "prbs_errors"],
-    "converge_fast": ["train_words", "eye_height_mv", "prbs_errors"],
     "path_offset_20mv": ["train_words", "residual_mv"],
     "trim_out_of_range": ["stop_words"],
     "short_reach_and_back": ["short_words", "full_words"],

@@ -32,18 +32,23 @@ VERNIER_AMPLITUDE = 0.010
 RAMP_AMPLITUDE = 0.025
 CLOCK_STOP = 7.3e-9                    # the data edges pass every phase of a bit after the settle
 READ_DELAY = 150e-12                   # slicer output read after its own clock edge
+CI_CORES = 8
+HEAVY_BENCHES = 7                      # lanes and model benches at three corners, and the logic bench
+TAP_BITS = (5, 5, 5, 5, 6, 5, 5)       # tap 4, the 1 UI postcursor, has a sixth bit
+TOP_CODES = tuple((1 << bits) - 1 for bits in TAP_BITS)
+COARSE_STEP = 0.005                    # slicer threshold search, V
 
 # Ports as the decks connect them. A block whose port list has changed must fail here rather than
 # be connected by position to the wrong nets.
 PORTS = {
     "rx_termination": "padp padn x0p x0n vcm vcc gnd",
     "delay_cell": "inp inn outp outn ibias en vcc vdd gnd",
-    "tap_dac": " ".join([f"code{k}_{b}" for k in range(7) for b in range(5)] + [f"sign{k}" for k in range(7)]
+    "tap_dac": " ".join([f"code{k}_{b}" for k in range(7) for b in range(TAP_BITS[k])] + [f"sign{k}" for k in range(7)]
                         + [f"park{k}" for k in range(7)] + ["ibias"]
-                        + [f"{name}" for k in range(7) for name in [f"tb{k}_{b}" for b in range(5)] + [f"sgn{k}"]]
+                        + [f"{name}" for k in range(7) for name in [f"tb{k}_{b}" for b in range(TAP_BITS[k])] + [f"sgn{k}"]]
                         + ["sref", "fbias", "vtrickle", "vcas", "vcc", "vdd", "gnd"]),
     "tap_array": " ".join([f"x{k}{side}" for k in range(7) for side in "pn"]
-                          + [f"{name}" for k in range(7) for name in [f"tb{k}_{b}" for b in range(5)] + [f"sgn{k}"]]
+                          + [f"{name}" for k in range(7) for name in [f"tb{k}_{b}" for b in range(TAP_BITS[k])] + [f"sgn{k}"]]
                           + ["sref", "fbias", "vtrickle", "vcas"] + [f"park{k}" for k in range(7)]
                           + ["sump", "sumn", "vcc", "vdd", "gnd"]),
     "sum_buffer": "sump sumn outp outn ibias vcc gnd",
@@ -281,7 +286,7 @@ class Controls:
         self.vdd, self.lines, self.state = vdd, [], {}
         for tap in range(7):
             self.state.update({f"vpark{tap}": vdd, f"vsign{tap}": 0.0})
-            self.state.update({f"vcode{tap}_{bit}": 0.0 for bit in range(5)})
+            self.state.update({f"vcode{tap}_{bit}": 0.0 for bit in range(TAP_BITS[tap])})
 
     def source(self, name, value):
         if self.state.get(name) != value:
@@ -289,7 +294,7 @@ class Controls:
             self.state[name] = value
 
     def tap(self, tap, code, sign=0, park=0):
-        for bit, level in enumerate(bits_of(code, 5)):
+        for bit, level in enumerate(bits_of(code, TAP_BITS[tap])):
             self.source(f"vcode{tap}_{bit}", self.vdd * level)
         self.source(f"vsign{tap}", self.vdd * sign)
         self.source(f"vpark{tap}", self.vdd * park)
@@ -310,16 +315,31 @@ def vectors():
 
 
 def ac_runs(vdd):
-    """One AC run a tap alone at full scale, then the noise at the latch input with the main tap alone."""
+    """One AC run a tap alone at full scale."""
     controls = Controls(vdd)
     points = int(round(TOP / STEP)) + 1
+    controls.lines.append("save " + " ".join(f"v({node}p) v({node}n)" for node in NODES))
     for tap in range(7):
-        controls.alone(tap, 31)
+        controls.alone(tap, TOP_CODES[tap])
         controls.lines += [f"ac lin {points} 0 {TOP:g}", f"wrdata ac_tap{tap}.txt {vectors()}"]
-    controls.alone(MAIN, 31)
+    return "\n".join(controls.lines)
+
+
+def noise_runs(vdd):
+    """The noise at the latch input with the main tap alone."""
+    controls = Controls(vdd)
+    controls.alone(MAIN, TOP_CODES[MAIN])
     controls.lines += [f"noise v(latp,latn) vemf dec 20 10meg {TOP:g}", "print onoise_total", "setplot previous",
                        "wrdata noise_spectrum.txt onoise_spectrum"]
     return "\n".join(controls.lines)
+
+
+def tap_states(tap):
+    """(code, sign, EMF levels) of one tap's part of the static sweep: a slope at code 0 and at each
+    bit alone, then the whole curve at full scale with either sign."""
+    large = tuple(np.round(np.arange(SWEEP[0], SWEEP[1] + SWEEP[2] / 2, SWEEP[2]), 6))
+    slopes = [(code, 0, (-SMALL, 0.0, SMALL)) for code in [0] + [1 << bit for bit in range(TAP_BITS[tap])]]
+    return slopes + [(TOP_CODES[tap], 0, large), (TOP_CODES[tap], 1, large)]
 
 
 def dc_states():
@@ -328,9 +348,8 @@ def dc_states():
     The EMF runs up and down in turn, so no step jumps across the whole range.
     """
     states, downward = [], False
-    large = np.round(np.arange(SWEEP[0], SWEEP[1] + SWEEP[2] / 2, SWEEP[2]), 6)
     for tap in range(7):
-        for code, sign, levels in [(code, 0, (-SMALL, 0.0, SMALL)) for code in (0, 1, 2, 4, 8, 16)] + [(31, 0, large), (31, 1, large)]:
+        for code, sign, levels in tap_states(tap):
             levels = list(levels)[::-1] if downward else list(levels)
             downward = not downward
             states += [(tap, code, sign, float(level)) for level in levels]
@@ -345,7 +364,7 @@ def table(values):
 def dc_controls(vdd, states):
     lines = []
     for tap in range(7):
-        for bit in range(5):
+        for bit in range(TAP_BITS[tap]):
             levels = [vdd * (code >> bit & 1) if state_tap == tap else 0 for state_tap, code, _, _ in states]
             lines.append(f"bcode{tap}_{bit} code{tap}_{bit} 0 v = pwl(v(ctrl), {table(levels)})")
         lines.append(f"bsign{tap} sign{tap} 0 v = pwl(v(ctrl), {table([vdd * sign if state_tap == tap else 0 for state_tap, _, sign, _ in states])})")
@@ -353,18 +372,25 @@ def dc_controls(vdd, states):
     return "\n".join(lines)
 
 
-def run_front(folder, header, netlist, vdd, pool):
+def front_decks(folder, header, netlist, vdd, states):
+    """The front end's three runs as (name, text): the static sweep, the AC runs and the noise run.
+
+    The AC runs use KLU, which halves both the operating points and the sweeps. KLU breaks .noise,
+    so the noise has a run of its own on the default solver.
+    """
+    values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+    static = fill("front_dc.sp", dict(values, CONTROLS=dc_controls(vdd, states),
+                                      EMF=table([emf for _, _, _, emf in states]),
+                                      RUNS=f"dc vctrl 0 {len(states) - 1} 1\nwrdata front_dc.txt {vectors()}"))
+    ac = fill("front_ac.sp", dict(values, SOLVER=".option klu", RUNS=ac_runs(vdd)))
+    noise = fill("front_ac.sp", dict(values, SOLVER="* default solver for .noise", RUNS=noise_runs(vdd)))
+    return [("front_dc", static), ("front_ac", ac), ("front_noise", noise)]
+
+
+def read_front(folder, states, noise_log):
+    """AC responses, static sweeps and noise from the front end's three runs."""
     folder = Path(folder)
-    states = dc_states()
-    ac_run = pool.submit(simulate, folder, "front_ac", fill("front_ac.sp", {
-        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "RUNS": ac_runs(vdd)}))
-    dc_run = pool.submit(simulate, folder, "front_dc", fill("front_dc.sp", {
-        "HEADER": header, "NETLIST": netlist, "ROOT": ROOT, "CONTROLS": dc_controls(vdd, states),
-        "EMF": table([emf for _, _, _, emf in states]),
-        "RUNS": f"dc vctrl 0 {len(states) - 1} 1\nwrdata front_dc.txt {vectors()}"}))
-    text = ac_run.result()
-    dc_run.result()
-    figure_values(text, ["onoise_total"])
+    figure_values(noise_log, ["onoise_total"])
     frequency, (density,) = read_table(folder / "noise_spectrum.txt", 1)
     noise = {"f_hz": frequency.tolist(), "density_v": density.tolist()}
     ac = {}
@@ -376,12 +402,12 @@ def run_front(folder, header, netlist, vdd, pool):
         raise BlockError(f"the static sweep returned {control.size} points of {len(states)}")
     sweeps = {}
     for tap in range(7):
-        for code, sign in [(code, 0) for code in (0, 1, 2, 4, 8, 16)] + [(31, 0), (31, 1)]:
+        for code, sign, _ in tap_states(tap):
             index = [n for n, state in enumerate(states) if state[:3] == (tap, code, sign)]
             index.sort(key=lambda n: states[n][3])
             sweep = {node: column[index] for node, column in zip(NODES, columns)}
             sweep["emf"] = np.array([states[n][3] for n in index])
-            sweeps[(tap, code) if code != 31 else (tap, "full", sign)] = sweep
+            sweeps[(tap, code) if code != TOP_CODES[tap] else (tap, "full", sign)] = sweep
     return f, ac, sweeps, noise
 
 
@@ -402,9 +428,10 @@ def front_figures(f, ac, sweeps):
         "emf_v": line["emf"].tolist(),
         "line_v": [line[f"x{k}"].tolist() for k in range(7)],
         "tap_curves": [{"zero": curve(sweeps[tap, 0], tap),
-                        "bits": [curve(sweeps[tap, 1 << bit], tap) for bit in range(5)],
+                        "bits": [curve(sweeps[tap, 1 << bit], tap) for bit in range(TAP_BITS[tap])],
                         "full": [curve(sweeps[tap, "full", sign], tap) for sign in (0, 1)]} for tap in range(7)],
         "sum_curve": {"sum_v": line["sum"].tolist(), "lat_v": line["lat"].tolist()},
+        "top_codes": list(TOP_CODES),
     }
 
     # DC gains, where AC cannot be trusted
@@ -429,21 +456,51 @@ def front_figures(f, ac, sweeps):
 
 # SLICERS
 
-def slicer_runs(vdd):
-    lines = []
-    # The static thresholds at the ends of the trim range reach about 120 and 300 mV at slow.
-    for prefix, span, step in (("vtd", 0.2, 0.0005), ("vte", 0.45, 0.001)):
+def slicer_states(grids):
+    """(slicer, trim, input level) of every point of a slicer sweep, in the order swept.
+
+    grids maps (slicer, trim) to its input levels. The data slicer is swept with the error slicer's
+    trim at zero and the other way round, and the input runs up and down in turn.
+    """
+    states, downward = [], False
+    for name in ("data", "error"):
         for trim in TRIMS:
-            for bit, level in enumerate(bits_of(trim & 63, 6)):
-                lines.append(f"alter {prefix}{bit} dc={vdd * level}")
-            name = "data" if prefix == "vtd" else "error"
-            lines.append(f"dc vin {-span} {span} {step}")
-            lines.append(f"wrdata slicer_{name}_trim{trim}.txt v(x{name}.mp)-v(x{name}.mn)")
+            levels = list(grids[name, trim])[::-1] if downward else list(grids[name, trim])
+            downward = not downward
+            states += [(name, trim, float(level)) for level in levels]
+    return states
+
+
+def slicer_controls(vdd, states):
+    lines = []
+    for prefix, name in (("td", "data"), ("te", "error")):
         for bit in range(6):
-            lines.append(f"alter {prefix}{bit} dc=0")
-    lines.append("ac dec 40 100meg 100g")
-    lines.append("wrdata slicer_ac.txt v(xdata.mp)-v(xdata.mn)")
+            levels = [vdd * bits_of(trim & 63, 6)[bit] if slicer == name else 0 for slicer, trim, _ in states]
+            lines.append(f"b{prefix}{bit} {prefix}{bit} 0 v = pwl(v(ctrl), {table(levels)})")
     return "\n".join(lines)
+
+
+def slicer_deck(header, netlist, vdd, states, name, ac=False):
+    """A slicer sweep through the states, then, for the coarse run, the tracking master's AC at its last
+    state, where the input and both trims are at zero."""
+    runs = [f"dc vctrl 0 {len(states) - 1} 1", f"wrdata {name}.txt v(xdata.mp)-v(xdata.mn) v(xerror.mp)-v(xerror.mn)"]
+    if ac:
+        runs += [f"alter vctrl dc={len(states) - 1}", "ac dec 40 100meg 100g", "wrdata slicer_ac.txt v(xdata.mp)-v(xdata.mn)"]
+    return fill("slicer_dc.sp", {"HEADER": header, "NETLIST": netlist, "VIN": table([level for _, _, level in states]),
+                                 "CONTROLS": slicer_controls(vdd, states), "RUNS": "\n".join(runs)})
+
+
+def slicer_curves(path, states):
+    """{(slicer, trim): (input levels, its master's output)} of a slicer sweep, input rising."""
+    control, columns = read_table(path, 2)
+    if control.size != len(states) or not np.allclose(control, np.arange(len(states))):
+        raise BlockError(f"{path}: the slicer sweep returned {control.size} points of {len(states)}")
+    curves = {}
+    for key in dict.fromkeys(state[:2] for state in states):
+        index = sorted((n for n, state in enumerate(states) if state[:2] == key), key=lambda n: states[n][2])
+        column = columns[0] if key[0] == "data" else columns[1]
+        curves[key] = (np.array([states[n][2] for n in index]), column[index])
+    return curves
 
 
 def zero_crossing(x, y):
@@ -457,13 +514,38 @@ def zero_crossing(x, y):
 
 
 def run_slicer_dc(folder, header, netlist, vdd):
-    simulate(folder, "slicer_dc", fill("slicer_dc.sp", {"HEADER": header, "NETLIST": netlist, "RUNS": slicer_runs(vdd)}))
+    """Static thresholds of the data and error slicers at three trims, and the tracking master's bandwidth.
+
+    The thresholds at the ends of the trim range reach about 120 and 300 mV at slow. A coarse sweep
+    over the whole span finds each crossing, then a fine sweep covers the coarse step around it on the
+    grid that a whole fine sweep would use, so the crossing comes out as that sweep would give it.
+    """
     folder = Path(folder)
+    spans = {"data": (0.2, 0.0005), "error": (0.45, 0.001)}
+    coarse_grids = {(name, trim): np.round(np.arange(-span, span + COARSE_STEP / 2, COARSE_STEP), 6)
+                    for name, (span, _) in spans.items() for trim in TRIMS}
+    coarse_states = slicer_states(coarse_grids) + [("rest", 0, 0.0)]
+    simulate(folder, "slicer_dc", slicer_deck(header, netlist, vdd, coarse_states, "slicer_dc", ac=True))
+    coarse = {key: zero_crossing(*curve) for key, curve in slicer_curves(folder / "slicer_dc.txt", coarse_states).items()
+              if key in coarse_grids}
+
+    fine_grids = {}
+    for (name, trim), crossing in coarse.items():
+        span, step = spans[name]
+        low = np.floor((crossing - COARSE_STEP + span) / step) - 1
+        fine_grids[name, trim] = np.round(-span + step * np.arange(low, low + 2 * COARSE_STEP / step + 3), 6)
+    fine_states = slicer_states(fine_grids)
+    simulate(folder, "slicer_fine", slicer_deck(header, netlist, vdd, fine_states, "slicer_fine"))
+    fine = slicer_curves(folder / "slicer_fine.txt", fine_states)
+
     figures = {}
     for name in ("data", "error"):
         thresholds = []
         for trim in TRIMS:
-            vin, (master,) = read_table(folder / f"slicer_{name}_trim{trim}.txt", 1)
+            vin, master = fine[name, trim]
+            if not vin[0] < coarse[name, trim] < vin[-1]:
+                raise BlockError(f"the fine sweep of the {name} slicer at trim {trim} misses its coarse crossing "
+                                 f"at {coarse[name, trim] * 1e3:.2f} mV")
             thresholds.append(zero_crossing(vin, master))
         slope, offset = np.polyfit(TRIMS, thresholds, 1)
         figures[name] = {"trims": list(TRIMS), "thresholds_v": thresholds,
@@ -635,6 +717,22 @@ def lane_clock_delay():
 
 # ALL BLOCKS
 
+def block_workers():
+    """ngspice runs that one bench's block runs keep going at once.
+
+    signoff passes a command bench no share of the cores, and `signoff run` starts the three lanes,
+    the three model benches and the logic bench together, beside the short decks. With one run each
+    they keep about as many simulations going as CI has cores. A run by hand may set
+    DORSALTAPRX_BLOCK_WORKERS.
+    """
+    value = os.environ.get("DORSALTAPRX_BLOCK_WORKERS")
+    if value is None:
+        return max(1, CI_CORES // HEAVY_BENCHES)
+    if not value.isdigit() or int(value) < 1:
+        raise BlockError(f"DORSALTAPRX_BLOCK_WORKERS={value!r} is not a whole number of one or more")
+    return int(value)
+
+
 def characterise(header, netlist, folder, corner):
     """Run every block run at the corner in folder and return the block figures."""
     folder = Path(folder).resolve()
@@ -647,19 +745,24 @@ def characterise(header, netlist, folder, corner):
     spice_init(folder)
     supplies = header_values(header)
 
-    # The block runs are independent but for the clock path, which needs the slicers' thresholds, so
-    # they run side by side, each ngspice on one thread, and the clock path follows the slicers in
-    # their own worker. No task waits on another task of the pool, so it cannot deadlock.
+    # The block runs are independent but for the clock path, which needs the slicers' thresholds and
+    # follows them in the same worker. No task waits on another task of the pool, so it cannot
+    # deadlock. The longest runs are queued first.
     def slicers_then_clock():
         slicers = run_slicer_dc(folder, header, netlist, supplies["vdd"])
         return slicers, run_clock_path(folder, header, netlist, slicers)
 
-    with ThreadPoolExecutor(max_workers=4) as pool:
-        channel_run = pool.submit(run_channel, folder, header)
+    states = dc_states()
+    decks = dict(front_decks(folder, header, netlist, supplies["vdd"], states))
+    with ThreadPoolExecutor(max_workers=block_workers()) as pool:
+        front_runs = {name: pool.submit(simulate, folder, name, decks[name]) for name in ("front_dc", "front_ac")}
         clock_run = pool.submit(slicers_then_clock)
-        f, ac, sweeps, noise = run_front(folder, header, netlist, supplies["vdd"], pool)
+        front_runs["front_noise"] = pool.submit(simulate, folder, "front_noise", decks["front_noise"])
+        channel_run = pool.submit(run_channel, folder, header)
+        logs = {name: run.result() for name, run in front_runs.items()}
         channel = channel_run.result()
         slicers, clock = clock_run.result()
+    f, ac, sweeps, noise = read_front(folder, states, logs["front_noise"])
     if not np.allclose(f, channel["f_hz"]):
         raise BlockError("the channel and front-end runs used different frequency grids")
     front = front_figures(f, ac, sweeps)

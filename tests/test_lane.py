@@ -65,12 +65,20 @@ def test_short_reach_hand_codes_park_all_but_the_main_tap():
     assert pins["full"] == 0 and pins["park2"] == 0 and pins["park0"] == 1 and pins["park6"] == 1
 
 
-@pytest.mark.parametrize("changes", [dict(taps=(0, 0, 32, 0, 0, 0, 0)), dict(taps=(0,) * 6), dict(trim_odd=32),
+@pytest.mark.parametrize("changes", [dict(taps=(0, 0, 32, 0, 0, 0, 0)), dict(taps=(0, 0, 31, 0, 64, 0, 0)),
+                                     dict(taps=(0, 0, 31, -32, -63, 0, 0)), dict(taps=(0,) * 6), dict(trim_odd=32),
                                      dict(trim_error=-33), dict(clock_trim=2)])
 def test_codes_the_pins_cannot_carry_stop_the_bench(changes):
     with pytest.raises(SystemExit):
         lane.check_codes(_codes(**changes))
     lane.check_codes(_codes())
+    lane.check_codes(_codes(taps=(3, -5, 31, -18, -63, 1, -31)))
+
+
+def test_sixth_bit_of_tap_4_reaches_its_pin():
+    pins = _levels(lane.control_sources(_codes(taps=(0, 0, 31, 0, -45, 0, 0))))
+    assert [pins[f"code4_{bit}"] for bit in range(6)] == [1, 0, 1, 1, 0, 1] and pins["sign4"] == 1
+    assert "code3_5" not in pins
 
 
 def _fake_model(train_words):
@@ -164,3 +172,47 @@ def test_latch_sampling_delay_is_signed_and_wrapped():
     assert lane.latch_sampling_delay(late) == pytest.approx(8e-12, abs=0.01e-12)
     early = {"even": {"offset_s": 195e-12}, "clock_buffer_delay_s": 3e-12}
     assert lane.latch_sampling_delay(early) == pytest.approx(-8e-12, abs=0.01e-12)
+
+
+# RUN LENGTH AND WINDOWS
+
+def _lane_words(first_boundary, latency_bits, delay):
+    """Words delivered within the run by a lane whose word boundaries sit at first_boundary + 64 n,
+    each latency_bits after its first bit reaches the latch."""
+    sent = lane.prbs7(lane.RUN_BITS + 64 * 4)
+    words = []
+    for start in range(first_boundary - 4 * 64, lane.RUN_BITS, 64):
+        time = (start + latency_bits) * lane.UI + delay
+        if start >= 0 and time <= lane.RUN_BITS * lane.UI:
+            words.append({"time": time, "data": sent[start:start + 64].copy(), "error": np.zeros(8, dtype=int)})
+    return words, sent
+
+
+@pytest.mark.parametrize("latency_bits", [161, 176])
+@pytest.mark.parametrize("delay", [0.55e-9, 0.6e-9])
+@pytest.mark.parametrize("phase", [0, 1, 40, 63])
+def test_run_holds_the_compared_words_at_any_framing(phase, delay, latency_bits):
+    first = int(np.ceil((lane.SETTLE - delay) / lane.UI)) + phase
+    words, sent = _lane_words(first, latency_bits, delay)
+    kept = lane.settled_words(words, lane.prbs7(127), delay, lane.UI, lane.SETTLE, lane.LATENCY_RANGE)
+    assert len(kept) >= lane.COMPARED_WORDS
+    assert kept[0]["first_bit"] == first
+    assert kept[0]["first_bit"] * lane.UI + delay >= lane.SETTLE
+    assert all((word["data"] == sent[word["first_bit"]:word["first_bit"] + 64]).all() for word in kept)
+
+
+def test_a_longer_latency_than_the_run_allows_leaves_too_few_words():
+    delay = 0.6e-9
+    first = int(np.ceil((lane.SETTLE - delay) / lane.UI)) + 63
+    words, _ = _lane_words(first, lane.LATENCY_LOW_BITS + 128, delay)
+    kept = lane.settled_words(words, lane.prbs7(127), delay, lane.UI, lane.SETTLE, lane.LATENCY_RANGE)
+    assert len(kept) < lane.COMPARED_WORDS
+
+
+def test_eye_and_energy_windows_follow_the_settle():
+    stop = lane.RUN_BITS * lane.UI + 2e-12
+    eye_bits = (stop - 0.3e-9 - lane.SETTLE) / lane.UI
+    assert eye_bits >= 64 * lane.COMPARED_WORDS
+    assert np.floor((stop - lane.SETTLE) / 1e-9) >= 20
+    assert lane.SETTLE == pytest.approx(lane.SETTLE_BITS * lane.UI)
+    assert lane.RUN_BITS == lane.SETTLE_BITS + lane.FRAMING_BITS + 64 * (lane.COMPARED_WORDS - 1) + lane.LATENCY_LOW_BITS + 127

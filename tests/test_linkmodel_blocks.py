@@ -3,7 +3,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from linkmodel.blocks import (BlockError, check_ports, corner_header, crossings, dc_states, figure_values, header_values,
+from linkmodel.blocks import (TRIMS, BlockError, ac_runs, block_workers, check_ports, slicer_controls, slicer_curves,
+                              slicer_states, corner_header, crossings, dc_states, figure_values, header_values,
                               ramp_thresholds, read_table, sampling_instant, simulate, square_level, square_wave, table,
                               zero_crossing)
 
@@ -140,12 +141,75 @@ def test_ramp_thresholds_need_one_flip_each_way():
 
 def test_static_sweep_walks_without_jumps():
     states = dc_states()
-    assert len({state[:3] for state in states}) == 7 * 8
+    assert len({state[:3] for state in states}) == 7 * 8 + 1
     # from the end of a slope sweep to the same end of the full range at most
     steps = np.abs(np.diff([emf for _, _, _, emf in states]))
     assert steps.max() <= 1.1 + 1e-9
     values = [float(word) for word in table([0.0, 1.2, 0.0]).split(",")]
     assert values == [-0.45, 0.0, 0.45, 0.0, 0.55, 1.2, 1.45, 1.2, 1.55, 0.0, 2.45, 0.0]
+
+
+def test_tap_4_sweeps_its_sixth_bit_and_full_scale_of_63():
+    swept = {state[:3] for state in dc_states() if state[0] == 4}
+    assert {(4, 32, 0), (4, 63, 0), (4, 63, 1)} <= swept
+    assert not {(4, 31, 0), (4, 31, 1)} & swept
+    assert {(3, 31, 0), (3, 31, 1)} <= {state[:3] for state in dc_states()}
+    assert not any(state[0] == 3 and state[1] == 32 for state in dc_states())
+
+
+def test_sixth_bit_of_tap_4_is_driven_in_the_ac_runs():
+    text = ac_runs(1.2)
+    assert "alter vcode4_5 dc=1.2" in text
+    assert "vcode3_5" not in text
+
+
+def test_block_workers(monkeypatch):
+    monkeypatch.delenv("DORSALTAPRX_BLOCK_WORKERS", raising=False)
+    assert block_workers() == 1
+    monkeypatch.setenv("DORSALTAPRX_BLOCK_WORKERS", "3")
+    assert block_workers() == 3
+    for value in ("0", "two", "-1", ""):
+        monkeypatch.setenv("DORSALTAPRX_BLOCK_WORKERS", value)
+        with pytest.raises(BlockError):
+            block_workers()
+
+
+def _slicer_sweep(tmp_path, states, data_threshold, error_threshold):
+    """A sweep file whose masters cross zero at known input levels, with the error slicer inverted."""
+    rows = [f"{n} {20 * (level - data_threshold):.9e} {n} {-30 * (level - error_threshold):.9e}"
+            for n, (_, _, level) in enumerate(states)]
+    path = tmp_path / "sweep.txt"
+    path.write_text("\n".join(rows) + "\n")
+    return path
+
+
+def test_slicer_sweep_walks_up_and_down_one_slicer_at_a_time():
+    grids = {(name, trim): np.array([-0.1, 0.0, 0.1]) for name in ("data", "error") for trim in TRIMS}
+    states = slicer_states(grids)
+    assert len(states) == 18
+    assert [state[2] for state in states[:6]] == [-0.1, 0.0, 0.1, 0.1, 0.0, -0.1]
+    assert [state[:2] for state in states[::3]] == [(name, trim) for name in ("data", "error") for trim in TRIMS]
+    lines = slicer_controls(1.2, states).splitlines()
+    assert len(lines) == 12 and lines[0].startswith("btd0 td0 0") and lines[6].startswith("bte0 te0 0")
+    # trim -32 is 100000 in two's complement, so bit 5 is high on the first data points only
+    assert [float(word) for word in lines[5].split("pwl(v(ctrl), ")[1].rstrip(")").split(",")][1::4][:4] == [1.2, 1.2, 1.2, 0]
+
+
+def test_slicer_curves_give_each_slicer_its_own_crossing(tmp_path):
+    grids = {(name, trim): np.round(np.arange(-0.2, 0.2001, 0.005), 6) for name in ("data", "error") for trim in TRIMS}
+    states = slicer_states(grids)
+    curves = slicer_curves(_slicer_sweep(tmp_path, states, 0.0123, -0.0456), states)
+    assert zero_crossing(*curves["data", 31]) == pytest.approx(0.0123, abs=1e-6)
+    assert zero_crossing(*curves["error", -32]) == pytest.approx(-0.0456, abs=1e-6)
+    assert (np.diff(curves["error", 0][0]) > 0).all()
+
+
+def test_slicer_curves_refuse_a_short_sweep(tmp_path):
+    grids = {(name, trim): np.array([-0.1, 0.0, 0.1]) for name in ("data", "error") for trim in TRIMS}
+    states = slicer_states(grids)
+    path = _slicer_sweep(tmp_path, states[:-1], 0.0, 0.0)
+    with pytest.raises(BlockError, match="17 points of 18"):
+        slicer_curves(path, states)
 
 
 def test_a_failing_run_fails(tmp_path):

@@ -24,9 +24,11 @@ xck2p ck2p 0 cparasitic c=30f
 xck2n ck2n 0 cparasitic c=30f
 
 * INPUT
-* A floating source centred on the sum_buffer's output CM, behind its 130 ohm load a side.
+* A floating source centred on the sum_buffer's output CM, behind its 130 ohm load a side. Its level
+* is set by ctrl in the sweeps, and vin carries the AC.
 vincm incm 0 {vcc-0.25}
-vin inp inn dc 0 ac 1
+bvin inp insweep v = pwl(v(ctrl), @VIN@)
+vin insweep inn dc 0 ac 1
 rcmp incm inp 1k
 rcmn incm inn 1k
 rsrcp inp latp 130
@@ -43,19 +45,11 @@ xceop eop 0 cparasitic c=15f
 xceon eon 0 cparasitic c=15f
 
 * TRIM CODES
-* Set by alter between analyses.
-vtd0 td0 0 0
-vtd1 td1 0 0
-vtd2 td2 0 0
-vtd3 td3 0 0
-vtd4 td4 0 0
-vtd5 td5 0 0
-vte0 te0 0 0
-vte1 te1 0 0
-vte2 te2 0 0
-vte3 te3 0 0
-vte4 te4 0 0
-vte5 te5 0 0
+* One DC sweep of ctrl walks through every trim code and input level in turn, each state on one
+* whole value of ctrl. A sweep continues from its last point, where each new analysis would find its
+* operating point again by gmin stepping.
+vctrl ctrl 0 0
+@CONTROLS@
 
 .control
 set num_threads=1

@@ -77,21 +77,11 @@ async def converge(dut, corner):
     assert errors == 0, f"{corner}: {errors} PRBS errors in {bits} bits after training"
 
 
-# CONVERGENCE ON EACH CORNER'S MODEL
+# CONVERGENCE ON THE TT MODEL
 
 @cocotb.test()
 async def converge_tt(dut):
     await converge(dut, "tt")
-
-
-@cocotb.test()
-async def converge_slow(dut):
-    await converge(dut, "slow")
-
-
-@cocotb.test()
-async def converge_fast(dut):
-    await converge(dut, "fast")
 
 
 # PATH OFFSET
