@@ -17,9 +17,12 @@ Training runs in this order after reset or a restart:
    of the reversal codes. A slicer whose code sits at the end of its range for 8 steps sets its
    end-stop bit and training stops.
 2. Alignment sets the threshold at the error slicer's own zero code and takes as p0 the position
-   whose data bits match the error bits in at least 90% of 64 words.
+   whose data bits match the error bits in at least 90% of 64 words. On a random pattern a
+   neighbouring position agrees only half the time, so at most one position passes and the lowest
+   passing one is taken.
 3. Adaptation runs sign-sign LMS on the side taps and the threshold, with accumulators of 64 and
-   one step of leakage toward zero every 256 words on each side tap. The main tap stays on tap 2 at
+   one step of leakage toward zero every 256 words on each side tap. Tap 4, the 1 UI postcursor,
+   runs from -63 to +63 and every other side tap from -31 to +31. The main tap stays on tap 2 at
    its programmed code. The taps wait until the +1 samples no longer all read high, so that the
    threshold finds its level first.
 4. The path step finds the median levels of the +1 and -1 samples with the error slicer, and adds
@@ -27,6 +30,12 @@ Training runs in this order after reset or a restart:
    all three trims. A correction past the end of range saturates and sets path_saturated.
 5. Adaptation runs again until the mean code of every tap and of the threshold over 500-word blocks
    has moved by at most one step across the last 2,000 words, and then keeps tracking.
+
+Convergence keeps each code's block sum (16 bits) and, for the three blocks before it, the sum over
+32 (11 bits, 1/15.6 of a step). The blocks of code c end on word c of every 500, so one code is
+checked a word, against its own three kept means, and the check of code 7 sets or clears
+``converged``. A spread of at most 16 kept units passes, which is one step of mean within the
+rounding of the kept values. Four steady blocks from a clear are seen on word 2,009.
 
 Each step has a time-out in words. A time-out sets its status bit and stops training. Short-reach
 mode parks taps 0, 1 and 3 to 6, turns delay cells 3 to 6 off and adapts only the threshold. Any
@@ -76,8 +85,9 @@ Ports
      - read data, valid on the word after bus_read
    * - tap_code
      - out
-     - 35
-     - 5-bit magnitude of each tap, tap k at [5k+4:5k]
+     - 36
+     - magnitude of each tap in the slice's pin order code0_0 to code6_4 (taps 0 to 3 at
+       [5k+4:5k], tap 4 at [25:20] with code4_5 at bit 25, taps 5 and 6 at [30:26] and [35:31])
    * - tap_sign
      - out
      - 7
@@ -134,8 +144,8 @@ Registers
    * - 0x08 to 0x0E
      - TAP0 to TAP6
      - rw
-     - [5:0] signed code (tap 2 resets to 31, the others to 0), [8] override; read [21:16] live
-       code, [24] parked
+     - [5:0] signed code, [6:0] for tap 4 (tap 2 resets to 31, the others to 0), [8] override;
+       read [21:16] live code ([22:16] for tap 4), [24] parked
    * - 0x10 to 0x12
      - TRIM_EVEN, TRIM_ODD, TRIM_ERROR
      - rw
@@ -166,5 +176,97 @@ offset_end_error [4], timeout_offset [5], timeout_align [6], timeout_adapt [7], 
 path_saturated [9], prbs_locked [10], the state [18:16] (0 idle, 1 offset, 2 align, 3 adapt, 4 path,
 5 readapt, 6 track, 7 stopped) and p0 [22:20].
 
-Yosys (``read_slang rtl/*.sv; synth -top rx_logic``) gives 16,278 generic cells, 1,598 of them
-flip-flops. The logic has not been through the OpenROAD flow yet.
+Pipelining
+----------
+
+Every word-clock path fits one word at the slow Liberty corner, so each long step is cut by a
+register. The added latency does not change what the loops settle to.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Registered step
+     - Added words
+   * - lms
+     - samples picked by p0, per-word increments, step decisions before the codes
+     - 3 in the loop
+   * - path_offset
+     - samples picked by p0, per-word count, then the division by 6 one quotient bit a word
+     - 2 in the loop, 16 at the end of the step
+   * - convergence
+     - staggered block ends, kept mean before the compare
+     - up to 9 on the decision
+   * - error_align
+     - matches per position, totals before the compare
+     - 2 a window
+   * - offset_cal
+     - ones counted per word
+     - 1 a decision
+   * - prbs
+     - wrong bits counted by bytes, then the word total and the 48-bit adds in two halves
+     - 1 on the read-out counts
+   * - rx_logic
+     - threshold range after error_zero
+     - 1
+
+The PRBS7 and PRBS31 extensions are separate XOR trees and the pattern is selected once. The
+checker uses one extension, from the received bits until it locks and from its reference after.
+Each 48-bit counter adds its lower 24 bits on one word and its upper 24 bits with the carry on the
+next, and the pending carry is added on the way out, so a count read out is always whole.
+
+Top level and timing
+--------------------
+
+``rx_top`` places ``rx_deserializer`` and ``rx_logic`` under one top for the flow. The word clock
+is the divider flop's output and reaches clock pins only. The deserializer's enables come from a
+separate phase flop, which also sets the divider flop's next state. Each clock domain has its own
+reset synchroniser (``reset_sync``), which asserts with ``rst_n`` and releases on the second edge of
+its clock.
+
+``make logic-timing`` synthesises ``rx_top`` with Yosys to the kit's standard cells, mapped at the
+slow corner with ABC's buffering and sizing, and times the netlist with OpenSTA at the slow
+(1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with a 5% derate, clk312 at 3.2 ns and
+the word clock as a generated clock of 6.4 ns. It fails on a missing tool or file, on any register
+without a clock, port without a delay or unconstrained endpoint, on a report it cannot read, and on
+negative slack. The clocks are ideal and the wires come from the Liberty wire-load model.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Constraint
+     - Value
+   * - din (TSPC groups)
+     - 0.156 to 0.361 ns after the clk312 falling edge, from ``cmos_chain`` tq_min_ps and tq_max_ps
+   * - bus inputs and every output
+     - 1.6 ns after the word clock at most, bus inputs 0.1 ns at least
+   * - clock uncertainty
+     - 0.1 ns
+   * - rst_n and the synchronised resets
+     - not timed here
+
+The synchronised resets drive every clear of their domain, a buffer tree that only the physical
+flow builds, so their recovery and removal are left to the routed timing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result of ``make logic-timing``
+     - Slow
+     - Fast
+   * - worst setup slack, clk312
+     - 0.758 ns
+     - 0.992 ns
+   * - worst setup slack, word clock
+     - 1.423 ns
+     - 2.909 ns
+   * - worst hold slack
+     - 0.153 ns
+     - 0.008 ns
+   * - cells, flip-flops
+     - 12,515, 1,892
+     -
+
+The worst clk312 path is the capture of din, which the TSPC interface bounds, because the groups
+arrive 0.361 ns after the falling edge and leave 1.24 ns before the rising edge. The worst hold path
+is a synchroniser's flop-to-flop step, which has no logic and is set by the 0.1 ns uncertainty.

@@ -15,6 +15,7 @@ LIBERTY = {
     "fast": "sg13g2_stdcell_fast_1p32V_m40C.lib",
 }
 MAPPING_CORNER = "slow"
+CLOCKS = ("clk312", "word_clk")
 ABC_DELAY_PS = 3000
 WORD_PERIOD_NS = 6.4
 SEQUENTIAL = re.compile(r"^sg13g2_(s?df\w*|dl[hl]\w*)$")
@@ -58,6 +59,21 @@ def slack_figures(report, corner):
     return found
 
 
+def clock_slacks(report, corner):
+    """Worst setup slack in ns of the paths that each clock captures, for one corner."""
+    found = {}
+    for clock in CLOCKS:
+        name = f"setup_slack_{clock}_{corner}_ns"
+        values = re.findall(rf"^{name} = (\S+)$", report, re.M)
+        if len(values) != 1:
+            raise TimingError(f"{name} is printed {len(values)} times")
+        try:
+            found[name] = float(values[0])
+        except ValueError:
+            raise TimingError(f"{name} = {values[0]} is not a number") from None
+    return found
+
+
 def run(command, environment, log):
     with open(log, "w") as handle:
         done = subprocess.run(command, cwd=ROOT, env=environment, stdout=handle, stderr=subprocess.STDOUT)
@@ -97,14 +113,15 @@ def main():
     print(f"flops = {flops}")
 
     # TIMING AT EACH CORNER
-    figures = {}
+    figures, clocks = {}, {}
     for corner, name in LIBERTY.items():
         environment = dict(os.environ, LIBERTY=str(library / name), NETLIST=str(netlist),
                            SDC=str(FLOW / "rx_top.sdc"), CORNER=corner)
         report = run(["sta", "-no_splash", "-exit", str(FLOW / "timing.tcl")], environment,
                      folder / f"sta_{corner}.log")
         figures.update(slack_figures(report, corner))
-    for name, value in figures.items():
+        clocks.update(clock_slacks(report, corner))
+    for name, value in {**figures, **clocks}.items():
         print(f"{name} = {value:.3f}")
 
     failing = [name for name, value in figures.items() if value < 0]

@@ -40,3 +40,10 @@ if {![string is double -strict $setup] || ![string is double -strict $hold]} {
 puts [format "setup_slack_%s_ns = %.4f" $corner [expr {$setup * 1e9}]]
 puts [format "hold_slack_%s_ns = %.4f" $corner [expr {$hold * 1e9}]]
 puts [format "setup_endpoints_failing_%s = %d" $corner [sta::endpoint_violation_count max]]
+
+# WORST SETUP OF EACH CLOCK
+foreach clock {clk312 word_clk} {
+  set paths [find_timing_paths -path_delay max -path_group $clock]
+  if {[llength $paths] == 0} { fail "$corner: no setup path is captured by $clock" }
+  puts [format "setup_slack_%s_%s_ns = %.4f" $clock $corner [get_property [lindex $paths 0] slack]]
+}

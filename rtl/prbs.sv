@@ -79,9 +79,9 @@ module prbs (
   logic [31:0] wrong;                   // wrong bits of a locked word in each byte
   logic        counting;                // wrong holds a counted word
   logic [6:0]  word_errors;
-  logic        errors_valid;
 
-  assign expected = extend(locked ? reference : received, prbs31);
+  assign expected    = extend(locked ? reference : received, prbs31);
+  assign word_errors = byte_total(wrong);
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -105,54 +105,45 @@ module prbs (
         wrong     <= byte_counts(expected ^ data);
         counting  <= 1'b1;
         // A pattern this far off is another pattern or none, so the checker starts again.
-        if (errors_valid && word_errors > 7'd16) locked <= 1'b0;
+        if (counting && word_errors > 7'd16) locked <= 1'b0;
       end
     end
   end
 
   // COUNTERS
-  // A locked word's wrong bits are counted over two words and added a word later. Each
-  // 48-bit count is added in two 24-bit halves, the upper half a word behind with the carry of the
-  // lower, and the lower half is read a word late to match, so a count read out is always whole.
-  logic [23:0] bits_low, errors_low, bits_low_read, errors_low_read;
-  logic [23:0] bits_high, errors_high;
-  logic        bits_carry, errors_carry;
+  // A locked word's wrong bits are counted by bytes on its own word and added on the next. Each
+  // 48-bit count is added in a 12-bit lower part and a 36-bit upper part, which takes the carry a
+  // word later, and the pending carry is added on the way out, so a count read out is always whole.
+  localparam int LOW = 12;
+  localparam int HIGH = 48 - LOW;
 
-  assign bit_count   = {bits_high, bits_low_read};
-  assign error_count = {errors_high, errors_low_read};
+  logic [LOW-1:0]  bits_low, errors_low;
+  logic [HIGH-1:0] bits_high, errors_high;
+  logic            bits_carry, errors_carry;
+
+  assign bit_count   = {bits_high + HIGH'(bits_carry), bits_low};
+  assign error_count = {errors_high + HIGH'(errors_carry), errors_low};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      word_errors     <= '0;
-      errors_valid    <= 1'b0;
-      bits_low        <= '0;
-      bits_carry      <= 1'b0;
-      bits_high       <= '0;
-      bits_low_read   <= '0;
-      errors_low      <= '0;
-      errors_carry    <= 1'b0;
-      errors_high     <= '0;
-      errors_low_read <= '0;
+      bits_low     <= '0;
+      bits_carry   <= 1'b0;
+      bits_high    <= '0;
+      errors_low   <= '0;
+      errors_carry <= 1'b0;
+      errors_high  <= '0;
+    end else if (clear) begin
+      bits_low     <= '0;
+      bits_carry   <= 1'b0;
+      bits_high    <= '0;
+      errors_low   <= '0;
+      errors_carry <= 1'b0;
+      errors_high  <= '0;
     end else begin
-      word_errors  <= byte_total(wrong);
-      errors_valid <= counting && locked;
-      if (clear) begin
-        bits_low        <= '0;
-        bits_carry      <= 1'b0;
-        bits_high       <= '0;
-        bits_low_read   <= '0;
-        errors_low      <= '0;
-        errors_carry    <= 1'b0;
-        errors_high     <= '0;
-        errors_low_read <= '0;
-      end else begin
-        {bits_carry, bits_low}     <= errors_valid ? {1'b0, bits_low} + 25'd64 : {1'b0, bits_low};
-        {errors_carry, errors_low} <= errors_valid ? {1'b0, errors_low} + 25'(word_errors) : {1'b0, errors_low};
-        bits_high       <= bits_high + 24'(bits_carry);
-        errors_high     <= errors_high + 24'(errors_carry);
-        bits_low_read   <= bits_low;
-        errors_low_read <= errors_low;
-      end
+      {bits_carry, bits_low}     <= counting ? {1'b0, bits_low} + (LOW + 1)'(64) : {1'b0, bits_low};
+      {errors_carry, errors_low} <= counting ? {1'b0, errors_low} + (LOW + 1)'(word_errors) : {1'b0, errors_low};
+      bits_high   <= bits_high + HIGH'(bits_carry);
+      errors_high <= errors_high + HIGH'(errors_carry);
     end
   end
 

@@ -32,7 +32,7 @@ async def start(dut, **inputs):
 
 # PRBS
 
-COUNT_LATENCY = 3           # words from a word's arrival to its place in the read-out counts
+COUNT_LATENCY = 1           # words from a word's arrival to its place in the read-out counts
 
 async def check_injected(dut, prbs31):
     words = 40

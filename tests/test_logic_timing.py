@@ -46,3 +46,13 @@ def test_slack_of_another_corner_is_not_taken():
 def test_missing_garbled_or_repeated_slack_fails(report):
     with pytest.raises(timing.TimingError):
         timing.slack_figures(report, "slow")
+
+
+def test_slack_of_each_clock():
+    report = "setup_slack_word_clk_slow_ns = 1.42\nsetup_slack_clk312_slow_ns = 0.76\n"
+    assert timing.clock_slacks(report, "slow") == {"setup_slack_clk312_slow_ns": 0.76, "setup_slack_word_clk_slow_ns": 1.42}
+
+
+def test_missing_clock_slack_fails():
+    with pytest.raises(timing.TimingError):
+        timing.clock_slacks("setup_slack_clk312_slow_ns = 0.76\n", "slow")
