@@ -222,7 +222,32 @@ Top level and timing
 is the divider flop's output and reaches clock pins only. The deserializer's enables come from a
 separate phase flop, which also sets the divider flop's next state. Each clock domain has its own
 reset synchroniser (``reset_sync``), which asserts with ``rst_n`` and releases on the second edge of
-its clock.
+its clock. The top keeps the register bus and the slice controls of ``rx_logic`` and adds these
+ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Width
+     - Function
+   * - clk312
+     - in
+     - 1
+     - 312.5 MHz clock from cmos_divider
+   * - rst_n
+     - in
+     - 1
+     - asynchronous reset, active low, synchronised in each domain
+   * - din
+     - in
+     - 36
+     - TSPC groups, changing after the clk312 falling edge
+   * - data, err
+     - out
+     - 64, 8
+     - the word and its error bits on the word clock
 
 ``make logic-timing`` synthesises ``rx_top`` with Yosys to the kit's standard cells, mapped at the
 slow corner with ABC's buffering and sizing, and times the netlist with OpenSTA at the slow
