@@ -18,6 +18,7 @@ from linkmodel.blocks import hand_netlist  # noqa: E402
 CELLS = ["rx_termination", "delay_cell", "tap_array", "tap_dac", "sum_buffer", "slicer", "clock_buffer", "divider",
          "demux12", "error_decimator", "clock_replica", "clock_limiter", "bias"]
 MAX_WORDS = 40000
+POSTCURSOR = 4                          # the 1 UI postcursor, whose range the design review asks about
 JITTER = 1e-12                          # random jitter that the error-rate estimate assumes, s rms
 UNCALIBRATABLE_OFFSET = 0.25            # even slicer offset past the trim range, V
 
@@ -80,6 +81,36 @@ def block_figures(figures):
     lines["odd_sample_ps"] = clock["odd"]["offset_s"] * 1e12
     lines["noise_uv_rms"] = figures["noise_v_rms"] * 1e6
     lines["noise_wideband_uv_rms"] = figures["noise"]["total_v_rms"] * 1e6
+    return lines
+
+
+def end_margins(codes):
+    """Steps between each tap's code and its end stop."""
+    return {f"tap{k}_end_margin": (2 ** linkmodel.link.WIDTHS[k] - 1) - abs(int(code)) for k, code in enumerate(codes.taps)}
+
+
+def with_tap(codes, tap, code):
+    taps = list(codes.taps)
+    taps[tap] = code
+    return linkmodel.Codes(taps=taps, parked=list(codes.parked), full=codes.full, trim_even=codes.trim_even,
+                           trim_odd=codes.trim_odd, trim_error=codes.trim_error, clock_trim=codes.clock_trim)
+
+
+def postcursor_sweep(link, codes, tap=POSTCURSOR, limit=None):
+    """Eye height (mV) at one step either side of the trained code, and the code of the tallest eye over
+    every code that the block runs characterised (or up to limit), the other taps held at their trained codes."""
+    top = len(link.weights[tap]) - 1
+    lines = {}
+    for name, step in (("minus", -1), ("plus", 1)):
+        code = int(codes.taps[tap]) + step
+        if abs(code) > top:
+            raise linkmodel.ModelError(f"tap {tap} one step {name} of {codes.taps[tap]} is past its end stop")
+        lines[f"eye_tap{tap}_{name}_mv"] = link.eye(with_tap(codes, tap, code))["height_mv"]
+    reach = top if limit is None else min(top, limit)
+    heights = {code: link.eye(with_tap(codes, tap, code))["height_mv"] for code in range(-reach, reach + 1)}
+    best = max(heights, key=heights.get)
+    lines[f"tap{tap}_best_code"] = best
+    lines[f"eye_tap{tap}_best_mv"] = heights[best]
     return lines
 
 
@@ -161,6 +192,7 @@ def main():
     lines.update(trained)
     for k in range(7):
         lines[f"tap{k}_code"] = codes.taps[k]
+    lines.update(end_margins(codes))
     lines.update({"trim_even": codes.trim_even, "trim_odd": codes.trim_odd, "trim_error": codes.trim_error})
     if trace is not None:
         (folder / "training_trace.json").write_text(json.dumps({"corner": arguments.corner, "trace": trace}, default=float))
@@ -173,6 +205,7 @@ def main():
         lines["model_eye_height_mv"] = found["height_mv"]
         lines["model_eye_width_ui"] = found["width_ui"]
         lines["model_sample_from_centre_ps"] = found["sample_from_centre_ps"]
+        lines.update(postcursor_sweep(link, codes))
         lines["ber_log10"] = link.ber_log10(codes, noise, JITTER)
         lines["ber_noise_uv_rms"] = noise * 1e6
         lines["ber_jitter_ps_rms"] = JITTER * 1e12

@@ -104,6 +104,56 @@ def read_slices(text, taps=TAPS, bits=WIDTHS):
     return dc, f5, full
 
 
+def _complex(value):
+    if isinstance(value, dict):
+        return np.asarray(value["re"], float) + 1j * np.asarray(value["im"], float)
+    return np.asarray(value, float).astype(complex)
+
+
+def _slope(curve):
+    x, y = np.asarray(curve["x_v"], float), np.asarray(curve["sum_v"], float)
+    middle = int(np.argmin(np.abs(x - np.median(x))))
+    if x.size < 3 or middle in (0, x.size - 1):
+        raise TapError("a static curve needs a point either side of its middle")
+    return (y[middle + 1] - y[middle - 1]) / (x[middle + 1] - x[middle - 1])
+
+
+def slices_from_figures(figures, frequency=5e9):
+    """Slice responses (dc, f5, full) from x0 to the summing node, out of the link model's block figures.
+
+    Each tap's full-scale response (DC from its static curves, 5 GHz from its AC run) is taken through
+    the delay cells ahead of it and split over its bits by the slopes of its single-bit static curves.
+    """
+    try:
+        front = figures["front"]
+        f = np.asarray(figures["channel"]["f_hz"], float)
+        curves = front["tap_curves"]
+        widths = [len(curves[k]["bits"]) for k in range(len(curves))]
+        taps = len(curves)
+        dc = np.zeros((taps, max(widths)))
+        f5 = np.zeros((taps, max(widths)), complex)
+        full = np.zeros((taps, 2), complex)
+        line_dc, line_f5 = 1.0, 1.0 + 0j
+        for k in range(taps):
+            if k:
+                cell = _complex(front["cells"][k - 1])
+                line_dc *= float(front["dc"]["cells"][k - 1])
+                line_f5 *= np.interp(frequency, f, cell.real) + 1j * np.interp(frequency, f, cell.imag)
+            tap = _complex(front["taps"][k])
+            tap_f5 = np.interp(frequency, f, tap.real) + 1j * np.interp(frequency, f, tap.imag)
+            zero = _slope(curves[k]["zero"])
+            bits = np.array([_slope(curve) - zero for curve in curves[k]["bits"]])
+            if bits.sum() <= 0:
+                raise TapError(f"tap {k}: its slices add to no gain")
+            share = bits / bits.sum()
+            full[k] = (float(front["dc"]["taps"][k]) * line_dc, tap_f5 * line_f5)
+            dc[k, :widths[k]] = share * bits.sum() * line_dc
+            f5[k, :widths[k]] = share * bits.sum() * full[k, 1] / full[k, 0] * line_dc
+    except (KeyError, IndexError, TypeError) as error:
+        raise TapError(f"block figures lack {error}") from None
+    return dc, f5, full, tuple(widths)
+
+
 def code_weights(code, bits=BITS):
     """Bit weights (0 or 1) and sign (+1 or -1) of a signed tap code."""
     magnitude = abs(int(code))

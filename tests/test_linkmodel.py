@@ -234,3 +234,24 @@ def test_bathtub_falls_to_half_outside_the_eye():
     shifts, rates = link.bathtub(MAIN_ONLY, 0.01, points=11)
     assert rates[5] < -100
     assert max(rates[0], rates[-1]) > math.log10(0.2)
+
+
+def test_postcursor_takes_six_bits_when_characterised():
+    figures = flat_figures()
+    link = Link(figures)
+    with pytest.raises(ModelError, match="beyond the 31"):
+        link.word(Codes(taps=[0, 0, 31, 0, 40, 0, 0]))
+    with pytest.raises(ModelError):
+        link.word(Codes(taps=[0, 0, 31, 0, 64, 0, 0]))
+    with pytest.raises(ModelError):
+        link.word(Codes(taps=[0, 0, 31, 32, 0, 0, 0]))
+    curves = figures["front"]["tap_curves"][4]
+    curves["bits"] = [{"x_v": [-0.01, 0.0, 0.01], "sum_v": [-0.01 * 2 ** bit / 63, 0.0, 0.01 * 2 ** bit / 63]}
+                      for bit in range(6)]
+    wide = Link(figures)
+    assert len(wide.weights[4]) == 64
+    assert wide.weights[4][63] == pytest.approx(1.0)
+    assert wide.weights[4][32] == pytest.approx(32 / 63)
+    assert wide.weights[4][21] == pytest.approx(21 / 63)
+    assert len(wide.weights[3]) == 32
+    wide.word(Codes(taps=[0, 0, 31, 0, -40, 0, 0]))

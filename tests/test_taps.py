@@ -106,3 +106,64 @@ def test_read_slices_missing_or_garbled():
         read_slices(text.replace("-4.8e-02", "-4.8e-0x"), taps=2, bits=2)
     with pytest.raises(TapError):
         read_slices("", taps=2, bits=2)
+
+
+def test_fixed_main_keeps_its_sign_and_polarity():
+    # Tap 1 alone can give the larger boost only with the DC gain flipped against the main tap, which a
+    # fixed main at +31 must not allow.
+    # The free search finds [-31, 28] (boost 13.9 dB); with the main held, the best is [31, -9] (9.17 dB).
+    dc, f5 = _ideal([0.3, 0.5], [0.3, -0.5])
+    assert strongest_code(dc, f5) == [-31, 28]
+    fixed = strongest_code(dc, f5, fixed={0: 31})
+    assert fixed == [31, -9]
+    assert response(fixed, dc, f5)[0] == pytest.approx(0.3 - 0.5 * 9 / 31)
+    dc[1], f5[1] = -dc[1], -f5[1]
+    assert strongest_code(dc, f5, fixed={0: 31}) == [31, 9]
+
+
+def test_six_bit_tap_reaches_63_and_others_31():
+    dc = np.zeros((2, 6))
+    f5 = np.zeros((2, 6), complex)
+    dc[0, :5], f5[0, :5] = 0.4 * BINARY, 0.4 * BINARY
+    dc[1] = 0.2 * 2.0 ** np.arange(6) / 63
+    f5[1] = -0.2j * 2.0 ** np.arange(6) / 63
+    assert response([31, -63], dc, f5, bits=(5, 6))[0] == pytest.approx(0.4 - 0.2)
+    assert response([31, 40], dc, f5, bits=(5, 6))[1] == pytest.approx(0.4 - 0.2j * 40 / 63)
+    with pytest.raises(TapError):
+        response([32, 0], dc, f5, bits=(5, 6))
+    codes = strongest_code(dc, f5, bits=(5, 6), fixed={0: 31})
+    assert codes[0] == 31 and abs(codes[1]) <= 63
+
+
+def test_read_slices_with_a_wider_tap():
+    text = (CASES / "slices_two_taps.log").read_text()
+    with pytest.raises(TapError, match="missing"):
+        read_slices(text, taps=2, bits=(2, 3))
+    wider = text + "".join(f"tap1_bit2_{point}_{part} = {value}\n" for point, part, value in
+                           (("dc", "re", "6.0e-02"), ("dc", "im", "0"), ("f5", "re", "1.0e-02"), ("f5", "im", "-2.0e-02")))
+    dc, f5, _ = read_slices(wider, taps=2, bits=(2, 3))
+    assert dc.shape == (2, 3)
+    assert dc[0, 2] == 0
+    assert dc[1, 2] != 0
+
+
+def test_slices_from_block_figures_follow_the_line():
+    import sys
+    sys.path.insert(0, str(Path(__file__).parent))
+    from test_linkmodel import flat_figures
+    from dorsaltaprx.taps import slices_from_figures
+
+    figures = flat_figures()
+    figures["front"]["dc"]["cells"] = [0.9] * 6
+    figures["front"]["cells"] = [{"re": [0.0] * len(figures["channel"]["f_hz"]), "im": [-0.8] * len(figures["channel"]["f_hz"])}] * 6
+    figures["front"]["dc"]["taps"] = [0.5] * 7
+    dc, f5, full, widths = slices_from_figures(figures)
+    assert widths == (5,) * 7
+    assert full[0, 0] == pytest.approx(0.5)
+    assert full[3, 0] == pytest.approx(0.5 * 0.9 ** 3)
+    assert full[2, 1] == pytest.approx(1.0 * (-0.8j) ** 2)
+    assert dc[1] == pytest.approx(0.9 * BINARY)
+    assert f5[1, 4] / dc[1, 4] == pytest.approx(-0.8j / (0.5 * 0.9))
+    del figures["front"]["tap_curves"][3]["zero"]
+    with pytest.raises(TapError, match="lack"):
+        slices_from_figures(figures)
