@@ -176,15 +176,20 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|abort
                      r"is not a valid .* line, ignored|undefined parameter|unable to open", re.I | re.M)
 
 
-def simulate(folder, name, text):
-    """Run one deck in the folder; any ngspice error fails the block run."""
+# KLU reports a singular matrix on some steps of gmin stepping and then goes on to converge. A run
+# that may print it still fails on every other error, on a short sweep and on a missing table.
+KLU_SINGULAR = re.compile(r"Warning: singular matrix: +check node \S+")
+
+
+def simulate(folder, name, text, allowed=None):
+    """Run one deck in the folder; any ngspice error fails the block run, except what allowed matches."""
     folder = Path(folder)
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
     failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                if FAILURE.search(line) and ".model" not in line]
+                if FAILURE.search(allowed.sub("", line) if allowed else line) and ".model" not in line]
     if done.returncode or failures:
         raise BlockError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {log}")
     return log.read_text(errors="replace")
@@ -372,19 +377,34 @@ def dc_controls(vdd, states):
     return "\n".join(lines)
 
 
-def front_decks(folder, header, netlist, vdd, states):
-    """The front end's three runs as (name, text): the static sweep, the AC runs and the noise run.
+def front_decks(folder, header, netlist, vdd, states, solver):
+    """The front end's three runs as {name: text}: the static sweep, the AC runs and the noise run.
 
-    The AC runs use KLU, which halves both the operating points and the sweeps. KLU breaks .noise,
-    so the noise has a run of its own on the default solver.
+    solver is "klu" or "default". KLU with a 1 Tohm shunt on every node runs the static sweep about
+    three times and the AC runs' operating points about twice as fast as the default solver, and
+    moves no node by more than a few uV. KLU breaks .noise, so the noise always has the default solver.
     """
+    option = {"klu": ".option klu rshunt=1e12", "default": "* default solver"}[solver]
     values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
-    static = fill("front_dc.sp", dict(values, CONTROLS=dc_controls(vdd, states),
+    static = fill("front_dc.sp", dict(values, SOLVER=option, CONTROLS=dc_controls(vdd, states),
                                       EMF=table([emf for _, _, _, emf in states]),
                                       RUNS=f"dc vctrl 0 {len(states) - 1} 1\nwrdata front_dc.txt {vectors()}"))
-    ac = fill("front_ac.sp", dict(values, SOLVER=".option klu", RUNS=ac_runs(vdd)))
-    noise = fill("front_ac.sp", dict(values, SOLVER="* default solver for .noise", RUNS=noise_runs(vdd)))
-    return [("front_dc", static), ("front_ac", ac), ("front_noise", noise)]
+    ac = fill("front_ac.sp", dict(values, SOLVER=option, RUNS=ac_runs(vdd)))
+    noise = fill("front_ac.sp", dict(values, SOLVER="* default solver, because KLU breaks .noise", RUNS=noise_runs(vdd)))
+    return {"front_dc": static, "front_ac": ac, "front_noise": noise}
+
+
+def solved(folder, name, decks):
+    """Run one front-end deck on KLU, and again on the default solver if KLU does not see it through.
+
+    Returns the log and the solver that gave it.
+    """
+    try:
+        return simulate(folder, name, decks["klu"][name], allowed=KLU_SINGULAR), "klu"
+    except BlockError as error:
+        Path(folder, f"{name}.log").rename(Path(folder, f"{name}_klu.log"))
+        log = simulate(folder, name, decks["default"][name])
+        return log + f"\n* KLU run failed: {error}\n", "default"
 
 
 def read_front(folder, states, noise_log):
@@ -753,16 +773,17 @@ def characterise(header, netlist, folder, corner):
         return slicers, run_clock_path(folder, header, netlist, slicers)
 
     states = dc_states()
-    decks = dict(front_decks(folder, header, netlist, supplies["vdd"], states))
+    decks = {solver: front_decks(folder, header, netlist, supplies["vdd"], states, solver) for solver in ("klu", "default")}
     with ThreadPoolExecutor(max_workers=block_workers()) as pool:
-        front_runs = {name: pool.submit(simulate, folder, name, decks[name]) for name in ("front_dc", "front_ac")}
+        front_runs = {name: pool.submit(solved, folder, name, decks) for name in ("front_dc", "front_ac")}
         clock_run = pool.submit(slicers_then_clock)
-        front_runs["front_noise"] = pool.submit(simulate, folder, "front_noise", decks["front_noise"])
+        noise_run = pool.submit(simulate, folder, "front_noise", decks["default"]["front_noise"])
         channel_run = pool.submit(run_channel, folder, header)
-        logs = {name: run.result() for name, run in front_runs.items()}
+        solvers = {name: run.result()[1] for name, run in front_runs.items()}
+        noise_log = noise_run.result()
         channel = channel_run.result()
         slicers, clock = clock_run.result()
-    f, ac, sweeps, noise = read_front(folder, states, logs["front_noise"])
+    f, ac, sweeps, noise = read_front(folder, states, noise_log)
     if not np.allclose(f, channel["f_hz"]):
         raise BlockError("the channel and front-end runs used different frequency grids")
     front = front_figures(f, ac, sweeps)
@@ -776,4 +797,5 @@ def characterise(header, netlist, folder, corner):
     return {"corner": corner, "supplies": supplies, "ui_s": UI, "edge_s": EDGE, "driver_swing_v": DRIVER_SWING,
             "patch_hz": PATCH, "main_tap": MAIN,
             "clock_delay_s": lane_clock_delay(), "channel": channel, "front": front,
-            "slicers": slicers, "clock": clock, "noise": noise, "noise_v_rms": noise["through_aperture_v_rms"]}
+            "slicers": slicers, "clock": clock, "noise": noise, "noise_v_rms": noise["through_aperture_v_rms"],
+            "solvers": solvers}

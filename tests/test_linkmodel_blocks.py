@@ -3,7 +3,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from linkmodel.blocks import (TRIMS, BlockError, ac_runs, block_workers, check_ports, slicer_controls, slicer_curves,
+from linkmodel.blocks import (KLU_SINGULAR, TRIMS, BlockError, ac_runs, front_decks, solved, block_workers, check_ports, slicer_controls, slicer_curves,
                               slicer_states, corner_header, crossings, dc_states, figure_values, header_values,
                               ramp_thresholds, read_table, sampling_instant, simulate, square_level, square_wave, table,
                               zero_crossing)
@@ -210,6 +210,44 @@ def test_slicer_curves_refuse_a_short_sweep(tmp_path):
     path = _slicer_sweep(tmp_path, states[:-1], 0.0, 0.0)
     with pytest.raises(BlockError, match="17 points of 18"):
         slicer_curves(path, states)
+
+
+def _fake_ngspice(tmp_path, monkeypatch, script):
+    (tmp_path / "bin").mkdir(exist_ok=True)
+    fake = tmp_path / "bin" / "ngspice"
+    fake.write_text("#!/bin/sh\n" + script)
+    fake.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{tmp_path / 'bin'}:/usr/bin:/bin")
+
+
+def test_klu_singular_warning_passes_only_where_allowed(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'OSDI(debug) n.x1: WARNING: V(i2,c) voltage is greaterWarning: singular matrix:  check node sref'\n")
+    assert "sref" in simulate(tmp_path, "run", "* run\n.end\n", allowed=KLU_SINGULAR)
+    with pytest.raises(BlockError, match="singular matrix"):
+        simulate(tmp_path, "run", "* run\n.end\n")
+
+
+def test_klu_allowance_hides_no_other_error(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Warning: singular matrix:  check node sref'\necho 'doAnalyses: iteration limit reached'\n")
+    with pytest.raises(BlockError, match="doAnalyses"):
+        simulate(tmp_path, "run", "* run\n.end\n", allowed=KLU_SINGULAR)
+
+
+def test_front_end_falls_back_to_the_default_solver(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "if grep -q 'option klu' \"$2\"; then echo 'Error: KLU factor failed'; fi\necho done\n")
+    decks = {"klu": {"front_dc": "* sweep\n.option klu\n.end\n"}, "default": {"front_dc": "* sweep\n.end\n"}}
+    log, solver = solved(tmp_path, "front_dc", decks)
+    assert solver == "default" and "KLU run failed" in log
+    assert "KLU factor failed" in (tmp_path / "front_dc_klu.log").read_text()
+    _fake_ngspice(tmp_path, monkeypatch, "echo done\n")
+    assert solved(tmp_path, "front_dc", decks)[1] == "klu"
+
+
+def test_front_decks_keep_the_noise_off_klu():
+    decks = {solver: front_decks("f", "h", "n", 1.2, dc_states(), solver) for solver in ("klu", "default")}
+    assert ".option klu rshunt=1e12" in decks["klu"]["front_dc"] and ".option klu rshunt=1e12" in decks["klu"]["front_ac"]
+    assert "option klu" not in decks["klu"]["front_noise"]
+    assert not any("option klu" in text for text in decks["default"].values())
 
 
 def test_a_failing_run_fails(tmp_path):

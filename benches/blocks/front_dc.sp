@@ -1,5 +1,6 @@
 front_dc: static curves of the termination, delay line, tap array and sum_buffer
 .include @HEADER@
+@SOLVER@
 .include @NETLIST@
 .include @ROOT@/circuits/delay_line.spice
 
