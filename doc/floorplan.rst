@@ -47,9 +47,10 @@ Summing bus and load
 --------------------
 
 The bus is a Metal5 pair, 3 um wide and 2 um apart, in a 14 um channel between the rows. It is four
-tap pitches long (137.6 um). We chose Metal5 over TopMetal1 because TopMetal1's thick sidewalls give
-the pair about two and a half times the coupling, which the differential signal sees twice. The lower metals
-stay clear under the bus except for the quad stubs, and the bus is kept free of metal fill.
+tap pitches long (137.6 um). We chose Metal5 over TopMetal1 because TopMetal1's thick sidewalls
+give the pair about two and a half times the coupling, which the differential signal sees twice.
+The lower metals stay clear under the bus except for the quad stubs, and the bus is kept free of
+metal fill.
 
 The two halves of the shared rppd load (20 um by 7.27 um) lie in the channel under the bus, mirror
 images about the bus centre, with their summing ends at the centre. The sum_buffer's input pair sits

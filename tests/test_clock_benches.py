@@ -106,6 +106,21 @@ def test_clock_path_reads_paths_longer_than_a_period_without_a_wrap(tmp_path):
     assert figures["path_mismatch_ps"] == pytest.approx(-60, abs=0.3)
 
 
+def test_clock_path_finds_an_output_edge_inside_one_time_step(tmp_path):
+    # Sine sources set no breakpoints, so the steps grow to 4 ps and the follower's crossing, 0.5 ps
+    # behind the clock_buffer's, falls inside the first step after it.
+    def sine(delay_ps):
+        return f"0.5+0.5*sin(2*pi*5e9*(time-{delay_ps + 5}e-12))"
+
+    netlist = clock_path_netlist((80, 10, 14, 0.5), (90, 11, 6))
+    netlist = netlist.replace(clock("ck0p", 124), f"bck0p ck0p 0 v={sine(124)}\nrck0p ck0p 0 1k")
+    netlist = netlist.replace("vp cke_p 0 pulse(0 1 {delay*1p} 10p 10p 90p 200p)", f"bp cke_p 0 v={sine(124.5)}")
+    figures, log = run(tmp_path, "short", netlist, control_block("clock_path.sp"))
+    assert figures["follower_delay_ps"] == pytest.approx(0.5, abs=0.3), log
+    assert figures["clock_delay_ps"] == pytest.approx(104.5, abs=0.3)
+    assert figures["path_mismatch_ps"] == pytest.approx(-2.5, abs=0.3)
+
+
 def test_clock_path_prints_nothing_without_a_latch_edge(tmp_path):
     figures, log = run(tmp_path, "stuck", clock_path_netlist((80, 10, 14, 4), (90, 11, 6), latch_crosses=False),
                        control_block("clock_path.sp"))
