@@ -1,5 +1,6 @@
 clock_path: bench clock pin through replica, limiter and clock_buffer to the latch clock followers, and the slicers' sampling instants
 .include @HEADER@
+@SOLVER@
 .include @NETLIST@
 
 * SUPPLIES AND REFERENCES
