@@ -5,103 +5,127 @@ import sys
 from pathlib import Path
 
 SLICERS = ("even", "odd", "error")
-NOMINAL_STEP_MV = {"even": 1.54, "odd": 1.54, "error": 3.43}  # slicer_tran at tt, schematic
-END_CODES = (-32, 31)
-STEP_CODES = 4  # fewest codes between states over which the step is measured
-LINE = re.compile(r"^probe state (\d+) slicer (\w+) code (-?\d+) reads ([01]) low_mv (\S+) high_mv (\S+) found ([01]) ([01])\s*$")
+NUMBER = r"(-?[0-9.]+(?:e[-+]?[0-9]+)?)"
+RAMP = re.compile(rf"^ramp step (\d+) slicer (\w+) level_mv {NUMBER} reads ([01])$", re.I)
+FINAL = re.compile(rf"^final slicer (\w+) code (-?\d+) step_mv {NUMBER} threshold_mv {NUMBER}$", re.I)
+FAILURES = ("did not settle", "the wrong way")
 
 
 class TrimError(Exception):
     pass
 
 
+def number(text, line):
+    value = float(text)
+    if not math.isfinite(value):
+        raise TrimError(f"level that is no number in {line!r}")
+    return value
+
+
 def parse(text):
-    """Every probe line of the deck's log, as one record a slicer and state."""
-    records = []
-    for line in text.splitlines():
-        if not line.startswith("probe "):
-            continue
-        match = LINE.match(line.strip())
-        if not match:
-            raise TrimError(f"unreadable probe line: {line.strip()!r}")
-        state, slicer, code, reads, low, high, low_found, high_found = match.groups()
-        if slicer not in SLICERS:
-            raise TrimError(f"unknown slicer {slicer!r}")
-        try:
-            low_mv, high_mv = float(low), float(high)
-        except ValueError:
-            raise TrimError(f"unreadable level in {line.strip()!r}") from None
-        if not (math.isfinite(low_mv) and math.isfinite(high_mv)):
-            raise TrimError(f"level that is no number in {line.strip()!r}")
-        records.append({"state": int(state), "slicer": slicer, "code": int(code), "reads_one": reads == "1",
-                        "low_mv": low_mv, "high_mv": high_mv, "bracketed": low_found == "1" and high_found == "1"})
-    return records
+    """Ramp decisions and final codes of every slicer from the deck's log."""
+    ramps = {slicer: {} for slicer in SLICERS}
+    finals = {}
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("ramp "):
+            match = RAMP.match(line)
+            if not match:
+                raise TrimError(f"unreadable ramp line: {line!r}")
+            step, slicer, level, reads = match.groups()
+            if slicer not in ramps:
+                raise TrimError(f"unknown slicer {slicer!r}")
+            if int(step) in ramps[slicer]:
+                raise TrimError(f"ramp step {step} of the {slicer} slicer twice")
+            ramps[slicer][int(step)] = (number(level, line), reads == "1")
+        elif line.startswith("final "):
+            match = FINAL.match(line)
+            if not match:
+                raise TrimError(f"unreadable final line: {line!r}")
+            slicer, code, step, threshold = match.groups()
+            if slicer not in SLICERS:
+                raise TrimError(f"unknown slicer {slicer!r}")
+            finals[slicer] = {"code": int(code), "step_mv": number(step, line), "static_mv": number(threshold, line)}
+        elif any(failure in line for failure in FAILURES):
+            raise TrimError(line)
+    for slicer in SLICERS:
+        if slicer not in finals:
+            raise TrimError(f"no final code for the {slicer} slicer")
+        steps = sorted(ramps[slicer])
+        if not steps:
+            raise TrimError(f"no ramp for the {slicer} slicer")
+        if steps != list(range(len(steps))):
+            raise TrimError(f"ramp steps of the {slicer} slicer are not consecutive")
+        finals[slicer]["ramp"] = [ramps[slicer][step] for step in steps]
+    return finals
 
 
-def search_end(first, last):
-    """Where the logic's search ends, and the residual there, from the first and last states of one slicer.
+def crossing(segment, reads_before, slicer, direction):
+    """Levels either side of the first decision that differs from reads_before."""
+    if segment[0][1] != reads_before:
+        raise TrimError(f"{slicer}: the {direction} ramp starts past the threshold")
+    for (level_before, _), (level, reads) in zip(segment, segment[1:]):
+        if reads != reads_before:
+            return level_before, level
+    raise TrimError(f"{slicer}: no decision changed on the {direction} ramp")
 
-    Thresholds are latch-input levels less the level at zero drive, so a slicer reads ones at zero
-    input where its threshold is below zero. The logic ends at the highest code that reads ones,
-    and the step between the two states' codes places that code when it is not the last one.
-    The first state's threshold is coarse, so over fewer than STEP_CODES codes the nominal step
-    serves.
+
+def thresholds(ramp, slicer):
+    """Brackets of the rising and falling thresholds, split at the ramp's top."""
+    top = max(range(len(ramp)), key=lambda index: ramp[index][0])
+    if top == 0 or top == len(ramp) - 1:
+        raise TrimError(f"{slicer}: the ramp has no rising and falling part")
+    rising = crossing(ramp[:top + 1], False, slicer, "rising")
+    falling = crossing(ramp[top:], True, slicer, "falling")
+    if rising[0] >= rising[1] or falling[0] <= falling[1]:
+        raise TrimError(f"{slicer}: the ramp levels do not move the way the drive does")
+    return rising, falling
+
+
+def residuals(finals):
+    """Residual of every slicer: the largest level that brackets one of its two thresholds.
+
+    The thresholds lie inside their brackets, so that bound is never below the residual; the
+    midpoint figure is printed beside it.
     """
-    if first["code"] != 0 or first["state"] != 0:
-        raise TrimError(f"{first['slicer']}: the first state is not at code 0")
-    if last["state"] == 0:
-        raise TrimError(f"{last['slicer']}: only the state at code 0 was measured")
-    if not last["bracketed"]:
-        raise TrimError(f"{last['slicer']}: the threshold at code {last['code']} was not bracketed")
-    threshold = (last["low_mv"] + last["high_mv"]) / 2
-    if abs(last["code"]) < STEP_CODES:
-        step = NOMINAL_STEP_MV[last["slicer"]]
-    else:
-        step = (threshold - (first["low_mv"] + first["high_mv"]) / 2) / last["code"]
-    if step <= 0:
-        raise TrimError(f"{last['slicer']}: the trim moves the threshold the wrong way ({step:.3f} mV a code)")
-
-    move = math.floor(-threshold / step)
-    move = max(move, 0) if last["reads_one"] else min(move, -1)
-    unclamped = last["code"] + move
-    code = min(max(unclamped, END_CODES[0]), END_CODES[1])
-    move = code - last["code"]
-    if abs(move) > 2:
-        raise TrimError(f"{last['slicer']}: the search ends {move} codes from the last measured code")
-    shift = move * step
-    residual = max(abs(last["low_mv"] + shift), abs(last["high_mv"] + shift))
-    return {"code": code, "step_mv": step, "residual_mv": residual, "codes_from_last": move,
-            "end_stop": int(unclamped != code)}
-
-
-def residuals(records):
-    """Final code and residual of every slicer; all three must be there."""
     results = {}
     for slicer in SLICERS:
-        own = sorted((record for record in records if record["slicer"] == slicer), key=lambda record: record["state"])
-        if not own:
-            raise TrimError(f"no probe line for the {slicer} slicer")
-        results[slicer] = search_end(own[0], own[-1])
+        final = finals[slicer]
+        rising, falling = thresholds(final["ramp"], slicer)
+        rising_mv = sum(rising) / 2
+        falling_mv = sum(falling) / 2
+        results[slicer] = {
+            "code": final["code"],
+            "step_mv": final["step_mv"],
+            "residual_mv": max(abs(level) for level in (*rising, *falling)),
+            "midpoint_mv": max(abs(rising_mv), abs(falling_mv)),
+            "rising_mv": rising_mv,
+            "falling_mv": falling_mv,
+            "hysteresis_mv": rising_mv - falling_mv,
+            "static_mv": abs(final["static_mv"]),
+        }
     return results
 
 
 def main(argv):
     log = Path(argv[1]) if len(argv) > 1 else Path(os.environ["SIGNOFF_DIR"]) / "run.log"
     try:
-        text = log.read_text()
-        if "search did not settle" in text:
-            raise TrimError("the deck's search did not settle")
-        results = residuals(parse(text))
+        results = residuals(parse(log.read_text()))
     except (OSError, TrimError) as error:
         print(f"latch_trim: {error}", file=sys.stderr)
         return 1
     for slicer, result in results.items():
         print(f"trim_code_{slicer} = {result['code']}")
         print(f"trim_step_{slicer}_mv = {result['step_mv']:.4f}")
-        print(f"codes_from_last_{slicer} = {result['codes_from_last']}")
-        print(f"end_stop_{slicer} = {result['end_stop']}")
+        print(f"rising_threshold_{slicer}_mv = {result['rising_mv']:.4f}")
+        print(f"falling_threshold_{slicer}_mv = {result['falling_mv']:.4f}")
+        print(f"hysteresis_{slicer}_mv = {result['hysteresis_mv']:.4f}")
         print(f"residual_{slicer}_mv = {result['residual_mv']:.4f}")
+        print(f"residual_midpoint_{slicer}_mv = {result['midpoint_mv']:.4f}")
+        print(f"static_residual_{slicer}_mv = {result['static_mv']:.4f}")
     print(f"residual_offset_mv = {max(result['residual_mv'] for result in results.values()):.4f}")
+    print(f"residual_midpoint_mv = {max(result['midpoint_mv'] for result in results.values()):.4f}")
+    print(f"static_residual_mv = {max(result['static_mv'] for result in results.values()):.4f}")
     return 0
 
 

@@ -1,45 +1,130 @@
-Latch offset after trim: even, odd and error slicers through the sum_buffer
+latch_trim: residual offset of the even, odd and error slicers after trim, parked array
 
-* SUPPLIES
-vvcc vcc 0 {vcc}
-vvdd vdd 0 {vdd}
+* SUPPLIES AND REFERENCE
+vvcc vcc_die 0 {vcc}
+vvdd vdd_die 0 {vdd}
+iiref iref 0 100u
+xbias iref ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5 ib_dl6 ib_dac ib_sum ib_sle ib_slo ib_slx ib_ckb
++ ib_div1 ib_div2 ib_dm1 ib_dm2 ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3
++ ib_cc4 ib_cc5 ib_cc6 ib_cc7 ib_cc8 ib_cc9 ib_rep ib_lim vcm vcc_die vdd_die 0 bias
 
-* CLOCK, 5 GHZ THROUGH THE LIMITER AND THE CLOCK BUFFER
-* The limiter, which drives the clock buffer in the slice, takes the bench clock AC coupled. The
-* clock is a sharpened sine with 25 ps edges that starts at its mean, so the coupling capacitors
-* start charged as they run and the first cycles need no settling. It also has no corners, which
-* keeps KLU from failing on "timestep too small" at a pulse source's breakpoints.
-vckcm ckcm 0 {vcc-0.2}
-bckp cksp ckcm v = 0.125 * tanh(2.8406 * sin(3.14159265359e10 * time)) / tanh(2.8406)
-bckn cksn ckcm v = -0.125 * tanh(2.8406 * sin(3.14159265359e10 * time)) / tanh(2.8406)
+* UNUSED BIAS OUTPUTS
+* Each output whose block is not in this bench ends in a reference diode like that block's own.
+xqdl1 ib_dl1 ib_dl1 edl1 0 npn13G2 Nx=1
+xrdl1 edl1 0 0 rppd w=0.5u l=1.27u b=0
+xqdl2 ib_dl2 ib_dl2 edl2 0 npn13G2 Nx=1
+xrdl2 edl2 0 0 rppd w=0.5u l=1.27u b=0
+xqdl3 ib_dl3 ib_dl3 edl3 0 npn13G2 Nx=1
+xrdl3 edl3 0 0 rppd w=0.5u l=1.27u b=0
+xqdl4 ib_dl4 ib_dl4 edl4 0 npn13G2 Nx=1
+xrdl4 edl4 0 0 rppd w=0.5u l=1.27u b=0
+xqdl5 ib_dl5 ib_dl5 edl5 0 npn13G2 Nx=1
+xrdl5 edl5 0 0 rppd w=0.5u l=1.27u b=0
+xqdl6 ib_dl6 ib_dl6 edl6 0 npn13G2 Nx=1
+xrdl6 edl6 0 0 rppd w=0.5u l=1.27u b=0
+xqdm1 ib_dm1 ib_dm1 edm1 0 npn13G2 Nx=1
+xrdm1 edm1 0 0 rppd w=0.5u l=1.27u b=0
+xqdm2 ib_dm2 ib_dm2 edm2 0 npn13G2 Nx=1
+xrdm2 edm2 0 0 rppd w=0.5u l=1.27u b=0
+xqdec ib_dec ib_dec edec 0 npn13G2 Nx=1
+xrdec edec 0 0 rppd w=0.5u l=1.27u b=0
+xqdv1 ib_div1 ib_div1 edv1 0 npn13G2 Nx=1
+xrdv1 edv1 0 0 rppd w=0.5u l=1.27u b=0
+xqdv2 ib_div2 ib_div2 edv2 0 npn13G2 Nx=1
+xrdv2 edv2 0 0 rppd w=0.5u l=1.27u b=0
+xqdm3 ib_dm3 ib_dm3 edm3 0 npn13G2 Nx=1
+xrdm3 edm3 0 0 rppd w=0.5u l=1.27u b=0
+xqdm4 ib_dm4 ib_dm4 edm4 0 npn13G2 Nx=1
+xrdm4 edm4 0 0 rppd w=0.5u l=1.27u b=0
+xqdm5 ib_dm5 ib_dm5 edm5 0 npn13G2 Nx=1
+xrdm5 edm5 0 0 rppd w=0.5u l=1.27u b=0
+xqdm6 ib_dm6 ib_dm6 edm6 0 npn13G2 Nx=1
+xrdm6 edm6 0 0 rppd w=0.5u l=1.27u b=0
+xqcc0 ib_cc0 ib_cc0 ecc0 0 npn13G2 Nx=1
+xrcc0 ecc0 0 0 rppd w=0.5u l=1.27u b=0
+xqcc1 ib_cc1 ib_cc1 ecc1 0 npn13G2 Nx=1
+xrcc1 ecc1 0 0 rppd w=0.5u l=1.27u b=0
+xqcc2 ib_cc2 ib_cc2 ecc2 0 npn13G2 Nx=1
+xrcc2 ecc2 0 0 rppd w=0.5u l=1.27u b=0
+xqcc3 ib_cc3 ib_cc3 ecc3 0 npn13G2 Nx=1
+xrcc3 ecc3 0 0 rppd w=0.5u l=1.27u b=0
+xqcc4 ib_cc4 ib_cc4 ecc4 0 npn13G2 Nx=1
+xrcc4 ecc4 0 0 rppd w=0.5u l=1.27u b=0
+xqcc5 ib_cc5 ib_cc5 ecc5 0 npn13G2 Nx=1
+xrcc5 ecc5 0 0 rppd w=0.5u l=1.27u b=0
+xqcc6 ib_cc6 ib_cc6 ecc6 0 npn13G2 Nx=1
+xrcc6 ecc6 0 0 rppd w=0.5u l=1.27u b=0
+xqcc7 ib_cc7 ib_cc7 ecc7 0 npn13G2 Nx=1
+xrcc7 ecc7 0 0 rppd w=0.5u l=1.27u b=0
+xqcc8 ib_cc8 ib_cc8 ecc8 0 npn13G2 Nx=1
+xrcc8 ecc8 0 0 rppd w=0.5u l=1.27u b=0
+xqcc9 ib_cc9 ib_cc9 ecc9 0 npn13G2 Nx=1
+xrcc9 ecc9 0 0 rppd w=0.5u l=1.27u b=0
+
+* CLOCK
+* 5 GHz, 500 mVppd into the replica's 100 ohm termination through 50 ohm a side, 25 ps edges, as in
+* the lane.
+vckcm ckcm 0 {0.92*vcc}
+vckp cksp ckcm pulse(-0.25 0.25 100p 25p 25p 75p 200p)
+vckn cksn ckcm pulse(0.25 -0.25 100p 25p 25p 75p 200p)
 rckp cksp ckinp 50
 rckn cksn ckinn 50
-xlimiter ckinp ckinn limp limn iblimiter vcc gnd clock_limiter
-iblimiter vdd iblimiter dc 100u
-xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ibclock vcc gnd clock_buffer
-ibclock vdd ibclock dc 100u
+xreplica ckinp ckinn repp repn ib_rep vcc_die 0 clock_replica
+xcrepp repp 0 cparasitic c=10f
+xcrepn repn 0 cparasitic c=10f
+xlimiter repp repn limp limn ib_lim vcc_die 0 clock_limiter
+xclimp limp 0 cparasitic c=20f
+xclimn limn 0 cparasitic c=20f
+xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ib_ckb vcc_die 0 clock_buffer
 
-* SUMMING NODE
-* Offset calibration parks every tap, so the summing node sits at vcc behind the shared load.
-* The threshold search pulls one side or the other below vcc through the same load.
-vsump sumdrivep 0 dc {vcc}
-vsumn sumdriven 0 dc {vcc}
-xrloadp sumdrivep sump gnd rppd w=20u l=4.038u b=0  ; the array's shared load
-xrloadn sumdriven sumn gnd rppd w=20u l=4.038u b=0
-xcsump sump gnd cparasitic c=40f
-xcsumn sumn gnd cparasitic c=40f
-xsum sump sumn latp latn ibsum vcc gnd sum_buffer
-ibsum vdd ibsum dc 100u
-xclatp latp gnd cparasitic c=20f
-xclatn latn gnd cparasitic c=20f
+* PARKED ARRAY
+* Offset calibration parks every tap, so every code bit and sign is low and every park pin high.
+xdac 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 0 0 0 0 0 vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die vdd_die ib_dac
++ tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3
++ tb2_4 sgn2 tb3_0 tb3_1 tb3_2 tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 tb4_5 sgn4 tb5_0
++ tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas
++ vcc_die vdd_die 0 tap_dac
+xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4
++ sgn0 tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 tb2_0 tb2_1 tb2_2 tb2_3 tb2_4 sgn2 tb3_0 tb3_1 tb3_2
++ tb3_3 tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 tb4_5 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5
++ tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas vdd_die vdd_die vdd_die vdd_die
++ vdd_die vdd_die vdd_die sump sumn vcc_die vdd_die 0 tap_array
 
-* SLICERS
-xeven latp latn ck0p ck0n evenp evenn te0 te1 te2 te3 te4 te5 ibeven vcc vdd gnd slicer
-xodd latp latn ck1n ck1p oddp oddn to0 to1 to2 to3 to4 to5 ibodd vcc vdd gnd slicer
-xerror latp latn ck0p ck0n errorp errorn tx0 tx1 tx2 tx3 tx4 tx5 iberror vcc vdd gnd slicer step=5m
-ibeven vdd ibeven dc 100u
-ibodd vdd ibodd dc 100u
-iberror vdd iberror dc 100u
+* TAP INPUTS
+* The termination's tap and the delay cells hold the tap inputs at collector level. Each input sees
+* a third of a termination arm, the source resistance of x0.
+xrx0p vcm x0p 0 rppd w=20u l=1.015u b=0
+xrx0n vcm x0n 0 rppd w=20u l=1.015u b=0
+xrx1p vcm x1p 0 rppd w=20u l=1.015u b=0
+xrx1n vcm x1n 0 rppd w=20u l=1.015u b=0
+xrx2p vcm x2p 0 rppd w=20u l=1.015u b=0
+xrx2n vcm x2n 0 rppd w=20u l=1.015u b=0
+xrx3p vcm x3p 0 rppd w=20u l=1.015u b=0
+xrx3n vcm x3n 0 rppd w=20u l=1.015u b=0
+xrx4p vcm x4p 0 rppd w=20u l=1.015u b=0
+xrx4n vcm x4n 0 rppd w=20u l=1.015u b=0
+xrx5p vcm x5p 0 rppd w=20u l=1.015u b=0
+xrx5n vcm x5n 0 rppd w=20u l=1.015u b=0
+xrx6p vcm x6p 0 rppd w=20u l=1.015u b=0
+xrx6n vcm x6n 0 rppd w=20u l=1.015u b=0
+
+* TEST INPUT
+* The threshold search drives the summing node through 10 kohm a side, about 1% of the shared
+* load's conductance. Both sources sit at VCC, where the parked node also sits, so at zero drive
+* they carry almost no current.
+vdrivep drivep 0 dc {vcc}
+vdriven driven 0 dc {vcc}
+xrdrivep drivep sump 0 rppd w=0.5u l=19.2u b=0
+xrdriven driven sumn 0 rppd w=0.5u l=19.2u b=0
+
+* SUM BUFFER AND SLICERS
+xsum sump sumn latp latn ib_sum vcc_die 0 sum_buffer
+xclatp latp 0 cparasitic c=20f
+xclatn latn 0 cparasitic c=20f
+xeven latp latn ck0p ck0n evenp evenn te0 te1 te2 te3 te4 te5 ib_sle vcc_die vdd_die 0 slicer
+xodd latp latn ck1n ck1p oddp oddn to0 to1 to2 to3 to4 to5 ib_slo vcc_die vdd_die 0 slicer
+xerror latp latn ck0p ck0n errorp errorn tx0 tx1 tx2 tx3 tx4 tx5 ib_slx vcc_die vdd_die 0 slicer step=5m
 
 * TRIM CODES FROM THE LOGIC
 vte0 te0 0 dc 0
@@ -62,63 +147,49 @@ vtx4 tx4 0 dc 0
 vtx5 tx5 0 dc 0
 
 * NEXT STAGES
-xdivide1 ck2p ck2n i1p i1n q1p q1n ibdivide1 vcc gnd divider
-xdivide2 i1p i1n i2p i2n q2p q2n ibdivide2 vcc gnd divider
-ibdivide1 vdd ibdivide1 dc 100u
-ibdivide2 vdd ibdivide2 dc 100u
-xdemuxe evenp evenn i1p i1n e0p e0n e1p e1n ibdemuxe vcc gnd demux12
-xdemuxo oddp oddn q1p q1n o0p o0n o1p o1n ibdemuxo vcc gnd demux12
-xdecimate errorp errorn i2p i2n s8p s8n ibdecimate vcc gnd error_decimator
-ibdemuxe vdd ibdemuxe dc 100u
-ibdemuxo vdd ibdemuxo dc 100u
-ibdecimate vdd ibdecimate dc 100u
-xcevenp evenp gnd cparasitic c=15f
-xcevenn evenn gnd cparasitic c=15f
-xcoddp oddp gnd cparasitic c=15f
-xcoddn oddn gnd cparasitic c=15f
-xcerrorp errorp gnd cparasitic c=15f
-xcerrorn errorn gnd cparasitic c=15f
+* Each output carries its route and the input pairs of the stage it drives (demux12 or the
+* error_decimator), about 20 fF a side. Those stages are left out, because with their clocks held their
+* latches tripled the time of the operating point, and with their dividers running the cost of a
+* run. Two output stages stand between each master and its load.
+xcevenp evenp 0 cparasitic c=35f
+xcevenn evenn 0 cparasitic c=35f
+xcoddp oddp 0 cparasitic c=35f
+xcoddn oddn 0 cparasitic c=35f
+xcerrorp errorp 0 cparasitic c=35f
+xcerrorn errorn 0 cparasitic c=35f
 
 .control
 set num_threads=1
 option klu noopiter
 
 * METHOD
-* The logic steps each code after 16 words and ends at the midpoint of its two reversal codes. With
-* decisions that depend only on the code, that is the highest code whose slicer reads ones at zero
-* input. Each state below is one transient from its own operating point at a set of codes. It reads
-* every slicer's decision at zero input, then brackets each clocked threshold, referred to the
-* latch input, by bisecting the summing-node drive. State 0 runs at code 0 and places each slicer's
-* next code by the nominal step. State 1 measures the threshold there, and with it the step.
-* A code step inside one transient disturbs the trim DAC's bias line for about 4 ns (tt, schematic,
-* codes 0 to 15 in one step), which costs more than a new operating point.
+* The clock path is AC coupled, so no operating point holds a latch transparent. The static threshold
+* is therefore read from each master's tracking level 10 ps before its clock edge, which is linear in
+* the input. That level also keeps part of the last cycle (up to 8 mV at tt, schematic), so it is read
+* once after a forced one and once after a forced zero, and the threshold is taken where their mean
+* crosses zero. Each slicer's code follows from the logic's end rule, the highest code whose static
+* threshold lies below zero, where its search settles between the two reversals. The step is taken
+* between the last two codes measured, or the nominal one at first. At that code the
+* residual comes from a staircase ramp up and then down, with every slicer deciding on every cycle,
+* so the hysteresis is in the figure.
+* Each set of codes gets its own operating point and transient. A code changed inside a transient
+* charges the trim sources' bases through the minimum switches for several ns, and the odd slicer's
+* threshold had moved 3.8 mV the wrong way two cycles after code 0 became -1 (tt, schematic).
+* Cycle k holds one drive level from 10 ps after odd edge k-1 through even edge k (even and error
+* slicers) and odd edge k. A run stops 10 ps after each odd edge to apply the next level.
 
-* SETTINGS, ONE COLUMN A SLICER (EVEN, ODD, ERROR)
+* SETTINGS
 setplot const
 let period = 200p
-let first_stop = 500p
-let drive_step = 2m
-let cycle_limit = 12
-let state_limit = 5
-* Steps from slicer_tran at tt, schematic
-let nominal_step = vector(3)
-let nominal_step[0] = 1.54m
-let nominal_step[1] = 1.54m
-let nominal_step[2] = 3.43m
-let first_width = vector(3)
-let first_width[0] = 6m
-let first_width[1] = 6m
-let first_width[2] = 12m
-let first_resolution = vector(3)
-let first_resolution[0] = 4m
-let first_resolution[1] = 4m
-let first_resolution[2] = 8m
-let fine_resolution = vector(3)
-let fine_resolution[0] = 0.6m
-let fine_resolution[1] = 0.6m
-let fine_resolution[2] = 1m
-let resolution = first_resolution * 1
-let span = first_width * 1
+let probe_mv = 25
+let ramp_half_mv = 8
+let ramp_steps = 8
+let start_cycles = 4
+let run_limit = 3
+let nominal_step_mv = vector(3)
+let nominal_step_mv[0] = 1.5
+let nominal_step_mv[1] = 1.5
+let nominal_step_mv[2] = 3.4
 let weights = vector(6)
 let weights[0] = 1
 let weights[1] = 2
@@ -126,37 +197,29 @@ let weights[2] = 4
 let weights[3] = 8
 let weights[4] = 16
 let weights[5] = 32
+let sequence = vector(5)
+let sequence[0] = probe_mv
+let sequence[1] = probe_mv
+let sequence[2] = 0
+let sequence[3] = -probe_mv
+let sequence[4] = 0
 set names = ( e o x )
 set slicer_names = ( even odd error )
 
-* SEARCH STATE
+* STATE, KEPT IN THIS PLOT ACROSS RUNS
 let code = vector(3) * 0
-let final = vector(3) * 0
-let reads_one = vector(3) * 0
-let tracking = vector(3) * 0
-let tracking_gain = vector(3) + 1
-let tracking_zero = vector(3) * 0
-let first_threshold = vector(3) * 0
-let measured_step = nominal_step * 1
-let threshold = vector(3) * 0
-let low_drive = vector(3) * 0
-let high_drive = vector(3) * 0
-let low_level = vector(3) * 0
-let high_level = vector(3) * 0
-let low_found = vector(3) * 0
-let high_found = vector(3) * 0
-let done = vector(3) * 0
-let gain = 2
-let vcc_level = 0
-let vdd_level = 0
-let even_edge = 0
-let odd_edge = 0
-let zero_level = 0
-let first_zero = 0
-let state = 0
-let states_run = 0
+let threshold_mv = vector(3) * 0
+let last_threshold_mv = vector(3) * 0
+let last_code = vector(3) * 0
+let step_mv = nominal_step_mv * 1
+let gain = vector(3) * 0
+let zero_level = vector(2) * 0
+let rails = vector(2) * 0
+let drive_gain = vector(2) * 0
+let run = vector(2) * 0
+let settled = vector(2) * 0
 
-while state < state_limit
+while run[0] lt run_limit
   * TRIM PINS, TWO'S COMPLEMENT
   let s = 0
   while s < 3
@@ -167,343 +230,257 @@ while state < state_limit
     end
     let b = 0
     while b < 6
-      let level = vdd_level * (floor(bits / weights[b]) % 2)
-      alter vt$names[$&index]$&b dc = $&level
+      let pin = rails[1] * (floor(bits / weights[b]) % 2)
+      alter vt$names[$&index]$&b dc = $&pin
       let b = b + 1
     end
     let s = s + 1
   end
-
-  * START FROM ZERO
-  * Each state's operating point is found from an unpowered circuit, as the first one is. From the
-  * last state's solution the latches and their self-heating settle in another state, and the
-  * thresholds in the next few ns then moved by up to 3.6 mV at one code (tt, schematic). A reset
-  * would also do, but it reads the kit's models again, about 10 s a state.
-  if state gt 0
-    delete all
-    foreach source vvcc vvdd vckcm vsump vsumn iblimiter ibclock ibsum ibeven ibodd iberror ibdivide1 ibdivide2 ibdemuxe ibdemuxo ibdecimate
-      alter $source dc = 0
-    end
-    op
-    alter vvcc dc = $&vcc_level
-    alter vvdd dc = $&vdd_level
-    let found = vcc_level - 0.2
-    alter vckcm dc = $&found
-    alter vsump dc = $&vcc_level
-    alter vsumn dc = $&vcc_level
-    foreach source iblimiter ibclock ibsum ibeven ibodd iberror ibdivide1 ibdivide2 ibdemuxe ibdemuxo ibdecimate
-      alter $source dc = 100u
-    end
+  if run[0] gt 0
+    let level = rails[0]
+    alter vdrivep dc = $&level
+    alter vdriven dc = $&level
   end
-  destroy all
 
-  * OPERATING POINT AND ZERO INPUT
-  * Edges are found after first_stop. The run then stops 10 ps after an odd edge, the point from
-  * which every later drive level is applied.
-  stop when time > $&first_stop
-  tran 4p 20n
-  let found = v(vcc)[0]
-  let vcc_level[0] = found
-  let found = v(vdd)[0]
-  let vdd_level[0] = found
-  alter vsump dc = $&vcc_level
-  alter vsumn dc = $&vcc_level
+  * OPERATING POINT, CLOCK EDGES, ZERO DRIVE
+  delete all
+  stop when time > 600p
+  tran 1p 60n 0 4p
+  let vcc_level = v(vcc_die)[0]
+  let vdd_level = v(vdd_die)[0]
+  let rails[0] = vcc_level
+  let rails[1] = vdd_level
   let clock_even = v(ck0p) - v(ck0n)
   let clock_odd = v(ck1n) - v(ck1p)
-  meas tran edge_a when clock_even=0 rise=1 from=150p > /dev/null
-  meas tran edge_b when clock_odd=0 rise=1 from=$&edge_a > /dev/null
-  let found = edge_b + period * ceil((first_stop - edge_b) / period)
-  let odd_edge[0] = found
-  let found = odd_edge - edge_b + edge_a
-  let even_edge[0] = found
-  let stop_time = odd_edge + 10p
+  meas tran even_edge when clock_even=0 rise=1 from=150p > /dev/null
+  meas tran odd_edge when clock_odd=0 rise=1 from=$&even_edge > /dev/null
+  let cycle = 0
+  while (odd_edge + cycle * period + 10p) lt 600p
+    let cycle = cycle + 1
+  end
+  let cycle = cycle - 1 + start_cycles
+  let stop_time = odd_edge + cycle * period + 10p
   delete all
   stop when time > $&stop_time
   resume
-
-  * DECISIONS AND TRACKING LEVELS AT ZERO INPUT
-  * The master's output 10 ps before its edge is the tracking level, which is linear in the input.
   let latch_input = v(latp) - v(latn)
-  let from_time = even_edge - 30p
-  meas tran level_zero avg latch_input from=$&from_time to=$&even_edge > /dev/null
-  let zero_level[0] = level_zero
-  let s = 0
-  while s < 3
-    let edge_time = even_edge
-    if s eq 1
-      let edge_time = odd_edge - period
-    end
-    let at_time = edge_time + 50p
-    let track_time = edge_time - 10p
-    if s eq 0
-      let master = v(xeven.mp) - v(xeven.mn)
-    end
-    if s eq 1
-      let master = v(xodd.mp) - v(xodd.mn)
-    end
-    if s eq 2
-      let master = v(xerror.mp) - v(xerror.mn)
-    end
-    meas tran decision_level find master at=$&at_time > /dev/null
-    meas tran track_level find master at=$&track_time > /dev/null
-    let reads_one[s] = decision_level gt 0
-    let tracking[s] = track_level
-    let s = s + 1
-  end
-  let level = 0
+  let even_time = even_edge + cycle * period
+  let odd_time = odd_edge + cycle * period
+  let from_time = even_time - 30p
+  meas tran level_even avg latch_input from=$&from_time to=$&even_time > /dev/null
+  let from_time = odd_time - 30p
+  meas tran level_odd avg latch_input from=$&from_time to=$&odd_time > /dev/null
+  let zero_level[0] = level_even
+  let zero_level[1] = level_odd
 
-  * TRACKING GAIN
-  * Only at code 0, from one cycle with the drive stepped by drive_step.
-  if state eq 0
-    let first_zero = zero_level
-    let drive = drive_step
-    let below_n = vcc_level - drive
-    alter vsumn dc = $&below_n
-    let level = 1
-    let stop_time = odd_edge + period + 10p
+  * DRIVE GAIN, IN RUN 0
+  * From the summing-node drive to the latch input, over one cycle at 0.2 V of drive.
+  if run[0] eq 0
+    let drive = 0.2
+    let high = vcc_level + drive / 2
+    let low = vcc_level - drive / 2
+    alter vdrivep dc = $&high
+    alter vdriven dc = $&low
+    let cycle = cycle + 1
+    let stop_time = odd_edge + cycle * period + 10p
     delete all
     stop when time > $&stop_time
     resume
     let latch_input = v(latp) - v(latn)
-    let edge_time = even_edge + period
-    let from_time = edge_time - 30p
-    meas tran level_step avg latch_input from=$&from_time to=$&edge_time > /dev/null
-    let gain = (level_step - zero_level) / drive
-    let s = 0
-    while s < 3
-      let track_time = even_edge + period - 10p
-      if s eq 1
-        let track_time = odd_edge + period - 10p
-      end
-      if s eq 0
-        let master = v(xeven.mp) - v(xeven.mn)
-      end
-      if s eq 1
-        let master = v(xodd.mp) - v(xodd.mn)
-      end
-      if s eq 2
-        let master = v(xerror.mp) - v(xerror.mn)
-      end
-      meas tran track_level find master at=$&track_time > /dev/null
-      let tracking_gain[s] = (track_level - tracking[s]) / (level_step - zero_level)
-      let s = s + 1
-    end
+    let even_time = even_edge + cycle * period
+    let from_time = even_time - 30p
+    meas tran level_probe avg latch_input from=$&from_time to=$&even_time > /dev/null
+    let found = (level_probe - level_even) / drive
+    let drive_gain[0] = found
+    echo "drive_gain = $&found"
   end
 
-  * BRACKETS, IN DRIVE AT THE SUMMING NODE
-  * At code 0 each bracket is centred on the slicer's tracking threshold, which can lie some mV from
-  * its clocked threshold. Later ones are centred on the threshold predicted from code 0 by the
-  * step, and are as wide as an 8% error in the step over the codes moved, plus 0.5 mV.
-  let s = 0
-  while s < 3
-    let tracking_zero[s] = -tracking[s] / tracking_gain[s]
-    let predicted = tracking_zero[s]
-    let span[s] = first_width[s]
-    let resolution[s] = first_resolution[s]
-    if state gt 0
-      let predicted = first_threshold[s] + code[s] * measured_step[s]
-      let span[s] = 0.5m + 0.08 * abs(code[s]) * measured_step[s]
-      let resolution[s] = fine_resolution[s]
-    end
-    let low_drive[s] = (predicted - span[s]) / gain
-    let high_drive[s] = (predicted + span[s]) / gain
-    let low_found[s] = 0
-    let high_found[s] = 0
-    let done[s] = final[s]
-    let s = s + 1
+  * STATIC THRESHOLDS
+  * Levels +P, +P, 0, -P, 0 in five cycles: the second +P and the first zero, both after a one, give
+  * the tracking gain, and the two zeros, one after a one and one after a zero, the threshold. P must
+  * force a decision at any code, so it is well above the offsets that mismatch gives at code 0.
+  * Later runs keep the gain and leave out the first +P.
+  let first = cycle + 1
+  let j = 0
+  if run[0] gt 0
+    let first = cycle
+    let j = 1
   end
-
-  * BISECTION
-  * Level n is applied 10 ps after odd edge n - 1 and holds for the next even edge (even and error
-  * slicers) and the odd edge after it, so the run stops once a cycle. Each level bisects the widest
-  * open bracket and narrows every bracket that it falls in. Decisions are read from the masters
-  * 50 ps after their edges, the odd slicer's a cycle later than the others', and the latch-input
-  * level is the mean over the 30 ps before each edge.
-  let cycles = 0
-  let odd_drive = 0
-  let odd_pending = 0
-  let drive = 0
-  let probing = 1 - (done[0] and done[1] and done[2])
-  while probing gt 0
-    let drive = 0
-    let widest = 0
-    let pick = -1
-    let s = 0
-    while s < 3
-      let width = (high_drive[s] - low_drive[s]) * gain / resolution[s]
-      let open = (done[s] eq 0) and ((s ne 1) or (odd_pending eq 0))
-      if open and (width gt widest)
-        let widest = width
-        let pick = s
-      end
-      let s = s + 1
-    end
-    if pick ge 0
-      let drive = (low_drive[pick] + high_drive[pick]) / 2
-    end
-    let below_p = vcc_level - (drive lt 0) * abs(drive)
-    let below_n = vcc_level - (drive gt 0) * drive
-    alter vsump dc = $&below_p
-    alter vsumn dc = $&below_n
-    let level = level + 1
-    let stop_time = odd_edge + level * period + 10p
+  while j lt 5
+    let drive = sequence[j] / 1000 / drive_gain[0]
+    let high = vcc_level + drive / 2
+    let low = vcc_level - drive / 2
+    alter vdrivep dc = $&high
+    alter vdriven dc = $&low
+    let cycle = cycle + 1
+    let stop_time = odd_edge + cycle * period + 10p
     delete all
     stop when time > $&stop_time
     resume
-    let latch_input = v(latp) - v(latn)
-
-    * ODD SLICER, LEVEL BEFORE LAST
-    if odd_pending gt 0
-      let edge_time = odd_edge + (level - 1) * period
-      let from_time = edge_time - 30p
-      let at_time = edge_time + 50p
-      let master = v(xodd.mp) - v(xodd.mn)
-      meas tran probe_level avg latch_input from=$&from_time to=$&edge_time > /dev/null
-      meas tran decision_level find master at=$&at_time > /dev/null
-      if decision_level gt 0
-        let high_drive[1] = odd_drive
-        let high_level[1] = probe_level
-        let high_found[1] = 1
-      else
-        let low_drive[1] = odd_drive
-        let low_level[1] = probe_level
-        let low_found[1] = 1
+    let j = j + 1
+  end
+  let even_master = v(xeven.mp) - v(xeven.mn)
+  let odd_master = v(xodd.mp) - v(xodd.mn)
+  let error_master = v(xerror.mp) - v(xerror.mn)
+  let track = vector(9) * 0
+  let j = 1
+  while j lt 5
+    let even_time = even_edge + (first + j) * period - 10p
+    let odd_time = odd_edge + (first + j) * period - 10p
+    if (j gt 1) or (run[0] eq 0)
+      meas tran track_even find even_master at=$&even_time > /dev/null
+      meas tran track_odd find odd_master at=$&odd_time > /dev/null
+      meas tran track_error find error_master at=$&even_time > /dev/null
+      let row = -1
+      if j eq 1
+        let row = 0
       end
-      let odd_pending = 0
-    end
-    if (done[1] eq 0) and (drive gt low_drive[1]) and (drive lt high_drive[1])
-      let odd_drive = drive
-      let odd_pending = 1
-    end
-
-    * EVEN AND ERROR SLICERS, LAST LEVEL
-    let edge_time = even_edge + level * period
-    let from_time = edge_time - 30p
-    let at_time = edge_time + 50p
-    meas tran probe_level avg latch_input from=$&from_time to=$&edge_time > /dev/null
-    let s = 0
-    while s < 3
-      if (done[s] eq 0) and (drive gt low_drive[s]) and (drive lt high_drive[s])
-        if s eq 0
-          let master = v(xeven.mp) - v(xeven.mn)
-        else
-          let master = v(xerror.mp) - v(xerror.mn)
-        end
-        meas tran decision_level find master at=$&at_time > /dev/null
-        if decision_level gt 0
-          let high_drive[s] = drive
-          let high_level[s] = probe_level
-          let high_found[s] = 1
-        else
-          let low_drive[s] = drive
-          let low_level[s] = probe_level
-          let low_found[s] = 1
-        end
+      if j eq 2
+        let row = 3
       end
-      let s = s + 2
-    end
-
-    * SPAN AND END OF EACH BRACKET
-    * A threshold outside its bracket shows as a side never probed. That side moves out by two
-    * spans once the bracket has shrunk to half a span or to the resolution.
-    let s = 0
-    while s < 3
-      if (done[s] eq 0) and ((s ne 1) or (odd_pending eq 0))
-        let width = (high_drive[s] - low_drive[s]) * gain
-        if (width le (span[s] / 2)) or (width le resolution[s])
-          if low_found[s] eq 0
-            let low_drive[s] = low_drive[s] - 2 * span[s] / gain
-          end
-          if high_found[s] eq 0
-            let high_drive[s] = high_drive[s] + 2 * span[s] / gain
-          end
-        end
-        let width = (high_drive[s] - low_drive[s]) * gain
-        if (width le resolution[s]) and low_found[s] and high_found[s]
-          let done[s] = 1
-        end
+      if j eq 4
+        let row = 6
       end
-      let s = s + 1
+      if row ge 0
+        let track[row] = track_even
+        let track[row + 1] = track_odd
+        let track[row + 2] = track_error
+      end
     end
-    let cycles = cycles + 1
-    let probing = 1 - (done[0] and done[1] and done[2])
-    if cycles ge cycle_limit
-      let probing = 0
-    end
+    let j = j + 1
   end
 
-  * NEXT CODES
-  * A clocked threshold is the mean of the latch-input levels at the two probes that bracket it, less
-  * the level at zero drive. The step is measured between code 0 and each later state's code, when
-  * they are 4 or more codes apart, because the first threshold is coarse. Closer, the nominal serves.
-  * The slicer's own decision at zero input sets the direction, as in the logic, and the search ends
-  * at the highest code whose threshold lies at or below zero. Within two codes of a measured one,
-  * that code and its threshold follow from the measured step, so no further state is run.
+  * END RULE
+  let moved = 0
+  let next_code = vector(3) * 0
   let s = 0
   while s < 3
-    if final[s] eq 0
-      let bracketed = low_found[s] and high_found[s]
-      let low_at = low_level[s]
-      if low_found[s] eq 0
-        let low_at = zero_level + gain * low_drive[s]
-      end
-      let high_at = high_level[s]
-      if high_found[s] eq 0
-        let high_at = zero_level + gain * high_drive[s]
-      end
-      let threshold[s] = (low_at + high_at) / 2 - zero_level
-      let index = s + 1
-      let shown_code = code[s]
-      let shown_reads = reads_one[s]
-      let low_mv = 1000 * (low_at - zero_level)
-      let high_mv = 1000 * (high_at - zero_level)
-      let shown_low = low_found[s]
-      let shown_high = high_found[s]
-      echo "probe state $&state slicer $slicer_names[$&index] code $&shown_code reads $&shown_reads low_mv $&low_mv high_mv $&high_mv found $&shown_low $&shown_high"
-      if state eq 0
-        let first_threshold[s] = threshold[s]
-      else
-        if abs(code[s]) ge 4
-          let measured_step[s] = (threshold[s] - first_threshold[s]) / code[s]
-        end
-      end
-      let move = floor(-threshold[s] / measured_step[s])
-      if (reads_one[s] gt 0) and (move lt 0)
-        let move = 0
-      end
-      if (reads_one[s] eq 0) and (move gt -1)
-        let move = -1
-      end
-      let next = code[s] + move
-      if next gt 31
-        let next = 31
-      end
-      if next lt -32
-        let next = -32
-      end
-      let move = next - code[s]
-      if (state gt 0) and bracketed and (abs(move) le 2)
-        let final[s] = 1
-      end
-      let code[s] = next
+    let index = s + 1
+    if run[0] eq 0
+      let gain[s] = (track[s] - track[s + 3]) / probe_mv
     end
+    let threshold_mv[s] = -(track[s + 3] + track[s + 6]) / 2 / gain[s]
+    let shown_run = run[0]
+    let shown_code = code[s]
+    let shown_mv = threshold_mv[s]
+    let shown_memory = (track[s + 3] - track[s + 6]) / 2 / gain[s]
+    echo "static run $&shown_run slicer $slicer_names[$&index] code $&shown_code threshold_mv $&shown_mv memory_mv $&shown_memory"
+    if run[0] gt 0
+      if code[s] ne last_code[s]
+        let step_mv[s] = (threshold_mv[s] - last_threshold_mv[s]) / (code[s] - last_code[s])
+      end
+    end
+    if step_mv[s] le 0
+      echo "The $slicer_names[$&index] slicer's trim moves its threshold the wrong way."
+      let step_mv[s] = nominal_step_mv[s]
+    end
+    let last_threshold_mv[s] = threshold_mv[s]
+    let last_code[s] = code[s]
+    let candidate = code[s] + ceil(-threshold_mv[s] / step_mv[s]) - 1
+    if candidate gt 31
+      let candidate = 31
+    end
+    if candidate lt -32
+      let candidate = -32
+    end
+    if candidate ne code[s]
+      let moved = 1
+    end
+    let next_code[s] = candidate
     let s = s + 1
   end
-  let states_run = states_run + 1
-  let state = state + 1
-  if final[0] and final[1] and final[2]
-    let state = state_limit + 1
+  if moved eq 0
+    let settled[0] = 1
+    let run[0] = run_limit
+  else
+    let code[0] = next_code[0]
+    let code[1] = next_code[1]
+    let code[2] = next_code[2]
+    let run[0] = run[0] + 1
   end
 end
 
-* FIGURES
-* benches/latch_trim.py works out the final codes and residuals from the probe lines.
-let offset_mv = 1000 * first_zero
-echo "latch_zero_mv = $&offset_mv"
-echo "sum_buffer_gain = $&gain"
-echo "trim_states = $&states_run"
-if (final[0] and final[1] and final[2]) eq 0
-  echo "The search did not settle in $&state_limit states."
+if settled[0] eq 0
+  echo "The code search did not settle in $&run_limit runs."
+else
+  * FINAL CODES
+  let centre_mv = 0
+  let s = 0
+  while s < 3
+    let index = s + 1
+    let shown_code = code[s]
+    let shown_step = step_mv[s]
+    let shown_mv = threshold_mv[s]
+    let centre_mv = centre_mv + threshold_mv[s] / 3
+    echo "final slicer $slicer_names[$&index] code $&shown_code step_mv $&shown_step threshold_mv $&shown_mv"
+    let s = s + 1
+  end
+
+  * STAIRCASE RAMP
+  * Centred on the mean static threshold, one cycle at the bottom step, then ramp_steps steps up and
+  * ramp_steps down.
+  let ramp_cycles = 2 * ramp_steps + 2
+  let first = cycle + 1
+  let j = 0
+  while j lt ramp_cycles
+    let k = j - 1
+    if k lt 0
+      let k = 0
+    end
+    if k gt ramp_steps
+      let k = 2 * ramp_steps - k
+    end
+    let level = centre_mv - ramp_half_mv + 2 * ramp_half_mv * k / ramp_steps
+    let drive = level / 1000 / drive_gain[0]
+    let high = vcc_level + drive / 2
+    let low = vcc_level - drive / 2
+    alter vdrivep dc = $&high
+    alter vdriven dc = $&low
+    let cycle = cycle + 1
+    let stop_time = odd_edge + cycle * period + 10p
+    if j eq (ramp_cycles - 1)
+      let stop_time = stop_time + 50p
+    end
+    delete all
+    stop when time > $&stop_time
+    resume
+    let j = j + 1
+  end
+
+  * DECISIONS
+  * Each decision is read from its master 50 ps after its edge, and each level is the latch input's
+  * mean over the 30 ps before the edge, less its level at zero drive at the same clock phase.
+  let latch_input = v(latp) - v(latn)
+  let even_master = v(xeven.mp) - v(xeven.mn)
+  let odd_master = v(xodd.mp) - v(xodd.mn)
+  let error_master = v(xerror.mp) - v(xerror.mn)
+  let j = 0
+  while j lt ramp_cycles
+    let k = first + j
+    let even_time = even_edge + k * period
+    let odd_time = odd_edge + k * period
+    let from_time = even_time - 30p
+    let at_time = even_time + 50p
+    meas tran level_even avg latch_input from=$&from_time to=$&even_time > /dev/null
+    meas tran decision_even find even_master at=$&at_time > /dev/null
+    meas tran decision_error find error_master at=$&at_time > /dev/null
+    let from_time = odd_time - 30p
+    let at_time = odd_time + 50p
+    meas tran level_odd avg latch_input from=$&from_time to=$&odd_time > /dev/null
+    meas tran decision_odd find odd_master at=$&at_time > /dev/null
+    let even_mv = 1000 * (level_even - zero_level[0])
+    let odd_mv = 1000 * (level_odd - zero_level[1])
+    let even_reads = decision_even gt 0
+    let odd_reads = decision_odd gt 0
+    let error_reads = decision_error gt 0
+    echo "ramp step $&j slicer even level_mv $&even_mv reads $&even_reads"
+    echo "ramp step $&j slicer odd level_mv $&odd_mv reads $&odd_reads"
+    echo "ramp step $&j slicer error level_mv $&even_mv reads $&error_reads"
+    let j = j + 1
+  end
+  let ramp_run_ns = 1e9 * stop_time
+  echo "ramp_run_ns = $&ramp_run_ns"
 end
+rusage cputime
 .endc
 .end

@@ -9,80 +9,95 @@ sys.path.insert(0, str(ROOT / "benches"))
 import latch_trim  # noqa: E402
 
 
-def probe(state, slicer, code, reads, low, high, found="1 1"):
-    return f"probe state {state} slicer {slicer} code {code} reads {reads} low_mv {low} high_mv {high} found {found}"
+def ramp(slicer, levels, reads):
+    return [f"ramp step {step} slicer {slicer} level_mv {level} reads {read}"
+            for step, (level, read) in enumerate(zip(levels, reads))]
 
 
-def log(*lines):
-    return "\n".join(["Circuit: latch trim", *lines, "latch_zero_mv = 16.5"]) + "\n"
+def final(slicer, code, step, threshold):
+    return f"final slicer {slicer} code {code} step_mv {step} threshold_mv {threshold}"
 
 
-# Code 0 at -10 mV and code 6 at -1 mV give 1.5 mV a code, so the search stops at 6.
-SETTLED = [
-    probe(0, "even", 0, 1, -10.2, -9.8),
-    probe(0, "odd", 0, 0, 9.3, 9.7),
-    probe(0, "error", 0, 1, -17.8, -17.2),
-    probe(1, "even", 6, 1, -1.2, -0.8),
-    probe(1, "odd", -6, 0, 0.3, 0.7),
-    probe(1, "error", 5, 1, -0.3, 0.3),
-]
+LEVELS = [-8, -8, -6, -4, -2, 0, 2, 4, 6, 8, 6, 4, 2, 0, -2, -4, -6, -8]
 
 
-def test_residual_known_answer():
-    results = latch_trim.residuals(latch_trim.parse(log(*SETTLED)))
-    assert results["even"]["code"] == 6
-    assert results["even"]["step_mv"] == pytest.approx(1.5)
-    assert results["even"]["residual_mv"] == pytest.approx(1.2)
-    # odd: -6 codes moved the threshold from 9.5 to 0.5 mV; it reads zeros, so one code lower
-    assert results["odd"]["code"] == -7
-    assert results["odd"]["step_mv"] == pytest.approx(1.5)
-    assert results["odd"]["residual_mv"] == pytest.approx(1.2)
-    assert results["odd"]["codes_from_last"] == -1
-    # error: a bracket across zero that reads ones stays put
+def reads(rising, falling):
+    """Decisions of a slicer with its rising and falling thresholds in mV, on LEVELS."""
+    top = LEVELS.index(max(LEVELS))
+    return [int(level > (rising if step <= top else falling)) for step, level in enumerate(LEVELS)]
+
+
+def log(*parts):
+    lines = ["Circuit: latch trim", "drive_gain = 0.0185"]
+    for part in parts:
+        lines.extend(part if isinstance(part, list) else [part])
+    return "\n".join(lines + ["clocked_ns = 6.01"]) + "\n"
+
+
+def slicer_lines(slicer, rising, falling, code=5, static=-0.7):
+    return [final(slicer, code, 1.5, static), *ramp(slicer, LEVELS, reads(rising, falling))]
+
+
+def settled(even=(1.0, -3.0), odd=(3.0, -1.0), error=(-1.0, -5.0)):
+    return log(slicer_lines("even", *even), slicer_lines("odd", *odd), slicer_lines("error", *error, static=-2.1))
+
+
+def test_known_thresholds():
+    results = latch_trim.residuals(latch_trim.parse(settled()))
+    # even: rising between 0 and 2, falling between -4 and -2
+    assert results["even"]["rising_mv"] == pytest.approx(1.0)
+    assert results["even"]["falling_mv"] == pytest.approx(-3.0)
+    assert results["even"]["hysteresis_mv"] == pytest.approx(4.0)
+    assert results["even"]["residual_mv"] == pytest.approx(4.0)
+    assert results["even"]["midpoint_mv"] == pytest.approx(3.0)
+    # odd: rising between 2 and 4 sets it
+    assert results["odd"]["residual_mv"] == pytest.approx(4.0)
+    assert results["odd"]["midpoint_mv"] == pytest.approx(3.0)
+    # error: falling between -6 and -4
+    assert results["error"]["residual_mv"] == pytest.approx(6.0)
+    assert results["error"]["midpoint_mv"] == pytest.approx(5.0)
+    assert results["error"]["static_mv"] == pytest.approx(2.1)
     assert results["error"]["code"] == 5
-    assert results["error"]["step_mv"] == pytest.approx(3.5)
-    assert results["error"]["residual_mv"] == pytest.approx(0.3)
 
 
-def test_reading_decides_the_direction():
-    # The same bracket read the other way must move down one code, by the measured step.
-    lines = [line.replace("code 5 reads 1", "code 5 reads 0") for line in SETTLED]
-    results = latch_trim.residuals(latch_trim.parse(log(*lines)))
-    assert results["error"]["code"] == 4
-    assert results["error"]["residual_mv"] == pytest.approx(abs(-0.3 - 3.5))
+def test_inverted_decisions_fail():
+    # A master read with its sides crossed reads ones below the threshold and zeros above it.
+    lines = ramp("even", LEVELS, [1 - read for read in reads(1.0, -3.0)])
+    text = log(final("even", 5, 1.5, -0.7), lines, slicer_lines("odd", 3.0, -1.0), slicer_lines("error", -1.0, -5.0))
+    with pytest.raises(latch_trim.TrimError):
+        latch_trim.residuals(latch_trim.parse(text))
 
 
-def test_nominal_step_near_code_0():
-    # One code from a coarse first threshold would give 0.1 mV a code and a search far off.
-    lines = SETTLED[1:3] + SETTLED[4:] + [probe(0, "even", 0, 1, -2.1, -1.7), probe(1, "even", 1, 1, -2.0, -1.8)]
-    results = latch_trim.residuals(latch_trim.parse(log(*lines)))
-    assert results["even"]["step_mv"] == pytest.approx(latch_trim.NOMINAL_STEP_MV["even"])
-    assert results["even"]["code"] == 2
-    assert results["even"]["residual_mv"] == pytest.approx(2.0 - 1.54)
+def test_negative_hysteresis_is_kept():
+    results = latch_trim.residuals(latch_trim.parse(settled(even=(-3.0, 1.0))))
+    assert results["even"]["hysteresis_mv"] == pytest.approx(-4.0)
+    assert results["even"]["residual_mv"] == pytest.approx(4.0)
 
 
 def test_worst_slicer_in_both_orders(tmp_path, capsys):
-    small = [probe(0, "even", 0, 1, -6.2, -6.0), probe(1, "even", 4, 1, -0.2, 0.0)]
-    large = [probe(0, "odd", 0, 1, -20.2, -19.8), probe(1, "odd", 4, 1, -2.2, -1.8)]
-    error = [probe(0, "error", 0, 1, -0.5, -0.1), probe(1, "error", 0, 1, -0.5, -0.1)]
-    for first, second in ((small, large), (large, small)):
+    for even, odd in (((0.5, -0.5), (5.0, 3.0)), ((5.0, 3.0), (0.5, -0.5))):
         path = tmp_path / "run.log"
-        path.write_text(log(*first, *second, *error))
+        path.write_text(settled(even=even, odd=odd, error=(1.0, -1.0)))
         assert latch_trim.main(["latch_trim", str(path)]) == 0
         figures = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-        assert float(figures["residual_offset_mv"]) == pytest.approx(2.2)
-        assert float(figures["residual_odd_mv"]) == pytest.approx(2.2)
-        assert float(figures["residual_even_mv"]) == pytest.approx(0.2)
+        assert float(figures["residual_offset_mv"]) == pytest.approx(6.0)
+        assert float(figures["residual_midpoint_mv"]) == pytest.approx(5.0)
+        small, large = sorted((float(figures["residual_even_mv"]), float(figures["residual_odd_mv"])))
+        assert (small, large) == (pytest.approx(2.0), pytest.approx(6.0))
 
 
 @pytest.mark.parametrize("text", [
     "",
-    log(*SETTLED[:5]),
-    log(*SETTLED[3:]),
-    log(*SETTLED).replace("low_mv -1.2", "low_mv -1.2x"),
-    log(*SETTLED).replace("found 1 1\nlatch", "found 1 0\nlatch"),
-    log(*SETTLED).replace("code 6 reads 1 low_mv -1.2 high_mv -0.8", "code 6 reads 1 low_mv -7.2 high_mv -6.8"),
-    log(*SETTLED, "The search did not settle in 5 states."),
+    settled().replace("final slicer odd", "final slicer odds"),
+    "\n".join(line for line in settled().splitlines() if not line.startswith("final slicer error")),
+    "\n".join(line for line in settled().splitlines() if not line.startswith("ramp step 3 slicer even")),
+    settled().replace("level_mv 4 reads", "level_mv 4x reads"),
+    settled().replace("level_mv 4 reads", "level_mv nan reads"),
+    settled() + "The code search did not settle in 3 runs.\n",
+    settled() + "The odd slicer's trim moves its threshold the wrong way.\n",
+    settled(even=(9.0, -3.0)),
+    settled(even=(1.0, -9.0)),
+    settled(odd=(-9.0, -9.5)),
 ])
 def test_missing_or_garbled_log_fails(tmp_path, text):
     path = tmp_path / "run.log"
