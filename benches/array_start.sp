@@ -114,9 +114,19 @@ tran 2p 50n 0 20p uic
 foreach tap 0 1 2 3 4 5 6
   let vb$tap = v(xdac.vb$tap)
 end
+let fb0 = v(xarray.xtap0.xin.fb)
+let fb1 = v(xarray.xtap1.xin.fb)
+let fb2 = v(xarray.xtap2.xin.fb)
+let fb3 = v(xarray.xtap3.xin.fb)
+let fb4 = v(xarray.xtap4.xin.fb)
+let fb5 = v(xarray.xtap5.xin.fb)
+let fb6 = v(xarray.xtap6.xin.fb)
+let vidle = v(xdac.vidle)
 let worst_settle = 0
 let worst_drift = 0
-foreach name fbias sref vcas vtrickle vb0 vb1 vb2 vb3 vb4 vb5 vb6
+* The trickle and idle lines feed only tails that are parked or switched off, so they set no gain and
+* are printed apart from the worst.
+foreach name fbias sref vcas vb0 vb1 vb2 vb3 vb4 vb5 vb6 fb0 fb1 fb2 fb3 fb4 fb5 fb6
   meas tran final_$name avg $name from=48n to=50n
   meas tran early_$name find $name at=45n
   meas tran at20_$name find $name at=20n
@@ -128,6 +138,18 @@ foreach name fbias sref vcas vtrickle vb0 vb1 vb2 vb3 vb4 vb5 vb6
   let off20_$name = (at20_$name - final_$name) * 1e3
   let worst_settle = max(worst_settle, settle_$name)
   let worst_drift = max(worst_drift, drift_$name)
+  print final_$name settle_$name drift_$name above_$name off20_$name
+end
+foreach name vtrickle vidle
+  meas tran final_$name avg $name from=48n to=50n
+  meas tran early_$name find $name at=45n
+  meas tran at20_$name find $name at=20n
+  let line = $name
+  let late = (abs(line - final_$name) gt 1m) * time
+  let settle_$name = vecmax(late) * 1e9
+  let drift_$name = abs(line[length(line) - 1] - early_$name) * 1e3
+  let above_$name = (vecmax(line) - final_$name) * 1e3
+  let off20_$name = (at20_$name - final_$name) * 1e3
   print final_$name settle_$name drift_$name above_$name off20_$name
 end
 meas tran vdd_ma avg i(vvdd_board) from=48n to=50n

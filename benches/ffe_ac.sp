@@ -251,7 +251,7 @@ meas ac cell6_delay_ps find delay6 at=5e9
 meas ac cell6_phase_deg find phase6 at=5e9
 meas ac cell6_loss_db find loss6 at=5e9
 
-* TAPS ONE AT A TIME, CODE 31
+* TAPS ONE AT A TIME, FULL SCALE
 alterparam park0=0
 alterparam park1=1
 alterparam park2=1
@@ -335,7 +335,7 @@ alterparam park3=1
 alterparam park4=0
 alterparam park5=1
 alterparam park6=1
-alterparam code4=31
+alterparam code4=63
 alterparam sign4=0
 reset
 ac lin 1001 1e6 10e9
@@ -396,7 +396,7 @@ alterparam code2=31
 alterparam park3=0
 alterparam code3=31
 alterparam park4=0
-alterparam code4=31
+alterparam code4=63
 alterparam park5=0
 alterparam code5=31
 alterparam park6=0

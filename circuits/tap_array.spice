@@ -24,7 +24,7 @@ xqtfnc fcn fb fenc gnd npn13G2 Nx=8                 ; as xqtfpa
 xrtfnc fenc gnd gnd rppd w=1u l=4.858u b=0          ; as xrtfpa
 xqtfnd fcn fb fend gnd npn13G2 Nx=8                 ; as xqtfpa
 xrtfnd fend gnd gnd rppd w=1u l=4.858u b=0          ; as xrtfpa
-xmfbp fb park fbias vdd sg13_lv_pmos w=1u l=0.13u ng=1 as=0.29p ad=0.29p ps=2.58u pd=2.58u ; passes base current only
+xmfbp fb park fbias vdd sg13_lv_pmos w=8u l=0.13u ng=2 as=1.16p ad=1.16p ps=10.6u pd=10.6u ; Vsg 0.7 V, so wide to charge the tail bases in under 1 ns
 xmfbn fb park vtrickle gnd sg13_lv_nmos w=0.5u l=0.13u ng=1 as=0.145p ad=0.145p ps=1.58u pd=1.58u ; parked, 9.6 uA holds fp down
 
 * WIRES
