@@ -134,6 +134,19 @@ async def convergence_one_step(dut):
     assert seen == FIRST_CONVERGED, seen
 
 
+@cocotb.test()
+async def convergence_wide_tap(dut):
+    # Tap 4 dithering at its end stop of -63 fills the 16-bit block sum without overflow.
+    seen = await converged_after(dut, lambda word: [0, 0, 31, 0, -63 + word % 2, 0, 0, 20], 3000)
+    assert seen == FIRST_CONVERGED, seen
+
+
+@cocotb.test()
+async def convergence_drift_on_wide_tap(dut):
+    seen = await converged_after(dut, lambda word: [0, 0, 31, 0, -40 - word // 500, 0, 0, 20], 4000)
+    assert seen is None, seen
+
+
 # ALIGNMENT
 
 async def align(dut, position, flip_rate, words):

@@ -13,7 +13,7 @@ CASES = {
     "prbs": ["prbs7_injected_errors", "prbs31_injected_errors", "prbs_wrong_pattern_stays_unlocked",
              "prbs_generator_patterns"],
     "convergence": ["convergence_dither", "convergence_drift_on_threshold", "convergence_drift_on_tap0",
-                    "convergence_one_step"],
+                    "convergence_one_step", "convergence_wide_tap", "convergence_drift_on_wide_tap"],
     "error_align": ["align_position_5", "align_position_2", "align_needs_90_percent"],
     "reversal_search": ["search_cancels_hysteresis", "search_end_stop"],
     "rx_top": ["top_reset_from_unknown"],
