@@ -1,5 +1,6 @@
 """Tap codes of the transversal equaliser: slice superposition and the strongest-code search."""
 
+import json
 import re
 import sys
 from itertools import product
@@ -336,16 +337,20 @@ def exhaustive_code(dc, f5, min_dc=MIN_DC_GAIN):
 
 def main(argv):
     if len(argv) not in (2, 3):
-        print("usage: python3 -m dorsaltaprx.taps TAP_SLICES_LOG [MIN_DC_GAIN]", file=sys.stderr)
+        print("usage: python3 -m dorsaltaprx.taps TAP_SLICES_LOG|FIGURES_JSON [MIN_DC_GAIN]", file=sys.stderr)
         return 2
     path = Path(argv[1])
     min_dc = float(argv[2]) if len(argv) == 3 else MIN_DC_GAIN
     if not path.is_file():
-        print(f"no such log: {path}", file=sys.stderr)
+        print(f"no such file: {path}", file=sys.stderr)
         return 1
-    dc, f5, full = read_slices(path.read_text())
-    codes = strongest_code(dc, f5, min_dc, full, bits=WIDTHS, fixed={MAIN: FULL_SCALE})
-    gain_dc, gain_f5 = response(codes, dc, f5, full, WIDTHS)
+    if path.suffix == ".json":
+        dc, f5, full, widths = slices_from_figures(json.loads(path.read_text()))
+    else:
+        dc, f5, full = read_slices(path.read_text())
+        widths = WIDTHS
+    codes = strongest_code(dc, f5, min_dc, full, bits=widths, fixed={MAIN: FULL_SCALE})
+    gain_dc, gain_f5 = response(codes, dc, f5, full, widths)
     print("strongest_code = " + ",".join(str(code) for code in codes))
     print(f"boost_db = {boost_db(gain_dc, gain_f5):.3f}")
     print(f"dc_gain = {gain_dc:.4f}")

@@ -167,3 +167,19 @@ def test_slices_from_block_figures_follow_the_line():
     del figures["front"]["tap_curves"][3]["zero"]
     with pytest.raises(TapError, match="lack"):
         slices_from_figures(figures)
+
+
+def test_command_reads_block_figures(tmp_path, capsys):
+    import json
+    import sys
+    sys.path.insert(0, str(Path(__file__).parent))
+    from test_linkmodel import flat_figures
+    from dorsaltaprx.taps import main
+
+    figures = flat_figures()
+    (tmp_path / "figures.json").write_text(json.dumps(figures))
+    assert main(["taps", str(tmp_path / "figures.json"), "0.15"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["strongest_code"].split(",")[2] == "31"
+    assert float(printed["dc_gain"]) >= 0.15
+    assert main(["taps", str(tmp_path / "missing.json")]) == 1
