@@ -2,6 +2,8 @@ import math
 import os
 import re
 import subprocess
+import threading
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -34,6 +36,9 @@ CLOCK_STOP = 7.3e-9                    # the data edges pass every phase of a bi
 READ_DELAY = 150e-12                   # slicer output read after its own clock edge
 CI_CORES = 8
 HEAVY_BENCHES = 7                      # lanes and model benches at three corners, and the logic bench
+MOST_WORKERS = 3                       # block runs of one bench at once while cores stand idle
+IDLE_CHECK = 10.0                      # s between looks for an idle core
+EXTRA_AFTER = 60.0                     # s, so that every bench of a signoff run has started
 TAP_BITS = (5, 5, 5, 5, 6, 5, 5)       # tap 4, the 1 UI postcursor, has a sixth bit
 TOP_CODES = tuple((1 << bits) - 1 for bits in TAP_BITS)
 COARSE_STEP = 0.005                    # slicer threshold search, V
@@ -742,19 +747,67 @@ def lane_clock_delay():
 # ALL BLOCKS
 
 def block_workers():
-    """ngspice runs that one bench's block runs keep going at once.
+    """Block runs that one bench keeps going at once, at least and at most.
 
     signoff passes a command bench no share of the cores, and `signoff run` starts the three lanes,
     the three model benches and the logic bench together, beside the short decks. With one run each
-    they keep about as many simulations going as CI has cores. A run by hand may set
-    DORSALTAPRX_BLOCK_WORKERS.
+    they keep about as many simulations going as CI has cores. A bench adds runs only while the
+    machine has idle cores, as when the faults rerun a few benches alone. A run by hand may set
+    DORSALTAPRX_BLOCK_WORKERS to a fixed number.
     """
     value = os.environ.get("DORSALTAPRX_BLOCK_WORKERS")
     if value is None:
-        return max(1, CI_CORES // HEAVY_BENCHES)
+        base = max(1, CI_CORES // HEAVY_BENCHES)
+        return base, max(base, MOST_WORKERS)
     if not value.isdigit() or int(value) < 1:
         raise BlockError(f"DORSALTAPRX_BLOCK_WORKERS={value!r} is not a whole number of one or more")
-    return int(value)
+    return int(value), int(value)
+
+
+def simulators_running():
+    """ngspice and Icarus processes on the machine, or None where /proc cannot be read."""
+    proc = Path("/proc")
+    if not proc.is_dir():
+        return None
+    count = 0
+    for entry in proc.iterdir():
+        if entry.name.isdigit():
+            try:
+                count += (entry / "comm").read_text().strip() in ("ngspice", "vvp")
+            except OSError:
+                pass
+    return count
+
+
+class Share:
+    """Starts block runs up to a base number at once, and more, up to most, while cores stand idle."""
+
+    def __init__(self, base, most, running=simulators_running, cores=CI_CORES, wait=IDLE_CHECK, after=EXTRA_AFTER):
+        self.base, self.most, self.running, self.cores, self.wait = base, most, running, cores, wait
+        self.extra_from = time.monotonic() + after
+        self.active = 0
+        self.lock = threading.Lock()
+
+    def may_start(self):
+        if self.active < self.base:
+            return True
+        if self.active >= self.most or time.monotonic() < self.extra_from:
+            return False
+        count = self.running()
+        return count is not None and count < self.cores
+
+    def run(self, function, *arguments):
+        while True:
+            with self.lock:
+                if self.may_start():
+                    self.active += 1
+                    break
+            time.sleep(self.wait)
+        try:
+            return function(*arguments)
+        finally:
+            with self.lock:
+                self.active -= 1
 
 
 def characterise(header, netlist, folder, corner):
@@ -778,11 +831,13 @@ def characterise(header, netlist, folder, corner):
 
     states = dc_states()
     decks = {solver: front_decks(folder, header, netlist, supplies["vdd"], states, solver) for solver in ("klu", "default")}
-    with ThreadPoolExecutor(max_workers=block_workers()) as pool:
-        front_runs = {name: pool.submit(solved, folder, name, decks) for name in ("front_dc", "front_ac")}
-        clock_run = pool.submit(slicers_then_clock)
-        noise_run = pool.submit(simulate, folder, "front_noise", decks["default"]["front_noise"])
-        channel_run = pool.submit(run_channel, folder, header)
+    base, most = block_workers()
+    share = Share(base, most)
+    with ThreadPoolExecutor(max_workers=most) as pool:
+        front_runs = {name: pool.submit(share.run, solved, folder, name, decks) for name in ("front_dc", "front_ac")}
+        clock_run = pool.submit(share.run, slicers_then_clock)
+        noise_run = pool.submit(share.run, simulate, folder, "front_noise", decks["default"]["front_noise"])
+        channel_run = pool.submit(share.run, run_channel, folder, header)
         solvers = {name: run.result()[1] for name, run in front_runs.items()}
         noise_log = noise_run.result()
         channel = channel_run.result()

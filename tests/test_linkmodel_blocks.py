@@ -1,9 +1,12 @@
+import threading
+import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-from linkmodel.blocks import (KLU_SINGULAR, TRIMS, BlockError, ac_runs, front_decks, solved, block_workers, check_ports, slicer_controls, slicer_curves,
+from linkmodel.blocks import (KLU_SINGULAR, Share, simulators_running, TRIMS, BlockError, ac_runs, front_decks, solved, block_workers, check_ports, slicer_controls, slicer_curves,
                               slicer_states, corner_header, crossings, dc_states, figure_values, header_values,
                               ramp_thresholds, read_table, sampling_instant, simulate, square_level, square_wave, table,
                               zero_crossing)
@@ -165,9 +168,9 @@ def test_sixth_bit_of_tap_4_is_driven_in_the_ac_runs():
 
 def test_block_workers(monkeypatch):
     monkeypatch.delenv("DORSALTAPRX_BLOCK_WORKERS", raising=False)
-    assert block_workers() == 1
-    monkeypatch.setenv("DORSALTAPRX_BLOCK_WORKERS", "3")
-    assert block_workers() == 3
+    assert block_workers() == (1, 3)
+    monkeypatch.setenv("DORSALTAPRX_BLOCK_WORKERS", "2")
+    assert block_workers() == (2, 2)
     for value in ("0", "two", "-1", ""):
         monkeypatch.setenv("DORSALTAPRX_BLOCK_WORKERS", value)
         with pytest.raises(BlockError):
@@ -248,6 +251,39 @@ def test_front_decks_keep_the_noise_off_klu():
     assert ".option klu rshunt=1e12" in decks["klu"]["front_dc"] and ".option klu rshunt=1e12" in decks["klu"]["front_ac"]
     assert "option klu" not in decks["klu"]["front_noise"]
     assert not any("option klu" in text for text in decks["default"].values())
+
+
+def _most_at_once(share, tasks=4):
+    """The largest number of tasks that the share let run together."""
+    active, most, lock = [0], [0], threading.Lock()
+
+    def task():
+        with lock:
+            active[0] += 1
+            most[0] = max(most[0], active[0])
+        time.sleep(0.05)
+        with lock:
+            active[0] -= 1
+
+    with ThreadPoolExecutor(max_workers=tasks) as pool:
+        for run in [pool.submit(share.run, task) for _ in range(tasks)]:
+            run.result()
+    return most[0]
+
+
+@pytest.mark.parametrize("running, expected", [(8, 1), (12, 1), (None, 1), (2, 3), (7, 3)])
+def test_share_adds_runs_only_on_idle_cores(running, expected):
+    assert _most_at_once(Share(1, 3, running=lambda: running, wait=0.005, after=0)) == expected
+
+
+def test_share_waits_before_adding_runs():
+    assert _most_at_once(Share(1, 3, running=lambda: 0, wait=0.005, after=60)) == 1
+    assert _most_at_once(Share(2, 2, running=lambda: 0, wait=0.005, after=0)) == 2
+
+
+def test_simulators_running_counts_processes():
+    count = simulators_running()
+    assert count is None or count >= 0
 
 
 def test_a_failing_run_fails(tmp_path):
