@@ -37,7 +37,8 @@ checked a word, against its own three kept means, and the check of code 7 sets o
 ``converged``. A spread of at most 16 kept units passes, which is one step of mean within the
 rounding of the kept values. Four steady blocks from a clear are seen on word 2,009.
 
-Each step has a time-out in words. A time-out sets its status bit and stops training. Short-reach
+Each step has a time-out in words, taken from its register when the step starts. A time-out sets
+its status bit and stops training. Short-reach
 mode parks taps 0, 1 and 3 to 6, turns delay cells 3 to 6 off and adapts only the threshold. Any
 write to MODE restarts training.
 
