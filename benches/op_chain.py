@@ -59,7 +59,7 @@ class ChainError(RuntimeError):
 #   data     the driver's long run of ones or of zeros, or the logic level of a data input
 #   clock    the bench clock held either way, or the logic level of a clock input
 # An input that comes through logic takes the level of the driving point that switches it hardest.
-# Every tap is at code 31, side taps negative, and every slicer trim bit is low.
+# Every tap is at full scale (code 31, tap 4 at 63), side taps negative, and every slicer trim bit is low.
 #
 # The states are the points of DC sweeps, each point starting from the one before. A step with latches
 # runs one sweep for each clock level, started from zero, in which only data and mode change: a latch
@@ -185,7 +185,11 @@ def slice_instances(slice_text):
     cells = subcircuits(slice_text)
     if "rx_slice" not in cells:
         raise ChainError("circuits/rx_slice.spice holds no subcircuit rx_slice")
-    rows = {row.name: row for row in instances(cells["rx_slice"][1])}
+    # rx_slice names its rails vcc_die and vdd_die (tap_dac's instance line is past 99 nodes), and the
+    # steps know them as vcc and vdd.
+    rails = {"vcc_die": "vcc", "vdd_die": "vdd"}
+    rows = {row.name: Instance(row.name, tuple(rails.get(net.lower(), net) for net in row.nets), row.cell, row.parameters)
+            for row in instances(cells["rx_slice"][1])}
     wanted = {name for step in STEPS for name in step.solved + step.loads} | {"xbias"}
     missing = sorted(wanted - set(rows))
     if missing:
@@ -323,10 +327,13 @@ def control_name(net):
     return re.sub(r"\W", "_", net)
 
 
-def sweep_source(name, nodes, values):
-    """A bench source that takes one value at each point of the walk, ramped between points."""
+def sweep_source(name, nodes, values, scale="v(scale)"):
+    """A bench source that takes one value at each point of the walk, ramped between points.
+
+    ngspice's source stepping scales the independent sources only, so every behavioural source is
+    multiplied by the node of one of them and ramps up together with the rails."""
     pairs = ", ".join(f"{index}, {value:.6g}" for index, value in enumerate(values))
-    return f"b{name} {nodes} v = pwl(v(sweep), {pairs}, {len(values)}, {values[-1]:.6g})"
+    return f"b{name} {nodes} v = {scale}*pwl(v(sweep), {pairs}, {len(values)}, {values[-1]:.6g})"
 
 
 def controls(nets, walk):
@@ -337,7 +344,7 @@ def controls(nets, walk):
         if net == "iref":
             lines.append("iref iref 0 100u")
         elif net == "full":
-            lines.append(sweep_source("full", "full 0", full).replace("v = pwl", "v = {vdd}*pwl"))
+            lines.append(sweep_source("full", "full 0", full, "v(vdd_die)"))
         elif re.fullmatch(r"code\d_\d", net):
             lines.append(f"v{net} {net} 0 {{vdd}}")
         elif re.fullmatch(r"sign\d", net):
@@ -346,7 +353,7 @@ def controls(nets, walk):
             if net == "park2":
                 lines.append(f"v{net} {net} 0 0")
             else:
-                lines.append(sweep_source(net, f"{net} 0", [1 - value for value in full]).replace("v = pwl", "v = {vdd}*pwl"))
+                lines.append(sweep_source(net, f"{net} 0", [1 - value for value in full], "v(vdd_die)"))
         elif re.fullmatch(r"trim[eox]\d", net):
             lines.append(f"v{net} {net} 0 0")
         elif net in ("padp", "padn", "ckinp", "ckinn"):
@@ -370,6 +377,40 @@ def held_pair(title, comment, name, sources, common, level, pins, values):
             sweep_source(f"{name}p", f"{sources[0]} {common}", values),
             sweep_source(f"{name}n", f"{sources[1]} {common}", [-value for value in values]),
             f"r{name}p {sources[0]} {pins[0]} 50", f"r{name}n {sources[1]} {pins[1]} 50"]
+
+
+# Reference diode of the block that each bias output feeds: the HBT's Nx, its emitter resistor, and
+# whether its base is fed through the delay cell's 100 kohm base resistor.
+REFERENCE_DIODES = {
+    "dl": ("Nx=1", "w=1u l=3.2u", True),
+    "rep": ("Nx=1", "w=1u l=3.2u", True),
+    "lim": ("Nx=1", "w=1u l=3.2u", True),
+    "dac": ("Nx=2", "w=2u l=3.577u", False),
+    "sum": ("Nx=1", "w=1u l=2.615u", False),
+    "cc": ("Nx=2", "w=1u l=0.69u", False),
+}
+LATCH_DIODE = ("Nx=1", "w=0.5u l=1.27u", False)
+
+
+def bias_endings(rows, names):
+    """The bias outputs that feed no block of the deck, each ended in its own block's reference diode."""
+    used = {net.lower() for name in names if name != "xbias" for net in rows[name].nets}
+    lines = []
+    for net in rows["xbias"].nets:
+        net = net.lower()
+        if not net.startswith("ib_") or net in used:
+            continue
+        output = net[3:]
+        kind = next((key for key in REFERENCE_DIODES if re.fullmatch(rf"{key}\d*", output)), None)
+        nx, resistor, based = REFERENCE_DIODES[kind] if kind else LATCH_DIODE
+        base = f"end_base_{output}" if based else net
+        lines.append(f"xqend_{output} {net} {base} end_emitter_{output} 0 npn13G2 {nx}")
+        if based:
+            lines.append(f"xrend_base_{output} {net} {base} 0 rppd w=0.5u l=192.17u b=0")
+        lines.append(f"xrend_{output} end_emitter_{output} 0 0 rppd {resistor} b=0")
+    if lines:
+        lines.insert(0, "* Bias outputs that feed no block here end in their blocks' reference diodes.")
+    return lines
 
 
 @dataclass
@@ -404,7 +445,11 @@ def build_deck(step, deck_name, segments, rows, cells, slice_ports, header, netl
               "* RAILS",
               "* The die rails sit at the board level. The package's 0.1 ohm drop at the blocks' summed",
               "* current is printed apart.",
-              "vvcc vcc_die 0 {vcc}", "vvdd vdd_die 0 {vdd}", "vsweep sweep 0 0"]
+              "vvcc vcc_die 0 {vcc}", "vvdd vdd_die 0 {vdd}", "vsweep sweep 0 0",
+              "* Every level below is scaled by this source, because a behavioural source that kept its full",
+              "* value while source stepping ramped the rails from zero forward-biased the HBTs and left the",
+              "* solver with NaN at 0 C.",
+              "vscale scale 0 1"]
     lines += [f"vrail_{name}_{net} {net}_die {node} 0" for (name, net), node in rails.items()]
     lines.append("")
     lines += controls([net for net in inputs if net in slice_ports], walk)
@@ -430,6 +475,7 @@ def build_deck(step, deck_name, segments, rows, cells, slice_ports, header, netl
             values = [SET_CURRENT * state.get("set", 0) for state in walk]
             lines.append(sweep_source(f"set{index}", f"{second} {first}", values).replace(" v = ", " i = "))
     lines += ["", "* BLOCKS"]
+    lines += bias_endings(rows, names)
     for name in names:
         row = rows[name]
         nets = [rails.get((name, net.lower())) or RAILS.get(net.lower(), net.lower()) for net in row.nets]
@@ -522,15 +568,13 @@ def check_resolved(held, state, values, label):
                              f"({difference * 1e3:.1f} mV) at {describe(state)}")
 
 
-def solved_devices(devices, step, unused_outputs):
-    """Devices that belong to the step's own blocks; the bias block's shared devices go with every step."""
+def solved_devices(devices, step):
+    """Devices that belong to the step's own blocks; the bias block goes with every step."""
     chosen = []
     for device in devices:
         parts = device.name.split(".")
         owner = parts[1] if len(parts) > 2 else ""
-        if owner in step.solved:
-            chosen.append(device)
-        elif owner == "xbias" and not any(f".xm_{output}." in device.name for output in unused_outputs):
+        if owner in step.solved or owner == "xbias":
             chosen.append(device)
     return chosen
 
@@ -610,16 +654,13 @@ class Chain:
         segments = segments_of(step, latched, settable)
         results, devices = [], []
         names = ("xbias",) + step.solved + step.loads
-        used = {net.lower() for name in names for net in self.rows[name].nets}
-        unused = [port.lower()[3:] for port in self.cells["bias"][0]
-                  if port.lower().startswith("ib_") and port.lower() not in used]
         walk = [state for segment in segments for state in segment]
         channel = "board_trace" if step.name == "front" else None
         deck, held = build_deck(step, step.name, segments, self.rows, self.cells, self.slice_ports, self.header,
                                 self.netlist, self.extra, self.limiter_split, self.levels(step, walk), channel)
         simulate(self.folder, step.name, deck.text)
         hbts, mos, _ = operating_point.read_listing(read(self.folder, deck.listing))
-        chosen = (solved_devices(hbts, step, unused), solved_devices(mos, step, unused))
+        chosen = (solved_devices(hbts, step), solved_devices(mos, step))
         for raw, first, segment in deck.raws:
             for state, values in zip(segment, read_sweep(read(self.folder, raw), first, len(segment))):
                 if "set" in state:

@@ -12,6 +12,7 @@ xc1e d1 e1b cap_cmim w=4.03u l=4.03u               ; 24 fF, degeneration zero ne
 xc1l o1p o1n cap_cmim w=4.26u l=4.26u              ; 27 fF across the pair, 11 ps load pole
 xq1c t1 vb s1 gnd npn13G2 Nx=2                     ; cascode, holds the tail Vce when the cell parks
 xq1t s1 ibias u1 gnd npn13G2 Nx=10                 ; 2 mA tail, 20:1 mirror of the reference
+xr1k s1 gnd gnd rppd w=0.5u l=67.0u b=0            ; 35 kohm, 20 uA through the cascode when the cell parks, so no node is left to leakage
 xr1t u1 gnd gnd rppd w=8u l=0.81u b=0              ; 35 ohm, the reference drop less the tail's higher Vbe
 
 * STAGE 2
@@ -26,6 +27,7 @@ xc2e d2 e2b cap_cmim w=4.03u l=4.03u               ; as stage 1
 xc2l o2p o2n cap_cmim w=4.26u l=4.26u              ; as stage 1
 xq2c t2 vb s2 gnd npn13G2 Nx=2                     ; as stage 1
 xq2t s2 ibias u2 gnd npn13G2 Nx=10                 ; as stage 1
+xr2k s2 gnd gnd rppd w=0.5u l=67.0u b=0            ; as stage 1
 xr2t u2 gnd gnd rppd w=8u l=0.81u b=0              ; as stage 1
 
 * STAGE 3
@@ -40,6 +42,7 @@ xc3e d3 e3b cap_cmim w=4.03u l=4.03u               ; as stage 1
 xc3l o3p o3n cap_cmim w=4.26u l=4.26u              ; as stage 1
 xq3c t3 vb s3 gnd npn13G2 Nx=2                     ; as stage 1
 xq3t s3 ibias u3 gnd npn13G2 Nx=10                 ; as stage 1
+xr3k s3 gnd gnd rppd w=0.5u l=67.0u b=0            ; as stage 1
 xr3t u3 gnd gnd rppd w=8u l=0.81u b=0              ; as stage 1
 
 * STAGE 4
@@ -54,6 +57,7 @@ xr4s e4a d4 gnd rppd w=1u l=2.477u b=0             ; as stage 1
 xc4e d4 e4b cap_cmim w=4.03u l=4.03u               ; as stage 1
 xq4c t4 vb s4 gnd npn13G2 Nx=2                     ; as stage 1
 xq4t s4 ibias u4 gnd npn13G2 Nx=10                 ; as stage 1
+xr4k s4 gnd gnd rppd w=0.5u l=67.0u b=0            ; as stage 1
 xr4t u4 gnd gnd rppd w=8u l=0.81u b=0              ; as stage 1
 
 * REFERENCE AND ENABLE

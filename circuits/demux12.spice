@@ -20,6 +20,8 @@ xqa1x1 a1n a1p a1_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqa1x2 a1p a1n a1_ex gnd npn13G2 Nx=1
 xqa1c1 a1_ed cke_n a1_et gnd npn13G2 Nx=1  ; about 1 mA per emitter unit
 xqa1c2 a1_ex cke_p a1_et gnd npn13G2 Nx=1
+xra1k1 a1_ed a1_et gnd rppd w=0.5u l=307.4u b=0  ; 160 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xra1k2 a1_ex a1_et gnd rppd w=0.5u l=307.4u b=0
 xqa1t a1_et ibias ea1t gnd npn13G2 Nx=2  ; 0.5 mA tail
 xra1t ea1t gnd gnd rppd w=2.0u l=0.59u b=0  ; 56 mV, 24 mV of Vbe under the reference
 xra2lp vcc q0p gnd rppd w=0.5u l=0.69u b=0  ; 250 mV at 0.5 mA
@@ -30,6 +32,8 @@ xqa2x1 q0n q0p a2_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqa2x2 q0p q0n a2_ex gnd npn13G2 Nx=1
 xqa2c1 a2_ed cke_p a2_et gnd npn13G2 Nx=1  ; about 1 mA per emitter unit
 xqa2c2 a2_ex cke_n a2_et gnd npn13G2 Nx=1
+xra2k1 a2_ed a2_et gnd rppd w=0.5u l=307.4u b=0  ; 160 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xra2k2 a2_ex a2_et gnd rppd w=0.5u l=307.4u b=0
 xqa2t a2_et ibias ea2t gnd npn13G2 Nx=2  ; 0.5 mA tail
 xra2t ea2t gnd gnd rppd w=2.0u l=0.59u b=0  ; 56 mV, 24 mV of Vbe under the reference
 xca2p q0p gnd cparasitic c=5f  ; output wiring
@@ -44,6 +48,8 @@ xqb1x1 b1n b1p b1_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqb1x2 b1p b1n b1_ex gnd npn13G2 Nx=1
 xqb1c1 b1_ed cke_p b1_et gnd npn13G2 Nx=1  ; about 1 mA per emitter unit
 xqb1c2 b1_ex cke_n b1_et gnd npn13G2 Nx=1
+xrb1k1 b1_ed b1_et gnd rppd w=0.5u l=307.4u b=0  ; 160 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xrb1k2 b1_ex b1_et gnd rppd w=0.5u l=307.4u b=0
 xqb1t b1_et ibias eb1t gnd npn13G2 Nx=2  ; 0.5 mA tail
 xrb1t eb1t gnd gnd rppd w=2.0u l=0.59u b=0  ; 56 mV, 24 mV of Vbe under the reference
 xrb2lp vcc b2p gnd rppd w=0.5u l=0.69u b=0  ; 250 mV at 0.5 mA
@@ -54,6 +60,8 @@ xqb2x1 b2n b2p b2_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqb2x2 b2p b2n b2_ex gnd npn13G2 Nx=1
 xqb2c1 b2_ed cke_n b2_et gnd npn13G2 Nx=1  ; about 1 mA per emitter unit
 xqb2c2 b2_ex cke_p b2_et gnd npn13G2 Nx=1
+xrb2k1 b2_ed b2_et gnd rppd w=0.5u l=307.4u b=0  ; 160 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xrb2k2 b2_ex b2_et gnd rppd w=0.5u l=307.4u b=0
 xqb2t b2_et ibias eb2t gnd npn13G2 Nx=2  ; 0.5 mA tail
 xrb2t eb2t gnd gnd rppd w=2.0u l=0.59u b=0  ; 56 mV, 24 mV of Vbe under the reference
 xrb3lp vcc q1p gnd rppd w=0.5u l=0.69u b=0  ; 250 mV at 0.5 mA
@@ -64,6 +72,8 @@ xqb3x1 q1n q1p b3_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqb3x2 q1p q1n b3_ex gnd npn13G2 Nx=1
 xqb3c1 b3_ed cke_p b3_et gnd npn13G2 Nx=1  ; about 1 mA per emitter unit
 xqb3c2 b3_ex cke_n b3_et gnd npn13G2 Nx=1
+xrb3k1 b3_ed b3_et gnd rppd w=0.5u l=307.4u b=0  ; 160 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xrb3k2 b3_ex b3_et gnd rppd w=0.5u l=307.4u b=0
 xqb3t b3_et ibias eb3t gnd npn13G2 Nx=2  ; 0.5 mA tail
 xrb3t eb3t gnd gnd rppd w=2.0u l=0.59u b=0  ; 56 mV, 24 mV of Vbe under the reference
 xcb3p q1p gnd cparasitic c=5f  ; output wiring

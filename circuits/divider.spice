@@ -32,6 +32,8 @@ xqmx1 mn mp m_ex gnd npn13G2 Nx=2  ; start offset, favours mp high
 xqmx2 mp mn m_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqmc1 m_ed cke_n m_et gnd npn13G2 Nx=1  ; 1.6 mA while tracking
 xqmc2 m_ex cke_p m_et gnd npn13G2 Nx=2  ; holds before the crossing
+xrmk1 m_ed m_et gnd rppd w=0.5u l=95.9u b=0  ; 50 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xrmk2 m_ex m_et gnd rppd w=0.5u l=95.9u b=0
 xqmt m_et ibias emt gnd npn13G2 Nx=6  ; 1.6 mA tail
 xrmt emt gnd gnd rppd w=8.0u l=0.81u b=0  ; 56 mV, 24 mV of Vbe under the reference
 
@@ -44,6 +46,8 @@ xqsx1 sn sp s_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqsx2 sp sn s_ex gnd npn13G2 Nx=2  ; start offset, favours sp low
 xqsc1 s_ed cke_p s_et gnd npn13G2 Nx=1  ; 1.6 mA while tracking
 xqsc2 s_ex cke_n s_et gnd npn13G2 Nx=2  ; holds before the crossing
+xrsk1 s_ed s_et gnd rppd w=0.5u l=95.9u b=0  ; 50 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xrsk2 s_ex s_et gnd rppd w=0.5u l=95.9u b=0
 xqst s_et ibias est gnd npn13G2 Nx=6  ; 1.6 mA tail
 xrst est gnd gnd rppd w=8.0u l=0.81u b=0  ; 56 mV, 24 mV of Vbe under the reference
 

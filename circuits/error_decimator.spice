@@ -37,6 +37,8 @@ xqax1 an ap a_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqax2 ap an a_ex gnd npn13G2 Nx=1
 xqac1 a_ed cke_n a_et gnd npn13G2 Nx=1  ; about 1 mA per emitter unit
 xqac2 a_ex cke_p a_et gnd npn13G2 Nx=1
+xrak1 a_ed a_et gnd rppd w=0.5u l=307.4u b=0  ; 160 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xrak2 a_ex a_et gnd rppd w=0.5u l=307.4u b=0
 xqat a_et ibias eat gnd npn13G2 Nx=2  ; 0.5 mA tail
 xrat eat gnd gnd rppd w=2.0u l=0.59u b=0  ; 56 mV, 24 mV of Vbe under the reference
 xrblp vcc outp gnd rppd w=0.5u l=0.69u b=0  ; 250 mV at 0.5 mA
@@ -47,6 +49,8 @@ xqbx1 outn outp b_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqbx2 outp outn b_ex gnd npn13G2 Nx=1
 xqbc1 b_ed cke_p b_et gnd npn13G2 Nx=1  ; about 1 mA per emitter unit
 xqbc2 b_ex cke_n b_et gnd npn13G2 Nx=1
+xrbk1 b_ed b_et gnd rppd w=0.5u l=307.4u b=0  ; 160 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
+xrbk2 b_ex b_et gnd rppd w=0.5u l=307.4u b=0
 xqbt b_et ibias ebt gnd npn13G2 Nx=2  ; 0.5 mA tail
 xrbt ebt gnd gnd rppd w=2.0u l=0.59u b=0  ; 56 mV, 24 mV of Vbe under the reference
 xcbp outp gnd cparasitic c=5f  ; output wiring

@@ -276,3 +276,21 @@ def test_combine_any_takes_each_worst_in_either_order(order):
     with pytest.raises(op_chain.ChainError):
         op_chain.combine_any({})
 
+
+
+def test_sweep_source_ramps_with_source_stepping():
+    line = op_chain.sweep_source("level_x", "x 0", [2.4, 2.1])
+    assert line == "blevel_x x 0 v = v(scale)*pwl(v(sweep), 0, 2.4, 1, 2.1, 2, 2.1)"
+    assert "v(vdd_die)*pwl" in op_chain.sweep_source("full", "full 0", [1, 0], "v(vdd_die)")
+
+
+def test_unused_bias_outputs_end_in_their_blocks_diodes():
+    _, rows = op_chain.slice_instances((ROOT / "circuits" / "rx_slice.spice").read_text())
+    lines = op_chain.bias_endings(rows, ("xbias", "xsum"))
+    ended = {line.split()[1] for line in lines if line.startswith("xqend_")}
+    assert "ib_sum" not in ended
+    assert {"ib_dl1", "ib_dac", "ib_sle", "ib_cc9", "ib_lim"} <= ended
+    assert "xqend_dac ib_dac ib_dac end_emitter_dac 0 npn13G2 Nx=2" in lines
+    assert "xqend_dl1 ib_dl1 end_base_dl1 end_emitter_dl1 0 npn13G2 Nx=1" in lines
+    assert "xrend_div2 end_emitter_div2 0 0 rppd w=0.5u l=1.27u b=0" in lines
+    assert op_chain.bias_endings(rows, tuple(rows)) == []
