@@ -324,12 +324,12 @@ def vectors():
     return " ".join(f"v({node}p)-v({node}n)" if node != "pad" else "v(padp)-v(padn)" for node in NODES)
 
 
-def ac_runs(vdd):
-    """One AC run a tap alone at full scale."""
+def ac_runs(vdd, taps=range(7)):
+    """One AC run each for the given taps, each alone at full scale."""
     controls = Controls(vdd)
     points = int(round(TOP / STEP)) + 1
     controls.lines.append("save " + " ".join(f"v({node}p) v({node}n)" for node in NODES))
-    for tap in range(7):
+    for tap in taps:
         controls.alone(tap, TOP_CODES[tap])
         controls.lines += [f"ac lin {points} 0 {TOP:g}", f"wrdata ac_tap{tap}.txt {vectors()}"]
     return "\n".join(controls.lines)
@@ -388,28 +388,38 @@ def front_decks(folder, header, netlist, vdd, states, solver):
     solver is "klu" or "default". KLU with a 1 Tohm shunt on every node runs the static sweep about
     three times and the AC runs' operating points about twice as fast as the default solver, and
     moves no node by more than a few uV. KLU breaks .noise, so the noise always has the default solver.
+    The first tap's AC run goes alone, so that an operating point that KLU cannot find (the bias
+    feed at fast) costs one run before the others go to the default solver.
     """
     option = {"klu": ".option klu rshunt=1e12", "default": "* default solver"}[solver]
     values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
     static = fill("front_dc.sp", dict(values, SOLVER=option, CONTROLS=dc_controls(vdd, states),
                                       EMF=table([emf for _, _, _, emf in states]),
                                       RUNS=f"dc vctrl 0 {len(states) - 1} 1\nwrdata front_dc.txt {vectors()}"))
-    ac = fill("front_ac.sp", dict(values, SOLVER=option, RUNS=ac_runs(vdd)))
+    first = fill("front_ac.sp", dict(values, SOLVER=option, RUNS=ac_runs(vdd, [0])))
+    rest = fill("front_ac.sp", dict(values, SOLVER=option, RUNS=ac_runs(vdd, range(1, 7))))
     noise = fill("front_ac.sp", dict(values, SOLVER="* default solver, because KLU breaks .noise", RUNS=noise_runs(vdd)))
-    return {"front_dc": static, "front_ac": ac, "front_noise": noise}
+    return {"front_dc": static, "front_ac_first": first, "front_ac": rest, "front_noise": noise}
 
 
-def solved(folder, name, decks):
+def solved(folder, name, decks, solver="klu"):
     """Run one front-end deck on KLU, and again on the default solver if KLU does not see it through.
 
-    Returns the log and the solver that gave it.
+    Returns the log and the solver that gave it. With solver "default" the deck goes there at once.
     """
-    try:
-        return simulate(folder, name, decks["klu"][name], allowed=KLU_SINGULAR), "klu"
-    except BlockError as error:
-        Path(folder, f"{name}.log").rename(Path(folder, f"{name}_klu.log"))
-        log = simulate(folder, name, decks["default"][name])
-        return log + f"\n* KLU run failed: {error}\n", "default"
+    if solver == "klu":
+        try:
+            return simulate(folder, name, decks["klu"][name], allowed=KLU_SINGULAR), "klu"
+        except BlockError as error:
+            Path(folder, f"{name}.log").rename(Path(folder, f"{name}_klu.log"))
+            return simulate(folder, name, decks["default"][name]) + f"\n* KLU run failed: {error}\n", "default"
+    return simulate(folder, name, decks["default"][name]), "default"
+
+
+def solved_ac(folder, decks):
+    """The AC runs: the first tap alone, then the others on the solver that served it."""
+    _, solver = solved(folder, "front_ac_first", decks)
+    return solved(folder, "front_ac", decks, solver)
 
 
 def read_front(folder, states, noise_log):
@@ -834,7 +844,8 @@ def characterise(header, netlist, folder, corner):
     base, most = block_workers()
     share = Share(base, most)
     with ThreadPoolExecutor(max_workers=most) as pool:
-        front_runs = {name: pool.submit(share.run, solved, folder, name, decks) for name in ("front_dc", "front_ac")}
+        front_runs = {"front_dc": pool.submit(share.run, solved, folder, "front_dc", decks),
+                      "front_ac": pool.submit(share.run, solved_ac, folder, decks)}
         clock_run = pool.submit(share.run, slicers_then_clock)
         noise_run = pool.submit(share.run, simulate, folder, "front_noise", decks["default"]["front_noise"])
         channel_run = pool.submit(share.run, run_channel, folder, header)

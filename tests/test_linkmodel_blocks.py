@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from linkmodel.blocks import (KLU_SINGULAR, Share, simulators_running, TRIMS, BlockError, ac_runs, front_decks, solved, block_workers, check_ports, slicer_controls, slicer_curves,
+from linkmodel.blocks import (KLU_SINGULAR, Share, simulators_running, solved_ac, TRIMS, BlockError, ac_runs, front_decks, solved, block_workers, check_ports, slicer_controls, slicer_curves,
                               slicer_states, corner_header, crossings, dc_states, figure_values, header_values,
                               ramp_thresholds, read_table, sampling_instant, simulate, square_level, square_wave, table,
                               zero_crossing)
@@ -248,9 +248,20 @@ def test_front_end_falls_back_to_the_default_solver(tmp_path, monkeypatch):
 
 def test_front_decks_keep_the_noise_off_klu():
     decks = {solver: front_decks("f", "h", "n", 1.2, dc_states(), solver) for solver in ("klu", "default")}
-    assert ".option klu rshunt=1e12" in decks["klu"]["front_dc"] and ".option klu rshunt=1e12" in decks["klu"]["front_ac"]
+    for name in ("front_dc", "front_ac_first", "front_ac"):
+        assert ".option klu rshunt=1e12" in decks["klu"][name]
     assert "option klu" not in decks["klu"]["front_noise"]
     assert not any("option klu" in text for text in decks["default"].values())
+    assert "ac_tap0.txt" in decks["klu"]["front_ac_first"] and "ac_tap0.txt" not in decks["klu"]["front_ac"]
+    assert all(f"ac_tap{tap}.txt" in decks["klu"]["front_ac"] for tap in range(1, 7))
+
+
+def test_ac_runs_follow_the_solver_of_the_first_tap(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "if grep -q 'option klu' \"$2\"; then echo 'Error: KLU factor failed'; fi\necho done\n")
+    decks = {solver: {name: f"* {name}\n{option}\n.end\n" for name in ("front_ac_first", "front_ac")}
+             for solver, option in (("klu", ".option klu"), ("default", "* default"))}
+    assert solved_ac(tmp_path, decks)[1] == "default"
+    assert (tmp_path / "front_ac_first_klu.log").exists() and not (tmp_path / "front_ac_klu.log").exists()
 
 
 def _most_at_once(share, tasks=4):
