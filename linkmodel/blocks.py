@@ -184,6 +184,9 @@ FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|abort
 # KLU reports a singular matrix on some steps of gmin stepping and then goes on to converge. A run
 # that may print it still fails on every other error, on a short sweep and on a missing table.
 KLU_SINGULAR = re.compile(r"Warning: singular matrix: +check node \S+")
+# The rppd model's vmax warning can be cut in two by another message, and its second half then
+# starts with the rest of an instance name such as xerror, which reads as an error.
+VMAX_WARNING = re.compile(r"^\S*: WARNING: V\(\w+,\w+\) voltage is greater than specified by vmax\s*$")
 
 
 def simulate(folder, name, text, allowed=None):
@@ -194,7 +197,8 @@ def simulate(folder, name, text, allowed=None):
     with open(log, "w") as output:
         done = subprocess.run(["ngspice", "-b", f"{name}.sp"], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
     failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
-                if FAILURE.search(allowed.sub("", line) if allowed else line) and ".model" not in line]
+                if FAILURE.search(allowed.sub("", line) if allowed else line) and ".model" not in line
+                and not VMAX_WARNING.match(line)]
     if done.returncode or failures:
         raise BlockError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {log}")
     return log.read_text(errors="replace")

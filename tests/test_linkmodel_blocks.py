@@ -230,6 +230,15 @@ def test_klu_singular_warning_passes_only_where_allowed(tmp_path, monkeypatch):
         simulate(tmp_path, "run", "* run\n.end\n")
 
 
+def test_a_cut_vmax_warning_is_no_error(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'OSDI(debug) n.xWarning: singular matrix:  check node sref'\n"
+                  "echo 'error.xrmlp.nr1: WARNING: V(i2,c) voltage is greater than specified by vmax'\n")
+    simulate(tmp_path, "run", "* run\n.end\n", allowed=KLU_SINGULAR)
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'error: xrmlp.nr1 voltage is greater than specified by vmax'\n")
+    with pytest.raises(BlockError, match="error: xrmlp"):
+        simulate(tmp_path, "run", "* run\n.end\n", allowed=KLU_SINGULAR)
+
+
 def test_klu_allowance_hides_no_other_error(tmp_path, monkeypatch):
     _fake_ngspice(tmp_path, monkeypatch, "echo 'Warning: singular matrix:  check node sref'\necho 'doAnalyses: iteration limit reached'\n")
     with pytest.raises(BlockError, match="doAnalyses"):
