@@ -169,9 +169,11 @@ option klu noopiter
 * once after a forced one and once after a forced zero, and the threshold is taken where their mean
 * crosses zero. Each slicer's code follows from the logic's end rule, the highest code whose static
 * threshold lies below zero, where its search settles between the two reversals. The step is taken
-* between the last two codes measured, or the nominal one at first. At that code the
-* residual comes from a staircase ramp up and then down, with every slicer deciding on every cycle,
-* so the hysteresis is in the figure.
+* between the last two codes measured, or the first guess below. At that code the residual comes from
+* a staircase ramp up and then down, with every slicer deciding on every cycle, so the hysteresis is
+* in the figure. Note that the tracking level misses the master cross pair's mismatch and the
+* kickback, so the clocked thresholds at the chosen code can sit several mV from zero, and the
+* residual keeps that.
 * Each set of codes gets its own operating point and transient. A code changed inside a transient
 * charges the trim sources' bases through the minimum switches for several ns, and the odd slicer's
 * threshold had moved 3.8 mV the wrong way two cycles after code 0 became -1 (tt, schematic).
@@ -181,15 +183,18 @@ option klu noopiter
 * SETTINGS
 setplot const
 let period = 200p
-let probe_mv = 25
-let ramp_half_mv = 8
-let ramp_steps = 8
+let probe_mv = 60
+let ramp_start_mv = 14
+let ramp_step_mv = 2
+let ramp_limit = 40
 let start_cycles = 4
 let run_limit = 3
+* First guess of each step. The tracking thresholds of the even and error slicers move about twice
+* as far a code as their clocked thresholds (tt, schematic).
 let nominal_step_mv = vector(3)
-let nominal_step_mv[0] = 1.5
-let nominal_step_mv[1] = 1.5
-let nominal_step_mv[2] = 3.4
+let nominal_step_mv[0] = 3.0
+let nominal_step_mv[1] = 1.8
+let nominal_step_mv[2] = 7.2
 let weights = vector(6)
 let weights[0] = 1
 let weights[1] = 2
@@ -252,8 +257,17 @@ while run[0] lt run_limit
   let rails[1] = vdd_level
   let clock_even = v(ck0p) - v(ck0n)
   let clock_odd = v(ck1n) - v(ck1p)
-  meas tran even_edge when clock_even=0 rise=1 from=150p > /dev/null
-  meas tran odd_edge when clock_odd=0 rise=1 from=$&even_edge > /dev/null
+  * The first crossings after the operating point can be start-up glitches, which put the even
+  * slicers' readings in their hold phase in most mismatch samples, so the edges are taken later and
+  * must lie half a period apart.
+  meas tran even_edge when clock_even=0 rise=1 from=380p > /dev/null
+  let from_time = even_edge + 50p
+  meas tran odd_edge when clock_odd=0 rise=1 from=$&from_time > /dev/null
+  let spacing_ps = (odd_edge - even_edge) * 1e12
+  echo "clock edges $&even_edge $&odd_edge spacing_ps $&spacing_ps"
+  if (spacing_ps lt 40) or (spacing_ps gt 160)
+    echo "The clock edges are not half a period apart, so the search did not settle."
+  end
   let cycle = 0
   while (odd_edge + cycle * period + 10p) lt 600p
     let cycle = cycle + 1
@@ -296,10 +310,12 @@ while run[0] lt run_limit
   end
 
   * STATIC THRESHOLDS
-  * Levels +P, +P, 0, -P, 0 in five cycles: the second +P and the first zero, both after a one, give
-  * the tracking gain, and the two zeros, one after a one and one after a zero, the threshold. P must
-  * force a decision at any code, so it is well above the offsets that mismatch gives at code 0.
-  * Later runs keep the gain and leave out the first +P.
+  * Levels +P, +P, 0, -P, 0 in five cycles about the drive that brings the latch input to zero: the
+  * second +P and the first zero, both after a one, give the tracking gain, and the two zeros, one
+  * after a one and one after a zero, the threshold. The sum_buffer and the load put up to about
+  * 20 mV on the latch input at zero drive, and P forces a decision past the slicers' own offsets
+  * at code 0. Later runs keep the gain and leave out the first +P.
+  let base_mv = -1000 * zero_level[0]
   let first = cycle + 1
   let j = 0
   if run[0] gt 0
@@ -307,7 +323,7 @@ while run[0] lt run_limit
     let j = 1
   end
   while j lt 5
-    let drive = sequence[j] / 1000 / drive_gain[0]
+    let drive = (base_mv + sequence[j]) / 1000 / drive_gain[0]
     let high = vcc_level + drive / 2
     let low = vcc_level - drive / 2
     alter vdrivep dc = $&high
@@ -359,7 +375,7 @@ while run[0] lt run_limit
     if run[0] eq 0
       let gain[s] = (track[s] - track[s + 3]) / probe_mv
     end
-    let threshold_mv[s] = -(track[s + 3] + track[s + 6]) / 2 / gain[s]
+    let threshold_mv[s] = base_mv - (track[s + 3] + track[s + 6]) / 2 / gain[s]
     let shown_run = run[0]
     let shown_code = code[s]
     let shown_mv = threshold_mv[s]
@@ -417,35 +433,55 @@ else
   end
 
   * STAIRCASE RAMP
-  * Centred on the mean static threshold, one cycle at the bottom step, then ramp_steps steps up and
-  * ramp_steps down.
-  let ramp_cycles = 2 * ramp_steps + 2
+  * From ramp_start_mv below the mean static threshold, up in steps of ramp_step_mv until every slicer
+  * has read a one, then down until every slicer has read a zero, and one cycle more. A long run of one
+  * decision moves the thresholds by several mV through the latches' self-heating, so the ramp turns as
+  * soon as the last slicer has decided, which keeps about as many cycles on either side of each
+  * threshold. The odd slicer's decision is known one cycle later than the others'.
+  let level = centre_mv - ramp_start_mv
+  let direction = 1
+  let ramp_cycles = 0
   let first = cycle + 1
-  let j = 0
-  while j lt ramp_cycles
-    let k = j - 1
-    if k lt 0
-      let k = 0
-    end
-    if k gt ramp_steps
-      let k = 2 * ramp_steps - k
-    end
-    let level = centre_mv - ramp_half_mv + 2 * ramp_half_mv * k / ramp_steps
+  let ramping = 1
+  while ramping gt 0
     let drive = level / 1000 / drive_gain[0]
     let high = vcc_level + drive / 2
     let low = vcc_level - drive / 2
     alter vdrivep dc = $&high
     alter vdriven dc = $&low
     let cycle = cycle + 1
+    let ramp_cycles = ramp_cycles + 1
     let stop_time = odd_edge + cycle * period + 10p
-    if j eq (ramp_cycles - 1)
-      let stop_time = stop_time + 50p
-    end
     delete all
     stop when time > $&stop_time
     resume
-    let j = j + 1
+    let even_master = v(xeven.mp) - v(xeven.mn)
+    let odd_master = v(xodd.mp) - v(xodd.mn)
+    let error_master = v(xerror.mp) - v(xerror.mn)
+    let at_time = even_edge + cycle * period + 50p
+    meas tran decision_even find even_master at=$&at_time > /dev/null
+    meas tran decision_error find error_master at=$&at_time > /dev/null
+    let at_time = odd_edge + (cycle - 1) * period + 50p
+    meas tran decision_odd find odd_master at=$&at_time > /dev/null
+    let ones = (decision_even gt 0) + (decision_error gt 0) + (decision_odd gt 0)
+    if ramp_cycles gt 2
+      if (direction gt 0) and (ones eq 3)
+        let direction = -1
+      end
+      if (direction lt 0) and (ones eq 0)
+        let ramping = 0
+      end
+    end
+    if ramp_cycles ge ramp_limit
+      let ramping = 0
+    end
+    let level = level + direction * ramp_step_mv
   end
+  let cycle = cycle + 1
+  let stop_time = odd_edge + cycle * period + 60p
+  delete all
+  stop when time > $&stop_time
+  resume
 
   * DECISIONS
   * Each decision is read from its master 50 ps after its edge, and each level is the latch input's
