@@ -685,10 +685,10 @@ def run_clock_path(folder, header, netlist, static):
     for key, name in (("RAMP", "zero"), ("DATA_RAMP", "data"), ("ERROR_RAMP", "error")):
         values[f"{key}_PWL"] = pwl([(time, level / 2) for time, level in ramps[name]])
         values[f"{key}_PWL_N"] = pwl([(time, -level / 2) for time, level in ramps[name]])
-    # KLU gave the same delays and instants as the default solver to 1e-21 s at tt, in four fifths of the time.
-    texts = {solver: {"clock_path": fill("clock_path.sp", dict(values, SOLVER=option))}
-             for solver, option in (("klu", ".option klu"), ("default", "* default solver"))}
-    _, solver = solved(folder, "clock_path", texts)
+    # KLU gave the same delays and instants to 1e-21 s at tt in four fifths of the time, but found no
+    # operating point at slow (xreplica.xqr), so this run keeps the default solver.
+    simulate(folder, "clock_path", fill("clock_path.sp", dict(values, SOLVER="* default solver")))
+    solver = "default"
     names = ["clock_pin", "replica", "limiter", "clock_buffer", "even_clock", "odd_clock", "even", "odd", "error", "data0",
              "data31", "error31"]
     times, columns = read_table(Path(folder) / "clock_path.txt", len(names))
