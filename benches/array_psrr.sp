@@ -10,13 +10,13 @@ array_psrr: 1 GHz ripple on the tap array's own VCC to the summing node, stronge
 
 * STRONGEST CODE
 * As held by the ffe_ac bench.
-.param code0=30 sign0=0 park0=0
-.param code1=15 sign1=1 park1=0
-.param code2=31 sign2=1 park2=0
+.param code0=31 sign0=1 park0=0
+.param code1=12 sign1=1 park1=0
+.param code2=31 sign2=0 park2=0
 .param code3=31 sign3=0 park3=0
-.param code4=28 sign4=0 park4=0
-.param code5=31 sign5=1 park5=0
-.param code6=24 sign6=1 park6=0
+.param code4=63 sign4=1 park4=0
+.param code5=31 sign5=0 park5=0
+.param code6=31 sign6=0 park6=0
 
 * SUPPLIES AND BIAS
 * Only the array's own VCC carries the ripple, with no package and no decap. The AC magnitude of 1

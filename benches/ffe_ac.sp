@@ -11,18 +11,19 @@ ffe_ac: delay line and tap array, x0 to the summing node and through the sum_buf
 .include ../circuits/bias.spice
 
 * STRONGEST CODE
-* The code of greatest boost among those whose DC gain is at least 0.195 in the slice model, found at
-* the slow corner by dorsaltaprx.taps from benches/tap_slices.sp. This deck measures the DC gain of
-* such codes about 0.018 below the model. The bound keeps the code above 0.15 on the extracted array,
-* and also in the AC reading at 1 MHz, which self-heating pulls about 8% low. Its boost is a lower
-* bound of the strongest code's.
-.param code0=30 sign0=0 park0=0
-.param code1=15 sign1=1 park1=0
-.param code2=31 sign2=1 park2=0
+* The code of greatest boost among those with the main tap at +31 whose DC gain, in the main tap's
+* polarity, is at least 0.26 in the model's slice superposition, found at the slow corner by
+* dorsaltaprx.taps from the model bench's block figures. This deck reads the DC gain of such codes
+* about 0.08 below the superposition, because the taps at full scale on both sides of the main cancel
+* at DC. The bound keeps the code above 0.15 here, on the extracted array and in the AC reading at
+* 1 MHz, which self-heating pulls about 8% low. Its boost is a lower bound of the strongest code's.
+.param code0=31 sign0=1 park0=0
+.param code1=12 sign1=1 park1=0
+.param code2=31 sign2=0 park2=0
 .param code3=31 sign3=0 park3=0
-.param code4=28 sign4=0 park4=0
-.param code5=31 sign5=1 park5=0
-.param code6=24 sign6=1 park6=0
+.param code4=63 sign4=1 park4=0
+.param code5=31 sign5=0 park5=0
+.param code6=31 sign6=0 park6=0
 
 * SUPPLIES AND BIAS
 * The array, tap_dac and sum_buffer run from their own sources so that their currents can be read.

@@ -286,7 +286,8 @@ xqqd sumn sref cn gnd npn13G2 Nx=1                  ; as xqqa
 * TAPS
 * Full scale follows each tap's role. The main tap carries 2 mA and the 1 UI postcursor 2 mA in
 * 63 steps of 32 uA, the first precursor 1 mA, and the half-UI taps and the outer postcursors 0.5 mA,
-* because their trained codes sit near zero. The sum is 7 mA, under the 7.9 mA of equal halves.
+* because their trained codes sit near zero. The sum at full scale is 7 mA, which keeps the summing
+* node within 0.4 V of VCC at slow.
 xtap0 x0p x0n tb0_0 tb0_1 tb0_2 tb0_3 tb0_4 sgn0 sref fbias vtrickle vcas park0 sump sumn vcc vdd gnd
 + tap_array_half
 xtap1 x1p x1n tb1_0 tb1_1 tb1_2 tb1_3 tb1_4 sgn1 sref fbias vtrickle vcas park1 sump sumn vcc vdd gnd
