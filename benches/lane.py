@@ -61,7 +61,7 @@ LATENCY_LOW_BITS = 50
 LATENCY_RANGE = (LATENCY_LOW_BITS * UI, (LATENCY_LOW_BITS + 127) * UI)  # one PRBS7 period wide, so the bit index is unique
 RUN_BITS = SETTLE_BITS + FRAMING_BITS + 64 * (COMPARED_WORDS - 1) + LATENCY_LOW_BITS + 127
 RESET_TIME = 5e-9                      # the logic's reset, released once the clock tree runs
-CLOCK_DELAY = 45e-12                   # phase of the bench's 5 GHz clock at every corner, set to centre the tt eye
+CLOCK_DELAY = 40e-12                   # phase of the bench's 5 GHz clock at every corner, centres the sampling offset over the corners
 
 MODES = {
     "lane": {"channel": "board_trace", "file": "channel/board_trace.spice", "full": True},

@@ -5,7 +5,7 @@ from dorsaltaprx.lane_settings import lane_setting
 
 
 def test_reads_the_lane_bench_constants():
-    assert lane_setting("CLOCK_DELAY") == pytest.approx(45e-12)
+    assert lane_setting("CLOCK_DELAY") == pytest.approx(40e-12)
     assert lane_setting("SETTLE") == pytest.approx(lane_setting("SETTLE_BITS") * 100e-12)
     assert lane_setting("RUN_BITS") > lane_setting("SETTLE_BITS") + 256
 
