@@ -304,7 +304,7 @@ xtap6 x6p x6n tb6_0 tb6_1 tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park6 
 + tap_array_quarter
 
 * SHARED LOAD
-xrloadp vcc sump gnd rppd w=20u l=7.27u b=0         ; 98 ohm, 0.37 V at full scale on every tap at tt
+xrloadp vcc sump gnd rppd w=20u l=7.27u b=0         ; 98 ohm, 0.37 V at full scale on every tap at slow
 xrloadn vcc sumn gnd rppd w=20u l=7.27u b=0         ; pair of xrloadp
 
 * WIRES
