@@ -13,6 +13,43 @@ iref iref 0 pwl(0 0 3n 100u)
 xbias iref ib_dl1 ib_dl2 ib_dl3 ib_dl4 ib_dl5 ib_dl6 ib_dac ib_sum ib_sle ib_slo ib_slx ib_ckb
 + ib_div1 ib_div2 ib_dm1 ib_dm2 ib_dm3 ib_dm4 ib_dm5 ib_dm6 ib_dec ib_cc0 ib_cc1 ib_cc2 ib_cc3
 + ib_cc4 ib_cc5 ib_cc6 ib_cc7 ib_cc8 ib_cc9 ib_rep ib_lim vcm vcc vdd 0 bias
+* Bias outputs that feed no block here end in their blocks' reference diodes.
+xqend_div2 ib_div2 ib_div2 end_emitter_div2 0 npn13G2 Nx=1
+xrend_div2 end_emitter_div2 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm1 ib_dm1 ib_dm1 end_emitter_dm1 0 npn13G2 Nx=1
+xrend_dm1 end_emitter_dm1 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm2 ib_dm2 ib_dm2 end_emitter_dm2 0 npn13G2 Nx=1
+xrend_dm2 end_emitter_dm2 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm3 ib_dm3 ib_dm3 end_emitter_dm3 0 npn13G2 Nx=1
+xrend_dm3 end_emitter_dm3 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm4 ib_dm4 ib_dm4 end_emitter_dm4 0 npn13G2 Nx=1
+xrend_dm4 end_emitter_dm4 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm5 ib_dm5 ib_dm5 end_emitter_dm5 0 npn13G2 Nx=1
+xrend_dm5 end_emitter_dm5 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm6 ib_dm6 ib_dm6 end_emitter_dm6 0 npn13G2 Nx=1
+xrend_dm6 end_emitter_dm6 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dec ib_dec ib_dec end_emitter_dec 0 npn13G2 Nx=1
+xrend_dec end_emitter_dec 0 0 rppd w=0.5u l=1.27u b=0
+xqend_cc0 ib_cc0 ib_cc0 end_emitter_cc0 0 npn13G2 Nx=2
+xrend_cc0 end_emitter_cc0 0 0 rppd w=1u l=0.69u b=0
+xqend_cc1 ib_cc1 ib_cc1 end_emitter_cc1 0 npn13G2 Nx=2
+xrend_cc1 end_emitter_cc1 0 0 rppd w=1u l=0.69u b=0
+xqend_cc2 ib_cc2 ib_cc2 end_emitter_cc2 0 npn13G2 Nx=2
+xrend_cc2 end_emitter_cc2 0 0 rppd w=1u l=0.69u b=0
+xqend_cc3 ib_cc3 ib_cc3 end_emitter_cc3 0 npn13G2 Nx=2
+xrend_cc3 end_emitter_cc3 0 0 rppd w=1u l=0.69u b=0
+xqend_cc4 ib_cc4 ib_cc4 end_emitter_cc4 0 npn13G2 Nx=2
+xrend_cc4 end_emitter_cc4 0 0 rppd w=1u l=0.69u b=0
+xqend_cc5 ib_cc5 ib_cc5 end_emitter_cc5 0 npn13G2 Nx=2
+xrend_cc5 end_emitter_cc5 0 0 rppd w=1u l=0.69u b=0
+xqend_cc6 ib_cc6 ib_cc6 end_emitter_cc6 0 npn13G2 Nx=2
+xrend_cc6 end_emitter_cc6 0 0 rppd w=1u l=0.69u b=0
+xqend_cc7 ib_cc7 ib_cc7 end_emitter_cc7 0 npn13G2 Nx=2
+xrend_cc7 end_emitter_cc7 0 0 rppd w=1u l=0.69u b=0
+xqend_cc8 ib_cc8 ib_cc8 end_emitter_cc8 0 npn13G2 Nx=2
+xrend_cc8 end_emitter_cc8 0 0 rppd w=1u l=0.69u b=0
+xqend_cc9 ib_cc9 ib_cc9 end_emitter_cc9 0 npn13G2 Nx=2
+xrend_cc9 end_emitter_cc9 0 0 rppd w=1u l=0.69u b=0
 
 * DATA SOURCE
 * 11110000 at 10 Gb/s with 25 ps edges, 300 mVppd at the pads and so 100 mVppd at x0. The runs of

@@ -15,6 +15,63 @@ iref iref 0 100u
 xbias iref ib1 ib2 ib3 ib4 ib5 ib6 nc_dac nc_sum nc_sle nc_slo nc_slx nc_ckb nc_div1 nc_div2 nc_dm1 nc_dm2
 + nc_dm3 nc_dm4 nc_dm5 nc_dm6 nc_dec nc_cc0 nc_cc1 nc_cc2 nc_cc3 nc_cc4 nc_cc5 nc_cc6 nc_cc7 nc_cc8 nc_cc9
 + nc_rep nc_lim vcm_bias vcc vdd 0 bias
+* Bias outputs that feed no block here end in their blocks' reference diodes.
+xqend_dac nc_dac nc_dac end_emitter_dac 0 npn13G2 Nx=2
+xrend_dac end_emitter_dac 0 0 rppd w=2u l=3.577u b=0
+xqend_sum nc_sum nc_sum end_emitter_sum 0 npn13G2 Nx=1
+xrend_sum end_emitter_sum 0 0 rppd w=1u l=2.615u b=0
+xqend_sle nc_sle nc_sle end_emitter_sle 0 npn13G2 Nx=1
+xrend_sle end_emitter_sle 0 0 rppd w=0.5u l=1.27u b=0
+xqend_slo nc_slo nc_slo end_emitter_slo 0 npn13G2 Nx=1
+xrend_slo end_emitter_slo 0 0 rppd w=0.5u l=1.27u b=0
+xqend_slx nc_slx nc_slx end_emitter_slx 0 npn13G2 Nx=1
+xrend_slx end_emitter_slx 0 0 rppd w=0.5u l=1.27u b=0
+xqend_ckb nc_ckb nc_ckb end_emitter_ckb 0 npn13G2 Nx=1
+xrend_ckb end_emitter_ckb 0 0 rppd w=0.5u l=1.27u b=0
+xqend_div1 nc_div1 nc_div1 end_emitter_div1 0 npn13G2 Nx=1
+xrend_div1 end_emitter_div1 0 0 rppd w=0.5u l=1.27u b=0
+xqend_div2 nc_div2 nc_div2 end_emitter_div2 0 npn13G2 Nx=1
+xrend_div2 end_emitter_div2 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm1 nc_dm1 nc_dm1 end_emitter_dm1 0 npn13G2 Nx=1
+xrend_dm1 end_emitter_dm1 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm2 nc_dm2 nc_dm2 end_emitter_dm2 0 npn13G2 Nx=1
+xrend_dm2 end_emitter_dm2 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm3 nc_dm3 nc_dm3 end_emitter_dm3 0 npn13G2 Nx=1
+xrend_dm3 end_emitter_dm3 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm4 nc_dm4 nc_dm4 end_emitter_dm4 0 npn13G2 Nx=1
+xrend_dm4 end_emitter_dm4 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm5 nc_dm5 nc_dm5 end_emitter_dm5 0 npn13G2 Nx=1
+xrend_dm5 end_emitter_dm5 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dm6 nc_dm6 nc_dm6 end_emitter_dm6 0 npn13G2 Nx=1
+xrend_dm6 end_emitter_dm6 0 0 rppd w=0.5u l=1.27u b=0
+xqend_dec nc_dec nc_dec end_emitter_dec 0 npn13G2 Nx=1
+xrend_dec end_emitter_dec 0 0 rppd w=0.5u l=1.27u b=0
+xqend_cc0 nc_cc0 nc_cc0 end_emitter_cc0 0 npn13G2 Nx=2
+xrend_cc0 end_emitter_cc0 0 0 rppd w=1u l=0.69u b=0
+xqend_cc1 nc_cc1 nc_cc1 end_emitter_cc1 0 npn13G2 Nx=2
+xrend_cc1 end_emitter_cc1 0 0 rppd w=1u l=0.69u b=0
+xqend_cc2 nc_cc2 nc_cc2 end_emitter_cc2 0 npn13G2 Nx=2
+xrend_cc2 end_emitter_cc2 0 0 rppd w=1u l=0.69u b=0
+xqend_cc3 nc_cc3 nc_cc3 end_emitter_cc3 0 npn13G2 Nx=2
+xrend_cc3 end_emitter_cc3 0 0 rppd w=1u l=0.69u b=0
+xqend_cc4 nc_cc4 nc_cc4 end_emitter_cc4 0 npn13G2 Nx=2
+xrend_cc4 end_emitter_cc4 0 0 rppd w=1u l=0.69u b=0
+xqend_cc5 nc_cc5 nc_cc5 end_emitter_cc5 0 npn13G2 Nx=2
+xrend_cc5 end_emitter_cc5 0 0 rppd w=1u l=0.69u b=0
+xqend_cc6 nc_cc6 nc_cc6 end_emitter_cc6 0 npn13G2 Nx=2
+xrend_cc6 end_emitter_cc6 0 0 rppd w=1u l=0.69u b=0
+xqend_cc7 nc_cc7 nc_cc7 end_emitter_cc7 0 npn13G2 Nx=2
+xrend_cc7 end_emitter_cc7 0 0 rppd w=1u l=0.69u b=0
+xqend_cc8 nc_cc8 nc_cc8 end_emitter_cc8 0 npn13G2 Nx=2
+xrend_cc8 end_emitter_cc8 0 0 rppd w=1u l=0.69u b=0
+xqend_cc9 nc_cc9 nc_cc9 end_emitter_cc9 0 npn13G2 Nx=2
+xrend_cc9 end_emitter_cc9 0 0 rppd w=1u l=0.69u b=0
+xqend_rep nc_rep end_base_rep end_emitter_rep 0 npn13G2 Nx=1
+xrend_base_rep nc_rep end_base_rep 0 rppd w=0.5u l=192.17u b=0
+xrend_rep end_emitter_rep 0 0 rppd w=1u l=3.2u b=0
+xqend_lim nc_lim end_base_lim end_emitter_lim 0 npn13G2 Nx=1
+xrend_base_lim nc_lim end_base_lim 0 rppd w=0.5u l=192.17u b=0
+xrend_lim end_emitter_lim 0 0 rppd w=1u l=3.2u b=0
 
 * INPUT AT COLLECTOR LEVEL
 vcm cm 0 {vcc-0.2}
