@@ -64,8 +64,8 @@ xqsb smid da se gnd npn13G2 Nx=1                    ; pair of xqsa
 * The sign pair's tail takes the follower reference, so that its swing is the same in every tap.
 xqst se fbias ste gnd npn13G2 Nx=2                  ; 2 units of 32 uA
 xrst ste gnd gnd rppd w=1u l=2.712u b=0             ; 50 mV degeneration
-xrsl1 vcc smid gnd rppd w=1u l=2.712u b=0           ; sign 0 level vcc - 0.05 V
-xrsl2 smid sgn gnd rppd w=0.5u l=11.654u b=0        ; sign 1 level vcc - 0.45 V
+xrsl1 vcc smid gnd rppd w=1u l=5.692u b=0           ; sign 0 level vcc - 0.10 V, 50 mV more Vce for the on quad at full scale
+xrsl2 smid sgn gnd rppd w=0.5u l=8.675u b=0         ; sign 1 level vcc - 0.40 V, balanced at sref
 xcsgn sgn gnd cparasitic c=15f                      ; 160 um of Metal2 to the farthest quad
 .ends tap_dac_tap
 
