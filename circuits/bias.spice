@@ -6,37 +6,37 @@
 * The reference line carries only xm_ref and xm_feed. An HBT mirror, with its high output resistance,
 * hands the current to the group lines.
 xm_ref iref iref vdd vdd sg13_lv_pmos w=140u l=0.7u ng=14 as=28.7p ad=26.6p ps=157u pd=143u ; W/L 200 keeps the diode near weak inversion, L of 0.7 um for the 100 uA reference's accuracy
-xm_feed feed iref vdd vdd sg13_lv_pmos w=142.1u l=0.7u ng=14 as=29.1p ad=27.0p ps=159u pd=145u ; 1.5% wider than xm_ref, makes up its lower Vds into xq_feed
-xq_feed feed feed_base feed_emitter gnd npn13G2 Nx=2 ; 100 uA diode of the group sinks, Nx=2 for 16 mV less Vbe
+xm_feed feed iref vdd vdd sg13_lv_pmos w=144.9u l=0.7u ng=14 as=29.7p ad=27.5p ps=162u pd=148u ; 3.5% wider than xm_ref, makes up its lower Vds into xq_feed
+xq_feed feed feed_base feed_emitter gnd npn13G2 Nx=1 ; 100 uA diode of the group sinks
 xr_feed_base feed feed_base gnd rppd w=0.5u l=28.71u b=0 ; 15 kohm, its base-current drop cancels the sinks' base currents
-xr_feed feed_emitter gnd gnd rppd w=2u l=3.712u b=0 ; 500 ohm, 50 mV of degeneration leaves xm_feed 0.28 V at ss, 1.14 V and 0 C
+xr_feed feed_emitter gnd gnd rppd w=1u l=3.712u b=0 ; 1 kohm, 100 mV of degeneration for matching
 xc_iref iref gnd cap_cmim w=10u l=10u ; 150 fF, holds the line near its operating point while VDD ramps
 
 * GROUP LINES
 * Each group of three to five outputs has its own diode at 200 uA, so that no gate line carries more
 * than about 3 pF and the outputs settle within a few ns of the reference.
-xq_g0_sink g0 feed g0_emitter gnd npn13G2 Nx=4 ; twice xq_feed, 200 uA
-xr_g0 g0_emitter gnd gnd rppd w=4u l=3.712u b=0 ; half of xr_feed
+xq_g0_sink g0 feed g0_emitter gnd npn13G2 Nx=2 ; twice xq_feed, 200 uA
+xr_g0 g0_emitter gnd gnd rppd w=2u l=3.712u b=0 ; half of xr_feed
 xm_g0 g0 g0 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41.0p ad=38.0p ps=224u pd=204u ; twice an output, 200 uA doubles the line's gm
 xc_g0 g0 gnd cap_cmim w=18u l=18u ; 490 fF, as xc_iref
-xq_g1_sink g1 feed g1_emitter gnd npn13G2 Nx=4 ; twice xq_feed, 200 uA
-xr_g1 g1_emitter gnd gnd rppd w=4u l=3.712u b=0 ; half of xr_feed
+xq_g1_sink g1 feed g1_emitter gnd npn13G2 Nx=2 ; twice xq_feed, 200 uA
+xr_g1 g1_emitter gnd gnd rppd w=2u l=3.712u b=0 ; half of xr_feed
 xm_g1 g1 g1 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41.0p ad=38.0p ps=224u pd=204u ; twice an output, 200 uA doubles the line's gm
 xc_g1 g1 gnd cap_cmim w=18u l=18u ; as xc_iref
-xq_g2_sink g2 feed g2_emitter gnd npn13G2 Nx=4 ; twice xq_feed, 200 uA
-xr_g2 g2_emitter gnd gnd rppd w=4u l=3.712u b=0 ; half of xr_feed
+xq_g2_sink g2 feed g2_emitter gnd npn13G2 Nx=2 ; twice xq_feed, 200 uA
+xr_g2 g2_emitter gnd gnd rppd w=2u l=3.712u b=0 ; half of xr_feed
 xm_g2 g2 g2 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41.0p ad=38.0p ps=224u pd=204u ; twice an output, 200 uA doubles the line's gm
 xc_g2 g2 gnd cap_cmim w=18u l=18u ; as xc_iref
-xq_g3_sink g3 feed g3_emitter gnd npn13G2 Nx=4 ; twice xq_feed, 200 uA
-xr_g3 g3_emitter gnd gnd rppd w=4u l=3.712u b=0 ; half of xr_feed
+xq_g3_sink g3 feed g3_emitter gnd npn13G2 Nx=2 ; twice xq_feed, 200 uA
+xr_g3 g3_emitter gnd gnd rppd w=2u l=3.712u b=0 ; half of xr_feed
 xm_g3 g3 g3 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41.0p ad=38.0p ps=224u pd=204u ; twice an output, 200 uA doubles the line's gm
 xc_g3 g3 gnd cap_cmim w=18u l=18u ; as xc_iref
-xq_g4_sink g4 feed g4_emitter gnd npn13G2 Nx=4 ; twice xq_feed, 200 uA
-xr_g4 g4_emitter gnd gnd rppd w=4u l=3.712u b=0 ; half of xr_feed
+xq_g4_sink g4 feed g4_emitter gnd npn13G2 Nx=2 ; twice xq_feed, 200 uA
+xr_g4 g4_emitter gnd gnd rppd w=2u l=3.712u b=0 ; half of xr_feed
 xm_g4 g4 g4 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41.0p ad=38.0p ps=224u pd=204u ; twice an output, 200 uA doubles the line's gm
 xc_g4 g4 gnd cap_cmim w=18u l=18u ; as xc_iref
-xq_g5_sink g5 feed g5_emitter gnd npn13G2 Nx=4 ; twice xq_feed, 200 uA
-xr_g5 g5_emitter gnd gnd rppd w=4u l=3.712u b=0 ; half of xr_feed
+xq_g5_sink g5 feed g5_emitter gnd npn13G2 Nx=2 ; twice xq_feed, 200 uA
+xr_g5 g5_emitter gnd gnd rppd w=2u l=3.712u b=0 ; half of xr_feed
 xm_g5 g5 g5 vdd vdd sg13_lv_pmos w=200u l=0.5u ng=20 as=41.0p ad=38.0p ps=224u pd=204u ; twice an output, 200 uA doubles the line's gm
 xc_g5 g5 gnd cap_cmim w=18u l=18u ; as xc_iref
 

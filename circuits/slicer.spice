@@ -33,8 +33,6 @@ xqmx1 mn mp m_ex gnd npn13G2 Nx=8  ; low thermal resistance, little decision mem
 xqmx2 mp mn m_ex gnd npn13G2 Nx=8
 xqmc1 m_ed cke_n m_et gnd npn13G2 Nx=2  ; about 1 mA per emitter unit
 xqmc2 m_ex cke_p m_et gnd npn13G2 Nx=2
-xrmk1 m_ed m_et gnd rppd w=0.5u l=76.7u b=0  ; 40 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
-xrmk2 m_ex m_et gnd rppd w=0.5u l=76.7u b=0
 xqmt m_et ibias emt gnd npn13G2 Nx=8  ; 2 mA tail
 xrmt emt gnd gnd rppd w=8.0u l=0.59u b=0  ; 56 mV, 24 mV of Vbe under the reference
 xcmp mp gnd cparasitic c=3f  ; output wiring
@@ -49,8 +47,6 @@ xqsx1 sn sp s_ex gnd npn13G2 Nx=1  ; matches the data pair
 xqsx2 sp sn s_ex gnd npn13G2 Nx=1
 xqsc1 s_ed cke_p s_et gnd npn13G2 Nx=2  ; about 1 mA per emitter unit
 xqsc2 s_ex cke_n s_et gnd npn13G2 Nx=2
-xrsk1 s_ed s_et gnd rppd w=0.5u l=102.3u b=0  ; 53 kohm, 1% of the tail gives the idle pair's emitters a DC path with the clock stopped
-xrsk2 s_ex s_et gnd rppd w=0.5u l=102.3u b=0
 xqst s_et ibias est gnd npn13G2 Nx=6  ; 1.5 mA tail
 xrst est gnd gnd rppd w=8.0u l=0.88u b=0  ; 56 mV, 24 mV of Vbe under the reference
 
