@@ -285,3 +285,118 @@ named bench run at the named corner, except where it says the model. The lane's 
      - The termination sits at the replica's input, the clock_buffer lost its own, and the budget
        counts 12 mA.
      - ``clock_path`` at tt: 12.1 mA. Row energy.
+
+Review of the corners lane and a trial of the logic's flow
+----------------------------------------------------------
+
+The lane that runs at every corner with trained codes was read again by reading and hand arithmetic
+with the kit's device and wire values, then the plan revised for those findings was read by a fresh
+reader, and the deserializer and the training logic were put once through the kit's stock flow
+outside the project. The failing cases are the review's arithmetic and the flow trial's reports.
+Every figure in the last column comes from the schematic in the named bench run, except where it says
+the model or the logic's synthesis, and none from an extracted layout. Rows that are not met stand in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 10 32 30
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 30
+     - Tap 4 is the 1 UI postcursor but was a 1 mA half tap, and trained to -31 at slow (its end
+       stop) while the 2 mA tap 3 trained near zero.
+     - Costs margin on the slow eye, can block it on the extracted array
+     - Full scale by role within less total current: tap 4 with a sixth bit (2.016 mA in 32 uA
+       steps), taps 1, 3, 5 and 6 quarter taps, tap 0 a half tap, 6.98 mA in all against 7.94 mA.
+       The strongest code was found again with tap 2 held at +31.
+     - The model bench prints every tap's code and its distance from its end stop at every corner
+       (@CODES@). ``ffe_ac`` at slow: boost 17.60 dB and DC gain 0.180 at -31 -12 31 31 -63 31 31
+       (rows boost and boost_dc_gain).
+   * - 31
+     - The drawn summing bus adds 25 to 50 fF a side that the clock replica does not copy, 3 to 6 ps
+       at slow, which takes clock less data past 10 ps.
+     - Blocks clock_path_mismatch at slow on the extracted array
+     - A floorplan of the array (two rows of taps at a 34.4 um pitch facing a 137.6 um Metal5 bus,
+       load halves mirrored at the bus centre) gives the wire loads that the schematic now carries,
+       and the replica carries a 3.4 fF copy of the bus across its fifth stage.
+     - ``clock_path`` at tt, slow and fast with the floorplan's loads (@CLOCKPATH@), rows
+       clock_path_mismatch and clock_path_mismatch_typical. ``delay_line_ac`` with the array's own
+       followers as tap loads: 47.4 ps, 83.0 degrees and 0.06 dB at tt, 1.45 dB and +0.43 dB at slow.
+   * - 32
+     - No operating point at 0 C: the bias feed left its PMOS 0.19 V of Vsd at ss, 1.14 V and 0 C,
+       and latch idle emitters and parked tails touched only junctions that were off.
+     - Blocks the op rows and latch_offset
+     - Feed diode of Nx = 2 with 50 mV of degeneration, a DC path of about 1% of the tail for every
+       latch's idle emitter node and every parked delay-cell tail, an idle line for switched-off tap
+       slices, unused bias outputs ended in their blocks' diodes in every deck, and the op chain's
+       level sources ramped with the rails. The main tap's sign levels moved for its quad's Vce.
+     - ``bias_start`` at tt, slow and fast: 1.68, 0.97 and 2.14% (row bias_hold). ``op`` at 105 C
+       (@OP@). At 0 C the chained op still stops at the slicer step, so the op rows stand in
+       ``signoff/pending``.
+   * - 33
+     - The latch bench loaded the slicers with 56 ohm where the array's load is 98 ohm, had no quad
+       collectors on the summing node and used ideal biases, and at 40 to 80 CPU s a sample its 90
+       samples were not in CI.
+     - Blocks latch_offset
+     - The bench drives the real tap array with every tap parked, the tap DAC, the bias block, the
+       sum_buffer, all three slicers and the real clock path.
+     - ``latch_trim`` (``make latch-trim``): 3.55 mV nominal at tt, 9.4 and 11.5 mV in the two tt
+       mismatch samples that finished, at 4 to 10 CPU minutes a sample, so not in CI and pending.
+   * - 34
+     - CI took 67 minutes, about 40 ngspice processes started at once on 8 cores, the logic bench
+       made the slow and fast block runs again, and the lane waited 320 of its 768 bits for the tap
+       DAC's fbias line.
+     - The submission that completes the specification would not land
+     - Front-end block runs on KLU with a node shunt, one board-trace instance for the channel,
+       two continuous slicer sweeps, one block run at a time a bench (more only while cores are
+       idle), the logic bench on the tt model only, DAC lines that settle by 17 ns at slow, and a lane
+       of 613 bits read from 18 ns.
+     - Block runs at tt 13 CPU minutes against 34 on the same circuits. The wall time and each bench's
+       CPU minutes of the ``.ci/run`` that the README states.
+   * - 35
+     - A full-scale tap 4 doubles its step, and one step of a 2 mA tap moves the slow eye about 16
+       mVppd.
+     - Can take the whole slow eye margin
+     - Tap 4's sixth bit keeps its 32 uA step. Its best code on the slow model is -21, a third of its
+       range.
+     - The model bench at slow prints the eye at the trained codes and with tap 4 one step either
+       side (@STEP@).
+   * - 36
+     - A static threshold misses the latch's hysteresis, the master cross pair's mismatch and
+       kickback.
+     - latch_offset judged on a smaller quantity
+     - The residual comes from a clocked staircase ramp up and then down at the code that the static
+       curve chooses.
+     - Two tt mismatch samples measured both ways: the clocked threshold sits 2 to 8 mV from the
+       static one, so the static curve chooses the wrong code and a clocked code search is needed
+       (``signoff/pending``, latch_offset).
+   * - 37
+     - The CI budget left out the clocking deck, the true latch-trim cost, the fault phase and the
+       order of the extraction.
+     - The landing that completes the specification would miss 60 minutes
+     - A budget in the README for each part still to come, with the array's GDS made in
+       ``make build``.
+     - The README's budget table.
+   * - 38
+     - The replica was already off centre (-4.5, -7.4 and -4.2 ps), so a copy of the bus alone leaves
+       slow near -7.4 ps.
+     - Misses the +-7 ps aim
+     - The floorplan's lighter tap-input loads made the cells 3.3 ps faster at tt, which with the bus
+       copy centred the replica. The bench phase went from 45 to 40 ps, the middle of the model's
+       sampling offsets over the corners.
+     - ``clock_path`` (row 31) and the lane's sample_offset at every corner (@OFFSET@).
+   * - 39
+     - The logic missed setup at the slow Liberty corner by 6.35 ns in paths of about 12.5 ns in one
+       word clock, and held 21,488 cells, 6,778 of them in convergence.
+     - Blocks setup_slack
+     - Word-clock paths pipelined (error counts, PRBS selection, alignment totals, LMS increments,
+       path offset), convergence on block means of a few bits checking one code a word, no divided
+       clock as a port, a reset synchroniser for each clock domain.
+     - ``make logic-timing`` (Yosys to the kit's cells, OpenSTA with a 5% derate, ideal clocks):
+       setup slack 0.758 ns at slow and 0.992 ns at fast on clk312, 1.423 and 2.909 ns on the word
+       clock, hold 0.153 and 0.008 ns, 12,515 cells. The logic bench and the reset test pass (rows
+       logic_bench and logic_reset). The routed flow is not built.

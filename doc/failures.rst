@@ -58,6 +58,19 @@ Gain lost at slow and hot
   cover the slow RC) and the reference degeneration fell to 900 ohm to keep 8 mA a cell at tt.
   ``delay_line_ac`` at slow now gives +0.40 dB at DC and 2.25 dB of loss at 5 GHz.
 
+Parked tails left to gmin
+  In short reach a parked cell's tail collectors touched only junctions that were off, so their level
+  was set by gmin and leakage, which fall about fifty times from 27 to 0 C. A 35 kohm resistor from
+  each tail collector to ground keeps about 20 uA in the cascode of a parked cell. The parked Vce at
+  fast fell from 1.26 to 1.21 V (``delay_line_ac`` at fast).
+
+Phase margin rests on the line's wire estimate (not fixed)
+  With the floorplan's tap inputs (the array's own Nx = 1 follower and 1 fF of drop) a cell gives
+  47.4 ps and 83.0 degrees at tt, 3 degrees inside its row. ``delay_line.spice`` still carries 10 fF a
+  node between cells, while the floorplan puts the cell-to-cell run near 10 um (about 1 fF). Cut to
+  that, the cell gives 46.0 ps and 79.98 degrees at tt and misses the phase row, so the estimate stays
+  until the cell's fourth stage is tuned again.
+
 Tap array, tap DAC and sum buffer
 ---------------------------------
 
@@ -89,6 +102,48 @@ DC gain at slow devices with fast passives (not fixed)
   slow) while the 98 ohm rppd load follows the passives corner, so the gain drops with the sheet
   resistance (0.82 of its slow value). The locked slow corner pairs ss with wcs passives, which
   raises the load and hides this. A tap current that tracks rppd would hold the gain.
+
+Tap 4 at its end stop at slow
+  With the main on tap 2 at half-UI spacing, tap 4 is the 1 UI postcursor, but it was a 1 mA half tap
+  and trained to -31 at slow while the 2 mA tap 3 trained near zero. Full scale now follows the role
+  of each tap: tap 4 has a sixth bit (63 steps of 32 uA, so its step is as fine as before), taps 1, 3,
+  5 and 6 are quarter taps and tap 0 a half tap. The array draws 6.98 mA at full scale instead of
+  7.94 mA, and the summing node drops 0.371 V at slow instead of 0.426 V. Tap 4's best code at slow is
+  -21 on the model, a third of its range.
+
+Tap DAC rail lost past its 99th node
+  With tap 4's sixth bit the tap DAC's instance line grew to 101 nodes, and ngspice turned its vdd node
+  into the parameter of that name, so the DAC had no supply and gave no warning. Nodes up to the 99th
+  are safe. The slice's rails are named vcc_die and vdd_die, and decks feed the DAC's vdd from a net
+  of another name.
+
+Strongest code that failed the DC gain
+  The first search on the model with a DC bound of 0.19 picked a code that read 0.112 in ``ffe_ac`` at
+  slow (boost 22 dB), because full-scale taps on both sides of the main cancel at DC and the model's
+  static gain was read from a sweep slope. The search now takes a bound of 0.26 on the model, holds
+  tap 2 at +31 and never flips the code, and the deck reads 0.180 at -31 -12 31 31 -63 31 31 (boost
+  17.60 dB at slow).
+
+DAC lines slow to settle (not fixed to 15 ns)
+  The follower bias passed a 1 um switch into about 1 pF of tail bases, and the fbias reference had
+  only 129 uA for about 3 pF, so the lines came within 1 mV of their final level 21 to 39 ns after
+  power-up at slow. An 8 um pass, a 258 uA fbias reference, a 200 uA master and wider passes for the
+  large bits bring that to 16.97 ns at slow (``array_start``). A master at four times the current was
+  worse (18.2 ns). The bias block's own output into the DAC settles at about 12 ns, which sets the
+  floor.
+
+Switched-off slices floated
+  In an unparked tap, a slice whose bit is off had no DC path at its emitters, and the model's
+  front-end run at slow stopped on a singular matrix at xarray.xtap0.s2n. An idle line now keeps
+  0.015 uA in each unit. It is held well under 1% of the tail because an idle slice passes signal
+  through the quad with the gain of an undegenerated pair, so 1% would leave about 4% of full scale
+  at code 0.
+
+Main tap's sign quad at 0.274 V at fast and 105 C
+  The sign's high level sat 50 mV under VCC while the summing node dropped about 0.45 V at full scale,
+  so the on quad kept only 0.274 V of Vce. The sign levels are now VCC - 0.10 V and VCC - 0.40 V
+  about an unchanged sref, which gives 0.367 V (``op`` at fast and 105 C). The swing about sref falls
+  from 0.2 to 0.15 V a side, and about 1% of a tap's current leaks to the wrong side at 105 C.
 
 Slicers and clocking
 --------------------
@@ -135,11 +190,11 @@ Latch trim runs too long for CI
   first solves its operating point with all sources at zero. A pulse clock under KLU stopped on
   "timestep too small", and a sharpened sine that starts at its mean replaced it.
 
-Latch trim samples without an operating point (open)
-  9 of 37 mismatch samples (tt 4, 13, 15, slow 3, 4, 8, 9, fast 1, 3) find no operating point, with
-  "temperature limiting function received NaN" and a singular matrix in the error slicer's trim
-  mirror. A plain op, sparse, ``rshunt``, ``optran``, other clocks, a half-supply step and nodesets
-  from a good sample all failed. The cause is not traced.
+Latch trim samples without an operating point
+  9 of 37 mismatch samples of the earlier bench (tt 4, 13, 15, slow 3, 4, 8, 9, fast 1, 3) found no
+  operating point, with a singular matrix in the error slicer's trim mirror. That bench is replaced
+  (next entries). In the new bench 2 of the first 5 tt samples fail, both because the code search
+  flips between neighbouring codes whose static thresholds repeat only to about 0.2 mV.
 
 Clock path did not follow the data path
   The fixed bench clock reached the latches in 16.5 ps at tt and 21.5 ps at slow, while the data took
@@ -205,6 +260,44 @@ Divider 2 does not divide at slow
   delay, and divider 1 failed at slow with 80% bias), and a stronger I output stage (its 52 fF load
   still limited the slew).
 
+Latch idle emitter nodes left to gmin
+  With the clock stopped, one pair of every latch touched only junctions that were off. A resistor of
+  about 1% of the tail from each idle emitter node to its tail node (40 kohm in the slicer master,
+  53 kohm in its slave, 50 kohm in the divider, 160 kohm in the demux12 and the decimator) holds the
+  node.
+
+Clock path edge missed inside one time step
+  ``clock_path`` once read the follower's delay as 203.6 ps, because ``meas ... from=`` misses an
+  output crossing that falls within the first time step after the input edge. The search starts 20
+  ps ahead of the input edge. A test with sine sources, which set no breakpoints, covers it, since a
+  pulse source puts a time point on the edge and hides the miss.
+
+Latch trim on a different circuit
+  The latch bench loaded the slicers with a 56 ohm load where the array's is 98 ohm, had no quad
+  collectors on the summing node and fed ideal 100 uA biases. It now drives the real tap array with
+  every tap parked through the real tap DAC, the bias block, the sum_buffer, all three slicers and
+  the clock path from the lane's clock source. The demux12 stages and the decimator are replaced by
+  35 fF a side, because with their clocks held they made the operating point fail, and with their
+  dividers running the transient cost three times as much.
+
+No DC threshold through the clock path
+  The limiter is AC coupled, so no operating point holds a latch transparent. The static threshold is
+  read from each master's tracking level 10 ps before its clock edge, once after a forced one and once
+  after a forced zero, because the level keeps 5 to 16 mV of the last cycle. The forcing probes are
+  +-60 mV about the drive that zeros the latch input, since the front end puts up to 20 mV there.
+
+Trim code changed inside one transient
+  The trim sources' bases charge through minimum switches for several ns, and the odd slicer's
+  threshold moved 3.8 mV the wrong way two cycles after a step from code 0 to -1 (tt). Each set of
+  codes now starts from its own operating point.
+
+Static threshold chooses the wrong trim code (not fixed)
+  In mismatch samples the clocked threshold at the code chosen from the static curve sits 2 to 8 mV
+  from the static one (tt samples 2 and 5), because the tracking level misses the master cross pair's
+  mismatch and the kickback. The clocked residual is then 9.4 and 11.5 mV against the 8 mV row. A
+  code search on clocked decisions is needed, and a sample already costs 4 to 10 CPU minutes, so the
+  bench stays out of CI (``make latch-trim``).
+
 Bias and decap
 --------------
 
@@ -236,7 +329,10 @@ Mirror outputs outside 3% at the crossed corners (not fixed)
   raised the fast corner to 4.0 to 5.5%. Longer PMOS still lost 3.5 to 3.9% and took four times the
   gate area, and an error amplifier has no headroom for its tail at pins of 0.9 V on 1.14 V. Either
   an internal rail of about 1.5 V from VCC, which leaves room to cascode, or reference pins about
-  0.1 V lower would mend it.
+  0.1 V lower would mend it. With the feed's headroom mended (above) the crossings give 8.08% and
+  3.65%. Output mirrors of L = 1 um gave 6.29% and 2.63% but settled in 16.2 ns at slow, so they were
+  not kept. A VCC-derived rail would need cascoded mirrors, because a plain higher rail widens the
+  Vsd mismatch.
 
 Operating point lost at 0 C with wcs passives (not fixed)
   At slow and 0 C, and at fast devices, 0 C and 1.26 V with wcs passives, ``tap_compression``,
@@ -244,11 +340,28 @@ Operating point lost at 0 C with wcs passives (not fixed)
   stepping fail, then the transient op, and ngspice names the bias block's group-sink diode
   (xbias.xq_feed), whose feed mirror is short of headroom there (previous entry). The same blocks
   start in the power-up decks of ``clock_path`` and ``clock_mismatch`` at those crossings, so the
-  operating point exists and the solver misses it.
+  operating point exists and the solver misses it. With the feed's headroom mended the nominal
+  ``array_psrr`` solves at slow devices and 0 C (118.6 dB), while ``tap_compression`` solves code 5
+  there and loses the next point, and finds none with fast devices and wcs passives.
 
 Decap targets in conflict (not fixed)
   With 200 pF, half behind 2.2 ohm, the die ripple is 10.4 mVpp and the resonance's Q is 2.45 at tt.
   Both the plan's 8 mVpp and a Q of 2 need about 300 pF. The plan's sizing was kept.
+
+Bias feed short of headroom at 0 C
+  At ss, 1.14 V and 0 C the feed diode needed 0.835 V of Vbe and 0.113 V on its 1.13 kohm
+  degeneration, so the feed sat at 0.93 V and left its PMOS 0.19 V of Vsd, and every failed operating
+  point named xbias.xq_feed. The feed is Nx = 2 with 50 mV of degeneration and the group sinks are
+  scaled to match, so the feed sits at 0.862 V with 0.28 V of Vsd. ``bias_start`` holds 1.68, 0.97 and
+  2.14% at tt, slow and fast.
+
+Chained op without a point at 0 C (not fixed)
+  The op chain's behavioural level sources kept their full value while source stepping ramped the
+  rails from zero, so junctions were forward biased and the solver hit NaN. Every level, control and
+  set source is now scaled by one 1 V source, which took the chain at tt and 0 C past the sum_buffer.
+  The slicer step still fails with the clock low. Bias, clock_buffer and the even slicer alone fail
+  there, while any two of them converge, and so do all three at 27 C. A node shunt, more iterations
+  and KLU did not help, and a temperature sweep from 27 C restarts from zero at 0 C.
 
 CMOS demultiplexer
 ------------------
@@ -473,6 +586,23 @@ Training that did not converge stopped the bench
   offset calibration crashed the bench instead of failing a row. It now prints ``train_words`` as
   the 40,000 words spent, with ``train_converged = 0``.
 
+Front-end runs ruled by their operating points
+  One front-end operating point on the default solver took about 55 s at tt (2,188 Newton
+  iterations ending in true gmin stepping) against 7.3 s for the 601-point AC sweep after it, and a
+  circuit change raised the static sweep from 0.9 to 3.8 s a point. The front-end runs now use KLU
+  with ``rshunt=1e12`` (every point within 2 uV of the default solver), the first tap decides the
+  solver for the other six, and a run that KLU cannot finish is repeated on the default solver. The
+  noise stays on the default solver, because KLU breaks ``.noise``. The block runs at tt fell from 34
+  to 13 CPU minutes, and the model trained at tt to the same codes and eye on either solver.
+
+Good runs failed on split warnings
+  KLU's singular-matrix warnings, and an rppd vmax warning cut in two by another message so that a
+  line began with "error." from the instance name xerror, failed runs whose figures were right.
+  These two patterns are accepted, and every other error and a short sweep still fail.
+
+Front-end AC kept every node
+  ``front_ac`` saved every node vector, 1.2 GB a corner. It saves only the nodes read (93 MB).
+
 Logic
 -----
 
@@ -505,3 +635,27 @@ Rails lost on long instance lines
   On an instance line of over 100 nodes, ngspice turns a node named like a parameter (vcc, vdd)
   into that parameter, and the net comes loose without a warning. Benches name the die rails
   vcc_die and vdd_die, and no instance inside the slice has 100 nodes.
+
+Flops mapped to nothing
+  ``dfflibmap`` mapped only the plain clear flop, so every output of the synthesised netlist was
+  undriven. The flow reads the Liberty with ``-lib`` and legalises every flop to the clear type first.
+
+Phase flop merged with the divider
+  Yosys merged the enable phase flop with the word-clock divider (same next state and reset), so the
+  divided clock drove 109 selects again and missed setup by 2 ns. The phase flop holds the inverse,
+  resets to 1 and feeds the divider.
+
+Counters as AND chains
+  ABC's area recovery turned the 36-bit incrementers into AND chains of about 5.4 ns, and its
+  buffering skipped flop outputs, which it sees as inputs. Delay balancing before mapping and
+  ``buffer -p`` with a driving-cell constraint mend both, for about 800 more cells.
+
+Injected-error count one word short
+  Pipelining the PRBS counters cut the ``prbs_injected_errors`` case's count to 199 words, under its
+  200-word bound. The checker counts bytes on the word's own cycle and adds the low 12 bits on the
+  next, and the count is again 200 words (12,800 bits).
+
+Convergence before tap 4 had settled
+  With the earlier convergence rule training stopped at 13,558 words on the tt model, with tap 4 at
+  -14 and still moving about 0.2 step a block (model eye 120.6 mVppd). The block means in a few bits,
+  one code checked a word, carry on to -20 (146.5 mVppd).
