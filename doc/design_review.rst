@@ -330,13 +330,14 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - No operating point at 0 C: the bias feed left its PMOS 0.19 V of Vsd at ss, 1.14 V and 0 C,
        and latch idle emitters and parked tails touched only junctions that were off.
      - Blocks the op rows and latch_offset
-     - Feed diode of Nx = 2 with 50 mV of degeneration, a DC path of about 1% of the tail for every
-       latch's idle emitter node and every parked delay-cell tail, an idle line for switched-off tap
-       slices, unused bias outputs ended in their blocks' diodes in every deck, and the op chain's
-       level sources ramped with the rails. The main tap's sign levels moved for its quad's Vce.
-     - ``bias_start`` at tt, slow and fast: 1.68, 0.97 and 2.14% (row bias_hold). ``op`` at 105 C
-       (@OP@). At 0 C the chained op still stops at the slicer step, so the op rows stand in
-       ``signoff/pending``.
+     - A DC path of about 1% of the tail for the idle emitter nodes of the divider, demux12 and
+       decimator latches and for every parked delay-cell tail, an idle line for switched-off tap
+       slices, unused bias outputs ended in their blocks' diodes in every deck, the op chain's level
+       sources ramped with the rails, and the main tap's sign levels moved for its quad's Vce. A feed
+       of Nx = 2 with 50 mV of degeneration and the same paths in the slicers were tried and taken
+       out, because with them the front end's block run at fast found no operating point.
+     - ``op`` at 105 C (@OP@). At 0 C the chained op still stops at the slicer step, so the op rows
+       stand in ``signoff/pending``.
    * - 33
      - The latch bench loaded the slicers with 56 ohm where the array's load is 98 ohm, had no quad
        collectors on the summing node and used ideal biases, and at 40 to 80 CPU s a sample its 90

@@ -262,9 +262,10 @@ Divider 2 does not divide at slow
 
 Latch idle emitter nodes left to gmin
   With the clock stopped, one pair of every latch touched only junctions that were off. A resistor of
-  about 1% of the tail from each idle emitter node to its tail node (40 kohm in the slicer master,
-  53 kohm in its slave, 50 kohm in the divider, 160 kohm in the demux12 and the decimator) holds the
-  node.
+  about 1% of the tail from each idle emitter node to its tail node (50 kohm in the divider, 160 kohm
+  in the demux12 and the decimator) holds the node. The same paths in the slicer (40 and 53 kohm)
+  were taken out again, because with them and the bias feed change below the front end's block run
+  found no operating point at fast.
 
 Clock path edge missed inside one time step
   ``clock_path`` once read the follower's delay as 203.6 ps, because ``meas ... from=`` misses an
@@ -329,10 +330,10 @@ Mirror outputs outside 3% at the crossed corners (not fixed)
   raised the fast corner to 4.0 to 5.5%. Longer PMOS still lost 3.5 to 3.9% and took four times the
   gate area, and an error amplifier has no headroom for its tail at pins of 0.9 V on 1.14 V. Either
   an internal rail of about 1.5 V from VCC, which leaves room to cascode, or reference pins about
-  0.1 V lower would mend it. With the feed's headroom mended (above) the crossings give 8.08% and
-  3.65%. Output mirrors of L = 1 um gave 6.29% and 2.63% but settled in 16.2 ns at slow, so they were
-  not kept. A VCC-derived rail would need cascoded mirrors, because a plain higher rail widens the
-  Vsd mismatch.
+  0.1 V lower would mend it. The feed with 50 mV of degeneration (below, taken out again) gave
+  8.08% and 3.65%. Output mirrors of L = 1 um gave 6.29% and 2.63% but settled in 16.2 ns at slow,
+  so they were not kept. A VCC-derived rail would need cascoded mirrors, because a plain higher rail
+  widens the Vsd mismatch.
 
 Operating point lost at 0 C with wcs passives (not fixed)
   At slow and 0 C, and at fast devices, 0 C and 1.26 V with wcs passives, ``tap_compression``,
@@ -348,12 +349,14 @@ Decap targets in conflict (not fixed)
   With 200 pF, half behind 2.2 ohm, the die ripple is 10.4 mVpp and the resonance's Q is 2.45 at tt.
   Both the plan's 8 mVpp and a Q of 2 need about 300 pF. The plan's sizing was kept.
 
-Bias feed short of headroom at 0 C
-  At ss, 1.14 V and 0 C the feed diode needed 0.835 V of Vbe and 0.113 V on its 1.13 kohm
-  degeneration, so the feed sat at 0.93 V and left its PMOS 0.19 V of Vsd, and every failed operating
-  point named xbias.xq_feed. The feed is Nx = 2 with 50 mV of degeneration and the group sinks are
-  scaled to match, so the feed sits at 0.862 V with 0.28 V of Vsd. ``bias_start`` holds 1.68, 0.97 and
-  2.14% at tt, slow and fast.
+Bias feed short of headroom at 0 C (not fixed)
+  At ss, 1.14 V and 0 C the feed diode needs 0.835 V of Vbe and 0.113 V on its 1.13 kohm
+  degeneration, so the feed sits at 0.93 V and leaves its PMOS 0.19 V of Vsd, and every failed
+  operating point at 0 C names xbias.xq_feed. A feed of Nx = 2 with 50 mV of degeneration and group
+  sinks scaled to match put the feed at 0.862 V with 0.28 V of Vsd and held 1.68, 0.97 and 2.14% at
+  tt, slow and fast (``bias_start``). With it and the slicers' idle paths, the front end's block run
+  at fast (0 C) found no operating point on either solver, while with both taken out it solves in a
+  few minutes on the default solver, so the feed is back to its earlier design.
 
 Chained op without a point at 0 C (not fixed)
   The op chain's behavioural level sources kept their full value while source stepping ramped the
