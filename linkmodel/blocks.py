@@ -328,10 +328,17 @@ def vectors():
     return " ".join(f"v({node}p)-v({node}n)" if node != "pad" else "v(padp)-v(padn)" for node in NODES)
 
 
+# When gmin and source stepping fail, ngspice's own transient operating point (100 ns steps over
+# 10 us) stops on a time step too small. A power-up over 5 ns in 10 ps steps, as the lane starts,
+# finds the point: tap 3 alone at fast, 0 C, has none otherwise.
+POWER_UP_OP = "optran 1 1 1 10p 20n 5n"
+
+
 def ac_runs(vdd, taps=range(7)):
     """One AC run each for the given taps, each alone at full scale."""
     controls = Controls(vdd)
     points = int(round(TOP / STEP)) + 1
+    controls.lines.append(POWER_UP_OP)
     controls.lines.append("save " + " ".join(f"v({node}p) v({node}n)" for node in NODES))
     for tap in taps:
         controls.alone(tap, TOP_CODES[tap])
@@ -342,6 +349,7 @@ def ac_runs(vdd, taps=range(7)):
 def noise_runs(vdd):
     """The noise at the latch input with the main tap alone."""
     controls = Controls(vdd)
+    controls.lines.append(POWER_UP_OP)
     controls.alone(MAIN, TOP_CODES[MAIN])
     controls.lines += [f"noise v(latp,latn) vemf dec 20 10meg {TOP:g}", "print onoise_total", "setplot previous",
                        "wrdata noise_spectrum.txt onoise_spectrum"]
