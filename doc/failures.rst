@@ -606,6 +606,20 @@ Good runs failed on split warnings
 Front-end AC kept every node
   ``front_ac`` saved every node vector, 1.2 GB a corner. It saves only the nodes read (93 MB).
 
+Front end without an operating point at fast (not fixed)
+  With the taps by role, tap 3 alone (a quarter tap) finds no operating point at fast and 0 C on
+  either solver in ``front_ac``, and with the bias feed change tap 0 alone found none. ngspice's own
+  transient operating point (100 ns steps over 10 us) stops on a time step too small, or runs for
+  over 20 CPU minutes. A power-up of 20 ns in 10 ps steps with a 5 ns source ramp solved tap 3 at
+  fast in 163 s, but in the whole-configuration run the same fallback gave tap 6 at tt an AC gain of
+  2.3 at 5 GHz against 0.23 at DC, so the model at tt trained tap 4 to its end stop, and at fast
+  training saw no eye. Alone in a fresh run, tap 6 at tt solves by gmin stepping and gives 0.277 at
+  5 GHz. A 60 ns power-up gave tap 3 at fast 0.233 at 5 GHz, but with the bias feed change it gave
+  tap 0 at fast 0.038, so the feed change stays out. The clock-path block run at slow found no
+  operating point in the same run (xreplica.xqr), and finds it with the 60 ns power-up. The block
+  runs now take the 60 ns power-up, which no whole run has checked yet.
+
+
 Logic
 -----
 

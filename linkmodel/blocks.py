@@ -329,9 +329,10 @@ def vectors():
 
 
 # When gmin and source stepping fail, ngspice's own transient operating point (100 ns steps over
-# 10 us) stops on a time step too small. A power-up over 5 ns in 10 ps steps, as the lane starts,
-# finds the point: tap 3 alone at fast, 0 C, has none otherwise.
-POWER_UP_OP = "optran 1 1 1 10p 20n 5n"
+# 10 us) stops on a time step too small. A power-up over 60 ns in 10 ps steps with a 5 ns source
+# ramp finds the point (tap 3 alone at fast, 0 C, has none otherwise). A 20 ns power-up ended on a
+# state that gave tap 6 at tt ten times its gain.
+POWER_UP_OP = "optran 1 1 1 10p 60n 5n"
 
 
 def ac_runs(vdd, taps=range(7)):

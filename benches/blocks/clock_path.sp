@@ -104,6 +104,8 @@ xcs8p s8p 0 cparasitic c=15f
 xcs8n s8n 0 cparasitic c=15f
 
 .control
+* The operating point at slow is found only by a power-up, as in the front-end runs.
+optran 1 1 1 10p 60n 5n
 set num_threads=1
 save v(ckinp) v(ckinn) v(repp) v(repn) v(limp) v(limn) v(ck0p) v(ck0n) v(xeven.cke_p) v(xeven.cke_n)
 + v(xodd.cke_p) v(xodd.cke_n) v(evenp) v(evenn) v(oddp) v(oddn) v(errorp) v(errorn) v(data0p) v(data0n)

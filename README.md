@@ -34,11 +34,49 @@ PRBS7 and PRBS31, and holds the registers. The data path and its clocking run on
 Figures from the schematic (kit devices, junction areas and estimated wire loads) or from the link
 model, as the Source column says. Nothing here comes from an extracted layout, because the tap
 array has no layout yet. Limits are the specification's, and the project's own where the limit
-column says so. Unless the Source column says otherwise, every figure comes from one `.ci/run` on
-a clean clone of commit 5afccca on 8 cores (the CI configuration), with the trained codes that each
-corner's lane found by training the logic on its own model. The commits after it change
-time-outs, the plot script, the pending list and documents, and no circuit, bench or model. Rows
-not met and parts not built are listed in `signoff/pending`, which CI prints.
+column says so.
+
+### Present revision
+
+The taps now have full scales by role, tap 4 with a sixth bit, the schematic carries the floorplan's
+wire loads (`doc/floorplan.rst`), the replica carries a copy of the summing bus, the bench clock phase
+is 40 ps, the logic is pipelined for its flow, the block runs are cut, and the lane reads from 18 ns
+over 613 bits. This revision has not completed a whole-configuration run. The `.ci/run` started on a
+clean clone of commit 9fb67b2 was stopped after 50 minutes, when the model benches had already
+failed at every corner: at slow the clock-path block run found no operating point (the replica's
+xreplica.xqr), at fast the front end's AC runs had a tap whose operating point came from a 20 ns
+power-up and training saw no eye, and at tt the same power-up gave tap 6 an AC gain of 2.3 at 5 GHz.
+Those are bench failures of the block runs, and the design failures list gives what was tried. The
+figures below come from single bench runs of each block at the named corner (`signoff sim
+signoff/lane.toml BENCH --corner C`) on the commits of this revision, not from a whole run.
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Tap full scales, taps 0 to 6 | 1, 0.5, 2, 0.5, 2.016, 0.5, 0.5 mA (6.98 mA in all, was 7.94) | | | tap 4's step 32 uA, no coarser than before | schematic |
+| Summing node drop at full scale on every tap | | 0.371 V | | at most 0.4 V (plan) | schematic, `ffe_ac` |
+| Boost and DC gain at the strongest code (-31 -12 31 31 -63 31 31) | | 17.47 dB, 0.180 | | at least 14 dB and 0.15 | schematic, `ffe_ac` |
+| Trained taps 0 to 6 | -13 -1 31 -1 -19 0 1 | -13 0 31 0 -21 0 11 | not obtained | no code within three steps of its end stop | model and RTL, `model` |
+| Model's latch-input eye, and with tap 4 one step either side | 139.8 mVppd | 76.4, 72.0, 71.8 mVppd | | | model, `model` |
+| Words of training from reset | 14,086 | 11,409 | | at most 20,000 | model and RTL, `model` |
+| Clock path less data path | +0.32 ps | -2.42 ps | +0.005 ps | within 10 ps (aim 7) | schematic, `clock_path` |
+| Model's sampling offset at the 40 ps phase | +3.0 ps | 0.0 ps | +2.9 ps | within 10 ps (aim 7) | model |
+| Delay cell at 5 GHz with the floorplan's tap loads | 47.4 ps, 83.0 deg, 0.06 dB | 1.45 dB, DC +0.43 dB | | project rows | schematic, `delay_line_ac` |
+| Ripple rejection, worst of 30 | 36.67 dB | | | at least 20 dB | schematic, `array_psrr` |
+| Tap DAC lines within 1 mV after power-up | 18.3 ns | 16.97 ns | 16.6 ns | 15 ns (plan) | schematic, `array_start` |
+| Slicer hysteresis, data and error slicers | 5.24, 5.24 mV | | | none | schematic, `slicer_tran` |
+| Logic after synthesis: cells, setup slack on clk312, hold | 12,515 cells | 0.758 ns, 0.153 ns | 0.992 ns, 0.008 ns | setup at least 0 (aim 1 ns) | `make logic-timing` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model, `logic` |
+
+The trained codes, eyes and words come from the model bench with the bias feed and slicer latches
+that were later taken back to their earlier design (design failures, Bias and decap), so they are of
+a neighbouring revision.
+
+### Last whole run
+
+Every figure in this table comes from one `.ci/run` on a clean clone of commit 5afccca on 8 cores
+(the CI configuration), before the work above, with the trained codes that each corner's lane found
+by training the logic on its own model. Rows not met and parts not built are listed in
+`signoff/pending`, which CI prints.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
@@ -116,18 +154,19 @@ Two commands do all the set-up and checking:
 |---|---|
 | `make lane` | installs the Python packages, makes the block runs, builds the link model, trains the logic on it and runs the whole lane on transistors with the trained codes, at the typical corner |
 | `make test` | installs the Python packages and runs the tests of the measurement code, channel, taps, link model and logic |
-| `make logic` | the logic's bench against the link model at tt, slow and fast, and its reset test |
-| `make latch-trim` | the 30-sample latch trim runs at the three corners, 40 CPU s to several CPU minutes a sample, so not in CI |
+| `make logic` | the logic's bench against the link model at tt, and its reset test (convergence at slow and fast is held by the model bench) |
+| `make logic-timing` | the logic synthesised to the kit's cells by Yosys and timed by OpenSTA at the slow and fast Liberty corners with a 5% derate; fails on negative slack |
+| `make latch-trim` | the 30-sample latch trim runs at the three corners on the parked tap array, 4 to 10 CPU minutes a sample, so not in CI |
 
 `.ci/run` installs what it uses, builds the deserializer's cosim model (`make build`), runs
-`make test`, then `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`.
-The `.ci/run` at commit 5afccca on 8 cores (clean clone, empty HOME) took 67 minutes, over the
-plan's 30-minute aim and the 45-minute budget, and ended `SIGNOFF OPEN` with every failed row on
-the pending list. Each lane makes its block runs and trains the logic (17 to 26 minutes with every
-bench of CI running at once, most of it in the front-end block runs, which now carry the bias
-block) and then runs the deck (about 30 minutes). The model and logic benches make the same block
-runs again, as the benches share no results. The planted faults then ran on copies for 12.5
-minutes, and each was caught:
+`make test` and `make logic-timing`, then `signoff run` on every configuration in `signoff/`, and
+prints `signoff/pending`. The last `.ci/run` that finished was at commit 5afccca on 8 cores (clean
+clone, empty HOME): 67 minutes, over the plan's 30-minute aim and the 45-minute budget, ending
+`SIGNOFF OPEN` with every failed row on the pending list. The run at 9fb67b2 was stopped after 50
+minutes with the model benches failed (Results), and by then the slow and fast lanes had not reached
+their decks, so this revision has no wall time or per-bench CPU table. Single runs give the block
+runs and training 13.6 CPU minutes a lane at tt and about 21 at slow, one ngspice at a time, against
+34 at tt before the cuts. The planted faults of the 5afccca run were each caught:
 
 | Fault | Row | Result with the fault |
 |---|---|---|
@@ -142,9 +181,10 @@ minutes, and each was caught:
 | `circuits/` | one SPICE subcircuit a block, and the levels `delay_line` and `rx_slice` |
 | `channel/` | the board trace models (14 dB and 6 dB at 5 GHz), written by `python3 -m dorsaltaprx.channel netlist` |
 | `benches/` | ngspice decks, and the lane and tap-code scripts |
-| `rtl/` | SystemVerilog logic: deserializer, training, PRBS, registers |
+| `rtl/` | SystemVerilog logic: deserializer, training, PRBS, registers, and the top `rx_top` |
+| `flow/` | the logic's post-synthesis timing: Yosys script, constraints and OpenSTA script |
 | `linkmodel/` | the bit-by-bit link model and its block runs |
 | `dorsaltaprx/` | Python measurement code (eye, bit comparison, error bits, energy, channel pulse, tap codes) and plots |
 | `signoff/` | the locked limits, the configuration and the pending list |
 | `tests/` | pytest tests, with inputs in `tests/cases/` |
-| `doc/` | design review, design failures and plots |
+| `doc/` | design review, design failures, the array's floorplan, the logic's notes and plots |
