@@ -314,7 +314,7 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        steps), taps 1, 3, 5 and 6 quarter taps, tap 0 a half tap, 6.98 mA in all against 7.94 mA.
        The strongest code was found again with tap 2 held at +31.
      - The model bench prints every tap's code and its distance from its end stop at every corner
-       (@CODES@). ``ffe_ac`` at slow: boost 17.60 dB and DC gain 0.180 at -31 -12 31 31 -63 31 31
+       (model bench at tt and slow: -13 -1 31 -1 -19 0 1 and -13 0 31 0 -21 0 11, tap 4 with 44 and 42 steps to its end stop; fast not obtained). ``ffe_ac`` at slow: boost 17.60 dB and DC gain 0.180 at -31 -12 31 31 -63 31 31
        (rows boost and boost_dc_gain).
    * - 31
      - The drawn summing bus adds 25 to 50 fF a side that the clock replica does not copy, 3 to 6 ps
@@ -323,7 +323,7 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - A floorplan of the array (two rows of taps at a 34.4 um pitch facing a 137.6 um Metal5 bus,
        load halves mirrored at the bus centre) gives the wire loads that the schematic now carries,
        and the replica carries a 3.4 fF copy of the bus across its fifth stage.
-     - ``clock_path`` at tt, slow and fast with the floorplan's loads (@CLOCKPATH@), rows
+     - ``clock_path`` at tt, slow and fast with the floorplan's loads (+0.32, -2.42 and +0.005 ps at tt, slow and fast), rows
        clock_path_mismatch and clock_path_mismatch_typical. ``delay_line_ac`` with the array's own
        followers as tap loads: 47.4 ps, 83.0 degrees and 0.06 dB at tt, 1.45 dB and +0.43 dB at slow.
    * - 32
@@ -336,7 +336,7 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        sources ramped with the rails, and the main tap's sign levels moved for its quad's Vce. A feed
        of Nx = 2 with 50 mV of degeneration and the same paths in the slicers were tried and taken
        out, because with them the front end's block run at fast found no operating point.
-     - ``op`` at 105 C (@OP@). At 0 C the chained op still stops at the slicer step, so the op rows
+     - ``op`` at 105 C (105 C: highest Vce 1.390 V at tt and 1.527 V at fast, lowest 0.297 V at tt in a parked tap 4 slice and 0.304 V at fast, main tap quad 0.367 V at fast; with the bias feed change that was taken out). At 0 C the chained op still stops at the slicer step, so the op rows
        stand in ``signoff/pending``.
    * - 33
      - The latch bench loaded the slicers with 56 ohm where the array's load is 98 ohm, had no quad
@@ -356,8 +356,8 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        two continuous slicer sweeps, one block run at a time a bench (more only while cores are
        idle), the logic bench on the tt model only, DAC lines that settle by 17 ns at slow, and a lane
        of 613 bits read from 18 ns.
-     - Block runs at tt 13 CPU minutes against 34 on the same circuits. The wall time and each bench's
-       CPU minutes of the ``.ci/run`` that the README states.
+     - Block runs at tt 13 CPU minutes against 34 on the same circuits. No whole run of this revision
+       has finished, so its wall time and each bench's CPU minutes are not measured.
    * - 35
      - A full-scale tap 4 doubles its step, and one step of a 2 mA tap moves the slow eye about 16
        mVppd.
@@ -365,7 +365,7 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - Tap 4's sixth bit keeps its 32 uA step. Its best code on the slow model is -21, a third of its
        range.
      - The model bench at slow prints the eye at the trained codes and with tap 4 one step either
-       side (@STEP@).
+       side (76.4 mVppd at -21, 72.0 and 71.8 mVppd a step either side).
    * - 36
      - A static threshold misses the latch's hysteresis, the master cross pair's mismatch and
        kickback.
@@ -379,9 +379,8 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - The CI budget left out the clocking deck, the true latch-trim cost, the fault phase and the
        order of the extraction.
      - The landing that completes the specification would miss 60 minutes
-     - A budget in the README for each part still to come, with the array's GDS made in
-       ``make build``.
-     - The README's budget table.
+     - A budget for each part still to come, with the array's GDS made in ``make build``.
+     - Not made, because no whole run of this revision has finished (``signoff/pending``).
    * - 38
      - The replica was already off centre (-4.5, -7.4 and -4.2 ps), so a copy of the bus alone leaves
        slow near -7.4 ps.
@@ -389,7 +388,7 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - The floorplan's lighter tap-input loads made the cells 3.3 ps faster at tt, which with the bus
        copy centred the replica. The bench phase went from 45 to 40 ps, the middle of the model's
        sampling offsets over the corners.
-     - ``clock_path`` (row 31) and the lane's sample_offset at every corner (@OFFSET@).
+     - ``clock_path`` (row 31) and the lane's sample_offset at every corner (model at the 40 ps phase: +3.0, 0.0 and +2.9 ps; the transistor lane has not run since).
    * - 39
      - The logic missed setup at the slow Liberty corner by 6.35 ns in paths of about 12.5 ns in one
        word clock, and held 21,488 cells, 6,778 of them in convergence.
