@@ -617,7 +617,11 @@ Front end without an operating point at fast (not fixed)
   5 GHz. A 60 ns power-up gave tap 3 at fast 0.233 at 5 GHz, but with the bias feed change it gave
   tap 0 at fast 0.038, so the feed change stays out. The clock-path block run at slow found no
   operating point in the same run (xreplica.xqr), and finds it with the 60 ns power-up. The block
-  runs now take the 60 ns power-up, which no whole run has checked yet.
+  runs now take the 60 ns power-up. In a second whole run, stopped unfinished, tap 0 at fast took
+  its point from that power-up and gave 0.036 at 5 GHz against about 0.47, so the power-up's end
+  state is not the operating point there. The same deck without the slicers and the clock_buffer
+  (``front_dc`` on KLU with a node shunt) solves every state at fast, which points at the static
+  clock's latches.
 
 
 Logic
