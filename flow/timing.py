@@ -41,37 +41,33 @@ def cell_counts(statistics):
     return cells, flops
 
 
+def printed_figure(report, name):
+    """The one value that the timing script printed under name, as a number."""
+    values = re.findall(rf"^{name} = (\S+)$", report, re.M)
+    if len(values) != 1:
+        raise TimingError(f"{name} is printed {len(values)} times")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise TimingError(f"{name} = {values[0]} is not a number") from None
+
+
 def slack_figures(report, corner):
     """Worst setup and hold slack in ns, as the timing script printed them for one corner."""
     found = {}
     for kind in ("setup", "hold"):
         name = f"{kind}_slack_{corner}_ns"
-        values = re.findall(rf"^{name} = (\S+)$", report, re.M)
-        if len(values) != 1:
-            raise TimingError(f"{name} is printed {len(values)} times")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise TimingError(f"{name} = {values[0]} is not a number") from None
+        found[name] = printed_figure(report, name)
         # A slack past the word period means that no path was timed.
         if not math.isfinite(found[name]) or abs(found[name]) > WORD_PERIOD_NS:
-            raise TimingError(f"{name} = {values[0]} is not a slack")
+            raise TimingError(f"{name} = {found[name]} is not a slack")
     return found
 
 
 def clock_slacks(report, corner):
     """Worst setup slack in ns of the paths that each clock captures, for one corner."""
-    found = {}
-    for clock in CLOCKS:
-        name = f"setup_slack_{clock}_{corner}_ns"
-        values = re.findall(rf"^{name} = (\S+)$", report, re.M)
-        if len(values) != 1:
-            raise TimingError(f"{name} is printed {len(values)} times")
-        try:
-            found[name] = float(values[0])
-        except ValueError:
-            raise TimingError(f"{name} = {values[0]} is not a number") from None
-    return found
+    return {f"setup_slack_{clock}_{corner}_ns": printed_figure(report, f"setup_slack_{clock}_{corner}_ns")
+            for clock in CLOCKS}
 
 
 def run(command, environment, log):
