@@ -1,3 +1,6 @@
+import fcntl
+import hashlib
+import json
 import math
 import os
 import re
@@ -176,9 +179,16 @@ def fill(deck, values):
     return text
 
 
+# "Transient op started" fails a run too: ngspice's transient operating point can end on a state that
+# is not the circuit's operating point and still report success (a 60 ns power-up gave tap 0 at
+# fast a tenth of its gain), so a block run takes its operating point from the solver or not at all.
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal)\b|error:|Timestep too small|aborted|singular matrix|"
                      r"doAnalyses|simulation\(s\) aborted|no such vector|no such command|not found|"
-                     r"is not a valid .* line, ignored|undefined parameter|unable to open", re.I | re.M)
+                     r"is not a valid .* line, ignored|undefined parameter|unable to open|Transient op started", re.I | re.M)
+
+
+TRANSIENT_OP = re.compile(r"Transient op started")
+LOG_CHECK = 2.0                         # seconds between looks at a running deck's log
 
 
 # KLU reports a singular matrix on some steps of gmin stepping and then goes on to converge. A run
@@ -195,7 +205,17 @@ def simulate(folder, name, text, allowed=None):
     (folder / f"{name}.sp").write_text(text)
     log = folder / f"{name}.log"
     with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        run = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], stdout=output, stderr=subprocess.STDOUT, cwd=folder)
+        # A transient operating point, once started, can run for many CPU minutes and is refused
+        # anyway, so the run stops as soon as the log shows it.
+        while run.poll() is None:
+            try:
+                run.wait(timeout=LOG_CHECK)
+            except subprocess.TimeoutExpired:
+                if TRANSIENT_OP.search(log.read_text(errors="replace")):
+                    run.kill()
+                    run.wait()
+        done = run
     failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
                 if FAILURE.search(allowed.sub("", line) if allowed else line) and ".model" not in line
                 and not VMAX_WARNING.match(line)]
@@ -328,18 +348,29 @@ def vectors():
     return " ".join(f"v({node}p)-v({node}n)" if node != "pad" else "v(padp)-v(padn)" for node in NODES)
 
 
-# When gmin and source stepping fail, ngspice's own transient operating point (100 ns steps over
-# 10 us) stops on a time step too small. A power-up over 60 ns in 10 ps steps with a 5 ns source
-# ramp finds the point (tap 3 alone at fast, 0 C, has none otherwise). A 20 ns power-up ended on a
-# state that gave tap 6 at tt ten times its gain.
-POWER_UP_OP = "optran 1 1 1 10p 60n 5n"
+# The AC, noise and clock-path runs find their operating points by gmin stepping on the default
+# solver, with a conductance from every node to ground (rshunt). Without it, the three slicers' nodes
+# that only off devices touch (a master's cross-pair emitters while it tracks, the slave's data-pair
+# emitters while it holds) left gmin and source stepping without a point at fast and 0 C with some
+# taps alone, and at tt with tap 6 alone after other taps in the same run. 1 nS was enough for the
+# clock path at slow and for taps 0, 1, 5 and 6 at fast, but not for taps 2, 3 and 4 there; 10 nS
+# solved those. Against 1 nS at tt, 10 nS moved the latch input's response to taps 0 and 6 by 0.7%
+# and 1.5% at 0.5 GHz and by under 0.1% at 5 GHz. KLU with 1 nS did not converge at fast. A 3 ps
+# transient operating point stands in for ngspice's own (100 ns steps over 10 us, over 20 CPU
+# minutes), and simulate stops any run that reaches it and fails it.
+SHUNT_SOLVER = ".option rshunt=1e8"
+CLOCK_SHUNT_SOLVER = ".option rshunt=1e9"
+NO_POWER_UP_OP = "optran 1 1 1 1p 3p 0"
+AC_CHECK_HZ = 0.3e9                    # where each tap's AC gain is held against its static sweep
+AC_CHECK_TOLERANCE = 0.10
+NO_POWER_UP_OP = "optran 1 1 1 1p 3p 0"
 
 
 def ac_runs(vdd, taps=range(7)):
     """One AC run each for the given taps, each alone at full scale."""
     controls = Controls(vdd)
     points = int(round(TOP / STEP)) + 1
-    controls.lines.append(POWER_UP_OP)
+    controls.lines.append(NO_POWER_UP_OP)
     controls.lines.append("save " + " ".join(f"v({node}p) v({node}n)" for node in NODES))
     for tap in taps:
         controls.alone(tap, TOP_CODES[tap])
@@ -350,7 +381,7 @@ def ac_runs(vdd, taps=range(7)):
 def noise_runs(vdd):
     """The noise at the latch input with the main tap alone."""
     controls = Controls(vdd)
-    controls.lines.append(POWER_UP_OP)
+    controls.lines.append(NO_POWER_UP_OP)
     controls.alone(MAIN, TOP_CODES[MAIN])
     controls.lines += [f"noise v(latp,latn) vemf dec 20 10meg {TOP:g}", "print onoise_total", "setplot previous",
                        "wrdata noise_spectrum.txt onoise_spectrum"]
@@ -396,23 +427,26 @@ def dc_controls(vdd, states):
 
 
 def front_decks(folder, header, netlist, vdd, states, solver):
-    """The front end's three runs as {name: text}: the static sweep, the AC runs and the noise run.
+    """The front end's static sweep as {"front_dc": text}, and, with solver "default", its AC runs (one
+    deck a tap, "front_ac_tapK") and its noise run.
 
     solver is "klu" or "default". KLU with a 1 Tohm shunt on every node runs the static sweep about
-    three times and the AC runs' operating points about twice as fast as the default solver, and
-    moves no node by more than a few uV. KLU breaks .noise, so the noise always has the default solver.
-    The first tap's AC run goes alone, so that an operating point that KLU cannot find (the bias
-    feed at fast) costs one run before the others go to the default solver.
+    three times as fast as the default solver, and moves no node by more than a few uV; the sweep goes
+    to the default solver only if KLU does not see it through. The AC and noise runs always take the
+    default solver with SHUNT_SOLVER (KLU breaks .noise). Each tap's AC run is a deck of its own, so
+    that its operating point is found from the start and not after another tap's.
     """
     option = {"klu": ".option klu rshunt=1e12", "default": "* default solver"}[solver]
     values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
-    static = fill("front_dc.sp", dict(values, SOLVER=option, CONTROLS=dc_controls(vdd, states),
-                                      EMF=table([emf for _, _, _, emf in states]),
-                                      RUNS=f"dc vctrl 0 {len(states) - 1} 1\nwrdata front_dc.txt {vectors()}"))
-    first = fill("front_ac.sp", dict(values, SOLVER=option, RUNS=ac_runs(vdd, [0])))
-    rest = fill("front_ac.sp", dict(values, SOLVER=option, RUNS=ac_runs(vdd, range(1, 7))))
-    noise = fill("front_ac.sp", dict(values, SOLVER="* default solver, because KLU breaks .noise", RUNS=noise_runs(vdd)))
-    return {"front_dc": static, "front_ac_first": first, "front_ac": rest, "front_noise": noise}
+    decks = {"front_dc": fill("front_dc.sp", dict(values, SOLVER=option, CONTROLS=dc_controls(vdd, states),
+                                                  EMF=table([emf for _, _, _, emf in states]),
+                                                  RUNS=f"dc vctrl 0 {len(states) - 1} 1\nwrdata front_dc.txt {vectors()}"))}
+    if solver == "default":
+        for tap in range(7):
+            decks[f"front_ac_tap{tap}"] = fill("front_ac.sp", dict(values, SOLVER=SHUNT_SOLVER, RUNS=ac_runs(vdd, [tap])))
+        decks["front_noise"] = fill("front_ac.sp", dict(values, SOLVER=f"{SHUNT_SOLVER}\n* default solver, because KLU breaks .noise",
+                                                         RUNS=noise_runs(vdd)))
+    return decks
 
 
 def solved(folder, name, decks, solver="klu"):
@@ -427,12 +461,6 @@ def solved(folder, name, decks, solver="klu"):
             Path(folder, f"{name}.log").rename(Path(folder, f"{name}_klu.log"))
             return simulate(folder, name, decks["default"][name]) + f"\n* KLU run failed: {error}\n", "default"
     return simulate(folder, name, decks["default"][name]), "default"
-
-
-def solved_ac(folder, decks):
-    """The AC runs: the first tap alone, then the others on the solver that served it."""
-    _, solver = solved(folder, "front_ac_first", decks)
-    return solved(folder, "front_ac", decks, solver)
 
 
 def read_front(folder, states, noise_log):
@@ -491,6 +519,15 @@ def front_figures(f, ac, sweeps):
         "taps": [gain(sweeps[tap, "full", 0], f"x{tap}", "sum") - gain(sweeps[tap, 0], f"x{tap}", "sum") for tap in range(7)],
         "sum_buffer": gain(line, "sum", "lat"),
     }
+    # Each tap's AC run finds its own operating point, the static sweep its own by continuation. Their
+    # gains agree within 4% at 0.3 GHz (above the self-heating network's wrong-signed AC) at tt and
+    # slow; a run whose point differs from the sweep's fails here instead of training a wrong model.
+    check = int(np.argmin(np.abs(f - AC_CHECK_HZ)))
+    for tap in range(7):
+        seen, static = abs(ac[tap]["sum"][check] / ac[tap][f"x{tap}"][check]), figures["dc"]["taps"][tap]
+        if not abs(seen - static) <= AC_CHECK_TOLERANCE * abs(static):
+            raise BlockError(f"tap {tap}'s AC run gives a gain of {seen:.3f} at {f[check] / 1e9:g} GHz against "
+                             f"{static:.3f} from the static sweep, so its operating point is not the sweep's")
     index = int(np.argmin(np.abs(f - 5e9)))
     figures["report"] = {
         "cell_loss_db_5ghz": [float(-20 * np.log10(abs(main[f"x{k}"][index] / main[f"x{k - 1}"][index]))) for k in range(1, 7)],
@@ -695,9 +732,9 @@ def run_clock_path(folder, header, netlist, static):
         values[f"{key}_PWL"] = pwl([(time, level / 2) for time, level in ramps[name]])
         values[f"{key}_PWL_N"] = pwl([(time, -level / 2) for time, level in ramps[name]])
     # KLU gave the same delays and instants to 1e-21 s at tt in four fifths of the time, but found no
-    # operating point at slow (xreplica.xqr), so this run keeps the default solver.
-    simulate(folder, "clock_path", fill("clock_path.sp", dict(values, SOLVER="* default solver")))
-    solver = "default"
+    # operating point at slow (xreplica.xqr), so this run keeps the default solver, with the shunt.
+    simulate(folder, "clock_path", fill("clock_path.sp", dict(values, SOLVER=CLOCK_SHUNT_SOLVER)))
+    solver = "default with rshunt"
     names = ["clock_pin", "replica", "limiter", "clock_buffer", "even_clock", "odd_clock", "even", "odd", "error", "data0",
              "data31", "error31"]
     times, columns = read_table(Path(folder) / "clock_path.txt", len(names))
@@ -833,7 +870,94 @@ class Share:
                 self.active -= 1
 
 
+# BLOCK FIGURES SHARED BETWEEN BENCHES
+
+# Everything that can change a block figure besides the header and the netlist: the decks, the
+# circuits included beside the netlist, the channel, this package and the lane's settings.
+SOURCES = ["benches/blocks", "circuits", "channel", "linkmodel", "dorsaltaprx"]
+
+
+def subcircuits(netlist):
+    """{name: text} of every .subckt in a netlist."""
+    found, name, lines = {}, None, []
+    for line in Path(netlist).read_text().splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name, lines = words[1], []
+        if name is not None:
+            lines.append(line)
+            if words and words[0].lower() == ".ends":
+                found[name], name = "\n".join(lines), None
+    return found
+
+
+def used_subcircuits(netlist):
+    """The text of the block runs' cells and of every subcircuit they place, in name order.
+
+    Each bench's netlist holds its own list of cells, so the figures are keyed on the cells that the
+    runs use and not on the whole file.
+    """
+    found = subcircuits(netlist)
+    wanted, seen = list(PORTS), set()
+    while wanted:
+        name = wanted.pop()
+        if name in seen or name not in found:
+            continue
+        seen.add(name)
+        for line in re.sub(r"\n\+", " ", found[name]).splitlines()[1:]:
+            words = [word for word in line.split() if "=" not in word]
+            if words and words[0][0].lower() == "x" and len(words) > 1:
+                wanted.append(words[-1])
+    return "\n".join(found[name] for name in sorted(seen))
+
+
+def inputs_key(header, netlist):
+    """A digest of the header, the cells that the block runs use and every source they read."""
+    digest = hashlib.sha256()
+    digest.update(Path(header).read_bytes())
+    digest.update(used_subcircuits(netlist).encode())
+    files = []
+    for source in SOURCES:
+        files += sorted(path for path in (ROOT / source).rglob("*") if path.is_file() and "__pycache__" not in path.parts)
+    for path in files:
+        digest.update(str(path.relative_to(ROOT)).encode())
+        digest.update(path.read_bytes())
+    return digest.hexdigest()[:20]
+
+
 def characterise(header, netlist, folder, corner):
+    """The block figures at the corner: from the store named by DORSALTAPRX_BLOCK_CACHE when a bench
+    has made them there from the same inputs, else from block runs in folder.
+
+    The lanes, the model benches and the logic bench each need the figures of their corner, and the
+    block runs take 13 to 21 CPU minutes a corner. With the store, the first bench to ask makes them
+    while the others wait on its lock, and every later bench of the run reads them. The key covers
+    the header, the netlist and every source file the runs read, so a planted fault in a circuit makes
+    new runs. Figures read back are the ones written, through the same JSON either way.
+    """
+    store = os.environ.get("DORSALTAPRX_BLOCK_CACHE")
+    if not store:
+        return json.loads(json.dumps(run_blocks(header, netlist, folder, corner)))
+    store = Path(store)
+    store.mkdir(parents=True, exist_ok=True)
+    key = f"{corner}_{inputs_key(header, netlist)}"
+    saved, note = store / f"{key}.json", Path(folder) / "block_figures_from.txt"
+    Path(folder).mkdir(parents=True, exist_ok=True)
+    with open(store / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if saved.exists():
+            note.write_text(f"block figures read from {saved}, made in {(store / f'{key}.made_in').read_text().strip()}\n")
+            return json.loads(saved.read_text())
+        figures = json.loads(json.dumps(run_blocks(header, netlist, folder, corner)))
+        partial = store / f"{key}.json.part"
+        partial.write_text(json.dumps(figures))
+        (store / f"{key}.made_in").write_text(f"{Path(folder).resolve()}\n")
+        partial.rename(saved)
+        note.write_text(f"block figures made here and written to {saved}\n")
+        return figures
+
+
+def run_blocks(header, netlist, folder, corner):
     """Run every block run at the corner in folder and return the block figures."""
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
@@ -857,12 +981,15 @@ def characterise(header, netlist, folder, corner):
     base, most = block_workers()
     share = Share(base, most)
     with ThreadPoolExecutor(max_workers=most) as pool:
-        front_runs = {"front_dc": pool.submit(share.run, solved, folder, "front_dc", decks),
-                      "front_ac": pool.submit(share.run, solved_ac, folder, decks)}
+        static_run = pool.submit(share.run, solved, folder, "front_dc", decks)
         clock_run = pool.submit(share.run, slicers_then_clock)
+        tap_runs = [pool.submit(share.run, simulate, folder, f"front_ac_tap{tap}", decks["default"][f"front_ac_tap{tap}"])
+                    for tap in range(7)]
         noise_run = pool.submit(share.run, simulate, folder, "front_noise", decks["default"]["front_noise"])
         channel_run = pool.submit(share.run, run_channel, folder, header)
-        solvers = {name: run.result()[1] for name, run in front_runs.items()}
+        solvers = {"front_dc": static_run.result()[1], "front_ac": "default with rshunt"}
+        for run in tap_runs:
+            run.result()
         noise_log = noise_run.result()
         channel = channel_run.result()
         slicers, clock = clock_run.result()

@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from linkmodel.blocks import (KLU_SINGULAR, Share, simulators_running, solved_ac, TRIMS, BlockError, ac_runs, front_decks, solved, block_workers, check_ports, slicer_controls, slicer_curves,
+from linkmodel.blocks import (KLU_SINGULAR, Share, simulators_running, TRIMS, BlockError, ac_runs, front_decks, solved, block_workers, check_ports, slicer_controls, slicer_curves,
                               slicer_states, corner_header, crossings, dc_states, figure_values, header_values,
                               ramp_thresholds, read_table, sampling_instant, simulate, square_level, square_wave, table,
                               zero_crossing)
@@ -255,22 +255,23 @@ def test_front_end_falls_back_to_the_default_solver(tmp_path, monkeypatch):
     assert solved(tmp_path, "front_dc", decks)[1] == "klu"
 
 
-def test_front_decks_keep_the_noise_off_klu():
+def test_front_decks_keep_the_ac_and_noise_off_klu():
     decks = {solver: front_decks("f", "h", "n", 1.2, dc_states(), solver) for solver in ("klu", "default")}
-    for name in ("front_dc", "front_ac_first", "front_ac"):
-        assert ".option klu rshunt=1e12" in decks["klu"][name]
-    assert "option klu" not in decks["klu"]["front_noise"]
+    assert set(decks["klu"]) == {"front_dc"}
+    assert ".option klu rshunt=1e12" in decks["klu"]["front_dc"]
     assert not any("option klu" in text for text in decks["default"].values())
-    assert "ac_tap0.txt" in decks["klu"]["front_ac_first"] and "ac_tap0.txt" not in decks["klu"]["front_ac"]
-    assert all(f"ac_tap{tap}.txt" in decks["klu"]["front_ac"] for tap in range(1, 7))
+    assert set(decks["default"]) == {"front_dc", "front_noise"} | {f"front_ac_tap{tap}" for tap in range(7)}
+    for tap in range(7):
+        deck = decks["default"][f"front_ac_tap{tap}"]
+        assert ".option rshunt=1e8" in deck
+        assert [other for other in range(7) if f"ac_tap{other}.txt" in deck] == [tap]
+    assert ".option rshunt=1e8" in decks["default"]["front_noise"]
 
 
-def test_ac_runs_follow_the_solver_of_the_first_tap(tmp_path, monkeypatch):
-    _fake_ngspice(tmp_path, monkeypatch, "if grep -q 'option klu' \"$2\"; then echo 'Error: KLU factor failed'; fi\necho done\n")
-    decks = {solver: {name: f"* {name}\n{option}\n.end\n" for name in ("front_ac_first", "front_ac")}
-             for solver, option in (("klu", ".option klu"), ("default", "* default"))}
-    assert solved_ac(tmp_path, decks)[1] == "default"
-    assert (tmp_path / "front_ac_first_klu.log").exists() and not (tmp_path / "front_ac_klu.log").exists()
+def test_a_run_that_reached_the_transient_operating_point_fails(tmp_path, monkeypatch):
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started'\necho 'Note: Transient op finished successfully'\n")
+    with pytest.raises(BlockError):
+        simulate(tmp_path, "run", "* run\n.end\n")
 
 
 def _most_at_once(share, tasks=4):
@@ -309,3 +310,73 @@ def test_simulators_running_counts_processes():
 def test_a_failing_run_fails(tmp_path):
     with pytest.raises(BlockError, match="ngspice failed"):
         simulate(tmp_path, "broken", "broken deck\nr1 a 0\nxmissing a 0 no_such_block\n.control\nop\n.endc\n.end\n")
+
+
+def _front(gains, ac_gains):
+    """A front end whose static sweeps give each tap gains[tap] and whose AC runs give ac_gains[tap]."""
+    from linkmodel.blocks import MAIN, NODES, TAP_BITS, TOP_CODES
+    f = np.arange(0, 30e9 + 25e6, 50e6)
+    emf = np.linspace(-0.2, 0.2, 9)
+    sweeps = {}
+    for tap in range(7):
+        for code in [0] + [1 << bit for bit in range(TAP_BITS[tap])] + [TOP_CODES[tap]]:
+            line = {f"x{k}": 0.5 * emf for k in range(7)}
+            share = gains[tap] * (code / TOP_CODES[tap])
+            line.update(pad=emf, sum=share * line[f"x{tap}"], lat=2 * share * line[f"x{tap}"], emf=emf)
+            keys = [(tap, code)] if code != TOP_CODES[tap] else [(tap, "full", 0), (tap, "full", 1)]
+            for key in keys:
+                sweeps[key] = line
+    ac = {tap: {node: np.ones(f.size, complex) for node in NODES} for tap in range(7)}
+    for tap in range(7):
+        ac[tap]["sum"] = ac_gains[tap] * np.ones(f.size, complex)
+    assert MAIN in ac
+    return f, ac, sweeps
+
+
+def test_front_figures_hold_each_taps_ac_against_its_static_sweep():
+    from linkmodel.blocks import front_figures
+    gains = [0.47, 0.24, 0.91, 0.27, 0.92, 0.24, 0.23]
+    figures = front_figures(*_front(gains, [0.97 * gain for gain in gains]))
+    assert figures["dc"]["taps"] == pytest.approx(gains)
+    wrong = list(gains)
+    wrong[6] = 2.3
+    with pytest.raises(BlockError, match="tap 6"):
+        front_figures(*_front(gains, wrong))
+
+
+def _netlist(path, slicer_line):
+    path.write_text("\n".join([".subckt slicer inp inn", slicer_line, ".ends",
+                               ".subckt bias iref", "xq iref iref 0 0 npn13G2 Nx=1", ".ends",
+                               ".subckt tspc_demux14 a b", "r1 a b 1k", ".ends"]) + "\n")
+    return path
+
+
+def test_block_figures_are_made_once_for_the_same_inputs(tmp_path, monkeypatch):
+    import linkmodel.blocks as blocks
+    made = []
+    monkeypatch.setattr(blocks, "run_blocks", lambda header, netlist, folder, corner: made.append(folder) or {"corner": corner, "x": (1, 2)})
+    monkeypatch.setenv("DORSALTAPRX_BLOCK_CACHE", str(tmp_path / "store"))
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    first = _netlist(tmp_path / "a.spice", "r1 inp inn 1k")
+    other_order = tmp_path / "b.spice"
+    other_order.write_text("\n".join(reversed(first.read_text().split(".ends\n"))).replace("\n\n", "\n"))
+    one = blocks.characterise(header, first, tmp_path / "run1", "tt")
+    two = blocks.characterise(header, first, tmp_path / "run2", "tt")
+    assert one == two == {"corner": "tt", "x": [1, 2]} and len(made) == 1
+    assert "read from" in (tmp_path / "run2" / "block_figures_from.txt").read_text()
+    changed = _netlist(tmp_path / "c.spice", "r1 inp inn 2k")
+    blocks.characterise(header, changed, tmp_path / "run3", "tt")
+    blocks.characterise(header, first, tmp_path / "run4", "slow")
+    assert len(made) == 3
+
+
+def test_the_key_follows_the_cells_that_the_runs_use(tmp_path):
+    from linkmodel.blocks import inputs_key
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    base = inputs_key(header, _netlist(tmp_path / "a.spice", "r1 inp inn 1k"))
+    unused = tmp_path / "b.spice"
+    unused.write_text((tmp_path / "a.spice").read_text().replace("r1 a b 1k", "r1 a b 2k"))
+    assert inputs_key(header, unused) == base
+    assert inputs_key(header, _netlist(tmp_path / "c.spice", "r1 inp inn 2k")) != base

@@ -104,8 +104,9 @@ xcs8p s8p 0 cparasitic c=15f
 xcs8n s8n 0 cparasitic c=15f
 
 .control
-* The operating point at slow is found only by a power-up, as in the front-end runs.
-optran 1 1 1 10p 60n 5n
+* The operating point comes from gmin stepping with a 1 nS shunt on every node, as in the front-end
+* runs; the 3 ps transient operating point only makes a run without a point fail at once.
+optran 1 1 1 1p 3p 0
 set num_threads=1
 save v(ckinp) v(ckinn) v(repp) v(repn) v(limp) v(limn) v(ck0p) v(ck0n) v(xeven.cke_p) v(xeven.cke_n)
 + v(xodd.cke_p) v(xodd.cke_n) v(evenp) v(evenn) v(oddp) v(oddn) v(errorp) v(errorn) v(data0p) v(data0n)
