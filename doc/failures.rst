@@ -606,23 +606,24 @@ Good runs failed on split warnings
 Front-end AC kept every node
   ``front_ac`` saved every node vector, 1.2 GB a corner. It saves only the nodes read (93 MB).
 
-Front end without an operating point at fast (not fixed)
-  With the taps by role, tap 3 alone (a quarter tap) finds no operating point at fast and 0 C on
+Front end without an operating point at fast
+  With the taps by role, tap 3 alone (a quarter tap) found no operating point at fast and 0 C on
   either solver in ``front_ac``, and with the bias feed change tap 0 alone found none. ngspice's own
   transient operating point (100 ns steps over 10 us) stops on a time step too small, or runs for
-  over 20 CPU minutes. A power-up of 20 ns in 10 ps steps with a 5 ns source ramp solved tap 3 at
-  fast in 163 s, but in the whole-configuration run the same fallback gave tap 6 at tt an AC gain of
-  2.3 at 5 GHz against 0.23 at DC, so the model at tt trained tap 4 to its end stop, and at fast
-  training saw no eye. Alone in a fresh run, tap 6 at tt solves by gmin stepping and gives 0.277 at
-  5 GHz. A 60 ns power-up gave tap 3 at fast 0.233 at 5 GHz, but with the bias feed change it gave
-  tap 0 at fast 0.038, so the feed change stays out. The clock-path block run at slow found no
-  operating point in the same run (xreplica.xqr), and finds it with the 60 ns power-up. The block
-  runs now take the 60 ns power-up. In a second whole run, stopped unfinished, tap 0 at fast took
-  its point from that power-up and gave 0.036 at 5 GHz against about 0.47, so the power-up's end
-  state is not the operating point there. The same deck without the slicers and the clock_buffer
-  (``front_dc`` on KLU with a node shunt) solves every state at fast, which points at the static
-  clock's latches.
-
+  over 20 CPU minutes. Power-ups of 20 and 60 ns in 10 ps steps with a 5 ns source ramp stood in,
+  and gave wrong states that ngspice reported as successful: tap 6 at tt 2.3 at 5 GHz against 0.23
+  at DC, so the model at tt trained tap 4 to its end stop and the tt lane saw no eye, and tap 0 at
+  fast 0.036 against about 0.47. The clock-path run at slow took the same power-up and its replica
+  gave no edges. Cause: the three slicers' nodes that only off devices touch (a tracking master's
+  cross-pair emitters, a holding slave's data-pair emitters, the trim steering at code 0) leave the
+  Jacobian near singular; the same deck with two slicers solved tap 0 at fast at once. Fix: every
+  tap's AC run is a deck of its own on the default solver with 10 nS from every node to ground
+  (``rshunt``), and the clock path with 1 nS; gmin stepping then finds every point. 1 nS was enough
+  for the clock path at slow and for taps 0, 1, 5 and 6 at fast but not for taps 2 to 4 there. Against
+  1 nS at tt, 10 nS moved the latch input's response to taps 0 and 6 by 0.7% and 1.5% at 0.5 GHz and
+  by under 0.1% at 5 GHz (single runs, schematic). No block run may take its point from the
+  transient operating point: a run that reaches it is stopped and fails, and each tap's AC gain at
+  0.3 GHz must lie within 10% of its static sweep's (within 4% at tt and slow).
 
 Logic
 -----

@@ -349,16 +349,17 @@ def vectors():
 
 
 # The AC, noise and clock-path runs find their operating points by gmin stepping on the default
-# solver, with a conductance from every node to ground (rshunt). Without it, the three slicers' nodes
-# that only off devices touch (a master's cross-pair emitters while it tracks, the slave's data-pair
-# emitters while it holds) left gmin and source stepping without a point at fast and 0 C with some
-# taps alone, and at tt with tap 6 alone after other taps in the same run. 1 nS was enough for the
-# clock path at slow and for taps 0, 1, 5 and 6 at fast, but not for taps 2, 3 and 4 there; 10 nS
-# solved those. Against 1 nS at tt, 10 nS moved the latch input's response to taps 0 and 6 by 0.7%
-# and 1.5% at 0.5 GHz and by under 0.1% at 5 GHz. KLU with 1 nS did not converge at fast. A 3 ps
-# transient operating point stands in for ngspice's own (100 ns steps over 10 us, over 20 CPU
-# minutes), and simulate stops any run that reaches it and fails it.
-SHUNT_SOLVER = ".option rshunt=1e8"
+# solver, with a conductance from every node to ground (rshunt). Without it, gmin and source stepping
+# found no point at fast and 0 C for some taps alone, nor at tt for tap 6 after other taps in the same
+# run, and the deck with two slicers in place of three solved where the three did not, so the three
+# slicers' nodes that only off devices touch leave the solver on a knife edge. Which shunt solves is
+# not the same from tap to tap: at fast, 10 nS solved taps 0 and 2 to 6 and missed tap 1, and 1 nS
+# solved taps 0, 1, 5 and 6 and missed taps 2 to 4. So each run tries the shunts in turn, and keeps
+# the first that finds a point. Against 1 nS at tt, 10 nS moved the latch input's response to taps 0
+# and 6 by 0.7% and 1.5% at 0.5 GHz and by under 0.1% at 5 GHz. Setting the held latches with 10 uA
+# did not help, nor did KLU. A 3 ps transient operating point stands in for ngspice's own (100 ns
+# steps over 10 us, over 20 CPU minutes), and simulate stops any run that reaches it and fails it.
+SHUNTS = ("1e8", "1e9", "1e10")         # ohms from every node to ground, tried in this order
 CLOCK_SHUNT_SOLVER = ".option rshunt=1e9"
 NO_POWER_UP_OP = "optran 1 1 1 1p 3p 0"
 AC_CHECK_HZ = 0.3e9                    # where each tap's AC gain is held against its static sweep
@@ -433,8 +434,9 @@ def front_decks(folder, header, netlist, vdd, states, solver):
     solver is "klu" or "default". KLU with a 1 Tohm shunt on every node runs the static sweep about
     three times as fast as the default solver, and moves no node by more than a few uV; the sweep goes
     to the default solver only if KLU does not see it through. The AC and noise runs always take the
-    default solver with SHUNT_SOLVER (KLU breaks .noise). Each tap's AC run is a deck of its own, so
-    that its operating point is found from the start and not after another tap's.
+    default solver, in one deck for each shunt of SHUNTS (KLU breaks .noise), keyed (name, shunt). Each
+    tap's AC run is a deck of its own, so that its operating point is found from the start and not
+    after another tap's.
     """
     option = {"klu": ".option klu rshunt=1e12", "default": "* default solver"}[solver]
     values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
@@ -442,11 +444,30 @@ def front_decks(folder, header, netlist, vdd, states, solver):
                                                   EMF=table([emf for _, _, _, emf in states]),
                                                   RUNS=f"dc vctrl 0 {len(states) - 1} 1\nwrdata front_dc.txt {vectors()}"))}
     if solver == "default":
-        for tap in range(7):
-            decks[f"front_ac_tap{tap}"] = fill("front_ac.sp", dict(values, SOLVER=SHUNT_SOLVER, RUNS=ac_runs(vdd, [tap])))
-        decks["front_noise"] = fill("front_ac.sp", dict(values, SOLVER=f"{SHUNT_SOLVER}\n* default solver, because KLU breaks .noise",
-                                                         RUNS=noise_runs(vdd)))
+        for shunt in SHUNTS:
+            option = f".option rshunt={shunt}"
+            for tap in range(7):
+                decks[f"front_ac_tap{tap}", shunt] = fill("front_ac.sp", dict(values, SOLVER=option, RUNS=ac_runs(vdd, [tap])))
+            decks["front_noise", shunt] = fill("front_ac.sp", dict(values, SOLVER=f"{option}\n* default solver, because KLU breaks .noise",
+                                                                  RUNS=noise_runs(vdd)))
     return decks
+
+
+def shunted(folder, name, decks):
+    """Run one AC or noise deck with each shunt of SHUNTS in turn until one finds its operating point.
+
+    Returns the log and the shunt. A run that fails for any other reason fails at once.
+    """
+    tried = []
+    for shunt in SHUNTS:
+        try:
+            return simulate(folder, name, decks[name, shunt]), shunt
+        except BlockError as error:
+            if not TRANSIENT_OP.search(Path(folder, f"{name}.log").read_text(errors="replace")):
+                raise
+            Path(folder, f"{name}.log").rename(Path(folder, f"{name}_rshunt{shunt}.log"))
+            tried.append(f"rshunt {shunt}: {error}")
+    raise BlockError(f"{name} found no operating point with any shunt: {'; '.join(tried)}")
 
 
 def solved(folder, name, decks, solver="klu"):
@@ -983,14 +1004,13 @@ def run_blocks(header, netlist, folder, corner):
     with ThreadPoolExecutor(max_workers=most) as pool:
         static_run = pool.submit(share.run, solved, folder, "front_dc", decks)
         clock_run = pool.submit(share.run, slicers_then_clock)
-        tap_runs = [pool.submit(share.run, simulate, folder, f"front_ac_tap{tap}", decks["default"][f"front_ac_tap{tap}"])
-                    for tap in range(7)]
-        noise_run = pool.submit(share.run, simulate, folder, "front_noise", decks["default"]["front_noise"])
+        tap_runs = [pool.submit(share.run, shunted, folder, f"front_ac_tap{tap}", decks["default"]) for tap in range(7)]
+        noise_run = pool.submit(share.run, shunted, folder, "front_noise", decks["default"])
         channel_run = pool.submit(share.run, run_channel, folder, header)
-        solvers = {"front_dc": static_run.result()[1], "front_ac": "default with rshunt"}
-        for run in tap_runs:
-            run.result()
-        noise_log = noise_run.result()
+        solvers = {"front_dc": static_run.result()[1]}
+        solvers.update({f"front_ac_tap{tap}": f"default, rshunt {run.result()[1]}" for tap, run in enumerate(tap_runs)})
+        noise_log, shunt = noise_run.result()
+        solvers["front_noise"] = f"default, rshunt {shunt}"
         channel = channel_run.result()
         slicers, clock = clock_run.result()
     f, ac, sweeps, noise = read_front(folder, states, noise_log)

@@ -256,16 +256,33 @@ def test_front_end_falls_back_to_the_default_solver(tmp_path, monkeypatch):
 
 
 def test_front_decks_keep_the_ac_and_noise_off_klu():
+    from linkmodel.blocks import SHUNTS
     decks = {solver: front_decks("f", "h", "n", 1.2, dc_states(), solver) for solver in ("klu", "default")}
     assert set(decks["klu"]) == {"front_dc"}
     assert ".option klu rshunt=1e12" in decks["klu"]["front_dc"]
     assert not any("option klu" in text for text in decks["default"].values())
-    assert set(decks["default"]) == {"front_dc", "front_noise"} | {f"front_ac_tap{tap}" for tap in range(7)}
-    for tap in range(7):
-        deck = decks["default"][f"front_ac_tap{tap}"]
-        assert ".option rshunt=1e8" in deck
-        assert [other for other in range(7) if f"ac_tap{other}.txt" in deck] == [tap]
-    assert ".option rshunt=1e8" in decks["default"]["front_noise"]
+    names = {"front_noise"} | {f"front_ac_tap{tap}" for tap in range(7)}
+    assert set(decks["default"]) == {"front_dc"} | {(name, shunt) for name in names for shunt in SHUNTS}
+    for shunt in SHUNTS:
+        for tap in range(7):
+            deck = decks["default"][f"front_ac_tap{tap}", shunt]
+            assert f".option rshunt={shunt}" in deck
+            assert [other for other in range(7) if f"ac_tap{other}.txt" in deck] == [tap]
+        assert f".option rshunt={shunt}" in decks["default"]["front_noise", shunt]
+
+
+def test_ac_runs_try_the_next_shunt_only_where_no_point_was_found(tmp_path, monkeypatch):
+    from linkmodel.blocks import SHUNTS, shunted
+    _fake_ngspice(tmp_path, monkeypatch, f"if grep -q 'rshunt={SHUNTS[0]}' \"$2\"; then echo 'Note: Transient op started'; fi\necho done\n")
+    decks = {("run", shunt): f"* run\n.option rshunt={shunt}\n.end\n" for shunt in SHUNTS}
+    log, shunt = shunted(tmp_path, "run", decks)
+    assert shunt == SHUNTS[1] and (tmp_path / f"run_rshunt{SHUNTS[0]}.log").exists()
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Error: no such vector sum'\n")
+    with pytest.raises(BlockError, match="no such vector"):
+        shunted(tmp_path, "run", decks)
+    _fake_ngspice(tmp_path, monkeypatch, "echo 'Note: Transient op started'\n")
+    with pytest.raises(BlockError, match="any shunt"):
+        shunted(tmp_path, "run", decks)
 
 
 def test_a_run_that_reached_the_transient_operating_point_fails(tmp_path, monkeypatch):
