@@ -616,14 +616,15 @@ Front end without an operating point at fast
   fast 0.036 against about 0.47. The clock-path run at slow took the same power-up and its replica
   gave no edges. Cause: the three slicers' nodes that only off devices touch (a tracking master's
   cross-pair emitters, a holding slave's data-pair emitters, the trim steering at code 0) leave the
-  Jacobian near singular; the same deck with two slicers solved tap 0 at fast at once. Fix: every
-  tap's AC run is a deck of its own on the default solver with 10 nS from every node to ground
-  (``rshunt``), and the clock path with 1 nS; gmin stepping then finds every point. 1 nS was enough
-  for the clock path at slow and for taps 0, 1, 5 and 6 at fast but not for taps 2 to 4 there. Against
-  1 nS at tt, 10 nS moved the latch input's response to taps 0 and 6 by 0.7% and 1.5% at 0.5 GHz and
-  by under 0.1% at 5 GHz (single runs, schematic). No block run may take its point from the
-  transient operating point: a run that reaches it is stopped and fails, and each tap's AC gain at
-  0.3 GHz must lie within 10% of its static sweep's (within 4% at tt and slow).
+  solver on a knife edge; the same deck with two slicers solved tap 0 at fast at once, and 10 uA
+  into one side of each held latch did not help. Fix: every tap's AC run is a deck of its own on the
+  default solver with a conductance from every node to ground (``rshunt``), tried at 10 nS, then
+  1 nS, then 0.1 nS until gmin stepping finds a point, and the clock path has 1 nS. At fast, 10 nS
+  solved taps 0 and 2 to 6 and 1 nS tap 1; at slow 10 nS missed tap 1 too. Against 1 nS at tt, 10 nS
+  moved the latch input's response to taps 0 and 6 by 0.7% and 1.5% at 0.5 GHz and by under 0.1%
+  at 5 GHz (single runs, schematic). No block run may take its point from the transient operating
+  point: a run that reaches it is stopped and fails, and each tap's AC gain at 0.3 GHz must lie
+  within 10% of its static sweep's (within 5% at tt, slow and fast in single runs).
 
 Logic
 -----

@@ -541,8 +541,8 @@ def front_figures(f, ac, sweeps):
         "sum_buffer": gain(line, "sum", "lat"),
     }
     # Each tap's AC run finds its own operating point, the static sweep its own by continuation. Their
-    # gains agree within 4% at 0.3 GHz (above the self-heating network's wrong-signed AC) at tt and
-    # slow; a run whose point differs from the sweep's fails here instead of training a wrong model.
+    # gains agreed within 5% at 0.3 GHz (above the self-heating network's wrong-signed AC) at tt, slow
+    # and fast; a run whose point differs from the sweep's fails here instead of training a wrong model.
     check = int(np.argmin(np.abs(f - AC_CHECK_HZ)))
     for tap in range(7):
         seen, static = abs(ac[tap]["sum"][check] / ac[tap][f"x{tap}"][check]), figures["dc"]["taps"][tap]
