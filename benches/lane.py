@@ -14,6 +14,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dorsaltaprx.cpu import cpu_minutes  # noqa: E402
 from dorsaltaprx.measure import (MeasurementError, align, decisions_at, energy_per_bit, error_bit_match, eye,  # noqa: E402
                                  prbs7, read_columns, rising_edges, sample_offset, settled_words, words_from_vcd)
 
@@ -481,6 +482,7 @@ def main():
             problems.append("the transistor eye is closed, so the model's eye cannot be compared with it")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     if problems:
         sys.exit(f"lane: {'; '.join(problems)}")
 

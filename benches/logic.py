@@ -10,6 +10,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "benches" / "logic"))
 
+from dorsaltaprx.cpu import cpu_minutes  # noqa: E402
 import training  # noqa: E402
 
 # The bench closes its loops around the tt model only. The model bench trains the same logic on the
@@ -124,6 +125,7 @@ def main():
     for case in failed:
         print(f"logic: case {case} failed: {json.dumps(found.get(case, 'no result'))}", file=sys.stderr)
     print(f"failures = {len(failed)}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     if block_failures:
         sys.exit(f"logic: block runs failed: {'; '.join(block_failures)}")
 

@@ -11,6 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
+from dorsaltaprx.cpu import cpu_minutes  # noqa: E402
 import linkmodel  # noqa: E402
 from dorsaltaprx import lane_settings  # noqa: E402
 from linkmodel.blocks import hand_netlist  # noqa: E402
@@ -219,6 +220,7 @@ def main():
 
     for name, value in lines.items():
         print(f"{name} = {value:.6g}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
     if problems:
         sys.exit(f"model: {'; '.join(problems)}")
 

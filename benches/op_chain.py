@@ -10,6 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from dorsaltaprx.cpu import cpu_minutes  # noqa: E402
 from dorsaltaprx import operating_point  # noqa: E402
 
 DATA_LEVEL = 0.4                 # driver per leg, 800 mVppd into 100 ohm
@@ -773,6 +774,7 @@ def main():
     print(f"highest Vce in {worst.vce_max_device}")
     print(f"lowest Vce above {operating_point.CURRENT_THRESHOLD * 1e6:g} uA in {worst.vce_min_device}")
     print(f"highest LV MOS terminal pair in {worst.mos_max_device}")
+    print(f"cpu_minutes = {cpu_minutes():.2f}")
 
 
 if __name__ == "__main__":
