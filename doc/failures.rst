@@ -618,13 +618,17 @@ Front end without an operating point at fast
   cross-pair emitters, a holding slave's data-pair emitters, the trim steering at code 0) leave the
   solver on a knife edge; the same deck with two slicers solved tap 0 at fast at once, and 10 uA
   into one side of each held latch did not help. Fix: every tap's AC run is a deck of its own on the
-  default solver with a conductance from every node to ground (``rshunt``), tried at 10 nS, then
-  1 nS, then 0.1 nS until gmin stepping finds a point, and the clock path has 1 nS. At fast, 10 nS
-  solved taps 0 and 2 to 6 and 1 nS tap 1; at slow 10 nS missed tap 1 too. Against 1 nS at tt, 10 nS
-  moved the latch input's response to taps 0 and 6 by 0.7% and 1.5% at 0.5 GHz and by under 0.1%
-  at 5 GHz (single runs, schematic). No block run may take its point from the transient operating
-  point: a run that reaches it is stopped and fails, and each tap's AC gain at 0.3 GHz must lie
-  within 10% of its static sweep's (within 5% at tt, slow and fast in single runs).
+  default solver with a conductance from every node to ground (``rshunt``), tried at 10 nS and then
+  at 100 nS until gmin stepping finds a point, and the clock path has 1 nS. At fast, 10 nS solved
+  taps 0 and 2 to 6 and 1 nS tap 1; at slow 10 nS missed tap 1 too. In the whole run at f9a9b2b the
+  planted slicer trim fault left taps 0, 1, 3 and 4 at fast without a point at 10, 1 and 0.1 nS, so
+  the model bench there gave no value and the fault was not seen; 100 nS solved all four, and their
+  gains came out 3% to 4% below the runs without the fault at 0.3 GHz and 0.8% to 1.5% below at
+  5 GHz. Against 1 nS at tt, 10 nS moved the latch input's response to taps 0 and 6 by 0.7% and
+  1.5% at 0.5 GHz and by under 0.1% at 5 GHz (single runs, schematic). No block run may take its
+  point from the transient operating point: a run that reaches it is stopped and fails, and each
+  tap's AC gain at 0.3 GHz must lie within 10% of its static sweep's (within 5% at tt, slow and fast
+  in single runs).
 
 Logic
 -----

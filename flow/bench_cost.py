@@ -31,14 +31,18 @@ def main():
     if not root.is_dir():
         sys.exit(f"bench_cost: no {root}")
     totals = {}
-    for stage in sorted(path for path in root.iterdir() if path.is_dir() and path.name not in ("netlists", "spice")):
-        for bench in sorted(path for path in stage.iterdir() if path.is_dir()):
-            for run in sorted(path for path in bench.iterdir() if path.is_dir()):
-                cost = run_cost(run)
-                if cost is not None:
-                    key = (stage.name, bench.name, run.name.split("_sample_")[0], cost[1])
-                    minutes, runs = totals.get(key, (0.0, 0))
-                    totals[key] = (minutes + cost[0], runs + 1)
+    for command in sorted(root.rglob("*.log.cmd")):
+        run = command.parent
+        parts = run.relative_to(root).parts
+        if len(parts) < 3:
+            continue
+        # spec/BENCH/RUN, or faults/FAULT/run/spec/BENCH/RUN for a planted fault's reruns
+        stage = parts[0] if parts[0] != "faults" else f"fault {parts[1]}"
+        cost = run_cost(run)
+        if cost is not None:
+            key = (stage, parts[-2], parts[-1].split("_sample_")[0], cost[1])
+            minutes, runs = totals.get(key, (0.0, 0))
+            totals[key] = (minutes + cost[0], runs + 1)
     print("| Stage | Bench | Run | Runs | Minutes | Kind |")
     print("|---|---|---|---|---|---|")
     for (stage, bench, run, kind), (minutes, runs) in totals.items():

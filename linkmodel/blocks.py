@@ -354,12 +354,15 @@ def vectors():
 # run, and the deck with two slicers in place of three solved where the three did not, so the three
 # slicers' nodes that only off devices touch leave the solver on a knife edge. Which shunt solves is
 # not the same from tap to tap: at fast, 10 nS solved taps 0 and 2 to 6 and missed tap 1, and 1 nS
-# solved taps 0, 1, 5 and 6 and missed taps 2 to 4. So each run tries the shunts in turn, and keeps
-# the first that finds a point. Against 1 nS at tt, 10 nS moved the latch input's response to taps 0
-# and 6 by 0.7% and 1.5% at 0.5 GHz and by under 0.1% at 5 GHz. Setting the held latches with 10 uA
-# did not help, nor did KLU. A 3 ps transient operating point stands in for ngspice's own (100 ns
-# steps over 10 us, over 20 CPU minutes), and simulate stops any run that reaches it and fails it.
-SHUNTS = ("1e8", "1e9", "1e10")         # ohms from every node to ground, tried in this order
+# and 0.1 nS missed taps 0, 1, 3 and 4 with the slicer trim fault planted, where 100 nS solved all
+# four. So each run tries 10 nS, then 100 nS. Against 1 nS at tt, 10 nS moved the latch input's
+# response to taps 0 and 6 by 0.7% and 1.5% at 0.5 GHz and by under 0.1% at 5 GHz; at fast, taps 0,
+# 1, 3 and 4 at 100 nS with the fault gave gains 3% to 4% below their runs at 1 or 10 nS without it
+# at 0.3 GHz, and 0.8% to 1.5% below at 5 GHz. Setting
+# the held latches with 10 uA did not help, nor did KLU. A 3 ps transient operating point stands in
+# for ngspice's own (100 ns steps over 10 us, over 20 CPU minutes), and simulate stops any run that
+# reaches it and fails it.
+SHUNTS = ("1e8", "1e7")                 # ohms from every node to ground, tried in this order
 CLOCK_SHUNT_SOLVER = ".option rshunt=1e9"
 NO_POWER_UP_OP = "optran 1 1 1 1p 3p 0"
 AC_CHECK_HZ = 0.3e9                    # where each tap's AC gain is held against its static sweep
