@@ -313,9 +313,11 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - Full scale by role within less total current: tap 4 with a sixth bit (2.016 mA in 32 uA
        steps), taps 1, 3, 5 and 6 quarter taps, tap 0 a half tap, 6.98 mA in all against 7.94 mA.
        The strongest code was found again with tap 2 held at +31.
-     - The model bench prints every tap's code and its distance from its end stop at every corner
-       (model bench at tt and slow: -13 -1 31 -1 -19 0 1 and -13 0 31 0 -21 0 11, tap 4 with 44 and 42 steps to its end stop; fast not obtained). ``ffe_ac`` at slow: boost 17.60 dB and DC gain 0.180 at -31 -12 31 31 -63 31 31
-       (rows boost and boost_dc_gain).
+     - The model bench prints every tap's code and its distance from its end stop at every corner.
+       In the ``.ci/run`` at 0e04656: -12 0 31 -1 -20 0 2 at tt, -11 0 31 -1 -23 0 13 at slow and
+       -11 -8 31 -7 -9 -7 -5 at fast, no side tap nearer than 18 steps to its end stop and tap 4
+       at least 40 from its own. ``ffe_ac`` at slow in the same run: boost 17.47 dB and DC gain
+       0.180 at -31 -12 31 31 -63 31 31 (rows boost and boost_dc_gain).
    * - 31
      - The drawn summing bus adds 25 to 50 fF a side that the clock replica does not copy, 3 to 6 ps
        at slow, which takes clock less data past 10 ps.
@@ -323,9 +325,10 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - A floorplan of the array (two rows of taps at a 34.4 um pitch facing a 137.6 um Metal5 bus,
        load halves mirrored at the bus centre) gives the wire loads that the schematic now carries,
        and the replica carries a 3.4 fF copy of the bus across its fifth stage.
-     - ``clock_path`` at tt, slow and fast with the floorplan's loads (+0.32, -2.42 and +0.005 ps at tt, slow and fast), rows
-       clock_path_mismatch and clock_path_mismatch_typical. ``delay_line_ac`` with the array's own
-       followers as tap loads: 47.4 ps, 83.0 degrees and 0.06 dB at tt, 1.45 dB and +0.43 dB at slow.
+     - ``clock_path`` at tt, slow and fast with the floorplan's loads, rows clock_path_mismatch and
+       clock_path_mismatch_typical: +0.68, -0.92 and +0.14 ps in the ``.ci/run`` at 0e04656.
+       ``delay_line_ac`` in the same run, with the array's own followers as tap loads: 47.3 ps, 83.0
+       degrees and 0.06 dB at tt, 1.45 dB and +0.43 dB at slow.
    * - 32
      - No operating point at 0 C: the bias feed left its PMOS 0.19 V of Vsd at ss, 1.14 V and 0 C,
        and latch idle emitters and parked tails touched only junctions that were off.
@@ -336,8 +339,10 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        sources ramped with the rails, and the main tap's sign levels moved for its quad's Vce. A feed
        of Nx = 2 with 50 mV of degeneration and the same paths in the slicers were tried and taken
        out, because with them the front end's block run at fast found no operating point.
-     - ``op`` at 105 C (105 C: highest Vce 1.390 V at tt and 1.527 V at fast, lowest 0.297 V at tt in a parked tap 4 slice and 0.304 V at fast, main tap quad 0.367 V at fast; with the bias feed change that was taken out). At 0 C the chained op still stops at the slicer step, so the op rows
-       stand in ``signoff/pending``.
+     - ``op`` at 105 C in the ``.ci/run`` at 0e04656: highest Vce 1.393 V at tt and 1.526 V at
+       fast, lowest 0.295 V at tt in a parked tap 4 slice and 0.303 V at fast; the run at slow and
+       105 C reached the bench's 15-minute limit. At 0 C the chained op still gives no value, so the
+       op rows stand in ``signoff/pending``.
    * - 33
      - The latch bench loaded the slicers with 56 ohm where the array's load is 98 ohm, had no quad
        collectors on the summing node and used ideal biases, and at 40 to 80 CPU s a sample its 90
@@ -356,8 +361,10 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        two continuous slicer sweeps, one block run at a time a bench (more only while cores are
        idle), the logic bench on the tt model only, DAC lines that settle by 17 ns at slow, and a lane
        of 613 bits read from 18 ns.
-     - Block runs at tt 13 CPU minutes against 34 on the same circuits. No whole run of this revision
-       has finished, so its wall time and each bench's CPU minutes are not measured.
+     - The ``.ci/run`` at 0e04656: 48.4 minutes on 8 cores, block runs of 12.2, 17.0 and 13.1 CPU
+       minutes at tt, slow and fast, made once a corner and shared between benches, and lane decks of
+       2.25, 1.90 and 2.51 CPU s a bit. The README gives each bench's CPU minutes. The 45 minutes are
+       missed by 3.4 and stand in ``signoff/pending`` (ci_budget).
    * - 35
      - A full-scale tap 4 doubles its step, and one step of a 2 mA tap moves the slow eye about 16
        mVppd.
@@ -365,7 +372,8 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - Tap 4's sixth bit keeps its 32 uA step. Its best code on the slow model is -21, a third of its
        range.
      - The model bench at slow prints the eye at the trained codes and with tap 4 one step either
-       side (76.4 mVppd at -21, 72.0 and 71.8 mVppd a step either side).
+       side. In the ``.ci/run`` at 0e04656: 73.2 mVppd at -23, 69.1 and 77.7 mVppd a step down and
+       up; the transistor lane at the same codes gave 73.9 mVppd.
    * - 36
      - A static threshold misses the latch's hysteresis, the master cross pair's mismatch and
        kickback.
@@ -380,7 +388,10 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        order of the extraction.
      - The landing that completes the specification would miss 60 minutes
      - A budget for each part still to come, with the array's GDS made in ``make build``.
-     - Not made, because no whole run of this revision has finished (``signoff/pending``).
+     - The README (Cost of the run) gives the allocations for the drawn array, its extraction, the
+       flow, ``lane_short``, the clocking rows, latch_offset and the fourth fault against the 60
+       minutes, with the cuts that they need, from the ``.ci/run`` at 0e04656. It is an estimate:
+       none of those parts has run in CI.
    * - 38
      - The replica was already off centre (-4.5, -7.4 and -4.2 ps), so a copy of the bus alone leaves
        slow near -7.4 ps.
@@ -388,7 +399,8 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - The floorplan's lighter tap-input loads made the cells 3.3 ps faster at tt, which with the bus
        copy centred the replica. The bench phase went from 45 to 40 ps, the middle of the model's
        sampling offsets over the corners.
-     - ``clock_path`` (row 31) and the lane's sample_offset at every corner (model at the 40 ps phase: +3.0, 0.0 and +2.9 ps; the transistor lane has not run since).
+     - ``clock_path`` (row 31) and the lane's sample_offset at every corner: +0.9, -2.6 and +3.0 ps
+       at tt, slow and fast on transistors in the ``.ci/run`` at 0e04656.
    * - 39
      - The logic missed setup at the slow Liberty corner by 6.35 ns in paths of about 12.5 ns in one
        word clock, and held 21,488 cells, 6,778 of them in convergence.

@@ -628,7 +628,9 @@ Front end without an operating point at fast
   1.5% at 0.5 GHz and by under 0.1% at 5 GHz (single runs, schematic). No block run may take its
   point from the transient operating point: a run that reaches it is stopped and fails, and each
   tap's AC gain at 0.3 GHz must lie within 10% of its static sweep's (within 5% at tt, slow and fast
-  in single runs).
+  in single runs). In the ``.ci/run`` at 0e04656 the ladder found every point at every corner:
+  10 nS missed only tap 1 at slow and at fast, and with the trim fault taps 3 and 5 at slow and taps
+  0, 1 and 3 to 6 at fast, all of which 100 nS solved, and the fault was caught at every corner.
 
 Logic
 -----

@@ -20,7 +20,8 @@ def run_cost(folder):
         found = PRINTED.search(log.read_text(errors="replace"))
         if found:
             return float(found[1]), "CPU"
-    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file()]
+    # a link (such as the cosim model that a deck points to) carries the time of its target
+    times = [path.stat().st_mtime for path in folder.rglob("*") if path.is_file() and not path.is_symlink()]
     if not times:
         return None
     return (max(times) - min(times)) / 60, "wall"

@@ -31,116 +31,152 @@ PRBS7 and PRBS31, and holds the registers. The data path and its clocking run on
 
 ## Results
 
-Figures from the schematic (kit devices, junction areas and estimated wire loads) or from the link
-model, as the Source column says. Nothing here comes from an extracted layout, because the tap
-array has no layout yet. Limits are the specification's, and the project's own where the limit
-column says so.
-
-### Present revision
-
-The taps now have full scales by role, tap 4 with a sixth bit, the schematic carries the floorplan's
-wire loads (`doc/floorplan.rst`), the replica carries a copy of the summing bus, the bench clock phase
-is 40 ps, the logic is pipelined for its flow, the block runs are cut, and the lane reads from 18 ns
-over 613 bits. This revision has not completed a whole-configuration run. The `.ci/run` started on a
-clean clone of commit 9fb67b2 was stopped after 50 minutes, when the model benches had already
-failed at every corner: at slow the clock-path block run found no operating point (the replica's
-xreplica.xqr), at fast the front end's AC runs had a tap whose operating point came from a 20 ns
-power-up and training saw no eye, and at tt the same power-up gave tap 6 an AC gain of 2.3 at 5 GHz.
-Those are bench failures of the block runs, and the design failures list gives what was tried. The
-figures below come from single bench runs of each block at the named corner (`signoff sim
-signoff/lane.toml BENCH --corner C`) on the commits of this revision, not from a whole run.
-
-| Figure | tt | slow | fast | Limit | Source |
-|---|---|---|---|---|---|
-| Tap full scales, taps 0 to 6 | 1, 0.5, 2, 0.5, 2.016, 0.5, 0.5 mA (6.98 mA in all, was 7.94) | | | tap 4's step 32 uA, no coarser than before | schematic |
-| Summing node drop at full scale on every tap | | 0.371 V | | at most 0.4 V (plan) | schematic, `ffe_ac` |
-| Boost and DC gain at the strongest code (-31 -12 31 31 -63 31 31) | | 17.47 dB, 0.180 | | at least 14 dB and 0.15 | schematic, `ffe_ac` |
-| Trained taps 0 to 6 | -13 -1 31 -1 -19 0 1 | -13 0 31 0 -21 0 11 | not obtained | no code within three steps of its end stop | model and RTL, `model` |
-| Model's latch-input eye, and with tap 4 one step either side | 139.8 mVppd | 76.4, 72.0, 71.8 mVppd | | | model, `model` |
-| Words of training from reset | 14,086 | 11,409 | | at most 20,000 | model and RTL, `model` |
-| Clock path less data path | +0.32 ps | -2.42 ps | +0.005 ps | within 10 ps (aim 7) | schematic, `clock_path` |
-| Model's sampling offset at the 40 ps phase | +3.0 ps | 0.0 ps | +2.9 ps | within 10 ps (aim 7) | model |
-| Delay cell at 5 GHz with the floorplan's tap loads | 47.4 ps, 83.0 deg, 0.06 dB | 1.45 dB, DC +0.43 dB | | project rows | schematic, `delay_line_ac` |
-| Ripple rejection, worst of 30 | 36.67 dB | | | at least 20 dB | schematic, `array_psrr` |
-| Tap DAC lines within 1 mV after power-up | 18.3 ns | 16.97 ns | 16.6 ns | 15 ns (plan) | schematic, `array_start` |
-| Slicer hysteresis, data and error slicers | 5.24, 5.24 mV | | | none | schematic, `slicer_tran` |
-| Logic after synthesis: cells, setup slack on clk312, hold | 12,515 cells | 0.758 ns, 0.153 ns | 0.992 ns, 0.008 ns | setup at least 0 (aim 1 ns) | `make logic-timing` |
-| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model, `logic` |
-
-The trained codes, eyes and words come from the model bench with the bias feed and slicer latches
-that were later taken back to their earlier design (design failures, Bias and decap), so they are of
-a neighbouring revision.
+Figures from the schematic (kit devices, junction areas and the floorplan's estimated wire loads) or
+from the link model, as the Source column says. Nothing here comes from an extracted layout, because
+the tap array has no layout yet. Limits are the specification's, and the project's own where the
+limit column says so.
 
 ### Last whole run
 
-Every figure in this table comes from one `.ci/run` on a clean clone of commit 5afccca on 8 cores
-(the CI configuration), before the work above, with the trained codes that each corner's lane found
-by training the logic on its own model. Rows not met and parts not built are listed in
-`signoff/pending`, which CI prints.
+Every figure in this table comes from one `.ci/run` on a clean clone of commit 0e04656 on 8 cores
+(the CI configuration, empty HOME), with the trained codes that each corner's lane found by
+training the logic on its own model. It ended `SIGNOFF OPEN` (exit 0): every row that failed is on
+the pending list, and the three planted faults were caught. Rows not met and parts not built are
+listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at the 64-bit output | 0 of 256 | 0 of 256 | 0 of 256 | 0 in at least 256 bits | schematic |
-| Latch-input eye from 32 ns | 141.4 mVppd, 0.77 UI | 74.1 mVppd, 0.54 UI | 161.4 mVppd, 0.84 UI | at least 60 mVppd and 0.45 UI at slow, on the extracted array | schematic |
-| Error bits that agree with the latch input | 100% of 22 | 100% of 27 | 100% of 22 | at least 95% | schematic |
-| Even sampling instant from its eye centre | +3.1 ps | -2.7 ps | +1.9 ps | within 10 ps (project row) | schematic |
-| Energy (slice without the logic) | 32.6 pJ/bit | 30.4 pJ/bit | 36.6 pJ/bit | at most 44 pJ/bit at tt | schematic |
-| Lane cost (768 bits, with every bench of CI at once) | 2.04 CPU s a bit | 1.84 | 2.32 | none (plan: 3 at tt) | ngspice |
-| Words of training from reset | 14,992 | 15,064 | 11,206 | at most 20,000 | model and RTL |
-| Trained taps 0 to 6 | -12 -1 31 0 -22 0 3 | -12 0 31 -1 -31 -1 22 | -11 -3 31 -2 -11 -7 -2 | | model and RTL |
-| Model's latch-input eye with those codes | 147.8 mVppd, 0.78 UI | 73.6 mVppd, 0.53 UI | 154.5 mVppd, 0.84 UI | | model |
-| Model against transistors, eye height | 4.5% | 0.7% | 4.2% | at most 20% | model, schematic |
-| Estimated error rate, log10 (1 ps rms jitter and the noise from `.noise`) | -205.6 | -77.4 | -217.7 | at most -12 (stretch) | model |
-| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model |
-| Boost at 5 GHz over DC at the strongest code | | 17.79 dB | | at least 14 dB at slow | schematic |
-| DC gain x0 to summing node at that code | | 0.175 | | at least 0.15 at slow | schematic |
-| Ripple rejection at 1 GHz, worst of 30 samples | 51.1 dB | | | at least 20 dB | schematic |
-| Delay cell at 5 GHz: delay, phase, loss | 51.0 ps, 92.6 deg, 0.69 dB | loss 2.25 dB | | tt: 50 +- 5 ps, 90 +- 10 deg, 2.5 dB; slow: 2.5 dB (project row) | schematic |
-| Delay cell DC gain | +1.01 dB | +0.40 dB | +1.35 dB | at least -1 dB at slow (project row) | schematic |
-| Highest Vce in a parked delay cell | 1.20 V | 1.15 V | 1.26 V | at most 1.6 V (project row) | schematic |
-| Bias settled within 2% after the reference ramp | 7.1 ns | 7.7 ns | 6.5 ns | at most 10 ns (project row) | schematic |
-| Bias outputs against the reference | 2.27% | 2.24% | 2.19% | at most 3% (project row) | schematic |
-| Clock path less data path | -4.49 ps | -7.38 ps | -4.19 ps | within 25 ps at tt and 10 ps at every corner (project rows) | schematic |
-| Clock rise-to-fall error at the slicer clock pins, worst of 30 samples | 5.14 ps | | | at most 10 ps (project row) | schematic |
-| Slicer hysteresis, data and error slicers | 5.2, 5.2 mV | | | none | schematic, `signoff sim signoff/lane.toml slicer_tran --corner tt` |
-| Tap compression at 150 mV, codes 5 and 31 | | 0.48, 0.89 dB | | none | schematic |
-| CMOS chain errors, TSPC margin | 0 of 64, 341 ps | 0 of 64, 348 ps | 0 of 64, 324 ps | 0, at least 240 ps (project rows) | schematic |
-| Divider start, clock phases of four that agree | 4 | 4 | 4 | 4 (project row) | schematic |
-| Die ripple at 1 GHz, package resonance | 10.4 mVpp, Q 2.45 | | | none (plan 8 mVpp, Q of 2) | schematic |
-| Channel loss at 5 GHz | 14.00 dB | | | 14 dB (project row) | channel model |
-| Highest and lowest HBT Vce, highest LV MOS voltage, at 105 C | 1.393, 0.315, 1.213 V | 1.273, 0.343, 1.154 V | 1.526, 0.274, 1.272 V | at most 1.6 V, at least 0.3 V, at most 1.32 V, at 0 and 105 C | schematic, chained op, `signoff sim signoff/lane.toml op` by hand; no operating point at 0 C |
-| Latch trim residual, worst of the samples that finished | 4.17 mV (14) | 3.61 mV (6) | 2.46 mV (8) | at most 8 mV over 30 samples | schematic, `make latch-trim` stopped early; 9 of 37 samples found no operating point |
+| PRBS7 errors at the 64-bit output | 0 of 256 | 0 of 256 | 0 of 256 | 0 in at least 256 bits | schematic, `lane` |
+| Latch-input eye from 18 ns | 144.2 mVppd, 0.78 UI | 73.9 mVppd, 0.59 UI | 153.1 mVppd, 0.84 UI | at least 60 mVppd and 0.45 UI at slow, on the extracted array | schematic, `lane` |
+| Error bits that agree with the latch input | 100% of 17 | 100% of 20 | 100% of 20 | at least 95% | schematic, `lane` |
+| Even sampling instant from its eye centre (`sample_offset`) | +0.9 ps | -2.6 ps | +3.0 ps | within 10 ps (project row; aim 7) | schematic, `lane` |
+| Energy (slice without the logic) | 32.8 pJ/bit | 30.7 pJ/bit | 36.8 pJ/bit | at most 44 pJ/bit at tt | schematic, `lane` |
+| Lane deck cost (613 bits, with every bench of CI at once) | 2.25 CPU s a bit | 1.90 | 2.51 | none (plan: 3 at tt) | ngspice, `lane` |
+| Trained taps 0 to 6 | -12 0 31 -1 -20 0 2 | -11 0 31 -1 -23 0 13 | -11 -8 31 -7 -9 -7 -5 | no code within three steps of its end stop but the main's +31 | model and RTL, `model` |
+| Fewest steps from an end stop, side taps | 19 (tap 0) | 18 (tap 6) | 20 (tap 0) | at least 3 | model and RTL, `model` |
+| Words of training from reset | 15,086 | 12,124 | 10,266 | at most 20,000 | model and RTL, `model` |
+| Model's latch-input eye with those codes | 145.8 mVppd, 0.80 UI | 73.2 mVppd, 0.58 UI | 151.2 mVppd, 0.83 UI | | model, `model` |
+| Model's eye with tap 4 one step down, one step up | 141.3, 141.3 mVppd | 69.1, 77.7 mVppd | 147.5, 146.7 mVppd | | model, `model` |
+| Model against transistors, eye height | 1.1% | 0.9% | 1.3% | at most 20% | model, schematic, `lane` |
+| Estimated error rate, log10 (1 ps rms jitter and the noise from `.noise`) | -251.4 | -107.0 | -176.3 | at most -12 (stretch) | model, `model` |
+| Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model, `logic` |
+| Boost at 5 GHz over DC at the strongest code (-31 -12 31 31 -63 31 31) | | 17.47 dB | | at least 14 dB at slow | schematic, `ffe_ac` |
+| DC gain x0 to latch input at that code, summing node drop at full scale | | 0.180, 0.365 V | | at least 0.15 at slow; 0.4 V (plan) | schematic, `ffe_ac` |
+| Ripple rejection at 1 GHz, worst of 30 samples | 36.55 dB | | | at least 20 dB | schematic, `array_psrr` |
+| Delay cell at 5 GHz: delay, phase, loss | 47.3 ps, 83.0 deg, 0.06 dB | loss 1.45 dB | | tt: 50 +- 5 ps, 80 to 100 deg, 2.5 dB; slow: 2.5 dB (project row) | schematic, `delay_line_ac` |
+| Delay cell DC gain | +1.05 dB | +0.43 dB | +1.40 dB | at least -1 dB at slow (project row) | schematic, `delay_line_ac` |
+| Highest Vce in a parked delay cell | 1.13 V | 1.05 V | 1.21 V | at most 1.6 V (project row) | schematic, `delay_line_ac` |
+| Clock path less data path | +0.68 ps | -0.92 ps | +0.14 ps | within 10 ps at every corner (project rows; aim 7) | schematic, `clock_path` |
+| Clock rise-to-fall error at the slicer clock pins, worst of 30 samples | 4.44 ps | | | at most 10 ps (project row) | schematic, `clock_mismatch` |
+| Bias settled within 2% after the reference ramp | 7.09 ns | 7.65 ns | 6.51 ns | at most 10 ns (project row) | schematic, `bias_start` |
+| Bias outputs against the reference | 2.27% | 2.24% | 2.19% | at most 3% (project row) | schematic, `bias_start` |
+| Tap compression at 150 mV, codes 5 and 31 | | 0.53, 0.79 dB | | none | schematic, `tap_compression` |
+| CMOS chain errors, TSPC margin | 0 of 64, 341 ps | 0 of 64, 348 ps | 0 of 64, 324 ps | 0, at least 240 ps (project rows) | schematic, `cmos_chain` |
+| Divider start, clock phases of four that agree | 4 | 4 | 4 | 4 (project row) | schematic, `divider_start` |
+| Die ripple at 1 GHz, package resonance | 10.36 mVpp, Q 2.45 | | | none (plan 8 mVpp, Q of 2) | schematic, `decap` |
+| Channel loss at 5 GHz | 14.00 dB | | | 14 dB (project row) | channel model, `channel` |
+| Highest and lowest HBT Vce, highest LV MOS voltage, at 105 C | 1.393, 0.295, 1.213 V | no value | 1.526, 0.303, 1.272 V | at most 1.6 V, at least 0.3 V, at most 1.32 V, at 0 and 105 C | schematic, chained op, `op`; no value at 0 C at any corner (pending) |
+| Logic after synthesis: cells; setup slack on clk312 and the word clock; hold | 12,515 cells | 0.758, 1.423 ns; 0.153 ns | 0.992, 2.909 ns; 0.008 ns | setup at least 0 (aim 1 ns on clk312) | `make logic-timing` |
+
+The sampling instant is the even slicer's clock edge plus the latch's own sampling delay (-6.3,
+-3.0 and -4.1 ps at tt, slow and fast), which the clock-path block run at the corner finds with a
+vernier. Trained codes are printed with their distance from the end stops; the main tap is held at
++31 by design and the training never moves it.
+
+Figures from single bench runs on the commits of this revision, not part of the whole run because no
+row uses their benches:
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Tap full scales, taps 0 to 6 | 1, 0.5, 2, 0.5, 2.016, 0.5, 0.5 mA (6.98 mA in all, was 7.94) | | | tap 4's step 32 uA, no coarser than before | circuit (`circuits/tap_dac.spice`) |
+| Tap DAC lines within 1 mV after power-up | 18.3 ns | 16.97 ns | 16.6 ns | 15 ns (plan) | schematic, `array_start` |
+| Slicer hysteresis, data and error slicers | 5.24, 5.24 mV | | | none | schematic, `slicer_tran` |
+| Latch trim residual, worst of the samples that finished | 3.55 mV nominal; 9.37, 11.46 mV in two mismatch samples | | | at most 8 mV over 30 samples | schematic, `make latch-trim` stopped early (pending) |
 
 The lane starts from zero. ngspice finds no DC solution of the whole slice, so `benches/lane.py`
 ramps the supplies (VCC over 3.1 ns, VDD over 3.8 ns) and iref (over 3 ns) and starts the 5 GHz
 clock at 4 ns, with KLU and no operating point. The bias and the dividers start by themselves. The
-tap DAC's reference lines come within a few mV of their final levels only after about 32 ns at slow,
-so the eye, the energy and the compared words are taken after 32 ns. The deserializer delivers the
-word in time order (data[0] first), and error bit j pairs with data bit 8j. The lane compares the
-first four words whose bits all reached the latch after 32 ns, and runs 768 bits for them. Before
-the deck runs, the bench makes its own block runs at the corner, builds the link model and trains
-the logic on it, and the deck runs with the codes that training found. The bench clock has one
-phase (45 ps) at every corner. The sampling instant is the even slicer's clock edge plus the latch's
-own sampling delay (-4.0, -4.7 and -6.3 ps at tt, slow and fast), which the clock-path block run at
-the corner finds with a vernier. The replica keeps it within 3.1 ps of the eye centre at every
+tap DAC's reference lines come within 1 mV of their final levels by 17 ns at slow, so the eye, the
+energy and the compared words are taken after 18 ns. The deserializer delivers the word in time
+order (data[0] first), and error bit j pairs with data bit 8j. The lane compares the first four
+words whose bits all reached the latch after 18 ns, and runs 613 bits for them. Before the deck
+runs, the bench makes its own block runs at the corner (or reads them from the run's store of block
+figures, keyed on every input that can change them), builds the link model and trains the logic on
+it, and the deck runs with the codes that training found. The bench clock has one phase (40 ps) at
+every corner, and the replica keeps the sampling instant within 3.1 ps of the eye centre at every
 corner, so no clock delay trim is built. The logic's ports, registers and training are described in
 `doc/logic.rst`. The plots in `doc/plots/` come from the same run: the latch-input eyes
 (`eye_tt.png`, `eye_slow.png`, transistors), the bathtubs and the training traces (model), and the
 channel loss.
 
-Crossed corners were run once each outside CI, with `signoff sim` on a configuration that adds
-four corners to the locked three (ss devices at 0 C, ff devices at 105 C on low rails, and each
-device corner against the other passive corner). Every block's shortest bench ran there. The delay
-cells, divider start, decap, slicers, clock path (clock less data -3.3 to -7.6 ps) and clock
-mismatch held. The CMOS chain's clock converter lost its swing with ss MOS, bcs passives, 105 C and
-low rails, and was mended (0 errors, 339 ps of TSPC margin there). Three cases are not mended and
-stand in `signoff/pending`:
+Crossed corners were run once each outside CI, with `signoff sim` on a configuration that adds four
+corners to the locked three (ss devices at 0 C, ff devices at 105 C on low rails, and each device
+corner against the other passive corner), before the taps were given full scales by role. Every
+block's shortest bench ran there. The delay cells, divider start, decap, slicers, clock path (clock
+less data -3.3 to -7.6 ps) and clock mismatch held. The CMOS chain's clock converter lost its swing
+with ss MOS, bcs passives, 105 C and low rails, and was mended (0 errors, 339 ps of TSPC margin
+there). Three cases are not mended and stand in `signoff/pending`:
 
 - the bias misses its 3% hold at ss and 0 C (9.8%) and at ff, 105 C and low rails (3.6%);
 - at 0 C with wcs passives, `tap_compression`, `ffe_ac` and `array_psrr` find no operating point
   (the same blocks start in the power-up decks there);
-- boost_dc_gain is 0.139 at ss devices with bcs passives and 105 C, because the tap currents come
-  from iref while the summing load follows the passives.
+- boost_dc_gain was 0.139 at ss devices with bcs passives and 105 C with the earlier tap split,
+  because the tap currents come from iref while the summing load follows the passives.
+
+### Cost of the run
+
+The `.ci/run` at 0e04656 took 2,906 s (48.4 minutes) of wall time on 8 cores: 3.1 minutes of set-up,
+build, tests (2.4) and logic timing, 37.5 minutes for the rows, and 7.8 minutes for the planted
+faults. That is within the 60 minutes that the whole specification may take but over the 45 minutes
+set for this stage, and stands in `signoff/pending` (ci_budget). The rows' phase ends with the fast
+lane, whose chain is its block runs (11.2 minutes), training (0.4) and its deck (25.9), so it is set
+by the longest lane more than by the 8 cores (about 259 CPU minutes in that phase).
+
+CPU minutes of each bench, from `python3 flow/bench_cost.py build/signoff/lane` on that run. A
+command bench prints its own CPU time and that of every process it waited for; a deck that signoff
+runs is one ngspice thread, so its figure is the wall time of its run folder, at least its CPU time.
+
+| Bench | tt | slow | fast | Other runs | Kind |
+|---|---|---|---|---|---|
+| `lane` (block runs 12.2, 17.0, 13.1; deck 23.0, 19.4, 25.7) | 35.2 | 36.4 | 38.8 | | CPU |
+| `model` (block figures read from the store) | 1.4 | 1.4 | 1.3 | | CPU |
+| `logic` | 1.8 | | | | CPU |
+| `op` at 105 C | 5.1 | 14.5, no value | 5.0 | | CPU; wall where no value |
+| `op` at 0 C | 3.4, no value | 14.8, no value | 12.1, no value | | wall |
+| `clock_path` | 8.6 | 8.2 | 7.8 | | wall |
+| `divider_start` | 6.4 | 6.2 | 7.2 | | wall |
+| `clock_mismatch`, 30 samples at tt | 24.9 | | | | wall |
+| `array_psrr`, 30 samples at tt | 6.5 | | | | wall |
+| `ffe_ac` | | 7.3 | | | wall |
+| `tap_compression` | | 1.9 | | | wall |
+| `cmos_chain` | 0.8 | 0.7 | 0.6 | | wall |
+| `delay_line_ac`, `bias_start` | 0.2 | 0.4 | 0.3 | | wall |
+| `channel`, `decap`, `deserializer_cosim` | under 0.1 | | | | wall |
+| fault `slicer_trim_sign`, `model` | 6.1 | 9.7 | 9.5 | | CPU |
+| fault `delay_cell_no_degeneration_cap`, `ffe_ac` | | 3.5 | | | wall |
+| fault `lms_sign`, `logic` | 0.8 | | | | CPU |
+
+The three `op` runs that gave no value ran until the bench's 15-minute limit, their last ngspice
+step in ngspice's transient operating-point fallback; they cost about 37 CPU minutes of the rows'
+phase.
+
+Budget for the parts still to come, in wall minutes of `.ci/run` on 8 cores. The allocations keep
+the whole within 60 minutes; the present figures show which cuts it needs.
+
+| Part | Allocation | Present figure | Source of the figure |
+|---|---|---|---|
+| Set-up, build, tests, logic timing | 3.5 min | 3.1 min | this run |
+| The drawn array: KLayout script, DRC, LVS and extraction, in `make build` before any bench | 3 min | not built | none |
+| Rows' phase: the present benches | 204 CPU min | 259 CPU min | this run; the cut is the `op` runs that hang (37) and block runs of 8 CPU minutes a corner (18) |
+| `lane_short`, one lane at tt over the 6 dB channel, block figures from the store | 25 CPU min | 23 CPU min | the tt lane deck of this run |
+| The clocking deck as rows | 15 CPU min (5 a corner) | over 30 CPU min a corner | single runs |
+| latch_offset, 30 samples at each corner | 30 CPU min (20 CPU s a sample) | 4 to 10 CPU min a sample | `make latch-trim` |
+| `tap_array.toml`: ripple_rejection_drawn on the extracted array at three corners | 10 CPU min | 6.5 CPU min at one corner | `array_psrr` in this run |
+| The extracted array in the lanes | 5 CPU min | not run | none |
+| The logic's flow (synthesis, place, route, timing) | 60 CPU min on at most 3 cores | about 105 CPU min (35 min on 3 cores, detailed route 27) | one trial of the stock flow |
+| Rows' phase in all | 349 CPU min, 43.6 min on 8 cores, and no lane chain over 38 min | | |
+| Faults, with the drawn load fault | 9 min | 7.8 min for three | this run |
+| Whole | 59.1 min | | |
 
 ## Use
 
@@ -148,7 +184,7 @@ stand in `signoff/pending`:
 to the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF
 OPEN` means that everything that failed is listed in `signoff/pending`.
 
-Two commands do all the set-up and checking:
+These commands do the set-up and checking:
 
 | Command | What it does |
 |---|---|
@@ -160,19 +196,19 @@ Two commands do all the set-up and checking:
 
 `.ci/run` installs what it uses, builds the deserializer's cosim model (`make build`), runs
 `make test` and `make logic-timing`, then `signoff run` on every configuration in `signoff/`, and
-prints `signoff/pending`. The last `.ci/run` that finished was at commit 5afccca on 8 cores (clean
-clone, empty HOME): 67 minutes, over the plan's 30-minute aim and the 45-minute budget, ending
-`SIGNOFF OPEN` with every failed row on the pending list. The run at 9fb67b2 was stopped after 50
-minutes with the model benches failed (Results), and by then the slow and fast lanes had not reached
-their decks, so this revision has no wall time or per-bench CPU table. Single runs give the block
-runs and training 13.6 CPU minutes a lane at tt and about 21 at slow, one ngspice at a time, against
-34 at tt before the cuts. The planted faults of the 5afccca run were each caught:
+prints `signoff/pending`. The lanes, the model benches and the logic bench share each corner's block
+figures through a store in `build/block_cache`, keyed on the header, the subcircuits the block runs
+use and every file under `benches/blocks`, `circuits`, `channel`, `linkmodel` and `dorsaltaprx`, so
+each corner's block runs are made once a run; a planted fault that changes a circuit changes the key
+and makes its own. The last `.ci/run` was at commit 0e04656 on 8 cores (clean clone, empty HOME):
+48.4 minutes, ending `SIGNOFF OPEN` with every failed row on the pending list (Cost of the run).
+The planted faults of that run were each caught:
 
 | Fault | Row | Result with the fault |
 |---|---|---|
-| `tests/faults/delay_cell_no_degeneration_cap.patch` | boost | 9.36 dB at slow, against at least 14 |
-| `tests/faults/lms_sign.patch` | logic_bench | failures = 4 (every corner trains every tap to 31) |
-| `tests/faults/slicer_trim_sign.patch` | training_words | 40,000 words without convergence |
+| `tests/faults/delay_cell_no_degeneration_cap.patch` | boost | 4.50 dB at slow, against at least 14 |
+| `tests/faults/lms_sign.patch` | logic_bench | failures = 2 (the tt convergence trains every tap to its end stop; the 20 mV path offset ends at 32.4 mV) |
+| `tests/faults/slicer_trim_sign.patch` | training_words | 40,000 words without convergence at tt, slow and fast |
 
 ## Layout of the repository
 
@@ -182,7 +218,7 @@ runs and training 13.6 CPU minutes a lane at tt and about 21 at slow, one ngspic
 | `channel/` | the board trace models (14 dB and 6 dB at 5 GHz), written by `python3 -m dorsaltaprx.channel netlist` |
 | `benches/` | ngspice decks, and the lane and tap-code scripts |
 | `rtl/` | SystemVerilog logic: deserializer, training, PRBS, registers, and the top `rx_top` |
-| `flow/` | the logic's post-synthesis timing: Yosys script, constraints and OpenSTA script |
+| `flow/` | the logic's post-synthesis timing (Yosys script, constraints and OpenSTA script), and `bench_cost.py`, which tabulates each bench's cost from a signoff run |
 | `linkmodel/` | the bit-by-bit link model and its block runs |
 | `dorsaltaprx/` | Python measurement code (eye, bit comparison, error bits, energy, channel pulse, tap codes) and plots |
 | `signoff/` | the locked limits, the configuration and the pending list |
