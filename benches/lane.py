@@ -40,8 +40,8 @@ VCC_RAMP = 3.1e-9
 VDD_RAMP = 3.8e-9
 IREF_RAMP = 3.0e-9
 CLOCK_START = 4.0e-9                   # a whole number of clock periods, so the phase is CLOCK_DELAY
-# The tap DAC's reference lines are within 1 mV of their final levels about 17 ns after the ramps
-# start at slow (array_start), so every figure is read from 18 ns.
+# The tap DAC's lines are within 1 mV of their final levels 17.0 ns after the ramps start at slow and
+# 18.1 ns at tt, the sref line (array_start), so every figure is read from 18 ns.
 SETTLE_BITS = 180
 SETTLE = SETTLE_BITS * UI
 

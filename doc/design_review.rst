@@ -361,8 +361,8 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        two continuous slicer sweeps, one block run at a time a bench (more only while cores are
        idle), the logic bench on the tt model only, DAC lines that settle by 17 ns at slow, and a lane
        of 613 bits read from 18 ns.
-     - The ``.ci/run`` at 0e04656: 48.4 minutes on 8 cores, block runs of 12.2, 17.0 and 13.1 CPU
-       minutes at tt, slow and fast, made once a corner and shared between benches, and lane decks of
+     - The ``.ci/run`` at 0e04656: 48.4 minutes on 8 cores, block runs and training of 12.2, 17.0 and
+       13.1 CPU minutes at tt, slow and fast, made once a corner and shared between benches, and lane decks of
        2.25, 1.90 and 2.51 CPU s a bit. The README gives each bench's CPU minutes. The 45 minutes are
        missed by 3.4 and stand in ``signoff/pending`` (ci_budget).
    * - 35

@@ -277,7 +277,7 @@ flow builds, so their recovery and removal are left to the routed timing.
 .. list-table::
    :header-rows: 1
 
-   * - Result of ``make logic-timing``
+   * - Result of ``make logic-timing`` in the ``.ci/run`` at 0e04656
      - Slow
      - Fast
    * - worst setup slack, clk312

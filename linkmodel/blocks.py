@@ -215,12 +215,11 @@ def simulate(folder, name, text, allowed=None):
                 if TRANSIENT_OP.search(log.read_text(errors="replace")):
                     run.kill()
                     run.wait()
-        done = run
     failures = [line.strip() for line in log.read_text(errors="replace").splitlines()
                 if FAILURE.search(allowed.sub("", line) if allowed else line) and ".model" not in line
                 and not VMAX_WARNING.match(line)]
-    if done.returncode or failures:
-        raise BlockError(f"{name}: ngspice failed (exit {done.returncode}): {'; '.join(failures[:3])}; see {log}")
+    if run.returncode or failures:
+        raise BlockError(f"{name}: ngspice failed (exit {run.returncode}): {'; '.join(failures[:3])}; see {log}")
     return log.read_text(errors="replace")
 
 
@@ -358,16 +357,14 @@ def vectors():
 # four. So each run tries 10 nS, then 100 nS. Against 1 nS at tt, 10 nS moved the latch input's
 # response to taps 0 and 6 by 0.7% and 1.5% at 0.5 GHz and by under 0.1% at 5 GHz; at fast, taps 0,
 # 1, 3 and 4 at 100 nS with the fault gave gains 3% to 4% below their runs at 1 or 10 nS without it
-# at 0.3 GHz, and 0.8% to 1.5% below at 5 GHz. Setting
-# the held latches with 10 uA did not help, nor did KLU. A 3 ps transient operating point stands in
-# for ngspice's own (100 ns steps over 10 us, over 20 CPU minutes), and simulate stops any run that
-# reaches it and fails it.
+# at 0.3 GHz, and 0.8% to 1.5% below at 5 GHz. Setting the held latches with 10 uA did not help,
+# nor did KLU. A 3 ps transient operating point stands in for ngspice's own (100 ns steps over 10 us,
+# over 20 CPU minutes), and simulate stops any run that reaches it and fails it.
 SHUNTS = ("1e8", "1e7")                 # ohms from every node to ground, tried in this order
 CLOCK_SHUNT_SOLVER = ".option rshunt=1e9"
 NO_POWER_UP_OP = "optran 1 1 1 1p 3p 0"
 AC_CHECK_HZ = 0.3e9                    # where each tap's AC gain is held against its static sweep
 AC_CHECK_TOLERANCE = 0.10
-NO_POWER_UP_OP = "optran 1 1 1 1p 3p 0"
 
 
 def ac_runs(vdd, taps=range(7)):
@@ -954,7 +951,7 @@ def characterise(header, netlist, folder, corner):
     has made them there from the same inputs, else from block runs in folder.
 
     The lanes, the model benches and the logic bench each need the figures of their corner, and the
-    block runs take 13 to 21 CPU minutes a corner. With the store, the first bench to ask makes them
+    block runs take 12 to 17 CPU minutes a corner. With the store, the first bench to ask makes them
     while the others wait on its lock, and every later bench of the run reads them. The key covers
     the header, the netlist and every source file the runs read, so a planted fault in a circuit makes
     new runs. Figures read back are the ones written, through the same JSON either way.

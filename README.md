@@ -83,21 +83,24 @@ The sampling instant is the even slicer's clock edge plus the latch's own sampli
 vernier. Trained codes are printed with their distance from the end stops; the main tap is held at
 +31 by design and the training never moves it.
 
-Figures from single bench runs on the commits of this revision, not part of the whole run because no
-row uses their benches:
+Figures from single runs, not part of the whole run because no row uses their benches. The
+`array_start` and `slicer_tran` runs were made at commit e199f56 (`signoff sim signoff/lane.toml
+BENCH --corner C`), whose circuits are those of 0e04656; the latch trim figures were recorded at
+commit 5602215.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Tap full scales, taps 0 to 6 | 1, 0.5, 2, 0.5, 2.016, 0.5, 0.5 mA (6.98 mA in all, was 7.94) | | | tap 4's step 32 uA, no coarser than before | circuit (`circuits/tap_dac.spice`) |
-| Tap DAC lines within 1 mV after power-up | 18.3 ns | 16.97 ns | 16.6 ns | 15 ns (plan) | schematic, `array_start` |
-| Slicer hysteresis, data and error slicers | 5.24, 5.24 mV | | | none | schematic, `slicer_tran` |
+| Tap DAC lines within 1 mV after power-up, worst line | 18.11 ns (sref) | 17.03 ns | 15.33 ns | 15 ns (plan) | schematic, `array_start` |
+| Slicer hysteresis at trim code 0, data and error slicers | 5.24, 5.24 mV | | | none | schematic, `slicer_tran` |
 | Latch trim residual, worst of the samples that finished | 3.55 mV nominal; 9.37, 11.46 mV in two mismatch samples | | | at most 8 mV over 30 samples | schematic, `make latch-trim` stopped early (pending) |
 
 The lane starts from zero. ngspice finds no DC solution of the whole slice, so `benches/lane.py`
 ramps the supplies (VCC over 3.1 ns, VDD over 3.8 ns) and iref (over 3 ns) and starts the 5 GHz
 clock at 4 ns, with KLU and no operating point. The bias and the dividers start by themselves. The
-tap DAC's reference lines come within 1 mV of their final levels by 17 ns at slow, so the eye, the
-energy and the compared words are taken after 18 ns. The deserializer delivers the word in time
+tap DAC's lines come within 1 mV of their final levels 15.3 to 18.1 ns after the ramps start (the
+last is the sref line at tt, from the `array_start` runs above), and the eye, the energy and the
+compared words are taken after 18 ns. The deserializer delivers the word in time
 order (data[0] first), and error bit j pairs with data bit 8j. The lane compares the first four
 words whose bits all reached the latch after 18 ns, and runs 613 bits for them. Before the deck
 runs, the bench makes its own block runs at the corner (or reads them from the run's store of block
@@ -111,7 +114,8 @@ channel loss.
 
 Crossed corners were run once each outside CI, with `signoff sim` on a configuration that adds four
 corners to the locked three (ss devices at 0 C, ff devices at 105 C on low rails, and each device
-corner against the other passive corner), before the taps were given full scales by role. Every
+corner against the other passive corner), before the taps were given full scales by role; the
+findings were recorded at commit 9f70bef. Every
 block's shortest bench ran there. The delay cells, divider start, decap, slicers, clock path (clock
 less data -3.3 to -7.6 ps) and clock mismatch held. The CMOS chain's clock converter lost its swing
 with ss MOS, bcs passives, 105 C and low rails, and was mended (0 errors, 339 ps of TSPC margin
@@ -129,7 +133,7 @@ The `.ci/run` at 0e04656 took 2,906 s (48.4 minutes) of wall time on 8 cores: 3.
 build, tests (2.4) and logic timing, 37.5 minutes for the rows, and 7.8 minutes for the planted
 faults. That is within the 60 minutes that the whole specification may take but over the 45 minutes
 set for this stage, and stands in `signoff/pending` (ci_budget). The rows' phase ends with the fast
-lane, whose chain is its block runs (11.2 minutes), training (0.4) and its deck (25.9), so it is set
+lane, whose chain is its block runs (11.2 minutes of wall time), training (0.4) and its deck (25.9), so it is set
 by the longest lane more than by the 8 cores (about 259 CPU minutes in that phase).
 
 CPU minutes of each bench, from `python3 flow/bench_cost.py build/signoff/lane` on that run. A
@@ -138,7 +142,7 @@ runs is one ngspice thread, so its figure is the wall time of its run folder, at
 
 | Bench | tt | slow | fast | Other runs | Kind |
 |---|---|---|---|---|---|
-| `lane` (block runs 12.2, 17.0, 13.1; deck 23.0, 19.4, 25.7) | 35.2 | 36.4 | 38.8 | | CPU |
+| `lane` (block runs and training 12.2, 17.0, 13.1; deck 23.0, 19.4, 25.7) | 35.2 | 36.4 | 38.8 | | CPU |
 | `model` (block figures read from the store) | 1.4 | 1.4 | 1.3 | | CPU |
 | `logic` | 1.8 | | | | CPU |
 | `op` at 105 C | 5.1 | 14.5, no value | 5.0 | | CPU; wall where no value |
