@@ -92,7 +92,8 @@ Wire estimates
 
 The capacitances come from the kit's own extraction deck for Magic (nominal section), in aF/um² to
 substrate, aF/um of fringe on each edge, and a side-to-side coupling of k / (s + offset) aF/um for
-two lines s um apart.
+two lines s um apart. Every figure in this section is that arithmetic on the wire lengths
+of this floorplan: nothing here was simulated or extracted, because the array is not drawn yet.
 
 .. list-table::
    :header-rows: 1
