@@ -361,10 +361,12 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        two continuous slicer sweeps, one block run at a time a bench (more only while cores are
        idle), the logic bench on the tt model only, DAC lines that settle by 17 ns at slow, and a lane
        of 613 bits read from 18 ns.
-     - The ``.ci/run`` at 0e04656: 48.4 minutes on 8 cores, block runs and training of 12.2, 17.0 and
-       13.1 CPU minutes at tt, slow and fast, made once a corner and shared between benches, and lane decks of
-       2.25, 1.90 and 2.51 CPU s a bit. The README gives each bench's CPU minutes. The 45 minutes are
-       missed by 3.4 and stand in ``signoff/pending`` (ci_budget).
+     - The ``.ci/run`` at a2d092b: 40.1 minutes on 8 cores, block runs and training of 6.8, 10.1 and
+       8.2 CPU minutes at tt, slow and fast, made once a corner and shared between benches, and lane
+       decks of 1.70, 1.51 and 2.07 CPU s a bit. The ``.ci/run`` at 0e04656, with the same figures,
+       took 48.4 minutes with every bench 1.3 to 1.7 times slower, so the 45 minutes are not held
+       with margin and stand in ``signoff/pending`` (ci_budget). The README gives each bench's CPU
+       minutes.
    * - 35
      - A full-scale tap 4 doubles its step, and one step of a 2 mA tap moves the slow eye about 16
        mVppd.

@@ -38,10 +38,12 @@ limit column says so.
 
 ### Last whole run
 
-Every figure in this table comes from one `.ci/run` on a clean clone of commit 0e04656 on 8 cores
+Every figure in this table comes from one `.ci/run` on a clean clone of commit a2d092b on 8 cores
 (the CI configuration, empty HOME), with the trained codes that each corner's lane found by
 training the logic on its own model. It ended `SIGNOFF OPEN` (exit 0): every row that failed is on
-the pending list, and the three planted faults were caught. Rows not met and parts not built are
+the pending list, and the three planted faults were caught. The `.ci/run` at 0e04656, whose circuits,
+benches and model are the same, gave every figure of this table to the same digits; only its costs
+differ (Cost of the run). Rows not met and parts not built are
 listed in `signoff/pending`, which CI prints.
 
 | Figure | tt | slow | fast | Limit | Source |
@@ -51,7 +53,7 @@ listed in `signoff/pending`, which CI prints.
 | Error bits that agree with the latch input | 100% of 17 | 100% of 20 | 100% of 20 | at least 95% | schematic, `lane` |
 | Even sampling instant from its eye centre (`sample_offset`) | +0.9 ps | -2.6 ps | +3.0 ps | within 10 ps (project row; aim 7) | schematic, `lane` |
 | Energy (slice without the logic) | 32.8 pJ/bit | 30.7 pJ/bit | 36.8 pJ/bit | at most 44 pJ/bit at tt | schematic, `lane` |
-| Lane deck cost (613 bits, with every bench of CI at once) | 2.25 CPU s a bit | 1.90 | 2.51 | none (plan: 3 at tt) | ngspice, `lane` |
+| Lane deck cost (613 bits, with every bench of CI at once) | 1.70 CPU s a bit | 1.51 | 2.07 | none (plan: 3 at tt) | ngspice, `lane` |
 | Trained taps 0 to 6 | -12 0 31 -1 -20 0 2 | -11 0 31 -1 -23 0 13 | -11 -8 31 -7 -9 -7 -5 | no code within three steps of its end stop but the main's +31 | model and RTL, `model` |
 | Fewest steps from an end stop, side taps | 19 (tap 0) | 18 (tap 6) | 20 (tap 0) | at least 3 | model and RTL, `model` |
 | Words of training from reset | 15,086 | 12,124 | 10,266 | at most 20,000 | model and RTL, `model` |
@@ -129,57 +131,68 @@ there). Three cases are not mended and stand in `signoff/pending`:
 
 ### Cost of the run
 
-The `.ci/run` at 0e04656 took 2,906 s (48.4 minutes) of wall time on 8 cores: 3.1 minutes of set-up,
-build, tests (2.4) and logic timing, 37.5 minutes for the rows, and 7.8 minutes for the planted
-faults. That is within the 60 minutes that the whole specification may take but over the 45 minutes
-set for this stage, and stands in `signoff/pending` (ci_budget). The rows' phase ends with the fast
-lane, whose chain is its block runs (11.2 minutes of wall time), training (0.4) and its deck (25.9), so it is set
-by the longest lane more than by the 8 cores (about 259 CPU minutes in that phase).
+Two `.ci/run`s were made on clean clones on this 8-core machine, with the same figures:
 
-CPU minutes of each bench, from `python3 flow/bench_cost.py build/signoff/lane` on that run. A
-command bench prints its own CPU time and that of every process it waited for; a deck that signoff
-runs is one ngspice thread, so its figure is the wall time of its run folder, at least its CPU time.
+| Commit | Wall time | Set-up, build, tests, logic timing | Rows | Faults |
+|---|---|---|---|---|
+| a2d092b | 2,406 s (40.1 min) | 1.9 min | 29.5 min | 8.7 min |
+| 0e04656 | 2,906 s (48.4 min) | 3.1 min | 37.5 min | 7.8 min |
 
-| Bench | tt | slow | fast | Other runs | Kind |
-|---|---|---|---|---|---|
-| `lane` (block runs and training 12.2, 17.0, 13.1; deck 23.0, 19.4, 25.7) | 35.2 | 36.4 | 38.8 | | CPU |
-| `model` (block figures read from the store) | 1.4 | 1.4 | 1.3 | | CPU |
-| `logic` | 1.8 | | | | CPU |
-| `op` at 105 C | 5.1 | 14.5, no value | 5.0 | | CPU; wall where no value |
-| `op` at 0 C | 3.4, no value | 14.8, no value | 12.1, no value | | wall |
-| `clock_path` | 8.6 | 8.2 | 7.8 | | wall |
-| `divider_start` | 6.4 | 6.2 | 7.2 | | wall |
-| `clock_mismatch`, 30 samples at tt | 24.9 | | | | wall |
-| `array_psrr`, 30 samples at tt | 6.5 | | | | wall |
-| `ffe_ac` | | 7.3 | | | wall |
-| `tap_compression` | | 1.9 | | | wall |
-| `cmos_chain` | 0.8 | 0.7 | 0.6 | | wall |
-| `delay_line_ac`, `bias_start` | 0.2 | 0.4 | 0.3 | | wall |
-| `channel`, `decap`, `deserializer_cosim` | under 0.1 | | | | wall |
-| fault `slicer_trim_sign`, `model` | 6.1 | 9.7 | 9.5 | | CPU |
-| fault `delay_cell_no_degeneration_cap`, `ffe_ac` | | 3.5 | | | wall |
-| fault `lms_sign`, `logic` | 0.8 | | | | CPU |
+Between the two only documents, comments, a report script and two lines of `linkmodel/blocks.py`
+that change no behaviour were changed, and every bench's CPU time was 1.3 to 1.7 times higher in the
+run at 0e04656, which points to the machine's speed at the time rather than to the project. The later run is within the 45 minutes set for this stage and the earlier one is not, so the
+margin is not held and ci_budget stays in `signoff/pending`. The rows' phase ends with the fast
+lane, whose chain is its block runs (8.0 minutes of wall time at a2d092b), training (0.3) and its
+deck (21.2), so it is set by the longest lane more than by the 8 cores (about 187 CPU minutes in
+that phase at a2d092b, 259 at 0e04656).
 
-The three `op` runs that gave no value ran until the bench's 15-minute limit, their last ngspice
-step in ngspice's transient operating-point fallback; they cost about 37 CPU minutes of the rows'
-phase.
+CPU minutes of each bench in the run at a2d092b, from `python3 flow/bench_cost.py
+build/signoff/lane`. A command bench prints its own CPU time and that of every process it waited
+for; a deck that signoff runs is one ngspice thread, so its figure is the wall time of its run
+folder, at least its CPU time.
+
+| Bench | tt | slow | fast | Kind |
+|---|---|---|---|---|
+| `lane` (block runs and training 6.8, 10.1, 8.2; deck 17.3, 15.4, 21.2) | 24.1 | 25.5 | 29.4 | CPU |
+| `model` (block figures read from the store) | 1.0 | 1.0 | 0.9 | CPU |
+| `logic` | 1.4 | | | CPU |
+| `op` at 105 C | 3.0 | 12.2, no value | 2.8 | CPU; wall where no value |
+| `op` at 0 C | 2.0, no value | 10.6, no value | 10.5, no value | wall |
+| `clock_path` | 5.7 | 5.6 | 6.3 | wall |
+| `divider_start` | 4.6 | 4.3 | 5.1 | wall |
+| `clock_mismatch`, 30 samples at tt | 19.0 | | | wall |
+| `array_psrr`, 30 samples at tt | 4.2 | | | wall |
+| `ffe_ac` | | 4.3 | | wall |
+| `tap_compression` | | 1.4 | | wall |
+| `cmos_chain` | 0.5 | 0.5 | 0.5 | wall |
+| `delay_line_ac`, `bias_start` | 0.2 | 0.3 | 0.2 | wall |
+| `channel`, `decap`, `deserializer_cosim` | under 0.1 | | | wall |
+| fault `slicer_trim_sign`, `model` | 7.0 | 10.4 | 11.3 | CPU |
+| fault `delay_cell_no_degeneration_cap`, `ffe_ac` | | 3.8 | | wall |
+| fault `lms_sign`, `logic` | 0.9 | | | CPU |
+
+The `op` runs that gave no value at slow and 105 C, slow and 0 C, and fast and 0 C printed nothing:
+they ran to the bench's 15-minute limit, their last ngspice step in ngspice's transient
+operating-point fallback, so they hold a core each for 15 minutes, 45 CPU minutes of the rows' phase
+(the table gives the time to the last file each wrote).
 
 Budget for the parts still to come, in wall minutes of `.ci/run` on 8 cores. The allocations keep
-the whole within 60 minutes; the present figures show which cuts it needs.
+the whole within 60 minutes. The present figures are those of the slower run, at 0e04656, and show
+which cuts the budget needs.
 
 | Part | Allocation | Present figure | Source of the figure |
 |---|---|---|---|
-| Set-up, build, tests, logic timing | 3.5 min | 3.1 min | this run |
+| Set-up, build, tests, logic timing | 3.5 min | 3.1 min | the run at 0e04656 |
 | The drawn array: KLayout script, DRC, LVS and extraction, in `make build` before any bench | 3 min | not built | none |
-| Rows' phase: the present benches | 204 CPU min | 259 CPU min | this run; the cut is the `op` runs that hang (37) and block runs of 8 CPU minutes a corner (18) |
-| `lane_short`, one lane at tt over the 6 dB channel, block figures from the store | 25 CPU min | 23 CPU min | the tt lane deck of this run |
+| Rows' phase: the present benches | 204 CPU min | 259 CPU min | the run at 0e04656; the cut is the `op` runs that hang (37) and block runs of 8 CPU minutes a corner (18) |
+| `lane_short`, one lane at tt over the 6 dB channel, block figures from the store | 25 CPU min | 23 CPU min | the tt lane deck at 0e04656 |
 | The clocking deck as rows | 15 CPU min (5 a corner) | over 30 CPU min a corner | single runs |
 | latch_offset, 30 samples at each corner | 30 CPU min (20 CPU s a sample) | 4 to 10 CPU min a sample | `make latch-trim` |
-| `tap_array.toml`: ripple_rejection_drawn on the extracted array at three corners | 10 CPU min | 6.5 CPU min at one corner | `array_psrr` in this run |
+| `tap_array.toml`: ripple_rejection_drawn on the extracted array at three corners | 10 CPU min | 6.5 CPU min at one corner | `array_psrr` at 0e04656 |
 | The extracted array in the lanes | 5 CPU min | not run | none |
 | The logic's flow (synthesis, place, route, timing) | 60 CPU min on at most 3 cores | about 105 CPU min (35 min on 3 cores, detailed route 27) | one trial of the stock flow |
 | Rows' phase in all | 349 CPU min, 43.6 min on 8 cores, and no lane chain over 38 min | | |
-| Faults, with the drawn load fault | 9 min | 7.8 min for three | this run |
+| Faults, with the drawn load fault | 9 min | 7.8 min for three | the run at 0e04656 |
 | Whole | 59.1 min | | |
 
 ## Use
@@ -204,8 +217,8 @@ prints `signoff/pending`. The lanes, the model benches and the logic bench share
 figures through a store in `build/block_cache`, keyed on the header, the subcircuits the block runs
 use and every file under `benches/blocks`, `circuits`, `channel`, `linkmodel` and `dorsaltaprx`, so
 each corner's block runs are made once a run; a planted fault that changes a circuit changes the key
-and makes its own. The last `.ci/run` was at commit 0e04656 on 8 cores (clean clone, empty HOME):
-48.4 minutes, ending `SIGNOFF OPEN` with every failed row on the pending list (Cost of the run).
+and makes its own. The last `.ci/run` was at commit a2d092b on 8 cores (clean clone, empty HOME):
+40.1 minutes, ending `SIGNOFF OPEN` with every failed row on the pending list (Cost of the run).
 The planted faults of that run were each caught:
 
 | Fault | Row | Result with the fault |
