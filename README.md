@@ -36,7 +36,7 @@ from the link model, as the Source column says. Nothing here comes from an extra
 the tap array has no layout yet. Limits are the specification's, and the project's own where the
 limit column says so.
 
-### Last whole run
+### Whole run
 
 Every figure in this table comes from one `.ci/run` on a clean clone of commit a2d092b on 8 cores
 (the CI configuration, empty HOME), with the trained codes that each corner's lane found by
@@ -217,7 +217,7 @@ prints `signoff/pending`. The lanes, the model benches and the logic bench share
 figures through a store in `build/block_cache`, keyed on the header, the subcircuits the block runs
 use and every file under `benches/blocks`, `circuits`, `channel`, `linkmodel` and `dorsaltaprx`, so
 each corner's block runs are made once a run; a planted fault that changes a circuit changes the key
-and makes its own. The last `.ci/run` was at commit a2d092b on 8 cores (clean clone, empty HOME):
+and makes its own. The `.ci/run` at commit a2d092b on 8 cores (clean clone, empty HOME) took
 40.1 minutes, ending `SIGNOFF OPEN` with every failed row on the pending list (Cost of the run).
 The planted faults of that run were each caught:
 
