@@ -1,13 +1,18 @@
 PYTHON ?= python3
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/lane.toml
 
-.PHONY: all setup build test lane tap-codes logic logic-timing latch-trim signoff channel plots clean
+.PHONY: all setup build layout test lane tap-codes logic logic-timing latch-trim signoff channel plots clean
 
 COSIM := build/cosim/rx_deserializer_cosim.vvp
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all: build test
 
-build: $(COSIM)
+build: $(COSIM) layout
+
+layout:
+	$(KLAYOUT) -r layout/tap_array.py
 
 $(COSIM): rtl/rx_deserializer.sv benches/rx_deserializer_cosim.sv
 	mkdir -p $(dir $@)
@@ -41,6 +46,7 @@ channel:
 	$(PYTHON) -m dorsaltaprx.channel netlist
 
 plots:
+	$(KLAYOUT) -rd png=doc/plots/tap_array.png -r layout/tap_array.py
 	signoff sim $(CONFIG) channel --corner tt
 	$(PYTHON) -m dorsaltaprx.plots channel
 	$(PYTHON) -m dorsaltaprx.plots eye

@@ -97,8 +97,8 @@ xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2
 + tb3_4 sgn3 tb4_0 tb4_1 tb4_2 tb4_3 tb4_4 tb4_5 sgn4 tb5_0 tb5_1 tb5_2 tb5_3 tb5_4 sgn5 tb6_0 tb6_1 tb6_2
 + tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas 0 0 0 0 0 0 0 sump sumn vcc_die vdd_die 0 tap_array
 xsum sump sumn latp latn ib_sum vcc_die 0 sum_buffer
-xclatp latp 0 cparasitic c=20f
-xclatn latn 0 cparasitic c=20f
+xclatp latp 0 cparasitic c=23f
+xclatn latn 0 cparasitic c=23f
 
 .control
 set num_threads=1

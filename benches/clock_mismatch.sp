@@ -82,8 +82,8 @@ xreplica ckinp ckinn repp repn ib_rep vcc 0 clock_replica
 xcrepp repp 0 cparasitic c=10f
 xcrepn repn 0 cparasitic c=10f
 xlimiter repp repn limp limn ib_lim vcc 0 clock_limiter
-xclimp limp 0 cparasitic c=20f
-xclimn limn 0 cparasitic c=20f
+xclimp limp 0 cparasitic c=23f
+xclimn limn 0 cparasitic c=23f
 xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ib_ckb vcc 0 clock_buffer
 
 * SLICERS AND FIRST DIVIDER

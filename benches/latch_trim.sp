@@ -73,8 +73,8 @@ xreplica ckinp ckinn repp repn ib_rep vcc_die 0 clock_replica
 xcrepp repp 0 cparasitic c=10f
 xcrepn repn 0 cparasitic c=10f
 xlimiter repp repn limp limn ib_lim vcc_die 0 clock_limiter
-xclimp limp 0 cparasitic c=20f
-xclimn limn 0 cparasitic c=20f
+xclimp limp 0 cparasitic c=23f
+xclimn limn 0 cparasitic c=23f
 xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ib_ckb vcc_die 0 clock_buffer
 
 * PARKED ARRAY
@@ -120,8 +120,8 @@ xrdriven driven sumn 0 rppd w=0.5u l=19.2u b=0
 
 * SUM BUFFER AND SLICERS
 xsum sump sumn latp latn ib_sum vcc_die 0 sum_buffer
-xclatp latp 0 cparasitic c=20f
-xclatn latn 0 cparasitic c=20f
+xclatp latp 0 cparasitic c=23f
+xclatn latn 0 cparasitic c=23f
 xeven latp latn ck0p ck0n evenp evenn te0 te1 te2 te3 te4 te5 ib_sle vcc_die vdd_die 0 slicer
 xodd latp latn ck1n ck1p oddp oddn to0 to1 to2 to3 to4 to5 ib_slo vcc_die vdd_die 0 slicer
 xerror latp latn ck0p ck0n errorp errorn tx0 tx1 tx2 tx3 tx4 tx5 ib_slx vcc_die vdd_die 0 slicer step=5m

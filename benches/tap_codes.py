@@ -121,8 +121,8 @@ xline {' '.join(x)} ib1 ib2 ib3 ib4 ib5 ib6 full vcc vdd 0 delay_line
 xdac {' '.join(codes + signs + parks)} ibdac {' '.join(taps)} sref fbias vtrickle vcas vcc vdddac 0 tap_dac
 xarray {' '.join(x + taps)} sref fbias vtrickle vcas {' '.join(parks)} sump sumn vcc vdd 0 tap_array
 xsum sump sumn latp latn ibsum vcc 0 sum_buffer
-xclatp latp 0 cparasitic c=20f
-xclatn latn 0 cparasitic c=20f
+xclatp latp 0 cparasitic c=23f
+xclatn latn 0 cparasitic c=23f
 
 * SLICERS
 * The clock is held with the even and error masters tracking, as before their sampling edge.

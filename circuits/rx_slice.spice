@@ -33,16 +33,18 @@ xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2
 + tb6_2 tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump
 + sumn vcc_die vdd_die gnd tap_array
 xsum sump sumn latp latn ib_sum vcc_die gnd sum_buffer
-xclatp latp gnd cparasitic c=20f                      ; sum_buffer to three slicers, about 150 um
-xclatn latn gnd cparasitic c=20f
+xcsump sump gnd cparasitic c=2f                       ; bus to the sum_buffer's inputs in its slot
+xcsumn sumn gnd cparasitic c=2f
+xclatp latp gnd cparasitic c=23f                      ; sum_buffer to three slicers, about 150 um
+xclatn latn gnd cparasitic c=23f
 
 * CLOCK AND SLICERS
 xreplica ckinp ckinn repp repn ib_rep vcc_die gnd clock_replica
 xcrepp repp gnd cparasitic c=10f                      ; replica to limiter
 xcrepn repn gnd cparasitic c=10f
 xlimiter repp repn limp limn ib_lim vcc_die gnd clock_limiter
-xclimp limp gnd cparasitic c=20f                      ; limiter to clock_buffer, about 150 um
-xclimn limn gnd cparasitic c=20f
+xclimp limp gnd cparasitic c=23f                      ; limiter to clock_buffer, about 150 um
+xclimn limn gnd cparasitic c=23f
 xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ib_ckb vcc_die gnd clock_buffer
 xeven latp latn ck0p ck0n evenp evenn trime0 trime1 trime2 trime3 trime4 trime5 ib_sle vcc_die vdd_die gnd slicer
 xodd latp latn ck1n ck1p oddp oddn trimo0 trimo1 trimo2 trimo3 trimo4 trimo5 ib_slo vcc_die vdd_die gnd slicer

@@ -6,7 +6,8 @@ cause and the fix that went in. Every figure comes from the schematic (kit devic
 and estimated wire loads), in the block's own bench run at the corner that the entry names, either
 through ``signoff sim signoff/lane.toml BENCH --corner CORNER`` or as the same deck by hand with the
 kit's corner sections, except under Link model and Logic, where the entry says which figures come
-from the model. None comes from an extracted layout.
+from the model, and under Tap array layout, where they come from the drawn array's checks and its
+extracted netlist.
 
 Channel
 -------
@@ -688,3 +689,41 @@ Convergence before tap 4 had settled
   With the earlier convergence rule training stopped at 13,558 words on the tt model, with tap 4 at
   -14 and still moving about 0.2 step a block (model eye 120.6 mVppd). The block means in a few bits,
   one code checked a word, carry on to -20 (146.5 mVppd).
+
+Tap array layout
+----------------
+
+Drawing off the grid
+  The first GDS failed DRC on every layer with thousands of off-grid edges. Seven resistor lengths
+  of the schematic (4.858, 5.692, 2.712, 17.619, 3.904, 3.554 and 1.546 um) had come out of the
+  sizing arithmetic and lie off the kit's 5 nm grid, and every row below such a resistor inherited
+  the offset. The schematic now gives them on the grid (at most 0.065% of resistance), and the
+  script snaps every coordinate to it.
+
+Load fingers 0.08 um apart
+  The two rows of the load quad left their EXTBlock and pSD 0.08 um apart (EXTB.b, pSD.b). The rows
+  now overlap there, with 0.24 um between the heads' poly.
+
+Lone via pads
+  A net whose only pin in a channel sat under its own riser got a track of one via pad, 0.084 um² of
+  Metal3 against the 0.144 um² minimum (M3.d, 43 places). Every track is now at least 0.6 um long.
+
+Supply vias beside a riser
+  The two-cut vias where vcc and vdd reach their lines are 0.7 um wide, and a riser in the next
+  column came 0.205 um from them (M4.b). The supply risers now keep their neighbouring columns free,
+  as the input and follower-output risers do.
+
+sref up every tap
+  The first layout brought sref from the static lines at the outer edge down each tap to the quad,
+  352 fF in all, 14.7 fF of it to tap 2's follower output beside it. sref now runs along the quad
+  channel of both rows through every tap and meets at the left end: 43.3 fF.
+
+
+Sampling instant at slow near its limit (not fixed)
+  On the extracted array the slow lane samples 9.71 ps from its eye centre, against the 10 ps row,
+  and the model's eye height is 13.8% above the transistors' (0.9% on the estimates), because the
+  drawn wires slowed the data path by about 3.4 ps while the clock replica still copies the
+  estimated bus. Copying the extracted wires in the replica (7.5 fF in its fifth stage) brought the
+  clock path within 1.9 ps of the data path but moved the slow sampling instant to 10.69 ps and cut
+  the slow eye from 71.4 to 66.9 mVppd, so it was taken out (``signoff sim signoff/lane.toml lane``
+  on the work tree, both). Doc floorplan, Clock replica, gives the figures.

@@ -1,178 +1,156 @@
-Tap array floorplan
-===================
+Tap array layout
+================
 
-The seven taps stand in two rows that face one summing bus. Taps 0 to 3 form the upper row, from
-left to right, and taps 4 to 6 the lower row, from right to left, with the sum_buffer in the lower
-row's second slot from the left. The delay line runs along the outer edge of both rows as a U:
-cells 1 to 3 above the upper row, cell 4 across the right end, and cells 5 and 6 below the lower
-row. Each cell is one tap pitch long, so every x node sits where its tap's input followers are. The
-tap_dac stands at the open left end, next to the termination that delivers x0.
+The tap array is drawn by ``layout/tap_array.py`` (``make layout``, run by ``make build``), a KLayout
+script that places the kit's PCells (npn13G2, rppd, the LV MOS, ptap1 and ntap1) and draws the wires
+of this block. It reads the device sizes from ``circuits/tap_array.spice``, so the drawing and the
+schematic carry the same sizes, and writes ``build/gds/tap_array.gds``, which is not committed.
+``signoff/tap_array.toml`` checks it (DRC, LVS, extraction of capacitance) and holds its row,
+ripple_rejection_drawn, on the extracted netlist. ``signoff/lane.toml`` names the same GDS as the tap
+array's layout, so every bench of the lane simulates the extracted array.
 
-.. code-block:: text
+.. image:: plots/tap_array.png
+   :width: 220
 
-              cell 1      cell 2      cell 3
-        x0 ----+-----------+-----------+-----------+ x3
-   tap_dac  | tap 0     | tap 1     | tap 2     | tap 3     |  cell 4
-            |===========|====== sump, sumn ====|===========|  (right end)
-            | tap 6     | sum_buffer| tap 5     | tap 4     |
-        x6 ----+-----------+-----------+-----------+ x4
-             (cell 6 runs one extra pitch)  cell 5
-
-Tap pitch
+Floorplan
 ---------
 
-We count the devices of each tap in the schematic. Taps 0 to 3, 5 and 6 hold 38 npn13G2, 25 rppd
-and 2 LV MOS each, and tap 4 holds 48 npn13G2, 34 rppd and 2 LV MOS because of its sixth bit. An
-Nx=2 npn13G2 passed DRC at a pitch of 7.65 um, which is its cell width (8.55 um) less 0.9 um. We take
-the same overlap for the other sizes, which gives 5.8, 7.65, 11.35 and 18.75 um along a row for
-Nx=1, 2, 4 and 8, and a row pitch of 7.65 um. A standard tap then needs 424 um of device row and tap
-4 needs 589 um, mostly in the Nx=8 tails.
+The seven taps stand in two rows that face one summing bus. Taps 0 to 3 form the upper row from left
+to right. The lower row is drawn mirrored and holds, from the left, tap 6, the sum_buffer's slot,
+tap 5 and tap 4. The bus runs between the rows, and the static lines run along the outer edge of
+each row, where the delay line will pass. Each tap's inputs leave at that outer edge.
 
-The tap pitch along the bus is 34.4 um (4.5 Nx=2 pitches), which leaves rows of about 32 um, for
-example one Nx=8 tail beside one Nx=2 and one Nx=1 device. A standard tap is then about 14 device
-rows and 135 um deep with its resistor column, and tap 4 about 175 um. Resistors stand in a column
-at one side of each tap, at least 0.9 um from any npn.
+.. list-table::
+   :header-rows: 1
 
-Inside a tap the devices are ordered by their signal:
+   * - Item
+     - Size
+   * - Array (bounding box, with the static lines)
+     - 192.7 um by 609.0 um
+   * - Tap width, pitch along the bus
+     - 40.6 um, 41.6 um
+   * - Tap height: full, half, quarter, tap 4
+     - 229.4, 233.6, 236.8, 300.4 um
+   * - Bus (Metal5 pair, 3 um wide, 2 um apart)
+     - 166.4 um
+   * - Devices (LVS)
+     - 488, of which the shared load's four rppd fingers
 
-- the input followers sit at the outer edge, beside the delay line, so x drops only a few um;
-- the follower cascodes and the eight Nx=8 follower tails fill the outer half;
-- the slices with their own tails and the sign quad fill the half next to the bus, so the quad's
-  collectors reach the bus by stubs of a few um.
+A tap is one cell for each of the four tap sizes of the schematic (full, half, quarter and tap 4's
+six-bit tap). The quarter-scale cell is placed four times and each of the others once.
 
-The follower outputs (fp, fn) cross the outer half on Metal4 to the slice bases. That wire sits on
-the followers' emitters, whose impedance is far below that of x, so it costs the delay line nothing.
+Inside a tap
+------------
 
-Summing bus and load
---------------------
+A tap is a stack of device rows, each followed by a channel of Metal3 tracks. From the bus side out:
 
-The bus is a Metal5 pair, 3 um wide and 2 um apart, in a 14 um channel between the rows. It is four
-tap pitches long (137.6 um). We chose Metal5 over TopMetal1 because TopMetal1's thick sidewalls
-give the pair about two and a half times the coupling, which the differential signal sees twice.
-The lower metals stay clear under the bus except for the quad stubs, and the bus is kept free of
-metal fill.
+- the sign quad, turned so that its collectors face the bus and drop to it on Metal2;
+- the p slices, then the n slices, so fp and fn each feed one row;
+- the degeneration resistors laid along the row, two to four lanes;
+- the slice tails, two Nx=8 (or four smaller) to a row, each with its emitter resistor standing
+  under it on a Metal1 ground rail with substrate ties;
+- the follower tails, the same way;
+- the input followers, their cascodes and bit 0's tails, at the outer edge;
+- the follower tail switch (PMOS in its own well, NMOS).
 
-The two halves of the shared rppd load (20 um by 7.27 um) lie in the channel under the bus, mirror
-images about the bus centre, with their summing ends at the centre. The sum_buffer's input pair sits
-at the right edge of its slot, so its inputs leave the bus at the centre too. The main tap (tap 2)
-is the upper slot next to the centre.
+Neighbouring npn13G2 in a row share their substrate ring, which sets the pitch at 5.8 um for Nx=1 and
+1.85 um more for each further emitter. Every pin rises on Metal2 to its net's track in the channel
+above its row. A net that reaches more than one channel, or leaves the tap, gets its own Metal4
+riser. The input, follower output and supply risers keep the neighbouring riser columns free.
+
+The degeneration resistors of 35.88 um and 72.42 um did not fit a tap's width, so the schematic folds
+each into two halves in series. Each half is 0.27 um shorter than half the whole, because the two
+extra heads add 70 ohm um / w, so the resistance is unchanged.
+
+Matching
+--------
+
+- The sign quad is placed in the order b, a, c, d, so that it maps onto itself under the exchange
+  of p and n and a mirror about its centre, and both bus lines see the same two collectors from
+  every tap.
+- The shared load is four fingers of w = 10 um, a common-centroid quad (sump fingers on one
+  diagonal, sumn on the other) under the bus in the sum_buffer's slot. The supply heads of its two
+  rows face each other on one bar, and each summing head rises on Metal4 to its bus line.
+- The two bus lines run the full four pitches, and every tap's four collector drops land at the
+  same height on both lines.
 
 Static lines
 ------------
 
-Every static line comes from the tap_dac at the left end and runs along both rows.
+The static lines come from the left end, where the tap_dac stands. Each row carries gnd, vcc, vdd,
+fbias, vtrickle and vcas along its whole length, and each tap's own tail bases, sign and park
+line from the left end to the tap. The shared lines of the two rows meet on Metal4 at the left end.
+sref runs along the quad channel of both rows, through every tap, and its two rows meet at the left
+end too. Every port is labelled on metal in the top cell: the static lines at their left ends, the
+inputs at the tops of their risers and the bus at its centre.
+
+Wire loads, estimated and extracted
+-----------------------------------
+
+Before the array was drawn, the schematic carried wire loads estimated from the floorplan of the
+design review (two rows at a 34.4 um pitch and a 137.6 um bus), by the kit's Magic capacitance
+tables on the planned wire lengths. The drawn array now carries its own, and the schematic lost
+those estimates. The extracted figures come from ``python3 flow/wire_caps.py``, which sums every
+capacitor of the extracted netlist (``build/signoff/tap_array/netlists/tap_array.spice``, Magic,
+capacitance only, from ``signoff run signoff/tap_array.toml``). The total of a net counts its
+capacitance to ground and to every other net, and the last column the part of it to its partner.
 
 .. list-table::
    :header-rows: 1
 
    * - Net
-     - Arrives at
-     - Route
-   * - x0 to x6
-     - input followers of each tap, at its outer edge
-     - 8 um of Metal3 from the delay cell's output; x6 runs one extra pitch past the sum_buffer
-   * - sref
-     - bases of every quad, at the bus edge of each row
-     - Metal2 along both rows of quads, 325 um
-   * - vcas
-     - follower cascode bases, outer half of each tap
-     - Metal2 along both rows, 315 um
-   * - fbias
-     - follower tail switch of each tap, and the sign pairs in the tap_dac
-     - Metal2 along both rows, 315 um
-   * - sgn0 to sgn6
-     - the two sgn bases of its own quad
-     - Metal2, 40 um to taps 0 and 6, up to 160 um to taps 3 and 4
-   * - tail bases
-     - slice tails of each tap
-     - Metal2 lane beside the sgn lines
-
-Wire estimates
---------------
-
-The capacitances come from the kit's own extraction deck for Magic (nominal section), in aF/um² to
-substrate, aF/um of fringe on each edge, and a side-to-side coupling of k / (s + offset) aF/um for
-two lines s um apart. Every figure in this section is that arithmetic on the wire lengths
-of this floorplan: nothing here was simulated or extracted, because the array is not drawn yet.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Layer
-     - Area
-     - Fringe
-     - Coupling k, offset
-   * - Metal2
-     - 18.180
-     - 34.798
-     - 40.981, -0.033
-   * - Metal3
-     - 11.994
-     - 31.352
-     - 37.679, -0.045
-   * - Metal4
-     - 8.948
-     - 29.083
-     - 49.526, 0.004
-   * - Metal5
-     - 7.136
-     - 27.527
-     - 53.129, 0.021
-
-Where one line of a pair faces the other, we count half the fringe on the facing edge and the
-coupling between the two. A via stack from Metal1 to Metal5 is taken as 0.15 fF. The sums below are
-raised by 20% for vias, crossings and the routes that the floorplan does not fix, and rounded. In
-the schematic each figure is one ``cparasitic``, which follows the kit's capacitor corner.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Net
-     - Made of
-     - To ground, a side
-     - Across the pair
+     - Estimate: to ground, across the pair
+     - Extracted: total, to its partner
    * - sump, sumn
-     - bus 8.6 fF, seven quad stubs of 8 um on Metal3 4.9 fF, load route 0.8 fF, sum_buffer route
-       1.4 fF
-     - 19 fF
-     - 5 fF
-   * - x0 to x6, tap input
-     - 8 um Metal3 drop with a via stack
+     - 19 fF, 5 fF
+     - 36.5 fF, 8.4 fF
+   * - x0 to x4, tap inputs (upper row and tap 4)
      - 1 fF
-     - none
+     - 5.1 to 8.5 fF, 0.1 to 1.6 fF
+   * - x5, x6, tap inputs (lower row)
+     - 1 fF
+     - 9.5 to 10.1 fF, 3.0 fF
    * - fp, fn in each tap
-     - 100 um Metal4 pair, 2 um apart, a quarter of it over Metal3
-     - 7 fF
-     - 3 fF
+     - 7 fF, 3 fF
+     - 30.5 to 30.6 fF (tap 4 37.2 fF), 0.3 fF (tap 4 7.0 fF)
    * - sref
-     - 325 um of 0.5 um Metal2, 14 quad bases
      - 33 fF
-     -
+     - 43.3 fF
    * - vcas
-     - 315 um of 0.5 um Metal2, 14 cascode bases
      - 32 fF
-     -
+     - 133.5 fF
    * - fbias
-     - 315 um of 0.5 um Metal2, 7 taps and the tap_dac
      - 32 fF
-     -
-   * - sgn
-     - up to 160 um of 0.5 um Metal2 (the farthest tap, used for all)
-     - 15 fF
-     -
+     - 111.7 fF
+   * - vtrickle
+     - none
+     - 128.6 fF
 
-Seen differentially, the bus carries 29 fF a side (19 fF and twice the 5 fF across), against the
-40 fF a side of the earlier estimate. On the 98 ohm load that is 2.8 ps of RC at tt, and it grows by
-about a fifth at the slow corner, where both the rppd and the wire capacitance are 10% high.
+The estimates ran low. The bus is 1.5 times the estimate, because the drawn bus is 166.4 um rather
+than 137.6 um and each quad drop crosses the other line's via stack. The follower outputs run about
+190 um, twice the planned length, because the followers stand at the outer edge of a tap that is
+taller than planned, and the inputs cross the static lines at the outer edge. The shared static
+lines carry the 600 um joins at the left end and the lines of both rows.
 
-Three wires stay outside these figures. The slice collectors (cp, cn) run about 50 um inside each
-tap to the quad's emitters, whose 13 to 52 ohm makes that wire negligible. The tail-base lines from
-the tap_dac are static. The delay line's own x wires (cell to cell) are about 10 um long in this
-floorplan, except x3 at the turn and x6, which runs one extra pitch.
+The floorplan's per-micron figures for a signal wire among neighbours (0.13 to 0.15 fF/um on the
+drawn follower outputs and inputs) were set against the estimated loads of the blocks that are not
+drawn. The sum_buffer output to the slicers and the limiter to clock_buffer routes of ``rx_slice``
+(150 um each, 20 fF) were raised to 23 fF, and the bus's route into the sum_buffer, now outside the
+array, is 2 fF there. The others are at or above that figure for their lengths.
 
 Clock replica
 -------------
 
-The clock replica copies the bus. Its fifth stage runs on 418 ohm, 4.27 times the 98 ohm load, so
-the bus's 29 fF a side appears there as 3.4 fF across the pair. The replica's rppd and MIM capacitors
-follow the same resistor and capacitor corners as the load and the wire, so the copy tracks.
+The clock replica copies the bus in its fifth stage, which runs on 418 ohm, 4.27 times the 98 ohm
+load, and carries 3.4 fF across its pair for the estimated bus. On the extracted array the data path
+was 3.05, 3.43 and 2.91 ps slower at tt, slow and fast (``signoff sim signoff/lane.toml clock_path``
+on the work tree: clock_path_mismatch -2.37, -4.35 and -2.77 ps, against +0.68, -0.92 and +0.14 ps on
+the estimates in the whole run at a2d092b). By its added capacitance on the 98 ohm load the bus
+accounts for about 1.6 ps of that, and the tap inputs and follower outputs for the rest.
+
+The replica keeps its 3.4 fF. With 7.5 fF, which added 2.6, 2.9 and 2.3 ps to the clock path and
+brought clock_path_mismatch to -0.04, -1.85 and -0.72 ps, the slow lane on the extracted array sampled
+10.69 ps from its eye centre (against 9.71 ps with 3.4 fF), its eye height was 66.9 mVppd (71.4),
+and the model's eye height differed from the transistors' by 28.1% (13.8% with 3.4 fF), so the
+sampling instant at slow is not set by the clock path's delay alone (``signoff sim
+signoff/lane.toml lane`` on the work tree, both).

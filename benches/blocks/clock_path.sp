@@ -32,8 +32,8 @@ xreplica ckinp ckinn repp repn ibreplica vcc 0 clock_replica
 xcrepp repp 0 cparasitic c=10f
 xcrepn repn 0 cparasitic c=10f
 xlimiter repp repn limp limn iblimiter vcc 0 clock_limiter
-xclimp limp 0 cparasitic c=20f
-xclimn limn 0 cparasitic c=20f
+xclimp limp 0 cparasitic c=23f
+xclimn limn 0 cparasitic c=23f
 xclock limp limn ck0p ck0n ck1p ck1n ck2p ck2n ibclock vcc 0 clock_buffer
 xdivide ck2p ck2n ip in qp qn ibdivide vcc 0 divider
 xcip ip 0 cparasitic c=15f
@@ -50,8 +50,8 @@ vdata dp dcm pwl(@DATA_PWL@)
 vdatan dn dcm pwl(@DATA_PWL_N@)
 rdp dp latp 130
 rdn dn latn 130
-xclatp latp 0 cparasitic c=20f
-xclatn latn 0 cparasitic c=20f
+xclatp latp 0 cparasitic c=23f
+xclatn latn 0 cparasitic c=23f
 
 * TRIM THRESHOLDS
 * Slow triangles up and down through the thresholds at trim codes 0 and 31, read as the slicers

@@ -98,8 +98,8 @@ xarray x0p x0n x1p x1n x2p x2n x3p x3n x4p x4n x5p x5n x6p x6n tb0_0 tb0_1 tb0_2
 + tb6_3 tb6_4 sgn6 sref fbias vtrickle vcas park0 park1 park2 park3 park4 park5 park6 sump sumn vcc vdd 0
 + tap_array
 xsum sump sumn latp latn ibsum vcc 0 sum_buffer
-xclatp latp 0 cparasitic c=20f
-xclatn latn 0 cparasitic c=20f
+xclatp latp 0 cparasitic c=23f
+xclatn latn 0 cparasitic c=23f
 
 * SLICER INPUTS
 * The three slicers draw about 10 uA of base current between them, under 1% of the sum_buffer's

@@ -37,8 +37,8 @@ rsrcn inn latn 130
 * SLICERS
 xdata latp latn ck0p ck0n dop don td0 td1 td2 td3 td4 td5 ibdata vcc vdd 0 slicer
 xerror latp latn ck0p ck0n eop eon te0 te1 te2 te3 te4 te5 iberror vcc vdd 0 slicer step=5m
-xclatp latp 0 cparasitic c=20f
-xclatn latn 0 cparasitic c=20f
+xclatp latp 0 cparasitic c=23f
+xclatn latn 0 cparasitic c=23f
 xcdop dop 0 cparasitic c=15f
 xcdon don 0 cparasitic c=15f
 xceop eop 0 cparasitic c=15f

@@ -129,6 +129,20 @@ there). Three cases are not mended and stand in `signoff/pending`:
 - boost_dc_gain was 0.139 at ss devices with bcs passives and 105 C with the earlier tap split,
   because the tap currents come from iref while the summing load follows the passives.
 
+### Drawn tap array
+
+The tap array is drawn by `layout/tap_array.py` from the kit's PCells (`doc/floorplan.rst`) and
+checked by `signoff run signoff/tap_array.toml`. In a run of that configuration on the work tree
+before the last commit (8 cores, 35 s of wall time) DRC found no error, LVS matched 488 devices
+and 73 ports, and the planted fault `tests/faults/load_half_short.patch` (the sump half of the load
+drawn 0.7 um short) was caught by LVS (rppd W=20 L=7.27 in the schematic, L=6.57 in the layout).
+
+| Figure | tt | slow | fast | Limit | Source |
+|---|---|---|---|---|---|
+| Ripple rejection at 1 GHz, strongest code (ripple_rejection_drawn) | 51.1 dB | 51.4 dB | 51.7 dB | at least 20 dB | extracted array, `array_psrr` |
+| Area (bounding box with the static lines) | 117,350 um² | | | none | layout |
+| Summing bus, total and across the pair | 36.5 fF, 8.4 fF | | | none (estimate 19 fF and 5 fF) | extracted array, `flow/wire_caps.py` |
+
 ### Cost of the run
 
 Two `.ci/run`s were made on clean clones on this 8-core machine, with the same figures:
@@ -208,10 +222,12 @@ These commands do the set-up and checking:
 | `make lane` | installs the Python packages, makes the block runs, builds the link model, trains the logic on it and runs the whole lane on transistors with the trained codes, at the typical corner |
 | `make test` | installs the Python packages and runs the tests of the measurement code, channel, taps, link model and logic |
 | `make logic` | the logic's bench against the link model at tt, and its reset test (convergence at slow and fast is held by the model bench) |
+| `make layout` | draws the tap array with KLayout from the kit's PCells into `build/gds/tap_array.gds` (part of `make build`); `signoff run signoff/tap_array.toml` checks it |
 | `make logic-timing` | the logic synthesised to the kit's cells by Yosys and timed by OpenSTA at the slow and fast Liberty corners with a 5% derate; fails on negative slack |
 | `make latch-trim` | the 30-sample latch trim runs at the three corners on the parked tap array, 4 to 10 CPU minutes a sample, so not in CI |
 
-`.ci/run` installs what it uses, builds the deserializer's cosim model (`make build`), runs
+`.ci/run` installs what it uses, builds the deserializer's cosim model and draws the tap array
+(`make build`), runs
 `make test` and `make logic-timing`, then `signoff run` on every configuration in `signoff/`, and
 prints `signoff/pending`. The lanes, the model benches and the logic bench share each corner's block
 figures through a store in `build/block_cache`, keyed on the header, the subcircuits the block runs
@@ -235,9 +251,10 @@ The planted faults of that run were each caught:
 | `channel/` | the board trace models (14 dB and 6 dB at 5 GHz), written by `python3 -m dorsaltaprx.channel netlist` |
 | `benches/` | ngspice decks, and the lane and tap-code scripts |
 | `rtl/` | SystemVerilog logic: deserializer, training, PRBS, registers, and the top `rx_top` |
-| `flow/` | the logic's post-synthesis timing (Yosys script, constraints and OpenSTA script), and `bench_cost.py`, which tabulates each bench's cost from a signoff run |
+| `layout/` | `tap_array.py`, the KLayout script that draws the tap array (`doc/floorplan.rst`) |
+| `flow/` | the logic's post-synthesis timing (Yosys script, constraints and OpenSTA script), `bench_cost.py`, which tabulates each bench's cost from a signoff run, and `wire_caps.py`, which sums the extracted array's capacitance by net |
 | `linkmodel/` | the bit-by-bit link model and its block runs |
 | `dorsaltaprx/` | Python measurement code (eye, bit comparison, error bits, energy, channel pulse, tap codes) and plots |
-| `signoff/` | the locked limits, the configuration and the pending list |
+| `signoff/` | the locked limits, the configurations of the lane and of the drawn array, and the pending list |
 | `tests/` | pytest tests, with inputs in `tests/cases/` |
-| `doc/` | design review, design failures, the array's floorplan, the logic's notes and plots |
+| `doc/` | design review, design failures, the array's layout and wire loads, the logic's notes and plots |
