@@ -196,7 +196,9 @@ print dc_gain sum_gain_static
 set static_gain = $&dc_gain
 
 * RESPONSE AT THE STRONGEST CODE
-ac lin 1001 1e6 10e9
+* Every figure is read at 1 MHz, 2.5 GHz or 5 GHz, so 50 MHz steps serve, and on the extracted array
+* the sweeps of 1001 points made this bench take 16.6 minutes in CI.
+ac lin 201 1e6 10e9
 let hx = v(x0p)-v(x0n)
 let hsum = mag((v(sump)-v(sumn))/hx)
 let hbuffer = mag((v(latp)-v(latn))/(v(sump)-v(sumn)))
@@ -263,7 +265,7 @@ alterparam park6=1
 alterparam code0=31
 alterparam sign0=0
 reset
-ac lin 1001 1e6 10e9
+ac lin 201 1e6 10e9
 let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
 let lag = -cph(tap)/(2*pi*frequency)*1e12
 meas ac tap0_delay_ps find lag at=5e9
@@ -282,7 +284,7 @@ alterparam park6=1
 alterparam code1=31
 alterparam sign1=0
 reset
-ac lin 1001 1e6 10e9
+ac lin 201 1e6 10e9
 let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
 let lag = -cph(tap)/(2*pi*frequency)*1e12
 meas ac tap1_delay_ps find lag at=5e9
@@ -301,7 +303,7 @@ alterparam park6=1
 alterparam code2=31
 alterparam sign2=0
 reset
-ac lin 1001 1e6 10e9
+ac lin 201 1e6 10e9
 let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
 let lag = -cph(tap)/(2*pi*frequency)*1e12
 meas ac tap2_delay_ps find lag at=5e9
@@ -320,7 +322,7 @@ alterparam park6=1
 alterparam code3=31
 alterparam sign3=0
 reset
-ac lin 1001 1e6 10e9
+ac lin 201 1e6 10e9
 let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
 let lag = -cph(tap)/(2*pi*frequency)*1e12
 meas ac tap3_delay_ps find lag at=5e9
@@ -339,7 +341,7 @@ alterparam park6=1
 alterparam code4=63
 alterparam sign4=0
 reset
-ac lin 1001 1e6 10e9
+ac lin 201 1e6 10e9
 let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
 let lag = -cph(tap)/(2*pi*frequency)*1e12
 meas ac tap4_delay_ps find lag at=5e9
@@ -358,7 +360,7 @@ alterparam park6=1
 alterparam code5=31
 alterparam sign5=0
 reset
-ac lin 1001 1e6 10e9
+ac lin 201 1e6 10e9
 let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
 let lag = -cph(tap)/(2*pi*frequency)*1e12
 meas ac tap5_delay_ps find lag at=5e9
@@ -377,7 +379,7 @@ alterparam park6=0
 alterparam code6=31
 alterparam sign6=0
 reset
-ac lin 1001 1e6 10e9
+ac lin 201 1e6 10e9
 let tap = (v(sump)-v(sumn))/(v(x0p)-v(x0n))
 let lag = -cph(tap)/(2*pi*frequency)*1e12
 meas ac tap6_delay_ps find lag at=5e9

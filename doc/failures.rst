@@ -726,4 +726,4 @@ Sampling instant at slow near its limit (not fixed)
   estimated bus. Copying the extracted wires in the replica (7.5 fF in its fifth stage) brought the
   clock path within 1.9 ps of the data path but moved the slow sampling instant to 10.69 ps and cut
   the slow eye from 71.4 to 66.9 mVppd, so it was taken out (``signoff sim signoff/lane.toml lane``
-  on the work tree, both). Doc floorplan, Clock replica, gives the figures.
+  on the work tree, both). Tap array layout, Clock replica, gives the figures.

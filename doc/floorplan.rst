@@ -92,7 +92,7 @@ design review (two rows at a 34.4 um pitch and a 137.6 um bus), by the kit's Mag
 tables on the planned wire lengths. The drawn array now carries its own, and the schematic lost
 those estimates. The extracted figures come from ``python3 flow/wire_caps.py``, which sums every
 capacitor of the extracted netlist (``build/signoff/tap_array/netlists/tap_array.spice``, Magic,
-capacitance only, from ``signoff run signoff/tap_array.toml``). The total of a net counts its
+capacitance only, from ``signoff run signoff/tap_array.toml`` in the ``.ci/run`` at 70fe085). The total of a net counts its
 capacitance to ground and to every other net, and the last column the part of it to its partner.
 
 .. list-table::
@@ -143,14 +143,15 @@ Clock replica
 
 The clock replica copies the bus in its fifth stage, which runs on 418 ohm, 4.27 times the 98 ohm
 load, and carries 3.4 fF across its pair for the estimated bus. On the extracted array the data path
-was 3.05, 3.43 and 2.91 ps slower at tt, slow and fast (``signoff sim signoff/lane.toml clock_path``
-on the work tree: clock_path_mismatch -2.37, -4.35 and -2.77 ps, against +0.68, -0.92 and +0.14 ps on
-the estimates in the whole run at a2d092b). By its added capacitance on the 98 ohm load the bus
-accounts for about 1.6 ps of that, and the tap inputs and follower outputs for the rest.
+was 3.1, 3.5 and 3.0 ps slower at tt, slow and fast (clock_path_mismatch -2.40, -4.40 and -2.84 ps in
+the ``.ci/run`` at 70fe085, against +0.68, -0.92 and +0.14 ps on the estimates in the one at
+a2d092b). By its added capacitance on the 98 ohm load the bus accounts for about 1.6 ps of that, and
+the tap inputs and follower outputs for the rest.
 
 The replica keeps its 3.4 fF. With 7.5 fF, which added 2.6, 2.9 and 2.3 ps to the clock path and
-brought clock_path_mismatch to -0.04, -1.85 and -0.72 ps, the slow lane on the extracted array sampled
+brought clock_path_mismatch to -0.04, -1.85 and -0.72 ps (``signoff sim`` on the work tree), the slow lane on the extracted array sampled
 10.69 ps from its eye centre (against 9.71 ps with 3.4 fF), its eye height was 66.9 mVppd (71.4),
 and the model's eye height differed from the transistors' by 28.1% (13.8% with 3.4 fF), so the
 sampling instant at slow is not set by the clock path's delay alone (``signoff sim
-signoff/lane.toml lane`` on the work tree, both).
+signoff/lane.toml lane`` on the work tree, both, and the figures with 3.4 fF are those of the
+``.ci/run`` at 70fe085).

@@ -85,7 +85,7 @@ def lane_eye(wave_path=None, out=None, corner="tt"):
     ax.axvline(0, color="0.5", lw=0.8, ls="--")
     ax.set_xlabel("time from the eye centre (ps)")
     ax.set_ylabel("latch input, differential (mV)")
-    ax.set_title(f"Latch-input eye at {corner}, transistors (schematic): {found['height'] * 1e3:.1f} mVppd, "
+    ax.set_title(f"Latch-input eye at {corner}, transistors (extracted tap array): {found['height'] * 1e3:.1f} mVppd, "
                  f"{found['width']:.2f} UI")
     ax.grid(True, alpha=0.3)
     return _save(fig, out, f"lane bench, bits after {settle * 1e9:g} ns (wrdata lane_wave.txt)")

@@ -31,88 +31,92 @@ PRBS7 and PRBS31, and holds the registers. The data path and its clocking run on
 
 ## Results
 
-Figures from the schematic (kit devices, junction areas and the floorplan's estimated wire loads) or
-from the link model, as the Source column says. Nothing here comes from an extracted layout, because
-the tap array has no layout yet. Limits are the specification's, and the project's own where the
-limit column says so.
+The blocks are simulated as schematics (kit devices, junction areas and estimated wire loads), except
+the tap array, which is drawn: every bench that holds it simulates its extracted netlist (Magic,
+capacitance only), and the link model takes its parameters from such block runs. The Source column
+says which. Limits are the specification's, and the project's own where the limit column says so.
 
 ### Whole run
 
-Every figure in this table comes from one `.ci/run` on a clean clone of commit a2d092b on 8 cores
+Every figure in this table comes from one `.ci/run` on a clean clone of commit 70fe085 on 8 cores
 (the CI configuration, empty HOME), with the trained codes that each corner's lane found by
-training the logic on its own model. It ended `SIGNOFF OPEN` (exit 0): every row that failed is on
-the pending list, and the three planted faults were caught. The `.ci/run` at 0e04656, whose circuits,
-benches and model are the same, gave every figure of this table to the same digits; only its costs
-differ (Cost of the run). Rows not met and parts not built are
-listed in `signoff/pending`, which CI prints.
+training the logic on its own model. It ended `SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for the
+drawn array (exit 0): every row that failed is on the pending list, and the four planted faults were
+caught. Rows not met and parts not built are listed in `signoff/pending`, which CI prints. In the
+Source column, "extracted array" means the blocks' schematics with the tap array's extracted
+netlist.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| PRBS7 errors at the 64-bit output | 0 of 256 | 0 of 256 | 0 of 256 | 0 in at least 256 bits | schematic, `lane` |
-| Latch-input eye from 18 ns | 144.2 mVppd, 0.78 UI | 73.9 mVppd, 0.59 UI | 153.1 mVppd, 0.84 UI | at least 60 mVppd and 0.45 UI at slow, on the extracted array | schematic, `lane` |
-| Error bits that agree with the latch input | 100% of 17 | 100% of 20 | 100% of 20 | at least 95% | schematic, `lane` |
-| Even sampling instant from its eye centre (`sample_offset`) | +0.9 ps | -2.6 ps | +3.0 ps | within 10 ps (project row; aim 7) | schematic, `lane` |
-| Energy (slice without the logic) | 32.8 pJ/bit | 30.7 pJ/bit | 36.8 pJ/bit | at most 44 pJ/bit at tt | schematic, `lane` |
-| Lane deck cost (613 bits, with every bench of CI at once) | 1.70 CPU s a bit | 1.51 | 2.07 | none (plan: 3 at tt) | ngspice, `lane` |
-| Trained taps 0 to 6 | -12 0 31 -1 -20 0 2 | -11 0 31 -1 -23 0 13 | -11 -8 31 -7 -9 -7 -5 | no code within three steps of its end stop but the main's +31 | model and RTL, `model` |
-| Fewest steps from an end stop, side taps | 19 (tap 0) | 18 (tap 6) | 20 (tap 0) | at least 3 | model and RTL, `model` |
-| Words of training from reset | 15,086 | 12,124 | 10,266 | at most 20,000 | model and RTL, `model` |
-| Model's latch-input eye with those codes | 145.8 mVppd, 0.80 UI | 73.2 mVppd, 0.58 UI | 151.2 mVppd, 0.83 UI | | model, `model` |
-| Model's eye with tap 4 one step down, one step up | 141.3, 141.3 mVppd | 69.1, 77.7 mVppd | 147.5, 146.7 mVppd | | model, `model` |
-| Model against transistors, eye height | 1.1% | 0.9% | 1.3% | at most 20% | model, schematic, `lane` |
-| Estimated error rate, log10 (1 ps rms jitter and the noise from `.noise`) | -251.4 | -107.0 | -176.3 | at most -12 (stretch) | model, `model` |
+| PRBS7 errors at the 64-bit output | 0 of 256 | 0 of 256 | 0 of 256 | 0 in at least 256 bits | extracted array, `lane` |
+| Latch-input eye from 18 ns | 144.0 mVppd, 0.76 UI | 71.4 mVppd, 0.56 UI | 147.5 mVppd, 0.81 UI | at least 60 mVppd and 0.45 UI at slow, on the extracted array | extracted array, `lane` |
+| Error bits that agree with the latch input | 100% of 19 | 100% of 21 | 100% of 25 | at least 95% | extracted array, `lane` |
+| Even sampling instant from its eye centre (`sample_offset`) | -0.02 ps | -9.7 ps | +3.0 ps | within 10 ps (project row; aim 7) | extracted array, `lane` |
+| Energy (slice without the logic) | 32.8 pJ/bit | 30.6 pJ/bit | 36.8 pJ/bit | at most 44 pJ/bit at tt | extracted array, `lane` |
+| Lane deck cost (613 bits, with every bench of CI at once) | 1.69 CPU s a bit | 1.52 | 1.97 | none (plan: 3 at tt) | ngspice, `lane` |
+| Trained taps 0 to 6 | -10 -1 31 0 -21 0 2 | -11 0 31 -1 -19 0 10 | -8 -8 31 -9 -10 -7 -5 | no code within three steps of its end stop but the main's +31 | model and RTL, `model` |
+| Fewest steps from an end stop, side taps | 21 (tap 0) | 20 (tap 0) | 22 (tap 3) | at least 3 | model and RTL, `model` |
+| Words of training from reset | 15,213 | 11,534 | 9,154 | at most 20,000 | model and RTL, `model` |
+| Model's latch-input eye with those codes | 149.5 mVppd, 0.78 UI | 81.2 mVppd, 0.56 UI | 141.4 mVppd, 0.80 UI | | model, `model` |
+| Model's eye with tap 4 one step down, one step up | 143.1, 152.6 mVppd | 75.6, 87.6 mVppd | 133.7, 142.9 mVppd | | model, `model` |
+| Model against transistors, eye height | 3.9% | 13.8% | 4.2% | at most 20% | model, extracted array, `lane` |
+| Estimated error rate, log10 (1 ps rms jitter and the noise from `.noise`) | -252.5 | -127.9 | -160.0 | at most -12 (stretch) | model, `model` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model, `logic` |
-| Boost at 5 GHz over DC at the strongest code (-31 -12 31 31 -63 31 31) | | 17.47 dB | | at least 14 dB at slow | schematic, `ffe_ac` |
-| DC gain x0 to latch input at that code, summing node drop at full scale | | 0.180, 0.365 V | | at least 0.15 at slow; 0.4 V (plan) | schematic, `ffe_ac` |
-| Ripple rejection at 1 GHz, worst of 30 samples | 36.55 dB | | | at least 20 dB | schematic, `array_psrr` |
+| Boost at 5 GHz over DC at the strongest code (-31 -12 31 31 -63 31 31) | | 17.76 dB | | at least 14 dB at slow | extracted array, `ffe_ac` |
+| DC gain x0 to latch input at that code | | 0.180 | | at least 0.15 at slow | extracted array, `ffe_ac` |
+| Ripple rejection at 1 GHz, worst of 30 samples | 29.43 dB | | | at least 20 dB | extracted array, `array_psrr` |
+| Ripple rejection at 1 GHz, strongest code, no mismatch (ripple_rejection_drawn) | 51.1 dB | 51.4 dB | 51.7 dB | at least 20 dB | extracted array, `array_psrr` in `signoff/tap_array.toml` |
 | Delay cell at 5 GHz: delay, phase, loss | 47.3 ps, 83.0 deg, 0.06 dB | loss 1.45 dB | | tt: 50 +- 5 ps, 80 to 100 deg, 2.5 dB; slow: 2.5 dB (project row) | schematic, `delay_line_ac` |
 | Delay cell DC gain | +1.05 dB | +0.43 dB | +1.40 dB | at least -1 dB at slow (project row) | schematic, `delay_line_ac` |
 | Highest Vce in a parked delay cell | 1.13 V | 1.05 V | 1.21 V | at most 1.6 V (project row) | schematic, `delay_line_ac` |
-| Clock path less data path | +0.68 ps | -0.92 ps | +0.14 ps | within 10 ps at every corner (project rows; aim 7) | schematic, `clock_path` |
-| Clock rise-to-fall error at the slicer clock pins, worst of 30 samples | 4.44 ps | | | at most 10 ps (project row) | schematic, `clock_mismatch` |
+| Clock path less data path | -2.40 ps | -4.40 ps | -2.84 ps | within 10 ps at every corner (project rows; aim 7) | extracted array, `clock_path` |
+| Clock rise-to-fall error at the slicer clock pins, worst of 30 samples | 4.46 ps | | | at most 10 ps (project row) | schematic, `clock_mismatch` |
 | Bias settled within 2% after the reference ramp | 7.09 ns | 7.65 ns | 6.51 ns | at most 10 ns (project row) | schematic, `bias_start` |
 | Bias outputs against the reference | 2.27% | 2.24% | 2.19% | at most 3% (project row) | schematic, `bias_start` |
-| Tap compression at 150 mV, codes 5 and 31 | | 0.53, 0.79 dB | | none | schematic, `tap_compression` |
+| Tap compression at 150 mV, codes 5 and 31 | | 0.53, 0.79 dB | | none | extracted array, `tap_compression` |
 | CMOS chain errors, TSPC margin | 0 of 64, 341 ps | 0 of 64, 348 ps | 0 of 64, 324 ps | 0, at least 240 ps (project rows) | schematic, `cmos_chain` |
 | Divider start, clock phases of four that agree | 4 | 4 | 4 | 4 (project row) | schematic, `divider_start` |
 | Die ripple at 1 GHz, package resonance | 10.36 mVpp, Q 2.45 | | | none (plan 8 mVpp, Q of 2) | schematic, `decap` |
 | Channel loss at 5 GHz | 14.00 dB | | | 14 dB (project row) | channel model, `channel` |
-| Highest and lowest HBT Vce, highest LV MOS voltage, at 105 C | 1.393, 0.295, 1.213 V | no value | 1.526, 0.303, 1.272 V | at most 1.6 V, at least 0.3 V, at most 1.32 V, at 0 and 105 C | schematic, chained op, `op`; no value at 0 C at any corner (pending) |
+| Highest and lowest HBT Vce, highest LV MOS voltage, at 105 C | 1.393, 0.295, 1.213 V | no value | 1.526, 0.303, 1.272 V | at most 1.6 V, at least 0.3 V, at most 1.32 V, at 0 and 105 C | extracted array, chained op, `op`; no value at 0 C at any corner (pending) |
 | Logic after synthesis: cells; setup slack on clk312 and the word clock; hold | 12,515 cells | 0.758, 1.423 ns; 0.153 ns | 0.992, 2.909 ns; 0.008 ns | setup at least 0 (aim 1 ns on clk312) | `make logic-timing` |
 
-The sampling instant is the even slicer's clock edge plus the latch's own sampling delay (-6.3,
--3.0 and -4.1 ps at tt, slow and fast), which the clock-path block run at the corner finds with a
+The sampling instant is the even slicer's clock edge plus the latch's own sampling delay (-6.5,
+-3.5 and -4.4 ps at tt, slow and fast), which the clock-path block run at the corner finds with a
 vernier. Trained codes are printed with their distance from the end stops; the main tap is held at
 +31 by design and the training never moves it.
 
 Figures from single runs, not part of the whole run because no row uses their benches. The
-`array_start` and `slicer_tran` runs were made at commit e199f56 (`signoff sim signoff/lane.toml
-BENCH --corner C`), whose circuits are those of 0e04656; the latch trim figures were recorded at
-commit 5602215.
+`array_start` run was made on the extracted array on the work tree before commit 70fe085, and the
+`slicer_tran` run at commit e199f56 (`signoff sim signoff/lane.toml BENCH --corner C`), whose
+circuits are those of 0e04656; the latch trim figures were recorded at commit 5602215.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Tap full scales, taps 0 to 6 | 1, 0.5, 2, 0.5, 2.016, 0.5, 0.5 mA (6.98 mA in all, was 7.94) | | | tap 4's step 32 uA, no coarser than before | circuit (`circuits/tap_dac.spice`) |
-| Tap DAC lines within 1 mV after power-up, worst line | 18.11 ns (sref) | 17.03 ns | 15.33 ns | 15 ns (plan) | schematic, `array_start` |
+| Tap DAC lines within 1 mV after power-up, worst line | 17.07 ns (sref) | 19.81 ns (sref) | 15.23 ns | 15 ns (plan) | extracted array, `array_start` (schematic with estimated wire loads: 18.11, 17.03, 15.33 ns) |
 | Slicer hysteresis at trim code 0, data and error slicers | 5.24, 5.24 mV | | | none | schematic, `slicer_tran` |
 | Latch trim residual, worst of the samples that finished | 3.55 mV nominal; 9.37, 11.46 mV in two mismatch samples | | | at most 8 mV over 30 samples | schematic, `make latch-trim` stopped early (pending) |
 
 The lane starts from zero. ngspice finds no DC solution of the whole slice, so `benches/lane.py`
 ramps the supplies (VCC over 3.1 ns, VDD over 3.8 ns) and iref (over 3 ns) and starts the 5 GHz
 clock at 4 ns, with KLU and no operating point. The bias and the dividers start by themselves. The
-tap DAC's lines come within 1 mV of their final levels 15.3 to 18.1 ns after the ramps start (the
-last is the sref line at tt, from the `array_start` runs above), and the eye, the energy and the
+tap DAC's lines come within 1 mV of their final levels 15.2 to 19.8 ns after the ramps start (the
+last is the sref line at slow on the extracted array, from the `array_start` runs above), and the
+eye, the energy and the
 compared words are taken after 18 ns. The deserializer delivers the word in time
 order (data[0] first), and error bit j pairs with data bit 8j. The lane compares the first four
 words whose bits all reached the latch after 18 ns, and runs 613 bits for them. Before the deck
 runs, the bench makes its own block runs at the corner (or reads them from the run's store of block
 figures, keyed on every input that can change them), builds the link model and trains the logic on
 it, and the deck runs with the codes that training found. The bench clock has one phase (40 ps) at
-every corner, and the replica keeps the sampling instant within 3.1 ps of the eye centre at every
-corner, so no clock delay trim is built. The logic's ports, registers and training are described in
-`doc/logic.rst`. The plots in `doc/plots/` come from the same run: the latch-input eyes
-(`eye_tt.png`, `eye_slow.png`, transistors), the bathtubs and the training traces (model), and the
-channel loss.
+every corner, and no clock delay trim is built. On the extracted array the replica keeps the
+sampling instant within 3.0 ps of the eye centre at tt and fast, but at slow it is 9.7 ps off,
+against the 10 ps row (Tap array layout, Clock replica, gives the attempt to retune it). The logic's
+ports, registers and training are described in `doc/logic.rst`. The plots in `doc/plots/` come from
+the same run: the latch-input eyes (`eye_tt.png`, `eye_slow.png`, transistors on the extracted
+array), the bathtubs and the training traces (model), and the channel loss. `tap_array.png` is the
+drawn array, written by `make plots` from the GDS.
 
 Crossed corners were run once each outside CI, with `signoff sim` on a configuration that adds four
 corners to the locked three (ss devices at 0 C, ff devices at 105 C on low rails, and each device
@@ -131,82 +135,75 @@ there). Three cases are not mended and stand in `signoff/pending`:
 
 ### Drawn tap array
 
-The tap array is drawn by `layout/tap_array.py` from the kit's PCells (`doc/floorplan.rst`) and
-checked by `signoff run signoff/tap_array.toml`. In a run of that configuration on the work tree
-before the last commit (8 cores, 35 s of wall time) DRC found no error, LVS matched 488 devices
-and 73 ports, and the planted fault `tests/faults/load_half_short.patch` (the sump half of the load
-drawn 0.7 um short) was caught by LVS (rppd W=20 L=7.27 in the schematic, L=6.57 in the layout).
+The tap array is drawn by `layout/tap_array.py` from the kit's PCells (Tap array layout, in `doc/`)
+and checked by `signoff run signoff/tap_array.toml`. In the `.ci/run` at 70fe085 that configuration
+ended `SIGNOFF PASS`: DRC found no error, LVS matched 488 devices and 73 ports, and the planted fault
+`tests/faults/load_half_short.patch` (the sump half of the load drawn 0.7 um short) was caught by
+LVS.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
 | Ripple rejection at 1 GHz, strongest code (ripple_rejection_drawn) | 51.1 dB | 51.4 dB | 51.7 dB | at least 20 dB | extracted array, `array_psrr` |
-| Area (bounding box with the static lines) | 117,350 um² | | | none | layout |
-| Summing bus, total and across the pair | 36.5 fF, 8.4 fF | | | none (estimate 19 fF and 5 fF) | extracted array, `flow/wire_caps.py` |
+| Area (bounding box with the static lines) | 117,354 um² | | | none | layout |
+| Summing bus, total and across the pair | 36.5 fF, 8.4 fF | | | none (estimate 19 fF and 5 fF) | extracted array, `python3 flow/wire_caps.py` on that run's netlist |
 
 ### Cost of the run
 
-Two `.ci/run`s were made on clean clones on this 8-core machine, with the same figures:
+The `.ci/run` on a clean clone of commit 70fe085 on this 8-core machine took 2,913 s (48.6 minutes):
+about 2 minutes of set-up, build, tests and logic timing, 29.9 minutes for the lane's rows, 16.6 for
+its faults and 0.5 for the drawn array's configuration (DRC 7 s, LVS 7 s, extraction 7 s, its row
+at three corners 19 s, its fault 9 s). That is over the 45 minutes set for this stage, and
+ci_budget stays in `signoff/pending`. The faults' phase is set by the boost fault's `ffe_ac`, which
+on the extracted array took 16.5 minutes against 4.3 on the schematic. Its AC sweeps were cut from
+1001 to 201 points after that run (the same boost, 17.761 dB, and DC gain, 0.180, in 10.9 minutes
+alone, with `signoff sim`), which is not yet seen in a whole run. Earlier runs on the schematic with
+estimated wire loads took 40.1 minutes (a2d092b) and 48.4 minutes (0e04656, with every bench 1.3 to
+1.7 times slower on the same figures).
 
-| Commit | Wall time | Set-up, build, tests, logic timing | Rows | Faults |
-|---|---|---|---|---|
-| a2d092b | 2,406 s (40.1 min) | 1.9 min | 29.5 min | 8.7 min |
-| 0e04656 | 2,906 s (48.4 min) | 3.1 min | 37.5 min | 7.8 min |
-
-Between the two only documents, comments, a report script and two lines of `linkmodel/blocks.py`
-that change no behaviour were changed, and every bench's CPU time was 1.3 to 1.7 times higher in the
-run at 0e04656, which points to the machine's speed at the time rather than to the project. The later run is within the 45 minutes set for this stage and the earlier one is not, so the
-margin is not held and ci_budget stays in `signoff/pending`. The rows' phase ends with the fast
-lane, whose chain is its block runs (8.0 minutes of wall time at a2d092b), training (0.3) and its
-deck (21.2), so it is set by the longest lane more than by the 8 cores (about 187 CPU minutes in
-that phase at a2d092b, 259 at 0e04656).
-
-CPU minutes of each bench in the run at a2d092b, from `python3 flow/bench_cost.py
+CPU minutes of each bench in the run at 70fe085, from `python3 flow/bench_cost.py
 build/signoff/lane`. A command bench prints its own CPU time and that of every process it waited
 for; a deck that signoff runs is one ngspice thread, so its figure is the wall time of its run
 folder, at least its CPU time.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| `lane` (block runs and training 6.8, 10.1, 8.2; deck 17.3, 15.4, 21.2) | 24.1 | 25.5 | 29.4 | CPU |
-| `model` (block figures read from the store) | 1.0 | 1.0 | 0.9 | CPU |
-| `logic` | 1.4 | | | CPU |
-| `op` at 105 C | 3.0 | 12.2, no value | 2.8 | CPU; wall where no value |
-| `op` at 0 C | 2.0, no value | 10.6, no value | 10.5, no value | wall |
-| `clock_path` | 5.7 | 5.6 | 6.3 | wall |
-| `divider_start` | 4.6 | 4.3 | 5.1 | wall |
-| `clock_mismatch`, 30 samples at tt | 19.0 | | | wall |
-| `array_psrr`, 30 samples at tt | 4.2 | | | wall |
-| `ffe_ac` | | 4.3 | | wall |
-| `tap_compression` | | 1.4 | | wall |
-| `cmos_chain` | 0.5 | 0.5 | 0.5 | wall |
-| `delay_line_ac`, `bias_start` | 0.2 | 0.3 | 0.2 | wall |
+| `lane` (block runs and training 6.7, 11.6, 11.2; deck 17.3, 15.5, 20.1) | 24.0 | 27.1 | 31.3 | CPU |
+| `model` (block figures read from the store) | 0.8 | 0.8 | 0.7 | CPU |
+| `logic` | 0.9 | | | CPU |
+| `op` at 105 C | 3.8 | 12.0, no value | 3.5 | CPU; wall where no value |
+| `op` at 0 C | 4.4, no value | 10.6, no value | 10.1, no value | wall |
+| `clock_path` | 6.2 | 6.0 | 6.8 | wall |
+| `divider_start` | 3.9 | 3.5 | 4.6 | wall |
+| `clock_mismatch`, 30 samples at tt | 20.0 | | | wall |
+| `array_psrr`, 30 samples at tt | 3.6 | | | wall |
+| `ffe_ac` (1001 points) | | 16.6 | | wall |
+| `tap_compression` | | 4.2 | | wall |
+| `cmos_chain` | 0.4 | 0.4 | 0.4 | wall |
+| `delay_line_ac`, `bias_start` | 0.1 | 0.1 | 0.1 | wall |
 | `channel`, `decap`, `deserializer_cosim` | under 0.1 | | | wall |
-| fault `slicer_trim_sign`, `model` | 7.0 | 10.4 | 11.3 | CPU |
-| fault `delay_cell_no_degeneration_cap`, `ffe_ac` | | 3.8 | | wall |
-| fault `lms_sign`, `logic` | 0.9 | | | CPU |
+| the tap array's LVS and extraction for the lane | 0.2 | | | wall |
+| fault `slicer_trim_sign`, `model` | 6.8 | 10.3 | 10.1 | CPU |
+| fault `delay_cell_no_degeneration_cap`, `ffe_ac` | | 16.5 | | wall |
+| fault `lms_sign`, `logic` | 0.8 | | | CPU |
 
-The `op` runs that gave no value at slow and 105 C, slow and 0 C, and fast and 0 C printed nothing:
-they ran to the bench's 15-minute limit, their last ngspice step in ngspice's transient
-operating-point fallback, so they hold a core each for 15 minutes, 45 CPU minutes of the rows' phase
-(the table gives the time to the last file each wrote).
+The `op` runs that gave no value at slow and 105 C, slow and 0 C, and fast and 0 C ran to the bench's
+15-minute limit in ngspice's transient operating-point fallback, and the one at tt and 0 C stopped
+at the sum_buffer step (the table gives the time to the last file each wrote).
 
 Budget for the parts still to come, in wall minutes of `.ci/run` on 8 cores. The allocations keep
-the whole within 60 minutes. The present figures are those of the slower run, at 0e04656, and show
-which cuts the budget needs.
+the whole within 60 minutes.
 
 | Part | Allocation | Present figure | Source of the figure |
 |---|---|---|---|
-| Set-up, build, tests, logic timing | 3.5 min | 3.1 min | the run at 0e04656 |
-| The drawn array: KLayout script, DRC, LVS and extraction, in `make build` before any bench | 3 min | not built | none |
-| Rows' phase: the present benches | 204 CPU min | 259 CPU min | the run at 0e04656; the cut is the `op` runs that hang (37) and block runs of 8 CPU minutes a corner (18) |
-| `lane_short`, one lane at tt over the 6 dB channel, block figures from the store | 25 CPU min | 23 CPU min | the tt lane deck at 0e04656 |
+| Set-up, build (the drawn array 3 s), tests, logic timing | 3.5 min | about 2 min | the run at 70fe085 |
+| Rows' phase: the present benches | 204 CPU min | 209 CPU min | the run at 70fe085; the cut is the `op` runs that hang (33) and `ffe_ac` on the extracted array (6) |
+| `lane_short`, one lane at tt over the 6 dB channel, block figures from the store | 25 CPU min | 24 CPU min | the tt lane at 70fe085 |
 | The clocking deck as rows | 15 CPU min (5 a corner) | over 30 CPU min a corner | single runs |
 | latch_offset, 30 samples at each corner | 30 CPU min (20 CPU s a sample) | 4 to 10 CPU min a sample | `make latch-trim` |
-| `tap_array.toml`: ripple_rejection_drawn on the extracted array at three corners | 10 CPU min | 6.5 CPU min at one corner | `array_psrr` at 0e04656 |
-| The extracted array in the lanes | 5 CPU min | not run | none |
+| `tap_array.toml` | 10 CPU min | 0.5 min of wall time | the run at 70fe085 |
 | The logic's flow (synthesis, place, route, timing) | 60 CPU min on at most 3 cores | about 105 CPU min (35 min on 3 cores, detailed route 27) | one trial of the stock flow |
 | Rows' phase in all | 349 CPU min, 43.6 min on 8 cores, and no lane chain over 38 min | | |
-| Faults, with the drawn load fault | 9 min | 7.8 min for three | the run at 0e04656 |
+| Faults | 9 min | 16.6 min for three | the run at 70fe085, before `ffe_ac` was cut to 201 points |
 | Whole | 59.1 min | | |
 
 ## Use
@@ -227,21 +224,22 @@ These commands do the set-up and checking:
 | `make latch-trim` | the 30-sample latch trim runs at the three corners on the parked tap array, 4 to 10 CPU minutes a sample, so not in CI |
 
 `.ci/run` installs what it uses, builds the deserializer's cosim model and draws the tap array
-(`make build`), runs
-`make test` and `make logic-timing`, then `signoff run` on every configuration in `signoff/`, and
-prints `signoff/pending`. The lanes, the model benches and the logic bench share each corner's block
-figures through a store in `build/block_cache`, keyed on the header, the subcircuits the block runs
-use and every file under `benches/blocks`, `circuits`, `channel`, `linkmodel` and `dorsaltaprx`, so
-each corner's block runs are made once a run; a planted fault that changes a circuit changes the key
-and makes its own. The `.ci/run` at commit a2d092b on 8 cores (clean clone, empty HOME) took
-40.1 minutes, ending `SIGNOFF OPEN` with every failed row on the pending list (Cost of the run).
-The planted faults of that run were each caught:
+(`make build`), runs `make test` and `make logic-timing`, then `signoff run` on every configuration
+in `signoff/` (the lane, then the drawn array), and prints `signoff/pending`. The lanes, the model
+benches and the logic bench share each corner's block figures through a store in
+`build/block_cache`, keyed on the header, the subcircuits the block runs use and every file under
+`benches/blocks`, `circuits`, `channel`, `linkmodel` and `dorsaltaprx`, so each corner's block runs
+are made once a run; a planted fault that changes a circuit changes the key and makes its own. The
+`.ci/run` at commit 70fe085 on 8 cores (clean clone, empty HOME) took 48.6 minutes, ending
+`SIGNOFF OPEN` for the lane, with every failed row on the pending list, and `SIGNOFF PASS` for the
+drawn array (Cost of the run). The planted faults of that run were each caught:
 
-| Fault | Row | Result with the fault |
+| Fault | Check | Result with the fault |
 |---|---|---|
-| `tests/faults/delay_cell_no_degeneration_cap.patch` | boost | 4.50 dB at slow, against at least 14 |
-| `tests/faults/lms_sign.patch` | logic_bench | failures = 2 (the tt convergence trains every tap to its end stop; the 20 mV path offset ends at 32.4 mV) |
+| `tests/faults/delay_cell_no_degeneration_cap.patch` | boost | 4.33 dB at slow, against at least 14 |
+| `tests/faults/lms_sign.patch` | logic_bench | failures = 2 |
 | `tests/faults/slicer_trim_sign.patch` | training_words | 40,000 words without convergence at tt, slow and fast |
+| `tests/faults/load_half_short.patch` (the drawn array) | LVS | xrloadpa is rppd W=20 L=7.27 in the schematic and W=20 L=6.57 in the layout |
 
 ## Layout of the repository
 
@@ -251,7 +249,7 @@ The planted faults of that run were each caught:
 | `channel/` | the board trace models (14 dB and 6 dB at 5 GHz), written by `python3 -m dorsaltaprx.channel netlist` |
 | `benches/` | ngspice decks, and the lane and tap-code scripts |
 | `rtl/` | SystemVerilog logic: deserializer, training, PRBS, registers, and the top `rx_top` |
-| `layout/` | `tap_array.py`, the KLayout script that draws the tap array (`doc/floorplan.rst`) |
+| `layout/` | `tap_array.py`, the KLayout script that draws the tap array |
 | `flow/` | the logic's post-synthesis timing (Yosys script, constraints and OpenSTA script), `bench_cost.py`, which tabulates each bench's cost from a signoff run, and `wire_caps.py`, which sums the extracted array's capacitance by net |
 | `linkmodel/` | the bit-by-bit link model and its block runs |
 | `dorsaltaprx/` | Python measurement code (eye, bit comparison, error bits, energy, channel pulse, tap codes) and plots |
