@@ -379,8 +379,7 @@ class Tap(Block):
         feet, top = self.mos_row(y)
         y = self.channel(top + 0.6, feet)
         self.height = y + 0.5
-        for x_bus in self.bus:
-            net, x, yc = x_bus
+        for _, x, yc in self.bus:
             self.via(1, x, yc)
             self.box(METAL[2], x - WIRE / 2, 0.0, x + WIRE / 2, yc + 0.145)
         self.draw_risers(ports)
@@ -391,7 +390,6 @@ def build():
     layout = pya.Layout()
     layout.dbu = 0.001
     kit = Kit(layout)
-    top_ports = cells["tap_array"]["ports"]
     array = cells["tap_array"]["devices"]
     inputs = cells["tap_array_input"]["devices"]
 
@@ -454,7 +452,7 @@ def build():
         top.place(tap.cell.cell_index(), x, y, mirror=mirrored)
         sign = -1 if mirrored else 1
         local = dict(zip(cells[kind]["ports"], nodes))
-        for net, bx, by in [(n, bx, by) for n, bx, by in tap.bus]:
+        for net, bx, _ in tap.bus:
             line = bus_line[local[net]]
             top.vwire(2, x + bx, y, line)
             top.stack(2, 5, x + bx, line, columns=2, rows=2)

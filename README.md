@@ -42,7 +42,8 @@ Every figure in this table comes from one `.ci/run` on a clean clone of commit 7
 (the CI configuration, empty HOME), with the trained codes that each corner's lane found by
 training the logic on its own model. It ended `SIGNOFF OPEN` for the lane and `SIGNOFF PASS` for the
 drawn array (exit 0): every row that failed is on the pending list, and the four planted faults were
-caught. Rows not met and parts not built are listed in `signoff/pending`, which CI prints. In the
+caught. The run at 3437ad4, whose only change to a bench was fewer AC points in `ffe_ac`, gave the
+same figures. Rows not met and parts not built are listed in `signoff/pending`, which CI prints. In the
 Source column, "extracted array" means the blocks' schematics with the tap array's extracted
 netlist.
 
@@ -149,42 +150,47 @@ LVS.
 
 ### Cost of the run
 
-The `.ci/run` on a clean clone of commit 70fe085 on this 8-core machine took 2,913 s (48.6 minutes):
-about 2 minutes of set-up, build, tests and logic timing, 29.9 minutes for the lane's rows, 16.6 for
-its faults and 0.5 for the drawn array's configuration (DRC 7 s, LVS 7 s, extraction 7 s, its row
-at three corners 19 s, its fault 9 s). That is over the 45 minutes set for this stage, and
-ci_budget stays in `signoff/pending`. The faults' phase is set by the boost fault's `ffe_ac`, which
-on the extracted array took 16.5 minutes against 4.3 on the schematic. Its AC sweeps were cut from
-1001 to 201 points after that run (the same boost, 17.761 dB, and DC gain, 0.180, in 10.9 minutes
-alone, with `signoff sim`), which is not yet seen in a whole run. Earlier runs on the schematic with
-estimated wire loads took 40.1 minutes (a2d092b) and 48.4 minutes (0e04656, with every bench 1.3 to
-1.7 times slower on the same figures).
+Two `.ci/run`s were made on clean clones of the drawn array's commits on this 8-core machine:
 
-CPU minutes of each bench in the run at 70fe085, from `python3 flow/bench_cost.py
+| Commit | Wall time | Set-up, build, tests, logic timing | Lane rows | Lane faults | Drawn array |
+|---|---|---|---|---|---|
+| 70fe085 | 2,913 s (48.6 min) | about 2 min | 29.9 min | 16.6 min | 0.5 min |
+| 3437ad4 | 2,593 s (43.2 min) | about 2 min | 30.1 min | 11.1 min | 0.4 min |
+
+At 70fe085 the faults' phase was set by the boost fault's `ffe_ac`, which on the extracted array took
+16.5 minutes against 4.3 on the schematic. Its AC sweeps were then cut from 1001 to 201 points, and
+the run at 3437ad4 gave every figure of the whole-run table to the same digits (boost 17.761 dB in
+both) with `ffe_ac` at 12.8 minutes and its fault at 11.0. The drawn array's configuration took
+DRC 6 s, LVS 6 s, extraction 6 s, its row at three corners 16 s and its fault 8 s. 43.2 minutes is
+within the 45 set for this stage, but earlier runs of the same work on this machine varied from 40.1
+to 48.4 minutes (a2d092b and 0e04656, on the schematic with estimated wire loads), so ci_budget stays
+in `signoff/pending`.
+
+CPU minutes of each bench in the run at 3437ad4, from `python3 flow/bench_cost.py
 build/signoff/lane`. A command bench prints its own CPU time and that of every process it waited
 for; a deck that signoff runs is one ngspice thread, so its figure is the wall time of its run
 folder, at least its CPU time.
 
 | Bench | tt | slow | fast | Kind |
 |---|---|---|---|---|
-| `lane` (block runs and training 6.7, 11.6, 11.2; deck 17.3, 15.5, 20.1) | 24.0 | 27.1 | 31.3 | CPU |
-| `model` (block figures read from the store) | 0.8 | 0.8 | 0.7 | CPU |
+| `lane` (block runs and training 7.1, 12.4, 11.8; deck 16.6, 15.1, 19.8) | 23.7 | 27.5 | 31.6 | CPU |
+| `model` (block figures read from the store) | 0.8 | 0.7 | 0.7 | CPU |
 | `logic` | 0.9 | | | CPU |
-| `op` at 105 C | 3.8 | 12.0, no value | 3.5 | CPU; wall where no value |
-| `op` at 0 C | 4.4, no value | 10.6, no value | 10.1, no value | wall |
-| `clock_path` | 6.2 | 6.0 | 6.8 | wall |
-| `divider_start` | 3.9 | 3.5 | 4.6 | wall |
-| `clock_mismatch`, 30 samples at tt | 20.0 | | | wall |
-| `array_psrr`, 30 samples at tt | 3.6 | | | wall |
-| `ffe_ac` (1001 points) | | 16.6 | | wall |
-| `tap_compression` | | 4.2 | | wall |
+| `op` at 105 C | 3.8 | 12.2, no value | 3.9 | CPU; wall where no value |
+| `op` at 0 C | 4.9, no value | 11.1, no value | 10.2, no value | wall |
+| `clock_path` | 6.1 | 5.7 | 6.5 | wall |
+| `divider_start` | 4.3 | 3.6 | 5.0 | wall |
+| `clock_mismatch`, 30 samples at tt | 18.5 | | | wall |
+| `array_psrr`, 30 samples at tt | 3.0 | | | wall |
+| `ffe_ac` | | 12.8 | | wall |
+| `tap_compression` | | 4.5 | | wall |
 | `cmos_chain` | 0.4 | 0.4 | 0.4 | wall |
 | `delay_line_ac`, `bias_start` | 0.1 | 0.1 | 0.1 | wall |
 | `channel`, `decap`, `deserializer_cosim` | under 0.1 | | | wall |
 | the tap array's LVS and extraction for the lane | 0.2 | | | wall |
-| fault `slicer_trim_sign`, `model` | 6.8 | 10.3 | 10.1 | CPU |
-| fault `delay_cell_no_degeneration_cap`, `ffe_ac` | | 16.5 | | wall |
-| fault `lms_sign`, `logic` | 0.8 | | | CPU |
+| fault `slicer_trim_sign`, `model` | 5.3 | 8.2 | 8.8 | CPU |
+| fault `delay_cell_no_degeneration_cap`, `ffe_ac` | | 11.0 | | wall |
+| fault `lms_sign`, `logic` | 0.7 | | | CPU |
 
 The `op` runs that gave no value at slow and 105 C, slow and 0 C, and fast and 0 C ran to the bench's
 15-minute limit in ngspice's transient operating-point fallback, and the one at tt and 0 C stopped
@@ -195,15 +201,15 @@ the whole within 60 minutes.
 
 | Part | Allocation | Present figure | Source of the figure |
 |---|---|---|---|
-| Set-up, build (the drawn array 3 s), tests, logic timing | 3.5 min | about 2 min | the run at 70fe085 |
-| Rows' phase: the present benches | 204 CPU min | 209 CPU min | the run at 70fe085; the cut is the `op` runs that hang (33) and `ffe_ac` on the extracted array (6) |
-| `lane_short`, one lane at tt over the 6 dB channel, block figures from the store | 25 CPU min | 24 CPU min | the tt lane at 70fe085 |
+| Set-up, build (the drawn array 3 s), tests, logic timing | 3.5 min | about 2 min | the run at 3437ad4 |
+| Rows' phase: the present benches | 204 CPU min | 206 CPU min | the run at 3437ad4; the cut is the `op` runs that hang (35) |
+| `lane_short`, one lane at tt over the 6 dB channel, block figures from the store | 25 CPU min | 24 CPU min | the tt lane at 3437ad4 |
 | The clocking deck as rows | 15 CPU min (5 a corner) | over 30 CPU min a corner | single runs |
 | latch_offset, 30 samples at each corner | 30 CPU min (20 CPU s a sample) | 4 to 10 CPU min a sample | `make latch-trim` |
-| `tap_array.toml` | 10 CPU min | 0.5 min of wall time | the run at 70fe085 |
+| `tap_array.toml` | 10 CPU min | 0.4 min of wall time | the run at 3437ad4 |
 | The logic's flow (synthesis, place, route, timing) | 60 CPU min on at most 3 cores | about 105 CPU min (35 min on 3 cores, detailed route 27) | one trial of the stock flow |
 | Rows' phase in all | 349 CPU min, 43.6 min on 8 cores, and no lane chain over 38 min | | |
-| Faults | 9 min | 16.6 min for three | the run at 70fe085, before `ffe_ac` was cut to 201 points |
+| Faults | 9 min | 11.1 min for three | the run at 3437ad4 |
 | Whole | 59.1 min | | |
 
 ## Use
