@@ -716,7 +716,9 @@ Supply vias beside a riser
 sref up every tap
   The first layout brought sref from the static lines at the outer edge down each tap to the quad,
   352 fF in all, 14.7 fF of it to tap 2's follower output beside it. sref now runs along the quad
-  channel of both rows through every tap and meets at the left end: 43.3 fF.
+  channel of both rows through every tap and meets at the left end: 43.3 fF (both from
+  ``signoff run signoff/tap_array.toml`` and ``flow/wire_caps.py`` on the extracted netlist, the
+  first on the work tree, the second in the ``.ci/run`` at 70fe085).
 
 
 Sampling instant at slow near its limit (not fixed)
@@ -727,3 +729,17 @@ Sampling instant at slow near its limit (not fixed)
   clock path within 1.9 ps of the data path but moved the slow sampling instant to 10.69 ps and cut
   the slow eye from 71.4 to 66.9 mVppd, so it was taken out (``signoff sim signoff/lane.toml lane``
   on the work tree, both). Tap array layout, Clock replica, gives the figures.
+
+ffe_ac four times slower on the extracted array
+  On the extracted array (about 5,000 capacitors, flat) ``ffe_ac`` took 16.5 minutes in the
+  ``.ci/run`` at 70fe085 against 4.3 on the schematic, and its planted fault set the length of the
+  faults' phase. Every figure is read at 1 MHz, 2.5 GHz or 5 GHz, so its eight AC sweeps were cut
+  from 1001 to 201 points: the same boost (17.761 dB) and DC gain (0.180), 12.8 minutes in the
+  ``.ci/run`` at 3437ad4.
+
+No operating point for ffe_ac at fast on the extracted array (not fixed)
+  Run by hand at fast (``signoff sim signoff/lane.toml ffe_ac --corner fast``, a corner that no row
+  asks of this bench), ``ffe_ac`` found no operating point on the extracted array and entered
+  ngspice's transient fallback, with and without a 1 Tohm node shunt; the schematic with its wire
+  loads removed failed the same way. Slow, the corner of its rows, solves by gmin stepping.
+

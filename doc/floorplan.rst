@@ -20,6 +20,9 @@ to right. The lower row is drawn mirrored and holds, from the left, tap 6, the s
 tap 5 and tap 4. The bus runs between the rows, and the static lines run along the outer edge of
 each row, where the delay line will pass. Each tap's inputs leave at that outer edge.
 
+The sizes below are those of the GDS that ``make layout`` wrote at 70fe085, and the device count is
+that of its LVS in the ``.ci/run`` at that commit.
+
 .. list-table::
    :header-rows: 1
 
