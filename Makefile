@@ -1,10 +1,12 @@
 PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
+export FLOW_HOME ?= /opt/orfs/flow
 CONFIG := signoff/lane.toml
 
-.PHONY: all setup build layout test lane tap-codes logic logic-timing latch-trim signoff channel plots clean
+.PHONY: all setup build layout test lane lane-short tap-codes logic logic-timing flow latch-trim signoff channel plots clean
 
 COSIM := build/cosim/rx_deserializer_cosim.vvp
+LOGIC_POWER := build/flow/logic_power.json
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 all: build test
@@ -24,8 +26,12 @@ setup:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-lane: setup
+# The lanes add the routed logic's power to the slice's energy.
+lane: setup $(LOGIC_POWER)
 	signoff sim $(CONFIG) lane --corner tt
+
+lane-short: setup $(LOGIC_POWER)
+	signoff sim $(CONFIG) lane_short --corner tt
 
 tap-codes: setup
 	signoff sim $(CONFIG) tap_codes --corner tt
@@ -35,6 +41,12 @@ logic: setup
 
 logic-timing:
 	$(PYTHON) flow/timing.py
+
+flow:
+	$(PYTHON) flow/route.py build
+
+$(LOGIC_POWER): $(wildcard rtl/*.sv) $(wildcard flow/routed/*)
+	$(PYTHON) flow/route.py build
 
 latch-trim:
 	signoff sim benches/long_runs.toml latch_trim --corner tt,slow,fast -j 1
@@ -47,6 +59,7 @@ channel:
 
 plots:
 	$(KLAYOUT) -rd png=doc/plots/tap_array.png -r layout/tap_array.py
+	$(KLAYOUT) -rd gds=build/flow/results/ihp-sg13g2/rx_top/base/6_final.gds -rd png=doc/plots/rx_top_routed.png -r flow/routed/picture.py
 	signoff sim $(CONFIG) channel --corner tt
 	$(PYTHON) -m dorsaltaprx.plots channel
 	$(PYTHON) -m dorsaltaprx.plots eye

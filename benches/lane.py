@@ -15,6 +15,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from dorsaltaprx.cpu import cpu_minutes  # noqa: E402
+from flow.route import FlowError, logic_energy_pj_per_bit  # noqa: E402
 from dorsaltaprx.measure import (MeasurementError, align, decisions_at, energy_per_bit, error_bit_match, eye,  # noqa: E402
                                  prbs7, read_columns, rising_edges, sample_offset, settled_words, words_from_vcd)
 
@@ -361,6 +362,7 @@ def trained_codes(mode, header, netlist, folder, corner):
     model_folder = folder / "model"
     model_folder.mkdir(exist_ok=True)
     figures = linkmodel.characterise(str(header), str(netlist), str(model_folder), corner)
+    figures = mode_figures(MODES[mode], header, netlist, folder / "mode_runs", figures)
     figures_path = folder / "model_figures.json"
     figures_path.write_text(json.dumps(figures, indent=1))
 
@@ -394,6 +396,110 @@ def latch_sampling_delay(clock):
     return (clock["even"]["offset_s"] - clock["clock_buffer_delay_s"] + period / 2) % period - period / 2
 
 
+# THE MODE'S OWN CHANNEL
+# The block runs drive the front end through the board trace with every delay cell on. A mode with
+# another channel or with cells 3 to 6 off runs the channel and the main tap's AC run again in its
+# own setting, and the model takes the channel, the pad response and the main tap's path from them.
+# The static sweeps, the slicers, the clock path and the noise stay those of the block runs.
+BLOCK_CHANNEL = "board_trace"
+
+
+def channel_deck(header, setting, points, top):
+    return f"""* {setting['channel']}: S21 between 50 ohm terminations
+.include {header}
+.include {ROOT}/{setting['file']}
+vsp sp 0 dc 0 ac 0.5
+vsn sn 0 dc 0 ac 0.5 180
+rsp sp inp 50
+rsn sn inn 50
+xline inp inn outp outn 0 {setting['channel']}
+rlp outp 0 50
+rln outn 0 50
+.control
+set num_threads=1
+save v(outp) v(outn)
+ac lin {points} 0 {top:g}
+let s21 = 2 * (v(outp) - v(outn))
+wrdata channel_s21.txt s21
+.endc
+.end
+"""
+
+
+def front_deck(text, setting):
+    """The block runs' front-end deck with the mode's channel and full pin in place of their own."""
+    text, channels = re.subn(rf"\b{BLOCK_CHANNEL}\b", setting["channel"], text)
+    level = "{vdd}" if setting["full"] else "0"
+    text, pins = re.subn(r"^vfull full 0 \{vdd\}$", f"vfull full 0 {level}", text, flags=re.M)
+    if channels != 2 or pins != 1:
+        sys.exit(f"lane: the front-end deck names {BLOCK_CHANNEL} {channels} times (2 expected) and sets the full pin "
+                 f"{pins} times (1 expected), so it cannot be moved to {setting['channel']}")
+    return text
+
+
+def main_path(figures, f, s21, main, check_hz, tolerance):
+    """The block figures with the channel and the main tap's path from runs in the mode's own setting.
+
+    main holds the AC responses of the main tap's run by node. Its gain at check_hz must agree with
+    the static sweep's, as the block runs require of every tap. The real part is compared, so a run
+    of the wrong sign fails too.
+    """
+    from linkmodel.spectra import bulk_delay
+
+    if not np.allclose(f, figures["channel"]["f_hz"]):
+        raise MeasurementError("the mode's runs used another frequency grid than the block runs")
+    check = int(np.argmin(np.abs(f - check_hz)))
+    seen, static = (main["sum"][check] / main[f"x{MAIN_TAP}"][check]).real, figures["front"]["dc"]["taps"][MAIN_TAP]
+    if not abs(seen - static) <= tolerance * abs(static):
+        raise MeasurementError(f"the main tap's AC run gives a gain of {seen:.3f} at {f[check] / 1e9:g} GHz against "
+                               f"{static:.3f} from the static sweep")
+
+    def packed(values):
+        return {"re": np.real(values).tolist(), "im": np.imag(values).tolist()}
+
+    changed = json.loads(json.dumps(figures))
+    changed["channel"] = {"f_hz": np.asarray(f, float).tolist(), "s21": packed(s21), "delay_s": float(bulk_delay(f, s21))}
+    front = changed["front"]
+    front["pad"] = packed(main["pad"])
+    front["termination"] = packed(main["x0"] / main["pad"])
+    for k in range(1, MAIN_TAP + 1):
+        front["cells"][k - 1] = packed(main[f"x{k}"] / main[f"x{k - 1}"])
+    front["taps"][MAIN_TAP] = packed(main["sum"] / main[f"x{MAIN_TAP}"])
+    front["sum_buffer"] = packed(main["lat"] / main["sum"])
+    return changed
+
+
+def mode_figures(setting, header, netlist, folder, figures):
+    """The block figures for the mode's channel and full pin; those of the block runs where they match."""
+    if setting["channel"] == BLOCK_CHANNEL and setting["full"]:
+        return figures
+    from linkmodel import blocks
+
+    folder.mkdir(parents=True, exist_ok=True)
+    blocks.spice_init(folder)
+    points = int(round(blocks.TOP / blocks.STEP)) + 1
+    try:
+        blocks.simulate(folder, "channel", channel_deck(header, setting, points, blocks.TOP))
+        f, (s21,) = blocks.read_table(folder / "channel_s21.txt", 1, complex_values=True)
+
+        # main tap alone at full scale, every other tap parked
+        name = f"front_ac_tap{MAIN_TAP}"
+        values = {"HEADER": header, "NETLIST": netlist, "ROOT": ROOT}
+        vdd = blocks.header_values(header)["vdd"]
+        decks = {(name, shunt): front_deck(blocks.fill("front_ac.sp", dict(values, SOLVER=f".option rshunt={shunt}",
+                                                                        RUNS=blocks.ac_runs(vdd, [MAIN_TAP]))), setting)
+                 for shunt in blocks.SHUNTS}
+        _, shunt = blocks.shunted(folder, name, decks)
+        f_main, columns = blocks.read_table(folder / f"ac_tap{MAIN_TAP}.txt", len(blocks.NODES), complex_values=True)
+        if not np.allclose(f_main, f):
+            raise MeasurementError("the channel and front-end runs used different frequency grids")
+        changed = main_path(figures, f, s21, dict(zip(blocks.NODES, columns)), blocks.AC_CHECK_HZ, blocks.AC_CHECK_TOLERANCE)
+    except (blocks.BlockError, MeasurementError) as error:
+        sys.exit(f"lane: the {setting['channel']} runs: {error}")
+    changed["solvers"][name] = f"default, rshunt {shunt}, {setting['channel']}, full pin {int(setting['full'])}"
+    return changed
+
+
 def check_codes(codes):
     """Refuses codes that the slice's pins cannot carry."""
     problems = []
@@ -404,6 +510,8 @@ def check_codes(codes):
     for name in ("trim_even", "trim_odd", "trim_error"):
         if not -32 <= int(getattr(codes, name)) <= 31:
             problems.append(f"{name} {getattr(codes, name)}")
+    if not codes.full and [bool(flag) for flag in codes.parked] != [tap != MAIN_TAP for tap in range(7)]:
+        problems.append(f"park flags {tuple(codes.parked)} in short reach, where every tap but tap {MAIN_TAP} parks")
     # The slice has no clock delay trim pin, so a code other than zero cannot be applied.
     if int(codes.clock_trim) != 0:
         problems.append(f"clock_trim {codes.clock_trim} on a slice with no clock trim")
@@ -443,6 +551,12 @@ def main():
     header, netlist = Path(arguments.header).resolve(), Path(arguments.netlist).resolve()
     full = MODES[arguments.mode]["full"]
 
+    # The logic runs as RTL in the deck, so its share comes from the routed design's power report.
+    try:
+        logic_energy = logic_energy_pj_per_bit()
+    except FlowError as error:
+        sys.exit(f"lane: {error}")
+
     # codes
     model = {}
     if arguments.codes == "trained":
@@ -469,6 +583,9 @@ def main():
         figures, problems = analyse(folder, bits, threshold)
     except MeasurementError as error:
         sys.exit(f"lane: {error}")
+    figures["slice_energy_pj_per_bit"] = figures["energy_pj_per_bit"]
+    figures["logic_energy_pj_per_bit"] = logic_energy
+    figures["energy_pj_per_bit"] += logic_energy
     figures["cpu_s_per_bit"] = (after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime) / len(bits)
     figures.update(code_figures(codes))
     if model:

@@ -80,7 +80,8 @@ cases are the reviewers' own arithmetic on the plan, and none of them was simula
      - Costs margin
      - No dummy. Taps are 2 mA at full scale, the summing node may sit from VCC to VCC - 0.4 V,
        and the sum_buffer restores the CM. Parked taps draw nothing.
-     - ``op`` holds both modes. ``lane_short`` is not built yet.
+     - ``op`` holds both modes. ``lane_short`` carries 256 PRBS7 bits over the 6 dB channel in
+       short reach without error (stretch rows short_reach_errors and energy_short_reach).
    * - 10
      - The lane compared only the 64 data bits, so the error path and the pairing p0 were checked
        at no corner.
@@ -413,4 +414,7 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
      - ``make logic-timing`` (Yosys to the kit's cells, OpenSTA with a 5% derate, ideal clocks):
        setup slack 0.758 ns at slow and 0.992 ns at fast on clk312, 1.423 and 2.909 ns on the word
        clock, hold 0.153 and 0.008 ns, 12,515 cells. The logic bench and the reset test pass (rows
-       logic_bench and logic_reset). The routed flow is not built.
+       logic_bench and logic_reset). The routed flow (``make flow``, bench ``flow``): setup slack
+       0.267 ns at slow and 1.046 ns at fast, hold 0.235 and 0.033 ns, no violation after detailed
+       routing, 14,969 instances after clock-tree synthesis, 548 s on 4 cores (rows setup_slack,
+       hold_slack, route_violations and derate).

@@ -300,6 +300,31 @@ Static threshold chooses the wrong trim code (not fixed)
   code search on clocked decisions is needed, and a sample already costs 4 to 10 CPU minutes, so the
   bench stays out of CI (``make latch-trim``).
 
+Clocking deck showed two start states, not four
+  The deck's ``.ic`` put divider 1 of states 2 and 3 in the other state, but the op sees the clock
+  balanced behind the limiter's AC coupling, so both latches stayed half open until the first edge
+  had passed the replica, and the built-in offset took them back within 50 ps. States 2 and 3 then
+  carried the same stream bits as states 0 and 1 (``signoff sim signoff/lane.toml clocking`` at tt
+  on 90c9dbf). Each divider 1 now takes its clock through a series source that holds it 300 mV low
+  until 0.6 ns and is 0 V after, and the four states give rotations of 0, 4, 2 and 6 bits at tt, slow and fast (the
+  same command on 90c9dbf with this change). Two holds were taken out. Pulling the limiter's coupled
+  nodes to their running level for the op kept the states, but the even and odd margins moved by 3
+  to 5 ps and were still 3 ps off after 6 ns, which points to the self-heating of the devices that
+  the op had left on one side (the deck by hand at tt). A 1 mA sink on one slave node of divider 1,
+  released at 0.6 ns, is weaker than the latch's 1.6 mA, and states 2 and 3 fell back at fast.
+
+Clocking deck too long for CI
+  The four-state deck took 13.7 CPU minutes at tt (``signoff sim`` on 90c9dbf, sparse solver), against
+  5 a corner. KLU alone gave the same figures to every printed digit in 9.4 minutes, about half of
+  them in the control block's measurement loops, which ran one ``meas`` for each sampling edge. The
+  figures now come from ``benches/clocking.py`` and the run stops at 7.9 ns instead of 11.28 ns. Each
+  state keeps its own clock path, slicers and demultiplexers, because one shared set feeding the
+  other states through ideal buffers would put ideal amplifiers between the blocks; at tt both gave
+  every margin within 0.01 ps. The four full copies cost about 2.9 CPU minutes a corner (3.1 minutes
+  of wall time for tt, slow and fast side by side, ``signoff sim`` on 90c9dbf with this change). In
+  a run to 11.28 ns the margins read up to 10.88 ns equalled those read up to 7.5 ns except the
+  decimator's, 82.0 against 83.2 ps, which follows the pattern (by hand at tt).
+
 Bias and decap
 --------------
 
@@ -633,6 +658,18 @@ Front end without an operating point at fast
   10 nS missed only tap 1 at slow and at fast, and with the trim fault taps 3 and 5 at slow and taps
   0, 1 and 3 to 6 at fast, all of which 100 nS solved, and the fault was caught at every corner.
 
+Short-reach model on the full-reach channel
+  The block runs drive the front end through the 14 dB board trace with every delay cell on, and the
+  short-reach lane trained its codes on that model while its deck ran over the 6 dB trace. The pad
+  takes 0.100 of the EMF at 5 GHz through the 14 dB trace and 0.250 through the 6 dB trace, and the
+  short-reach codes (tap 2 alone at 31) give a closed eye of -8.8 mVppd on the 14 dB model against
+  233.8 mVppd on the 6 dB one. The lane bench now runs the mode's own channel and the main tap's AC
+  run with cells 3 to 6 off, and the model takes the channel, the pad, the termination, cells 1 and
+  2, the main tap and the sum_buffer from them. With cells 3 to 6 off, cell 2's response at 5 GHz
+  rises by 1%. The 14 dB figures come from the tt block runs of a ``signoff run`` on 90c9dbf, read
+  through the store, and the 6 dB ones from ``signoff sim signoff/lane.toml lane_short --corner tt``
+  on 90c9dbf with this change, both with the tap array extracted. The eyes come from the model.
+
 Logic
 -----
 
@@ -689,6 +726,23 @@ Convergence before tap 4 had settled
   With the earlier convergence rule training stopped at 13,558 words on the tt model, with tap 4 at
   -14 and still moving about 0.2 step a block (model eye 120.6 mVppd). The block means in a few bits,
   one code checked a word, carry on to -20 (146.5 mVppd).
+
+Word flops released by the clk312 reset
+  The first routed run gave -0.95 ns of removal at slow on the deserializer's word flops, whose clear
+  ``rst312_n`` comes from the clk312 synchroniser, and the flow had put three delay cells on every
+  ``pair`` to ``data`` path for hold. Both paths launch only at clk312 edges where the word clock
+  falls or is held low, which the timer cannot know. Hold and removal from clk312 to the word clock
+  are now checked one clk312 cycle earlier, and the routed logic holds 0.033 ns of hold slack at fast
+  (``make flow`` and the ``flow`` bench).
+
+Path step at its end stop in short reach (not fixed)
+  In short reach the main tap stays at code 31, and the +1 samples at the latch sit at a median of
+  153.6 mV in the 6 dB model at tt, past the error slicer's top threshold of 96.9 mV (code 31). The
+  path step's +1 search ends on its end stop, so its correction is not measured. Training converges
+  in 6,248 words with path_saturated set, and the threshold stays at code 31. The tt lane still
+  carried 256 bits without error with a 209.0 mVppd eye. Tap 2 at code 16 would put the median at
+  83.2 mV with a 126.0 mVppd eye in the model. Figures from ``signoff sim signoff/lane.toml
+  lane_short --corner tt`` on 90c9dbf with this change, the levels from the model.
 
 Tap array layout
 ----------------

@@ -263,7 +263,8 @@ negative slack. The clocks are ideal and the wires come from the Liberty wire-lo
    * - Constraint
      - Value
    * - din (TSPC groups)
-     - 0.156 to 0.361 ns after the clk312 falling edge, from ``cmos_chain`` tq_min_ps and tq_max_ps
+     - 0.150 to 0.365 ns after the clk312 falling edge, from ``cmos_chain`` tq_min_ps at fast and
+       tq_max_ps at slow (0.153 and 0.358 ns in the ``.ci/run`` at 90c9dbf)
    * - bus inputs and every output
      - 1.6 ns after the word clock at most, bus inputs 0.1 ns at least
    * - clock uncertainty
@@ -294,5 +295,71 @@ flow builds, so their recovery and removal are left to the routed timing.
      -
 
 The worst clk312 path is the capture of din, which the TSPC interface bounds, because the groups
-arrive 0.361 ns after the falling edge and leave 1.24 ns before the rising edge. The worst hold path
+arrive 0.361 ns after the falling edge and leave 1.24 ns before the rising edge (the bound then in
+use; it is now 0.365 ns). The worst hold path
 is a synchroniser's flop-to-flop step, which has no logic and is set by the 0.1 ns uncertainty.
+
+Routed flow
+-----------
+
+``make flow`` (``flow/route.py build``) runs the kit's stock OpenROAD flow, platform ihp-sg13g2, on
+``rx_top``: synthesis with the slang front end and area-oriented mapping, floorplan at 45%
+utilisation, placement, clock-tree synthesis, global and detailed routing, fill and the final
+database. The flow repairs timing at the slow and fast Liberty corners together (``CORNERS``) with
+50 ps of setup and hold margin. Its own ``make lvs`` fails as installed, so the run stops at the
+final database and GDS and the routed netlist gets no LVS. The configuration is in
+``flow/routed``:
+
+- the constraints of ``make logic-timing``, with the synchronised resets timed (recovery and
+  removal) and clocks propagated after the tree is built,
+- routing tracks at 0.48 um in x and 0.42 um in y on Metal1 to Metal5, which sit on the cells' pin
+  grid, and a global-routing layer adjustment of 0.3,
+- clock-tree leaves of at most 8 sinks (the Liberty fanout limit holds on clock nets too), buffers
+  every 100 um and no non-default rules, because repair after the tree stopped on ODB-0445 with them,
+- fill of ``sg13g2_fill_1`` and ``sg13g2_fill_2`` only.
+
+``pair`` changes, and ``rst312_n`` releases the word-clock flops, only at clk312 edges where the word
+clock falls or is held low. A word-clock flop therefore never captures at the clk312 edge that
+launched its input, so hold and removal from clk312 to the word clock are checked one clk312 cycle
+earlier (``set_multicycle_path -hold 1 -start``). Without it the first routed run gave -0.95 ns of
+removal at slow on the deserializer's word flops, and the flow added hold delay cells on every
+``pair`` to ``data`` path.
+
+The bench ``flow`` (``flow/route.py figures``) times the routed database with its SPEF in one
+OpenROAD session for each Liberty corner, so a generated clock's latency comes from that corner
+alone. It prints the worst setup and hold slack over both corners, recovery and removal included,
+the violations left by detailed routing (its DRC report, which must agree with its metrics) and the
+derate of the written SDC. It fails on a missing file, on any timing check problem (unclocked
+register, unconstrained endpoint), on a report it cannot read and on a slack past the word period.
+
+The logic's power comes from OpenROAD's power report on the routed design with its SPEF at the
+typical Liberty corner (1.20 V, 25 C), clk312 at 312.5 MHz and the word clock at 156.25 MHz. Every
+TSPC input toggles at 156.25 MHz (a PRBS bit each clk312 cycle), the register bus is idle, and the
+registers pass on the activity of their inputs. The lane adds this power, divided by the 10 Gb/s
+line rate, to the slice's energy that its deck measures.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Result of ``make flow`` and the ``flow`` bench (4 cores, tree of the change that added them)
+     - Slow
+     - Fast
+   * - worst setup slack (word clock, clk312)
+     - 0.267 ns (0.267, 0.869)
+     - 1.046 ns (2.902, 1.046)
+   * - worst hold slack
+     - 0.235 ns
+     - 0.033 ns
+   * - violations after detailed routing
+     - 0
+     -
+   * - instances after clock-tree synthesis, die area
+     - 14,969, 0.494 mm2
+     -
+   * - logic power at typical, energy per bit
+     - 4.12 mW, 0.412 pJ/bit
+     -
+   * - flow wall time
+     - 548 s, of which detailed routing 346 s
+     -
+

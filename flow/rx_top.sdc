@@ -5,9 +5,10 @@ create_generated_clock -name word_clk -source [get_ports clk312] -divide_by 2 \
 set_clock_uncertainty 0.1 [all_clocks]
 
 # TSPC GROUPS
-# The groups change 156 to 361 ps after the clk312 falling edge over the corners (cmos_chain tq_min_ps, tq_max_ps).
-set_input_delay -clock clk312 -clock_fall -max 0.361 [get_ports din*]
-set_input_delay -clock clk312 -clock_fall -min 0.156 [get_ports din*]
+# The groups change 153 to 358 ps after the clk312 falling edge over the corners (cmos_chain
+# tq_min_ps at fast and tq_max_ps at slow, .ci/run at 90c9dbf), taken here as 150 to 365 ps.
+set_input_delay -clock clk312 -clock_fall -max 0.365 [get_ports din*]
+set_input_delay -clock clk312 -clock_fall -min 0.150 [get_ports din*]
 
 # WORD-CLOCK PORTS
 set word_inputs [get_ports {bus_address* bus_write bus_read bus_write_data*}]

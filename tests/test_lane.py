@@ -1,4 +1,5 @@
 import importlib.util
+import json
 import re
 import shutil
 import subprocess
@@ -63,6 +64,14 @@ def test_short_reach_hand_codes_park_all_but_the_main_tap():
     assert [tap for tap in range(7) if not codes.parked[tap]] == [lane.MAIN_TAP]
     pins = _levels(lane.control_sources(codes))
     assert pins["full"] == 0 and pins["park2"] == 0 and pins["park0"] == 1 and pins["park6"] == 1
+
+
+@pytest.mark.parametrize("parked", [(True, True, False, True, True, False, True), (True, True, True, True, True, True, True),
+                                    (False,) * 7])
+def test_short_reach_codes_must_park_every_side_tap(parked):
+    lane.check_codes(lane.hand_codes(full=False))
+    with pytest.raises(SystemExit, match="short reach"):
+        lane.check_codes(_codes(taps=(0, 0, 31, 0, 0, 0, 0), parked=parked, full=False))
 
 
 @pytest.mark.parametrize("changes", [dict(taps=(0, 0, 32, 0, 0, 0, 0)), dict(taps=(0, 0, 31, 0, 64, 0, 0)),
@@ -216,3 +225,117 @@ def test_eye_and_energy_windows_follow_the_settle():
     assert np.floor((stop - lane.SETTLE) / 1e-9) >= 20
     assert lane.SETTLE == pytest.approx(lane.SETTLE_BITS * lane.UI)
     assert lane.RUN_BITS == lane.SETTLE_BITS + lane.FRAMING_BITS + 64 * (lane.COMPARED_WORDS - 1) + lane.LATENCY_LOW_BITS + 127
+
+
+# THE MODE'S OWN CHANNEL
+
+def _front_text():
+    from linkmodel import blocks
+    return blocks.fill("front_ac.sp", {"HEADER": "header.spice", "NETLIST": "cells.spice", "ROOT": ROOT, "SOLVER": "* solver",
+                                       "RUNS": "* runs"})
+
+
+def test_short_reach_front_deck_takes_the_6db_channel_and_turns_cells_off():
+    text = lane.front_deck(_front_text(), lane.MODES["lane_short"])
+    assert re.search(r"^\.include \S+/channel/board_trace_6db\.spice$", text, re.M)
+    assert re.search(r"^xchannel chp chn padp padn 0 board_trace_6db$", text, re.M)
+    assert re.search(r"^vfull full 0 0$", text, re.M)
+    assert not re.search(r"\bboard_trace\b", text)
+    same = lane.front_deck(_front_text(), lane.MODES["lane"])
+    assert same == _front_text()
+
+
+@pytest.mark.parametrize("cut", [r"^xchannel .*$", r"^vfull .*$"])
+def test_a_front_deck_that_cannot_be_moved_stops_the_bench(cut):
+    text = re.sub(cut, "", _front_text(), flags=re.M)
+    with pytest.raises(SystemExit, match="cannot be moved"):
+        lane.front_deck(text, lane.MODES["lane_short"])
+
+
+def test_channel_deck_names_the_mode_channel():
+    text = lane.channel_deck("header.spice", lane.MODES["lane_short"], 601, 30e9)
+    assert re.search(r"^xline inp inn outp outn 0 board_trace_6db$", text, re.M)
+    assert f".include {ROOT}/channel/board_trace_6db.spice" in text
+    assert re.search(r"^ac lin 601 0 3e\+10$", text, re.M)
+
+
+def _block_figures(f):
+    def response(value):
+        return {"re": [float(value)] * f.size, "im": [0.0] * f.size}
+    return {"channel": {"f_hz": f.tolist(), "delay_s": 1e-9},
+            "front": {"pad": response(9), "termination": response(9), "cells": [response(0.9 + k / 100) for k in range(6)],
+                      "taps": [response(k) for k in range(7)], "sum_buffer": response(9), "dc": {"taps": [1.0, 1.0, 0.6, 1, 1, 1, 1]}},
+            "solvers": {}}
+
+
+def _main_responses(f, gain=0.6):
+    delay = np.exp(-2j * np.pi * f * 175e-12)
+    pad = 0.45 * delay
+    x0 = 0.9 * pad
+    x1 = 0.8 * x0 * np.exp(-2j * np.pi * f * 50e-12)
+    x2 = 0.7 * x1 * np.exp(-2j * np.pi * f * 50e-12)
+    total = gain * x2
+    return {"pad": pad, "x0": x0, "x1": x1, "x2": x2, "x3": 0.01 * x2, "sum": total, "lat": 2.5 * total}
+
+
+def _unpacked(value):
+    return np.asarray(value["re"]) + 1j * np.asarray(value["im"])
+
+
+def test_main_path_comes_from_the_mode_runs():
+    f = np.arange(0, 30e9 + 1, 50e6)
+    figures = _block_figures(f)
+    kept = json.loads(json.dumps(figures))
+    s21 = 0.5 * np.exp(-2j * np.pi * f * 175e-12)
+    changed = lane.main_path(figures, f, s21, _main_responses(f), 0.3e9, 0.1)
+    front = changed["front"]
+    assert changed["channel"]["delay_s"] == pytest.approx(175e-12, rel=1e-6)
+    assert _unpacked(front["pad"])[100] == pytest.approx(_main_responses(f)["pad"][100])
+    assert _unpacked(front["termination"]) == pytest.approx(np.full(f.size, 0.9))
+    assert np.abs(_unpacked(front["cells"][0])) == pytest.approx(np.full(f.size, 0.8))
+    assert np.abs(_unpacked(front["cells"][1])) == pytest.approx(np.full(f.size, 0.7))
+    assert np.angle(_unpacked(front["cells"][1])[100]) == pytest.approx(-2 * np.pi * f[100] * 50e-12)
+    assert _unpacked(front["taps"][2]) == pytest.approx(np.full(f.size, 0.6))
+    assert _unpacked(front["sum_buffer"]) == pytest.approx(np.full(f.size, 2.5))
+
+    # the side taps' paths and the caller's figures stay as they were
+    assert front["cells"][2] == kept["front"]["cells"][2] and front["taps"][3] == kept["front"]["taps"][3]
+    assert figures == kept
+
+
+@pytest.mark.parametrize("gain", [1.2, 0.3, -0.6])
+def test_main_tap_run_off_the_static_sweep_fails(gain):
+    f = np.arange(0, 30e9 + 1, 50e6)
+    with pytest.raises(lane.MeasurementError, match="static sweep"):
+        lane.main_path(_block_figures(f), f, np.ones(f.size), _main_responses(f, gain), 0.3e9, 0.1)
+
+
+def test_main_path_on_another_grid_fails():
+    f = np.arange(0, 30e9 + 1, 50e6)
+    with pytest.raises(lane.MeasurementError, match="grid"):
+        lane.main_path(_block_figures(f), f * 1.01, np.ones(f.size), _main_responses(f), 0.3e9, 0.1)
+
+
+def test_the_block_runs_setting_runs_nothing(tmp_path):
+    figures = {"channel": None}
+    assert lane.mode_figures(lane.MODES["lane"], tmp_path / "none", tmp_path / "none", tmp_path / "runs", figures) is figures
+    assert not (tmp_path / "runs").exists()
+
+
+@pytest.mark.parametrize("table", [None, "0 1 0\n5e7 garbled 0\n"])
+def test_missing_or_garbled_channel_table_stops_the_bench(tmp_path, table):
+    from linkmodel import blocks
+    header = tmp_path / "header.spice"
+    header.write_text(".param vdd=1.2\n.param vcc=2.5\n")
+
+    def fake_simulate(folder, name, text, allowed=None):
+        (Path(folder) / f"{name}.sp").write_text(text)
+        if table is not None:
+            (Path(folder) / "channel_s21.txt").write_text(table)
+        return ""
+
+    with pytest.MonkeyPatch.context() as patch:
+        patch.setattr(blocks, "simulate", fake_simulate)
+        patch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+        with pytest.raises(SystemExit, match="board_trace_6db runs"):
+            lane.mode_figures(lane.MODES["lane_short"], header, tmp_path / "cells.spice", tmp_path / "runs", _block_figures(np.arange(3) * 5e7))
