@@ -442,10 +442,11 @@ training.
 Results
 -------
 
-Every figure below comes from the ``.ci/run`` at commit 90c9dbf, unless its Run column names
-another run. That run ended ``SIGNOFF OPEN`` for the lane, with every failed row on the pending list
-and its three planted faults caught, and ``SIGNOFF PASS`` for the drawn array (exit 0). The Run
-column names the bench. signoff tags every row of the lane as schematic, but the benches that hold
+Every figure below comes from the whole run at commit 2007cab (the steps of ``.ci/run`` on a clean
+clone, with ``signoff run --release``), unless its Run column names another run. Every figure that
+the ``.ci/run`` at 90c9dbf also printed is the same to the digits given. The run ended ``SIGNOFF
+FAIL`` for the lane at release, on the four locked rows marked unmet below, and ``SIGNOFF PASS``
+for the drawn array, with its four planted faults caught. The Run column names the bench. signoff tags every row of the lane as schematic, but the benches that hold
 the tap array (``lane``, ``model``, ``op``, ``ffe_ac``, ``array_psrr``, ``tap_compression`` and
 ``clock_path``) simulate its extracted netlist, and the Source column calls those rows extracted
 array. A blank cell is a corner at which the figure is neither held nor printed.
@@ -494,13 +495,13 @@ power-up ramp and compares 256 bits taken after 18 ns.
      - within 10 ps (project row)
      - extracted array
      - ``lane``
-   * - Energy, slice without the logic
-     - 32.8 pJ/bit
-     - 30.6 pJ/bit
-     - 36.8 pJ/bit
+   * - Energy, slice and logic (slice alone)
+     - 33.2 (32.8) pJ/bit
+     - 31.0 (30.6) pJ/bit
+     - 37.2 (36.8) pJ/bit
      - at most 44 pJ/bit at tt
-     - extracted array
-     - ``lane``
+     - extracted array, routed logic
+     - ``lane``, ``make flow``
    * - Model's eye height against the transistors'
      - 3.9%
      - 13.8%
@@ -705,20 +706,76 @@ power-up ramp and compares 256 bits taken after 18 ns.
      - at most 8 mV, worst of 30 mismatch samples
      - schematic
      - ``make latch-trim`` at tt, recorded at 5602215
-   * - Logic setup slack, worst, 5% derate
+   * - Logic setup slack, worst, 5% derate (clk312, word clock)
      -
-     - 0.758 ns after synthesis (unmet)
-     - 0.992 ns after synthesis (unmet)
-     - at least 0 ns, routed
-     - synthesised netlist
-     - ``make logic-timing``
-   * - Logic hold slack, worst, 5% derate
+     - 0.267 ns (0.869, 0.267)
+     - 1.046 ns (1.046, 2.902)
+     - at least 0 ns
+     - routed logic
+     - ``flow``
+   * - Logic hold slack, worst, 5% derate, removal included
      -
-     - 0.153 ns after synthesis (unmet)
-     - 0.008 ns after synthesis (unmet)
-     - at least 0 ns, routed
-     - synthesised netlist
-     - ``make logic-timing``
+     - 0.235 ns
+     - 0.033 ns
+     - at least 0 ns
+     - routed logic
+     - ``flow``
+   * - Violations left by detailed routing, derate of the flow
+     - 0, 5%
+     -
+     -
+     - 0, at least 5%
+     - routed logic
+     - ``flow``
+   * - Short reach over the 6 dB channel, PRBS7 errors at the 64-bit output
+     - 0 in 256 bits
+     -
+     -
+     - 0 (stretch)
+     - extracted array
+     - ``lane_short``
+   * - Short reach, energy of slice and logic (slice alone)
+     - 24.45 (24.04) pJ/bit
+     -
+     -
+     - at most 25 pJ/bit at tt (stretch)
+     - extracted array, routed logic
+     - ``lane_short``
+   * - Short reach, latch-input eye (model), words of training
+     - 209.0 mVppd, 0.85 UI (233.8 mVppd), 6,248
+     -
+     -
+     - none
+     - extracted array, model
+     - ``lane_short``
+   * - Clocking margin, worst of four divider start states, slicer to demux12
+     - 91.2 ps
+     - 86.3 ps
+     - 93.9 ps
+     - at least 60 ps (project row)
+     - schematic
+     - ``clocking``
+   * - Clocking margin, error slicer to error_decimator
+     - 83.8 ps
+     - 74.6 ps
+     - 88.2 ps
+     - at least 60 ps (project row)
+     - schematic
+     - ``clocking``
+   * - Clocking margin, demux12 to demux12
+     - 145.5 ps
+     - 131.0 ps
+     - 140.5 ps
+     - at least 120 ps (project row)
+     - schematic
+     - ``clocking``
+   * - Divider start states that only rotate the word
+     - 4
+     - 4
+     - 4
+     - 4 (project row)
+     - schematic
+     - ``clocking``
 
 The rows marked unmet stand in ``signoff/pending``:
 
@@ -730,18 +787,29 @@ The rows marked unmet stand in ``signoff/pending``:
   park trickle.
 - The latch trim bench takes 4 to 10 CPU minutes a sample, so its 90 samples are not in CI. At tt
   the static curve that chooses the code misses the clocked threshold by 2 to 8 mV.
-- The routed flow of the logic is not built, so the setup, hold, route violation and derate rows
-  have no value. The slack above is from ``make logic-timing`` in the same ``.ci/run``, at the kit's
-  slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners with ideal clocks.
 
-Short-reach mode over the 6 dB channel has no figure yet, because its lane is not built. Its two
-stretch rows (at most 25 pJ/bit and no errors) are not measured.
+The routed logic is timed at the kit's slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty
+corners, each in its own session, with the SPEF of the routed design. In short reach the main tap
+stays at its programmed +31, so the +1 level lies past the error slicer's range and the path step
+ends with path_saturated set, and the sampling instant falls 32.0 ps before the eye centre at the
+bench's clock phase, which was chosen for the 14 dB channel. Neither stops the lane from carrying its
+bits.
+
+Release
+-------
+
+``signoff run --release`` on both configurations (the run at 2007cab) failed the lane's ``spec``
+check on the four rows marked unmet above: hbt_vce_max, hbt_vce_min and lv_mos_voltage, because the
+``op`` bench found no operating point at 0 C or at slow and 105 C, and latch_offset, because its 90
+mismatch samples at 4 to 10 CPU minutes each run only in ``make latch-trim``. Each stands in
+``signoff/pending`` with its figures and attempts. The drawn array passed at release.
 
 Energy at tt
 ------------
 
 The lane measures 328.3 mW from both rails for the whole slice at tt, which is 32.8 pJ/bit at
-10 Gb/s (``lane`` at tt in the ``.ci/run`` at 90c9dbf, extracted array). Three block groups carry
+10 Gb/s (``lane`` at tt in the whole run at 2007cab, the same as at 90c9dbf, extracted array). The
+routed logic adds 4.12 mW, 0.41 pJ/bit, for 33.2 pJ/bit in all. Three block groups carry
 their own supply measurement in the same run, and the tap DAC has one at slow. The other rows are
 estimates from the nominal tail and follower currents that the comments of their circuits give at
 90c9dbf, taken at 2.5 V (1.2 V for the converters). The tap array's estimate scales each tap's full
@@ -836,11 +904,19 @@ scale by the code trained at tt.
      -
      -
      - switching current only, not separated by any run
+   * - Logic, routed, clk312 at 312.5 MHz and the word clock at 156.25 MHz
+     - VDD
+     - 3.44 mA
+     - 4.12 mW
+     - 0.41 pJ/bit
+     - OpenROAD's power report at the typical Liberty corner, PRBS activity on the TSPC inputs,
+       ``make flow`` at 2007cab
 
-The rows add up to 330.5 mW against the 328.3 mW that the lane measures. The estimates are
+The slice's rows add up to 330.5 mW against the 328.3 mW that the lane measures. The estimates are
 nominal, and they leave out the slicers' trim sources and the switching current of the CMOS
-demultiplexer, so the close sum is no check of any single row. The logic's energy is not in this
-run, because the lane runs the logic as RTL.
+demultiplexer, so the close sum is no check of any single row. The lane runs the logic as RTL, so
+its share comes from the routed design's power report, in which the clock tree (1.45 mW) and the
+flops (2.38 mW) take 93%.
 
 Plots
 -----
@@ -904,3 +980,9 @@ Plots
 
    The drawn tap array, 192.7 um by 609.0 um, drawn by ``layout/tap_array.py`` at 70fe085 and
    written by ``make plots``.
+
+.. figure:: plots/rx_top_routed.png
+   :width: 300
+
+   The routed logic, 703 um by 703 um at 45% utilisation, from the stock OpenROAD flow's GDS
+   (``make flow`` on the tree of 2007cab), written by ``make plots``.

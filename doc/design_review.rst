@@ -57,7 +57,9 @@ cases are the reviewers' own arithmetic on the plan, and none of them was simula
      - Blocks prbs_errors at one or more corners
      - The first divider gives I and Q. The even demux12 takes I, the odd one Q, and the
        decimator the output that centres it.
-     - ``clocking`` prints each stage's margin from each of the four divider start states.
+     - ``clocking`` rows at every corner: the worst margin of each stage over the four divider
+       start states, at least 74.6 ps against 60 for the 200 ps stages and 131.0 ps against 120 for
+       the 400 ps stage (slow, whole run at 2007cab).
    * - 7
      - A degenerated pair is linear to about 2Vt + R_E I. Code 5 compressed 4.4 dB at 133 mV and
        slow, an error of about 31% of the eye that a linear model misses.
@@ -87,7 +89,8 @@ cases are the reviewers' own arithmetic on the plan, and none of them was simula
        at no corner.
      - Costs margin
      - The lane checks every error bit against the latch-input waveform and the threshold.
-     - ``lane`` row error_bits. ``clocking`` shows that each start state only rotates the word.
+     - ``lane`` row error_bits. ``clocking`` row clocking_start_states: each of the four start
+       states only rotates the word (0, 4, 2 and 6 bits) at every corner.
    * - 11
      - 2.375 V was paired only with 105 C and 2.625 V only with 0 C, which missed both Vce
        extremes.
@@ -391,10 +394,9 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        order of the extraction.
      - The landing that completes the specification would miss 60 minutes
      - A budget for each part still to come, with the array's GDS made in ``make build``.
-     - The README (Cost of the run) gives the allocations for the drawn array, its extraction, the
-       flow, ``lane_short``, the clocking rows, latch_offset and the fourth fault against the 60
-       minutes, with the cuts that they need, from the ``.ci/run`` at 0e04656. It is an estimate:
-       none of those parts has run in CI.
+     - The whole run at 2007cab, with the drawn array, the flow, ``lane_short``, the clocking rows
+       and the fourth fault, took 47.5 minutes on 8 cores (README, Cost of the run). latch_offset's
+       samples are not in it.
    * - 38
      - The replica was already off centre (-4.5, -7.4 and -4.2 ps), so a copy of the bus alone leaves
        slow near -7.4 ps.
@@ -416,5 +418,5 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        clock, hold 0.153 and 0.008 ns, 12,515 cells. The logic bench and the reset test pass (rows
        logic_bench and logic_reset). The routed flow (``make flow``, bench ``flow``): setup slack
        0.267 ns at slow and 1.046 ns at fast, hold 0.235 and 0.033 ns, no violation after detailed
-       routing, 14,969 instances after clock-tree synthesis, 548 s on 4 cores (rows setup_slack,
-       hold_slack, route_violations and derate).
+       routing, 14,969 instances after clock-tree synthesis, 386 s on 8 cores in the whole run at
+       2007cab (rows setup_slack, hold_slack, route_violations and derate).

@@ -307,7 +307,7 @@ Clocking deck showed two start states, not four
   carried the same stream bits as states 0 and 1 (``signoff sim signoff/lane.toml clocking`` at tt
   on 90c9dbf). Each divider 1 now takes its clock through a series source that holds it 300 mV low
   until 0.6 ns and is 0 V after, and the four states give rotations of 0, 4, 2 and 6 bits at tt, slow and fast (the
-  same command on 90c9dbf with this change). Two holds were taken out. Pulling the limiter's coupled
+  same command on the tree committed as 2007cab). Two holds were taken out. Pulling the limiter's coupled
   nodes to their running level for the op kept the states, but the even and odd margins moved by 3
   to 5 ps and were still 3 ps off after 6 ns, which points to the self-heating of the devices that
   the op had left on one side (the deck by hand at tt). A 1 mA sink on one slave node of divider 1,
@@ -321,7 +321,7 @@ Clocking deck too long for CI
   state keeps its own clock path, slicers and demultiplexers, because one shared set feeding the
   other states through ideal buffers would put ideal amplifiers between the blocks; at tt both gave
   every margin within 0.01 ps. The four full copies cost about 2.9 CPU minutes a corner (3.1 minutes
-  of wall time for tt, slow and fast side by side, ``signoff sim`` on 90c9dbf with this change). In
+  of wall time for tt, slow and fast side by side, ``signoff sim`` on the tree committed as 2007cab). In
   a run to 11.28 ns the margins read up to 10.88 ns equalled those read up to 7.5 ns except the
   decimator's, 82.0 against 83.2 ps, which follows the pattern (by hand at tt).
 
@@ -668,7 +668,7 @@ Short-reach model on the full-reach channel
   2, the main tap and the sum_buffer from them. With cells 3 to 6 off, cell 2's response at 5 GHz
   rises by 1%. The 14 dB figures come from the tt block runs of a ``signoff run`` on 90c9dbf, read
   through the store, and the 6 dB ones from ``signoff sim signoff/lane.toml lane_short --corner tt``
-  on 90c9dbf with this change, both with the tap array extracted. The eyes come from the model.
+  on the tree committed as 2007cab, both with the tap array extracted. The eyes come from the model.
 
 Logic
 -----
@@ -742,7 +742,7 @@ Path step at its end stop in short reach (not fixed)
   in 6,248 words with path_saturated set, and the threshold stays at code 31. The tt lane still
   carried 256 bits without error with a 209.0 mVppd eye. Tap 2 at code 16 would put the median at
   83.2 mV with a 126.0 mVppd eye in the model. Figures from ``signoff sim signoff/lane.toml
-  lane_short --corner tt`` on 90c9dbf with this change, the levels from the model.
+  lane_short --corner tt`` on the tree committed as 2007cab, the levels from the model.
 
 Tap array layout
 ----------------

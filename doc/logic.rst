@@ -278,12 +278,12 @@ flow builds, so their recovery and removal are left to the routed timing.
 .. list-table::
    :header-rows: 1
 
-   * - Result of ``make logic-timing`` in the ``.ci/run`` at 0e04656
+   * - Result of ``make logic-timing`` in the whole run at 2007cab
      - Slow
      - Fast
    * - worst setup slack, clk312
-     - 0.758 ns
-     - 0.992 ns
+     - 0.754 ns
+     - 0.988 ns
    * - worst setup slack, word clock
      - 1.423 ns
      - 2.909 ns
@@ -295,8 +295,7 @@ flow builds, so their recovery and removal are left to the routed timing.
      -
 
 The worst clk312 path is the capture of din, which the TSPC interface bounds, because the groups
-arrive 0.361 ns after the falling edge and leave 1.24 ns before the rising edge (the bound then in
-use; it is now 0.365 ns). The worst hold path
+arrive 0.365 ns after the falling edge and leave 1.235 ns before the rising edge. The worst hold path
 is a synchroniser's flop-to-flop step, which has no logic and is set by the 0.1 ns uncertainty.
 
 Routed flow
@@ -341,7 +340,7 @@ line rate, to the slice's energy that its deck measures.
 .. list-table::
    :header-rows: 1
 
-   * - Result of ``make flow`` and the ``flow`` bench (4 cores, tree of the change that added them)
+   * - Result of ``make flow`` and the ``flow`` bench in the whole run at 2007cab (8 cores)
      - Slow
      - Fast
    * - worst setup slack (word clock, clk312)
@@ -360,6 +359,6 @@ line rate, to the slice's energy that its deck measures.
      - 4.12 mW, 0.412 pJ/bit
      -
    * - flow wall time
-     - 548 s, of which detailed routing 346 s
+     - 386 s, of which detailed routing 212 s
      -
 
