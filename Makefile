@@ -58,8 +58,8 @@ channel:
 	$(PYTHON) -m dorsaltaprx.channel netlist
 
 plots:
-	$(KLAYOUT) -rd png=doc/plots/tap_array.png -r layout/tap_array.py
-	$(KLAYOUT) -rd gds=build/flow/results/ihp-sg13g2/rx_top/base/6_final.gds -rd png=doc/plots/rx_top_routed.png -r flow/routed/picture.py
+	$(KLAYOUT) -rd gds=build/gds/tap_array.gds -rd png=doc/plots/tap_array.png -rd size=420x1300 -r layout/picture.py
+	$(KLAYOUT) -rd gds=build/flow/results/ihp-sg13g2/rx_top/base/6_final.gds -rd png=doc/plots/rx_top_routed.png -rd size=500x500 -r layout/picture.py
 	signoff sim $(CONFIG) channel --corner tt
 	$(PYTHON) -m dorsaltaprx.plots channel
 	$(PYTHON) -m dorsaltaprx.plots eye

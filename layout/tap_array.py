@@ -539,21 +539,5 @@ def load(top, kit, array, pitch, bus_low, bus_line, lane_y, straps):
         top.via(4, lead, bus_line[net], columns=2, rows=2)
 
 
-def picture(path):
-    """The drawn array as a small PNG, in the kit's layer colours, texts off."""
-    view = pya.LayoutView()
-    view.load_layout(GDS)
-    view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))
-    view.max_hier()
-    view.set_config("background-color", "#ffffff")
-    view.set_config("grid-visible", "false")
-    view.set_config("text-visible", "false")
-    view.zoom_fit()
-    view.save_image(path, 420, 1300)
-
-
 if __name__ == "__main__":
     build()
-    # klayout -rd png=PATH also writes the picture.
-    if globals().get("png"):
-        picture(globals()["png"])
