@@ -51,7 +51,7 @@ $(LOGIC_POWER): $(wildcard rtl/*.sv) $(wildcard flow/routed/*)
 latch-trim:
 	signoff sim benches/long_runs.toml latch_trim --corner tt,slow,fast -j 1
 
-signoff: build
+signoff: build $(LOGIC_POWER)
 	signoff run $(CONFIG)
 
 channel:
