@@ -444,7 +444,8 @@ Results
 
 Every figure below comes from the whole run at commit 2007cab (the steps of ``.ci/run`` on a clean
 clone, with ``signoff run --release``), unless its Run column names another run. Every figure that
-the ``.ci/run`` at 90c9dbf also printed is the same to the digits given. The run ended ``SIGNOFF
+the ``.ci/run`` at 90c9dbf also printed is the same to the digits given, except the energy, which
+now includes the logic. The run ended ``SIGNOFF
 FAIL`` for the lane at release, on the four locked rows marked unmet below, and ``SIGNOFF PASS``
 for the drawn array, with its four planted faults caught. The Run column names the bench. signoff tags every row of the lane as schematic, but the benches that hold
 the tap array (``lane``, ``model``, ``op``, ``ffe_ac``, ``array_psrr``, ``tap_compression`` and

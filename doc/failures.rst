@@ -727,13 +727,22 @@ Convergence before tap 4 had settled
   -14 and still moving about 0.2 step a block (model eye 120.6 mVppd). The block means in a few bits,
   one code checked a word, carry on to -20 (146.5 mVppd).
 
+Path step scaled by the nominal trim steps (not fixed)
+  The path step converts the error slicer's median codes into data trim codes by the nominal steps,
+  5 mV and 1.5 mV a code, but the model bench measures clocked steps of 3.11 and 1.44 mV at tt
+  (.ci/run at 90c9dbf, slicer block runs on the schematic), so the data trims take about 1.5 times
+  the correction. The measured ratio moved the trained trims by one code at every corner and changed
+  nothing else on the model. The error slicer's clocked step, 3.11 mV where its trim DAC was sized
+  for 5 mV, is the part to mend, so the logic keeps the nominal ratio (``signoff/pending``).
+
 Word flops released by the clk312 reset
-  The first routed run gave -0.95 ns of removal at slow on the deserializer's word flops, whose clear
+  The first routed run (``make flow`` and the ``flow`` bench on the work tree before 2007cab, routed
+  logic with its SPEF) gave -0.95 ns of removal at slow on the deserializer's word flops, whose clear
   ``rst312_n`` comes from the clk312 synchroniser, and the flow had put three delay cells on every
   ``pair`` to ``data`` path for hold. Both paths launch only at clk312 edges where the word clock
   falls or is held low, which the timer cannot know. Hold and removal from clk312 to the word clock
   are now checked one clk312 cycle earlier, and the routed logic holds 0.033 ns of hold slack at fast
-  (``make flow`` and the ``flow`` bench).
+  (the same commands in the whole run at 2007cab).
 
 Path step at its end stop in short reach (not fixed)
   In short reach the main tap stays at code 31, and the +1 samples at the latch sit at a median of

@@ -320,7 +320,7 @@ final database and GDS and the routed netlist gets no LVS. The configuration is 
 ``pair`` changes, and ``rst312_n`` releases the word-clock flops, only at clk312 edges where the word
 clock falls or is held low. A word-clock flop therefore never captures at the clk312 edge that
 launched its input, so hold and removal from clk312 to the word clock are checked one clk312 cycle
-earlier (``set_multicycle_path -hold 1 -start``). Without it the first routed run gave -0.95 ns of
+earlier (``set_multicycle_path -hold 1 -start``). Without it the first routed run (on the work tree before 2007cab) gave -0.95 ns of
 removal at slow on the deserializer's word flops, and the flow added hold delay cells on every
 ``pair`` to ``data`` path.
 
@@ -333,9 +333,9 @@ register, unconstrained endpoint), on a report it cannot read and on a slack pas
 
 The logic's power comes from OpenROAD's power report on the routed design with its SPEF at the
 typical Liberty corner (1.20 V, 25 C), clk312 at 312.5 MHz and the word clock at 156.25 MHz. Every
-TSPC input toggles at 156.25 MHz (a PRBS bit each clk312 cycle), the register bus is idle, and the
-registers pass on the activity of their inputs. The lane adds this power, divided by the 10 Gb/s
-line rate, to the slice's energy that its deck measures.
+TSPC input toggles at 156.25 MHz (a PRBS bit each clk312 cycle), the register bus is idle, and
+every other net takes the activity that OpenSTA propagates from the inputs and clocks. The lane adds
+this power, divided by the 10 Gb/s line rate, to the slice's energy that its deck measures.
 
 .. list-table::
    :header-rows: 1

@@ -28,5 +28,5 @@ export SETUP_SLACK_MARGIN = 0.05
 export CTS_ARGS = -sink_clustering_enable -repair_clock_nets -sink_clustering_size 8 -sink_clustering_max_diameter 60 -distance_between_buffers 100 -apply_ndr none
 
 # FINISH
-# Decap cells placed with the fill broke no rule, but the fill is kept to the plain cells.
+# The platform's list adds decap cells; the fill here is the plain cells alone.
 export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2

@@ -16,7 +16,7 @@ set_propagated_clock [all_clocks]
 
 # ACTIVITY
 # Every TSPC input carries one PRBS bit a clk312 cycle, so it toggles at half that rate. The register
-# bus is idle once training runs. Registers inside pass on the activity of their inputs.
+# bus is idle once training runs. Every other net takes the activity that OpenSTA propagates.
 set_power_activity -input -density 0.0
 set_power_activity -input_ports [get_ports din*] -density 0.15625
 

@@ -44,7 +44,8 @@ trained codes that each corner's lane found by training the logic on its own mod
 executes every check that the normal run does. It ended `SIGNOFF FAIL` for the lane, on the four
 locked rows that stand in `signoff/pending` (Release), and `SIGNOFF PASS` for the drawn array, and the
 four planted faults were caught. Every figure that the earlier `.ci/run`s at 70fe085 and 90c9dbf also
-printed is the same to the digits given here. Rows not met and parts not built are listed in
+printed is the same to the digits given here, except the energy, which now includes the logic, and
+the lane deck's CPU time, which follows the machine's load. Rows not met and parts not built are listed in
 `signoff/pending`, which CI prints. In the Source column, "extracted array" means the blocks'
 schematics with the tap array's extracted netlist, and "routed logic" the logic after the stock
 OpenROAD flow with its extracted wire loads.
@@ -56,7 +57,7 @@ OpenROAD flow with its extracted wire loads.
 | Error bits that agree with the latch input | 100% of 19 | 100% of 21 | 100% of 25 | at least 95% | extracted array, `lane` |
 | Even sampling instant from its eye centre (`sample_offset`) | -0.02 ps | -9.7 ps | +3.0 ps | within 10 ps (project row; aim 7) | extracted array, `lane` |
 | Energy, slice and logic (slice alone) | 33.2 (32.8) pJ/bit | 31.0 (30.6) pJ/bit | 37.2 (36.8) pJ/bit | at most 44 pJ/bit at tt | extracted array, `lane`; logic 0.41 pJ/bit, routed logic at typical, `make flow` |
-| Lane deck cost (613 bits, with every bench of CI at once) | 1.69 CPU s a bit | 1.52 | 1.97 | none (plan: 3 at tt) | ngspice, `lane` |
+| Lane deck cost (613 bits, with every bench of CI at once) | 1.49 CPU s a bit | 1.38 | 1.81 | none (plan: 3 at tt) | ngspice, `lane` |
 | Trained taps 0 to 6 | -10 -1 31 0 -21 0 2 | -11 0 31 -1 -19 0 10 | -8 -8 31 -9 -10 -7 -5 | no code within three steps of its end stop but the main's +31 | model and RTL, `model` |
 | Fewest steps from an end stop, side taps | 21 (tap 0) | 20 (tap 0) | 22 (tap 3) | at least 3 | model and RTL, `model` |
 | Words of training from reset | 15,213 | 11,534 | 9,154 | at most 20,000 | model and RTL, `model` |
