@@ -40,7 +40,7 @@ TRAINING_WORDS = 20000                 # the specification's limit on training
 VCC_RAMP = 3.1e-9
 VDD_RAMP = 3.8e-9
 IREF_RAMP = 3.0e-9
-CLOCK_START = 4.0e-9                   # a whole number of clock periods, so the phase is CLOCK_DELAY
+CLOCK_START = 4.0e-9                   # whole numbers of clock periods and bits, so CLOCK_DELAY sets the phase
 # The tap DAC's lines are within 1 mV of their final levels 17.0 ns after the ramps start at slow and
 # 18.1 ns at tt, the sref line (array_start), so every figure is read from 18 ns.
 SETTLE_BITS = 180
@@ -63,7 +63,10 @@ LATENCY_LOW_BITS = 50
 LATENCY_RANGE = (LATENCY_LOW_BITS * UI, (LATENCY_LOW_BITS + 127) * UI)  # one PRBS7 period wide, so the bit index is unique
 RUN_BITS = SETTLE_BITS + FRAMING_BITS + 64 * (COMPARED_WORDS - 1) + LATENCY_LOW_BITS + 127
 RESET_TIME = 5e-9                      # the logic's reset, released once the clock tree runs
-CLOCK_DELAY = 40e-12                   # phase of the bench's 5 GHz clock at every corner, centres the sampling offset over the corners
+# The bench's 5 GHz clock at every corner: the wave's delay, after which its rising differential zero
+# crossing comes 15.6 ps later, 55.6 ps after a bit boundary of the driver. It centres the sampling
+# offset over the corners; a clock crossing at 40 ps gives bit errors at slow.
+CLOCK_DELAY = 40e-12
 
 MODES = {
     "lane": {"channel": "board_trace", "file": "channel/board_trace.spice", "full": True},

@@ -81,7 +81,10 @@ logic on the word clock, so they change at most once a word. Multi-bit codes are
      - 2
      - analog, VCC
      - 5 GHz clock into a 100 ohm differential termination in clock_replica with its own common
-       mode at 0.92 VCC. The lane drives 500 mVppd through 50 ohm a side at one fixed phase.
+       mode at 0.92 VCC. The lane drives 500 mVppd with 25 ps edges through 50 ohm a side. At every
+       corner, the rising differential zero crossing comes 55.6 ps after a bit boundary of the data
+       driver, through the 14 dB channel. A clock whose crossing comes at 40 ps fails at the slow
+       corner.
    * - iref
      - in
      - 1
@@ -574,14 +577,16 @@ power-up ramp and compares 256 bits taken after 18 ns.
      - at least 0.15 at slow
      - extracted array
      - ``ffe_ac``
-   * - Rejection of 1 GHz VCC ripple at the summing node, worst of 30 mismatch samples
+   * - Rejection at the summing node of 1 GHz ripple on the tap array's own VCC pin, with the tap
+       DAC, bias and delay line on a clean VCC, worst of 30 mismatch samples
      - 29.4 dB
      -
      -
      - at least 20 dB
      - extracted array
      - ``array_psrr``
-   * - The same on the array alone, strongest code, no mismatch
+   * - Rejection at the summing node of 1 GHz ripple on the tap array's own VCC pin, with the tap
+       DAC, bias and delay line on a clean VCC, strongest code, no mismatch
      - 51.1 dB
      - 51.4 dB
      - 51.7 dB
@@ -777,6 +782,8 @@ power-up ramp and compares 256 bits taken after 18 ns.
      - 4 (project row)
      - schematic
      - ``clocking``
+
+Ripple on the tap DAC's VCC reaches the tail currents and is not in the ripple rejection figures.
 
 The rows marked unmet stand in ``signoff/pending``:
 

@@ -402,8 +402,8 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        slow near -7.4 ps.
      - Misses the +-7 ps aim
      - The floorplan's lighter tap-input loads made the cells 3.3 ps faster at tt, which with the bus
-       copy centred the replica. The bench phase went from 45 to 40 ps, the middle of the model's
-       sampling offsets over the corners.
+       copy centred the replica. The bench clock's delay went from 45 to 40 ps, the middle of the
+       model's sampling offsets over the corners.
      - ``clock_path`` (row 31) and the lane's sample_offset at every corner: +0.9, -2.6 and +3.0 ps
        at tt, slow and fast on transistors in the ``.ci/run`` at 0e04656.
    * - 39
@@ -420,3 +420,8 @@ the model or the logic's synthesis, and none from an extracted layout. Rows that
        0.267 ns at slow and 1.046 ns at fast, hold 0.235 and 0.033 ns, no violation after detailed
        routing, 14,969 instances after clock-tree synthesis, 386 s on 8 cores in the whole run at
        2007cab (rows setup_slack, hold_slack, route_violations and derate).
+   * - 40
+     - The documents gave the clock's 40 ps delay as its phase; its crossing comes 15.6 ps later.
+     - Blocks prbs_errors at slow
+     - Datasheet and README give the crossing, 55.6 ps after a driver bit boundary.
+     - ``lane``, that phase only.

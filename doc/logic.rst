@@ -26,8 +26,11 @@ Training runs in this order after reset or a restart:
    its programmed code. The taps wait until the +1 samples no longer all read high, so that the
    threshold finds its level first.
 4. The path step finds the median levels of the +1 and -1 samples with the error slicer, and adds
-   their half-sum, scaled by the ratio of the error and data trim steps (5 mV and 1.5 mV a code), to
-   all three trims. A correction past the end of range saturates and sets path_saturated.
+   their half-sum, scaled by the ratio of the nominal error and data trim steps (5 mV and 1.5 mV a
+   code), to all three trims. The clocked steps are 3.11 and 1.44 mV at tt (schematic, the model
+   bench's clock-path block run at 5 GHz, in the ``.ci/run`` at 90c9dbf), so the data trims take
+   about 1.5 times the correction (path_step_ratio in the pending list). A correction past the end
+   of range saturates and sets path_saturated.
 5. Adaptation runs again until the mean code of every tap and of the threshold over 500-word blocks
    has moved by at most one step across the last 2,000 words, and then keeps tracking.
 

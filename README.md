@@ -67,9 +67,9 @@ OpenROAD flow with its extracted wire loads.
 | Estimated error rate, log10 (1 ps rms jitter and the noise from `.noise`) | -252.5 | -127.9 | -160.0 | at most -12 (stretch) | model, `model` |
 | Logic bench failures, unknown outputs after reset | 0, 0 | | | 0, 0 | RTL and model, `logic` |
 | Boost at 5 GHz over DC at the strongest code (-31 -12 31 31 -63 31 31) | | 17.76 dB | | at least 14 dB at slow | extracted array, `ffe_ac` |
-| DC gain x0 to latch input at that code | | 0.180 | | at least 0.15 at slow | extracted array, `ffe_ac` |
-| Ripple rejection at 1 GHz, worst of 30 samples | 29.43 dB | | | at least 20 dB | extracted array, `array_psrr` |
-| Ripple rejection at 1 GHz, strongest code, no mismatch (ripple_rejection_drawn) | 51.1 dB | 51.4 dB | 51.7 dB | at least 20 dB | extracted array, `array_psrr` in `signoff/tap_array.toml` |
+| DC gain x0 to summing node at that code | | 0.180 | | at least 0.15 at slow | extracted array, `ffe_ac` |
+| Ripple rejection, 1 GHz ripple on the tap array's own VCC pin, with the tap DAC, bias and delay line on a clean VCC, worst of 30 samples | 29.43 dB | | | at least 20 dB | extracted array, `array_psrr` |
+| Ripple rejection, 1 GHz ripple on the tap array's own VCC pin, with the tap DAC, bias and delay line on a clean VCC, strongest code, no mismatch (ripple_rejection_drawn) | 51.1 dB | 51.4 dB | 51.7 dB | at least 20 dB | extracted array, `array_psrr` in `signoff/tap_array.toml` |
 | Delay cell at 5 GHz: delay, phase, loss | 47.3 ps, 83.0 deg, 0.06 dB | loss 1.45 dB | | tt: 50 +- 5 ps, 80 to 100 deg, 2.5 dB; slow: 2.5 dB (project row) | schematic, `delay_line_ac` |
 | Delay cell DC gain | +1.05 dB | +0.43 dB | +1.40 dB | at least -1 dB at slow (project row) | schematic, `delay_line_ac` |
 | Highest Vce in a parked delay cell | 1.13 V | 1.05 V | 1.21 V | at most 1.6 V (project row) | schematic, `delay_line_ac` |
@@ -90,6 +90,8 @@ OpenROAD flow with its extracted wire loads.
 | Short reach: latch-input eye (model), words of training, codes | 209.0 mVppd, 0.85 UI (233.8 mVppd); 6,248; taps 0 0 31 0 0 0 0, six parked | | | | extracted array and model, `lane_short` |
 | Clocking margin, worst of four divider start states: slicer to demux; error slicer to decimator; demux to demux | 91.2; 83.8; 145.5 ps | 86.3; 74.6; 131.0 ps | 93.9; 88.2; 140.5 ps | at least 60, 60, 120 ps (project rows) | schematic, `clocking` |
 | Divider start states that only rotate the word (rotations of 0, 4, 2, 6 bits) | 4 | 4 | 4 | 4 (project row) | schematic, `clocking` |
+
+Ripple on the tap DAC's VCC reaches the tail currents and is not in the ripple rejection figures.
 
 The sampling instant is the even slicer's clock edge plus the latch's own sampling delay (-6.5,
 -3.5 and -4.4 ps at tt, slow and fast), which the clock-path block run at the corner finds with a
@@ -119,8 +121,10 @@ order (data[0] first), and error bit j pairs with data bit 8j. The lane compares
 words whose bits all reached the latch after 18 ns, and runs 613 bits for them. Before the deck
 runs, the bench makes its own block runs at the corner (or reads them from the run's store of block
 figures, keyed on every input that can change them), builds the link model and trains the logic on
-it, and the deck runs with the codes that training found. The bench clock has one phase (40 ps) at
-every corner, and no clock delay trim is built. On the extracted array the replica keeps the
+it, and the deck runs with the codes that training found. The bench clock has one phase at every
+corner, its rising zero crossing 55.6 ps after a bit boundary of the driver (a 40 ps delay and
+15.6 ps to the crossing), and no clock delay trim is built. An earlier clock, crossing at 40 ps,
+gives bit errors at slow. On the extracted array the replica keeps the
 sampling instant within 3.0 ps of the eye centre at tt and fast, but at slow it is 9.7 ps off,
 against the 10 ps row (Tap array layout, Clock replica, gives the attempt to retune it). The logic's
 ports, registers, training and routed flow are described in `doc/logic.rst`, and `doc/datasheet.rst`
@@ -155,9 +159,11 @@ LVS.
 
 | Figure | tt | slow | fast | Limit | Source |
 |---|---|---|---|---|---|
-| Ripple rejection at 1 GHz, strongest code (ripple_rejection_drawn) | 51.1 dB | 51.4 dB | 51.7 dB | at least 20 dB | extracted array, `array_psrr` |
+| Ripple rejection, 1 GHz ripple on the tap array's own VCC pin, with the tap DAC, bias and delay line on a clean VCC, strongest code (ripple_rejection_drawn) | 51.1 dB | 51.4 dB | 51.7 dB | at least 20 dB | extracted array, `array_psrr` |
 | Area (bounding box with the static lines) | 117,354 um² | | | none | layout |
 | Summing bus, total and across the pair | 36.5 fF, 8.4 fF | | | none (estimate 19 fF and 5 fF) | extracted array, `python3 flow/wire_caps.py` on that run's netlist |
+
+Ripple on the tap DAC's VCC reaches the tail currents and is not in the ripple rejection figure.
 
 ### Cost of the run
 
