@@ -65,7 +65,7 @@ RUN_BITS = SETTLE_BITS + FRAMING_BITS + 64 * (COMPARED_WORDS - 1) + LATENCY_LOW_
 RESET_TIME = 5e-9                      # the logic's reset, released once the clock tree runs
 # The bench's 5 GHz clock at every corner: the wave's delay, after which its rising differential zero
 # crossing comes 15.6 ps later, 55.6 ps after a bit boundary of the driver. It centres the sampling
-# offset over the corners; a clock crossing at 40 ps gives bit errors at slow.
+# offset over the corners.
 CLOCK_DELAY = 40e-12
 
 MODES = {

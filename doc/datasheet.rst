@@ -83,8 +83,8 @@ logic on the word clock, so they change at most once a word. Multi-bit codes are
      - 5 GHz clock into a 100 ohm differential termination in clock_replica with its own common
        mode at 0.92 VCC. The lane drives 500 mVppd with 25 ps edges through 50 ohm a side. At every
        corner, the rising differential zero crossing comes 55.6 ps after a bit boundary of the data
-       driver, through the 14 dB channel. A clock whose crossing comes at 40 ps fails at the slow
-       corner.
+       driver, through the 14 dB channel (the lane deck's setting). A clock whose crossing comes at
+       40 ps fails at the slow corner; the lane runs only its own phase.
    * - iref
      - in
      - 1

@@ -123,8 +123,8 @@ runs, the bench makes its own block runs at the corner (or reads them from the r
 figures, keyed on every input that can change them), builds the link model and trains the logic on
 it, and the deck runs with the codes that training found. The bench clock has one phase at every
 corner, its rising zero crossing 55.6 ps after a bit boundary of the driver (a 40 ps delay and
-15.6 ps to the crossing), and no clock delay trim is built. An earlier clock, crossing at 40 ps,
-gives bit errors at slow. On the extracted array the replica keeps the
+15.6 ps to the crossing, the lane deck's setting), and no clock delay trim is built. An earlier
+clock, crossing at 40 ps, gives bit errors at slow; the lane runs only its own phase. On the extracted array the replica keeps the
 sampling instant within 3.0 ps of the eye centre at tt and fast, but at slow it is 9.7 ps off,
 against the 10 ps row (Tap array layout, Clock replica, gives the attempt to retune it). The logic's
 ports, registers, training and routed flow are described in `doc/logic.rst`, and `doc/datasheet.rst`
