@@ -176,10 +176,19 @@ the same checks as the normal run.
 | 70fe085 | 2,913 s (48.6 min) | about 2 min | | 29.9 min | 16.6 min | 0.5 min |
 | 3437ad4 | 2,593 s (43.2 min) | about 2 min | | 30.1 min | 11.1 min | 0.4 min |
 | 2007cab (release) | 2,852 s (47.5 min) | 1.6 min | 6.4 min | 28.1 min | 11.1 min | 0.4 min |
+| 30a844b | 3,749 s (62.5 min) | about 2 min | about 8.6 min | 37.6 min | 13.6 min | 0.6 min |
 
-The whole specification's parts are now in CI, so its budget is 60 minutes; 47.5 minutes leaves 12.5.
-The routed flow (`make flow`) runs alone before signoff, because the lanes read its power report; it
-took 6.4 minutes on 8 cores, of which detailed routing 212 s. The rows' phase is still set by the
+The whole specification's parts are now in CI, so its budget is 60 minutes. The run at 2007cab took
+47.5 minutes and the `.ci/run` at 20ff382 48.0. The `.ci/run`s at 301f1a0 and 30a844b, which change
+only documents and comments after 20ff382 and printed the same figures, took 53.8 and 62.5 minutes.
+In the run at 30a844b every bench of over a minute took 1.2 to 1.5 times its CPU or wall time of the
+run at 2007cab (the fast lane 37.2 CPU minutes against 27.7, `clock_mismatch` 23.7
+against 16.7, `ffe_ac` 13.9 against 10.8), so the machine ran slower; the budget is missed there and
+stands in `signoff/pending` (ci_budget). The set-up and flow times of that run are read from the
+times of its build files. The per-bench table below is from the run at 2007cab.
+
+The routed flow (`make flow`) runs alone before signoff, because the lanes read its power report; in
+the run at 2007cab it took 6.4 minutes on 8 cores, of which detailed routing 212 s. The rows' phase is still set by the
 fast lane's chain (block runs and training, then the deck), and the short-reach lane and the clocking
 decks fit into the cores that the phase left idle, so it ended 2 minutes sooner than at 3437ad4.
 
